@@ -1,0 +1,124 @@
+# ==============================================================================
+# blocks.py    block measurements at one corner
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+from benches import spice
+
+TRIM_RESET  = 8
+TMAX        = 10e-12                                       # at least 75 points a cycle at the top band
+LEVEL_CODES = ((0, 0), (1, 0), (0, 1))                     # (level0, level1) for levels 0, 1, 2
+SETTLE      = 20e-9
+WINDOW      = 24                                           # clk_out cycles counted per point
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def sources(prefix, value, width, vdd):
+    return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {vdd * bit:g}"
+                     for index, bit in enumerate(bits(value, width)))
+
+
+# ------------------------------------------------------------------------------
+# Block measurements
+# ------------------------------------------------------------------------------
+
+def references(corner):
+    """vpreset at the three levels, and the unit pump current up and down."""
+    vdd = corner["vdd"]
+    vmid = 1.075 * vdd / 1.8
+    body = f"""
+Vdd       vdd      0  {vdd}
+Venable   enable   0  {vdd}
+Vlevel0   level0   0  0
+Vlevel1   level1   0  0
+Vup       up       0  0
+Vup_b     up_b     0  {vdd}
+Vdn       dn       0  0
+Vdn_b     dn_b     0  {vdd}
+Vctrl     vctrl    0  {vmid}
+{sources('icp', 16, 5, vdd)}
+Xbias     enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xpump     up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 enable iref vctrl vdd 0  charge_pump
+.control
+set num_threads=1
+"""
+    for level, (low, high) in enumerate(LEVEL_CODES):
+        body += f"""alter vlevel0 dc={low * vdd}
+alter vlevel1 dc={high * vdd}
+op
+print v(vpreset)
+let preset{level} = v(vpreset)
+print preset{level}
+"""
+    body += f"""alter vup dc={vdd}
+alter vup_b dc=0
+op
+let current_up = -i(vctrl)
+print current_up
+alter vup dc=0
+alter vup_b dc={vdd}
+alter vdn dc={vdd}
+alter vdn_b dc=0
+op
+let current_dn = i(vctrl)
+print current_dn
+.endc
+"""
+    text = spice.run(corner, "references", body)
+    found = spice.values(text, ["preset0", "preset1", "preset2", "current_up", "current_dn"])
+    return [found[f"preset{level}"] for level in range(3)], found["current_up"] / 16, found["current_dn"] / 16
+
+
+def tuning(corner, levels):
+    """clk_out frequency of every band at the three preset levels, trim at reset."""
+    vdd = corner["vdd"]
+    body = f"""
+Vdd       vdd      0  {vdd}
+Venable   enable   0  {vdd}
+Vctrl     vctrl    0  {levels[1]}
+Vlevel0   level0   0  0
+Vlevel1   level1   0  0
+Vreset    reset    0  0
+{sources('band', 0, 3, vdd)}
+{sources('trim', TRIM_RESET, 4, vdd)}
+Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xregulator vctrl vreg enable vbn vdd 0  regulator
+Xring      vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring
+Xrestore   p1 clk_out vreg vdd 0  level_restore
+Xhalf      clk_out reset half half_b vdd 0  divide_by_two
+Rpump      iref vdd 150k
+.ic v(p1)=0 v(p2)={levels[1]}
+.control
+set num_threads=1
+"""
+    stop = SETTLE + (WINDOW + 4) / 450e6
+    for band in range(8):
+        for level in range(3):
+            body += "".join(f"alter vband{index} dc={bit * vdd}\n" for index, bit in enumerate(bits(band, 3)))
+            body += f"""alter vctrl dc={levels[level]}
+tran 5p {stop:.4g} 0 {TMAX:g}
+meas tran start when v(clk_out)={vdd / 2} rise=1 from={SETTLE:g}
+meas tran stop when v(clk_out)={vdd / 2} rise={WINDOW + 1} from={SETTLE:g}
+let f_b{band}_l{level} = {WINDOW}/(stop - start)
+print f_b{band}_l{level}
+"""
+    body += ".endc\n"
+    text = spice.run(corner, "tuning", body)
+    found = spice.values(text, [f"f_b{band}_l{level}" for band in range(8) for level in range(3)])
+    return np.array([[found[f"f_b{band}_l{level}"] for level in range(3)] for band in range(8)])
+
+
+def lock_voltage(levels, frequencies, target):
+    """vctrl for the target frequency, by a quadratic through the three levels in log frequency."""
+    fit = np.polyfit(levels, np.log(frequencies), 2)
+    fit[-1] -= math.log(target)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and levels[0] - 0.2 < root.real < levels[2] + 0.2]
+    if not roots:
+        raise spice.SimulationError(f"no vctrl in reach gives {target / 1e6:.1f} MHz: {frequencies}")
+    return min(roots, key=lambda root: abs(root - levels[1]))

@@ -1,0 +1,159 @@
+# ==============================================================================
+# trim_search.py    symmetry-trim search on duty detector decisions
+# ==============================================================================
+
+from dataclasses import dataclass
+
+CODES       = range(16)
+RESET_CODE  = 8
+SWAP_STATES = (0, 1)
+
+# More pull-up fingers give every stage a faster rise, and p1 stays high for
+# two falls and one rise of a three-stage ring, so its duty grows with the code.
+DUTY_RISES  = True
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    code: int
+    trim_fail: bool
+    crossings: tuple        # crossing code in each swap state, None where there is none
+
+
+# ------------------------------------------------------------------------------
+# Decisions
+# ------------------------------------------------------------------------------
+
+def check_decision(value):
+    if isinstance(value, bool):
+        return value
+    if isinstance(value, int) and value in (0, 1):
+        return bool(value)
+    raise TrimError(f"a detector decision must be 0 or 1, not {value!r}")
+
+
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise TrimError(f"trim code {code!r} is outside 0 to 15")
+    return code
+
+
+def undo(decision, swap):
+    """True where p1's duty is above 50 %, with the swap taken out."""
+    if swap not in SWAP_STATES:
+        raise TrimError(f"swap state {swap!r} is neither 0 nor 1")
+    return check_decision(decision) != bool(swap)
+
+
+def passed(above, rising):
+    """True once the decision lies on the far side of 50 % in the direction of the scan."""
+    return above if rising else not above
+
+
+# ------------------------------------------------------------------------------
+# Crossing rule
+# ------------------------------------------------------------------------------
+
+def crossing(above, rising=DUTY_RISES):
+    """Lowest code whose decision has passed 50 % while the code below has not.
+
+    above holds the undone decision of every code from 0 to 15.
+    """
+    above = list(above)
+    if len(above) != len(CODES):
+        raise TrimError(f"{len(above)} decisions given, one for each of the {len(CODES)} codes needed")
+    past = [passed(check_decision(value), rising) for value in above]
+    for code in CODES[1:]:
+        if past[code] and not past[code - 1]:
+            return code
+    return None
+
+
+def bisect_crossing(read, rising=DUTY_RISES, start=None):
+    """The same crossing as crossing() on monotonic decisions, in at most five reads from cold.
+
+    read(code) gives the undone decision at one code. Given a start code, the
+    search steps outward from it first, which suits a second swap state.
+    """
+    low, high = CODES[0] - 1, CODES[-1] + 1        # bounds never read
+
+    def past(code):
+        return passed(check_decision(read(code)), rising)
+
+    step = 1
+    if start is not None and past(check_code(start)):
+        high = start
+        while high - low > 1:
+            probe = max(high - step, low + 1)
+            if not past(probe):
+                low = probe
+                break
+            high, step = probe, 2 * step
+    elif start is not None:
+        low = start
+        while high - low > 1:
+            probe = min(low + step, high - 1)
+            if past(probe):
+                high = probe
+                break
+            low, step = probe, 2 * step
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if past(middle):
+            high = middle
+        else:
+            low = middle
+    return high if high in CODES[1:] else None
+
+
+def combine(crossings):
+    """Rounded mean of the two crossings (half up), or the reset code with trim_fail."""
+    crossings = tuple(crossings)
+    if len(crossings) != len(SWAP_STATES):
+        raise TrimError("one crossing is needed for each swap state")
+    if any(code is None for code in crossings):
+        return TrimResult(RESET_CODE, True, crossings)
+    low, high = (check_code(code) for code in crossings)
+    return TrimResult((low + high + 1) // 2, False, crossings)
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+def search_lists(decisions, rising=DUTY_RISES):
+    """Linear scan of recorded raw decisions, decisions[swap][code]."""
+    if len(decisions) != len(SWAP_STATES):
+        raise TrimError("decisions are needed for both swap states")
+    crossings = []
+    for swap in SWAP_STATES:
+        raw = list(decisions[swap])
+        crossings.append(crossing([undo(value, swap) for value in raw], rising))
+    return combine(crossings)
+
+
+def search_detector(read, rising=DUTY_RISES):
+    """Binary search in each swap state, each code read once.
+
+    read(code) settles the detector at one code and returns its raw decisions
+    (swap low, swap high). Returns the result and the codes in the order read.
+    """
+    readings = {}
+
+    def raw(code):
+        code = check_code(code)
+        if code not in readings:
+            pair = tuple(read(code))
+            if len(pair) != len(SWAP_STATES):
+                raise TrimError(f"code {code}: two decisions expected, got {pair!r}")
+            readings[code] = tuple(check_decision(value) for value in pair)
+        return readings[code]
+
+    first = bisect_crossing(lambda code: undo(raw(code)[0], 0), rising)
+    second = bisect_crossing(lambda code: undo(raw(code)[1], 1), rising, start=first)
+    return combine((first, second)), list(readings)

@@ -1,0 +1,152 @@
+# ==============================================================================
+# test_rules.py    tests of the controller's band and icp rules
+# ==============================================================================
+
+import math
+
+import pytest
+
+from model import rules
+
+FREF = 62.5e6
+
+
+def _band(centre, span=1.40):
+    """Levels 0, 1 and 2 of a band whose level-1 frequency is centre."""
+    return (centre / math.sqrt(span), centre, centre * math.sqrt(span))
+
+
+# ------------------------------------------------------------------------------
+# Counts and gain constant
+# ------------------------------------------------------------------------------
+
+def test_gain_constant_from_formula():
+    k = 2 * math.pi * 1.55e6 * 1024 * 0.25 / (8e3 * 0.625e-6 * 62.5e6)
+    assert round(k) == rules.K_ICP == 7978
+    assert rules.gain_constant() == pytest.approx(k)
+
+
+def test_count_is_floor_of_fb_edges():
+    assert rules.count(1.0e9, 16) == 1024
+    assert rules.count(0.9999e9, 16) == 1023
+    assert rules.count(1.0e9, 8) == 2048
+    assert rules.frequency_from_count(1024, 16) == pytest.approx(1.0e9)
+    assert rules.modulus(14) == 7
+
+
+@pytest.mark.parametrize("n", [7, 9, 18, 0, 12.0, True, None])
+def test_bad_ratio_fails(n):
+    with pytest.raises(rules.RuleError):
+        rules.count(1e9, n)
+
+
+# ------------------------------------------------------------------------------
+# Band choice
+# ------------------------------------------------------------------------------
+
+def test_band_nearest_level_one_among_accepted():
+    # both bands cover 875 and 1000 MHz, band 1 sits nearer 875 MHz at level 1
+    bands = [_band(1000e6, 1.8), _band(900e6, 1.8), _band(600e6)]
+    choice = rules.choose_band(bands, 14)
+    assert choice == rules.BandChoice(1, (0, 1), False)
+
+    bands = [_band(900e6, 1.8), _band(1000e6, 1.8), _band(600e6)]
+    assert rules.choose_band(bands, 14) == rules.BandChoice(0, (0, 1), False)
+
+
+def test_band_needs_next_ratio_too():
+    # 750 MHz fits the first band, 875 MHz does not
+    bands = [(640e6, 760e6, 860e6), (700e6, 820e6, 960e6)]
+    choice = rules.choose_band(bands, 12)
+    assert choice.accepted == (1,)
+    assert choice.band == 1 and not choice.cal_fail
+
+
+def test_top_ratio_checks_itself_alone():
+    bands = [(900e6, 1000e6, 1030e6)]
+    assert rules.choose_band(bands, 16) == rules.BandChoice(0, (0,), False)
+
+
+@pytest.mark.parametrize("spare, accepted", [(0.99, ()), (1.03, (0,))])
+def test_two_percent_to_spare(spare, accepted):
+    bands = [(500e6 / 1.02 / spare, 560e6, 625e6 / 0.98 * spare)]
+    assert rules.choose_band(bands, 8).accepted == accepted
+
+
+def test_no_band_sets_cal_fail_and_keeps_nearest():
+    slow = [_band(700e6), _band(800e6), _band(600e6)]
+    assert rules.choose_band(slow, 16) == rules.BandChoice(1, (), True)
+
+    slow = [_band(800e6), _band(700e6), _band(600e6)]
+    assert rules.choose_band(slow, 16) == rules.BandChoice(0, (), True)
+
+    fast = [_band(1600e6), _band(1400e6), _band(1500e6)]
+    assert rules.choose_band(fast, 8) == rules.BandChoice(1, (), True)
+
+
+def test_cal_fail_prefers_range_holding_target():
+    # band 0 holds 1 GHz but fails the margin, band 1 ends just short of it
+    bands = [(960e6, 990e6, 1005e6), (850e6, 950e6, 999e6)]
+    assert rules.choose_band(bands, 16) == rules.BandChoice(0, (), True)
+
+
+def test_band_from_counts_matches_frequencies():
+    frequencies = [_band(1000e6), _band(880e6), _band(780e6)]
+    counts = [tuple(rules.count(f, 16) for f in band) for band in frequencies]
+    assert rules.choose_band_from_counts(counts, 16) == rules.choose_band(frequencies, 16)
+    assert rules.choose_band_from_counts(counts, 16).band == 0
+
+
+@pytest.mark.parametrize("bands", [
+    [],
+    [(1.0e9, 0.9e9, 1.2e9)],
+    [(1.2e9, 1.1e9, 0.9e9)],
+    [(0.8e9, float("nan"), 1.2e9)],
+    [(0.8e9, 1.2e9)],
+    [(-0.8e9, 1.0e9, 1.2e9)],
+    [("fast", 1.0e9, 1.2e9)],
+])
+def test_garbled_bands_fail(bands):
+    with pytest.raises(rules.RuleError):
+        rules.choose_band(bands, 16)
+
+
+def test_garbled_counts_fail():
+    with pytest.raises(rules.RuleError):
+        rules.choose_band_from_counts([(900, 1000.5, 1100)], 16)
+    with pytest.raises(rules.RuleError):
+        rules.choose_band_from_counts([(900, 1100)], 16)
+
+
+# ------------------------------------------------------------------------------
+# Pump code
+# ------------------------------------------------------------------------------
+
+def test_icp_known_answers():
+    assert rules.icp_from_gain(300) == 27          # 26.59
+    assert rules.icp_from_gain(570) == 14          # 13.996
+    assert rules.icp_from_gain(2, k=15) == 8       # 7.5 rounds up
+    assert rules.icp_from_gain(4, k=10) == 3       # 2.5 rounds up
+
+
+def test_icp_clamped_both_ends():
+    assert rules.icp_from_gain(200) == 31
+    assert rules.icp_from_gain(20000) == 1
+
+
+@pytest.mark.parametrize("delta", [0, -300, 300.5, None, True])
+def test_icp_bad_gain_fails(delta):
+    with pytest.raises(rules.RuleError):
+        rules.icp_from_gain(delta)
+
+
+def test_icp_ratio_step():
+    assert rules.icp_for_ratio_step(20, 12, 14) == 23     # 23.33
+    assert rules.icp_for_ratio_step(20, 14, 12) == 17     # 17.14
+    assert rules.icp_for_ratio_step(31, 16, 8) == 16      # 15.5 rounds up
+    assert rules.icp_for_ratio_step(20, 8, 16) == 31      # 40 clamped
+    assert rules.icp_for_ratio_step(1, 16, 8) == 1        # 0.5 rounds up
+    with pytest.raises(rules.RuleError):
+        rules.icp_for_ratio_step(0, 12, 14)
+    with pytest.raises(rules.RuleError):
+        rules.icp_for_ratio_step(20, 12, 13)
