@@ -7,12 +7,14 @@ import math
 import numpy as np
 
 from benches import spice
+from model import measure
 
 TRIM_RESET  = 8
 TMAX        = 10e-12                                       # at least 75 points a cycle at the top band
 LEVEL_CODES = ((0, 0), (1, 0), (0, 1))                     # (level0, level1) for levels 0, 1, 2
-SETTLE      = 20e-9
-WINDOW      = 24                                           # clk_out cycles counted per point
+SETTLE      = 10e-9
+STOP        = 45e-9                                        # ten cycles or more down to 300 MHz
+MIN_EDGES   = 8
 
 
 def bits(value, width):
@@ -59,20 +61,29 @@ print preset{level}
     body += f"""alter vup dc={vdd}
 alter vup_b dc=0
 op
-let current_up = -i(vctrl)
+let current_up = i(vctrl)
 print current_up
 alter vup dc=0
 alter vup_b dc={vdd}
 alter vdn dc={vdd}
 alter vdn_b dc=0
 op
-let current_dn = i(vctrl)
+let current_dn = -i(vctrl)
 print current_dn
 .endc
 """
     text = spice.run(corner, "references", body)
     found = spice.values(text, ["preset0", "preset1", "preset2", "current_up", "current_dn"])
     return [found[f"preset{level}"] for level in range(3)], found["current_up"] / 16, found["current_dn"] / 16
+
+
+def frequency(time, wave, level, start):
+    """Mean frequency over the whole rising-edge periods after start."""
+    edges = measure.crossings(time, wave, level)
+    edges = edges[edges >= start]
+    if edges.size < MIN_EDGES:
+        raise measure.MeasureError(f"{edges.size} rising edges after {start * 1e9:g} ns, {MIN_EDGES} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def tuning(corner, levels):
@@ -96,22 +107,24 @@ Rpump      iref vdd 150k
 .ic v(p1)=0 v(p2)={levels[1]}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 """
-    stop = SETTLE + (WINDOW + 4) / 450e6
     for band in range(8):
         for level in range(3):
             body += "".join(f"alter vband{index} dc={bit * vdd}\n" for index, bit in enumerate(bits(band, 3)))
             body += f"""alter vctrl dc={levels[level]}
-tran 5p {stop:.4g} 0 {TMAX:g}
-meas tran start when v(clk_out)={vdd / 2} rise=1 from={SETTLE:g}
-meas tran stop when v(clk_out)={vdd / 2} rise={WINDOW + 1} from={SETTLE:g}
-let f_b{band}_l{level} = {WINDOW}/(stop - start)
-print f_b{band}_l{level}
+tran 5p {STOP:.4g} 0 {TMAX:g}
+wrdata tuning_b{band}_l{level}.dat v(clk_out)
 """
     body += ".endc\n"
-    text = spice.run(corner, "tuning", body)
-    found = spice.values(text, [f"f_b{band}_l{level}" for band in range(8) for level in range(3)])
-    return np.array([[found[f"f_b{band}_l{level}"] for level in range(3)] for band in range(8)])
+    spice.run(corner, "tuning", body)
+    curves = np.zeros((8, 3))
+    for band in range(8):
+        for level in range(3):
+            data = measure.read_wrdata(corner["dir"] / f"tuning_b{band}_l{level}.dat")
+            curves[band, level] = frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
+    return curves
 
 
 def lock_voltage(levels, frequencies, target):

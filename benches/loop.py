@@ -69,6 +69,8 @@ Cload     clk_out  0  10f
 .ic v(vctrl)={vstart} v(xdut.xfilter.zero)={vstart} v(xdut.p1)=0 v(xdut.p2)={vstart}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(ref) v(fb) v(vctrl) i(vdd)
 tran 10p {stop:.6g} 0 {TMAX:g}
 wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)
@@ -77,8 +79,8 @@ wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)
     (corner["dir"] / "umaring.spice").write_text(
         (pathlib.Path(__file__).resolve().parent.parent / "cells/umaring.spice").read_text())
     spice.run(corner, "loop", '.include "umaring.spice"\n' + body)
-    data = np.loadtxt(corner["dir"] / "loop.dat")
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    data = measure.read_wrdata(corner["dir"] / "loop.dat")
+    return data["time"], data["v(ref)"], data["v(fb)"], data["v(vctrl)"], data["i(vdd)"]
 
 
 def lock_time(times, errors, limit=LOCK_LIMIT):

@@ -173,3 +173,36 @@ def icp_for_ratio_step(icp, n_old, n_new):
     if isinstance(icp, bool) or not isinstance(icp, numbers.Integral) or not ICP_MIN <= icp <= ICP_MAX:
         raise RuleError(f"icp must be a code from {ICP_MIN} to {ICP_MAX}, not {icp!r}")
     return _clamp((2 * icp * n_new + n_old) // (2 * n_old))
+
+
+# ------------------------------------------------------------------------------
+# Band held on a ratio write
+# ------------------------------------------------------------------------------
+
+HOLD   = "hold"
+SEARCH = "search"
+
+
+def hold_band_on_ratio_step(stored_counts, n_old, n_new, cycles=CYCLES, margin=MARGIN):
+    """Hold the band on a ratio write, or run the band search.
+
+    stored_counts are the level-0 and level-2 counts kept from CHECK, taken
+    at ratio n_old. They are rescaled to n_new, where the new target N*fref
+    is a count of exactly cycles, and the band is held only if that target
+    lies between them with margin to spare at each end.
+    """
+    check_ratio(n_old)
+    check_ratio(n_new)
+    try:
+        low, high = stored_counts
+    except (TypeError, ValueError):
+        raise RuleError(f"stored counts must be the level-0 and level-2 counts, "
+                        f"not {stored_counts!r}") from None
+    low = _count(low, "level-0 count")
+    high = _count(high, "level-2 count")
+    if not 0 < low < high:
+        raise RuleError(f"stored counts must rise from level 0 to level 2, not {low}, {high}")
+
+    low, high = low * n_old / n_new, high * n_old / n_new
+    inside = low * (1 + margin) <= cycles <= high * (1 - margin)
+    return HOLD if inside else SEARCH

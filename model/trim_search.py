@@ -74,10 +74,11 @@ def crossing(above, rising=DUTY_RISES):
 
 
 def bisect_crossing(read, rising=DUTY_RISES, start=None):
-    """The same crossing as crossing() on monotonic decisions, in at most five reads from cold.
+    """The same crossing as crossing() on monotonic decisions, from few reads.
 
-    read(code) gives the undone decision at one code. Given a start code, the
-    search steps outward from it first, which suits a second swap state.
+    read(code) gives the undone decision at one code. Given a start code near
+    the answer, the search steps outward from it by doubling steps before it
+    bisects, so a crossing next to the start takes two reads.
     """
     low, high = CODES[0] - 1, CODES[-1] + 1        # bounds never read
 
@@ -138,10 +139,11 @@ def search_lists(decisions, rising=DUTY_RISES):
 
 
 def search_detector(read, rising=DUTY_RISES):
-    """Binary search in each swap state, each code read once.
+    """Search outward from the reset code, then bisect, in each swap state.
 
-    read(code) settles the detector at one code and returns its raw decisions
-    (swap low, swap high). Returns the result and the codes in the order read.
+    Each code is read once. read(code) settles the detector at one code and
+    returns its raw decisions (swap low, swap high). Returns the result and
+    the codes in the order read.
     """
     readings = {}
 
@@ -154,6 +156,6 @@ def search_detector(read, rising=DUTY_RISES):
             readings[code] = tuple(check_decision(value) for value in pair)
         return readings[code]
 
-    first = bisect_crossing(lambda code: undo(raw(code)[0], 0), rising)
+    first = bisect_crossing(lambda code: undo(raw(code)[0], 0), rising, start=RESET_CODE)
     second = bisect_crossing(lambda code: undo(raw(code)[1], 1), rising, start=first)
     return combine((first, second)), list(readings)

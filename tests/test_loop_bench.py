@@ -89,3 +89,13 @@ def test_lock_voltage_inverts_the_curve():
     assert loop.lock_voltage(levels, frequencies, 1e9) == pytest.approx(0.95 + math.log(1e9 / 600e6) / 2.5, abs=1e-6)
     with pytest.raises(Exception):
         loop.lock_voltage(levels, frequencies, 5e9)
+
+
+def test_frequency_counts_whole_periods():
+    from benches import blocks
+    time = np.arange(0, 45e-9, 5e-12)
+    for hertz in (300e6, 1.6e9):
+        wave = VDD * (np.sin(2 * np.pi * hertz * time) > 0)
+        assert blocks.frequency(time, wave, VDD / 2, 10e-9) == pytest.approx(hertz, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        blocks.frequency(time, VDD * (np.sin(2 * np.pi * 100e6 * time) > 0), VDD / 2, 10e-9)

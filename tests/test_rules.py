@@ -150,3 +150,57 @@ def test_icp_ratio_step():
         rules.icp_for_ratio_step(0, 12, 14)
     with pytest.raises(rules.RuleError):
         rules.icp_for_ratio_step(20, 12, 13)
+
+
+# ------------------------------------------------------------------------------
+# Band held on a ratio write
+# ------------------------------------------------------------------------------
+
+def _stored(low, high, n):
+    return rules.count(low, n), rules.count(high, n)
+
+
+def test_ratio_walk_leaves_band_at_window_edge():
+    # counts from CHECK at N = 8 of a band spanning 480 to 800 MHz
+    stored = _stored(480e6, 800e6, 8)
+    assert stored == (983, 1638)
+    walk = [rules.hold_band_on_ratio_step(stored, 8, n) for n in (10, 12, 14)]
+    assert walk == [rules.HOLD, rules.HOLD, rules.SEARCH]
+
+
+def test_ratio_step_inside_window_holds():
+    stored = _stored(690e6, 980e6, 12)
+    assert rules.hold_band_on_ratio_step(stored, 12, 14) == rules.HOLD
+
+
+@pytest.mark.parametrize("high, decision", [(875e6 / 0.97, rules.HOLD),
+                                            (875e6 / 0.99, rules.SEARCH)])
+def test_ratio_step_needs_two_percent_at_top(high, decision):
+    assert rules.hold_band_on_ratio_step(_stored(700e6, high, 12), 12, 14) == decision
+
+
+def test_ratio_step_up_and_down_differ():
+    # 750 MHz lies under the bottom margin of this band, 875 MHz well inside
+    stored = _stored(745e6, 1000e6, 12)
+    assert rules.hold_band_on_ratio_step(stored, 12, 14) == rules.HOLD
+    stored = _stored(745e6, 1000e6, 14)
+    assert rules.hold_band_on_ratio_step(stored, 14, 12) == rules.SEARCH
+
+    # and here 1 GHz lies over the top margin, 750 MHz inside
+    stored = _stored(600e6, 880e6, 14)
+    assert rules.hold_band_on_ratio_step(stored, 14, 12) == rules.HOLD
+    assert rules.hold_band_on_ratio_step(stored, 14, 16) == rules.SEARCH
+
+
+@pytest.mark.parametrize("stored", [(1638, 983), (1000, 1000), (0, 1200), (-5, 1200),
+                                    (983.5, 1638), (983,), (983, 1200, 1638), None, "9831638",
+                                    (True, 1638)])
+def test_ratio_step_garbled_counts_fail(stored):
+    with pytest.raises(rules.RuleError):
+        rules.hold_band_on_ratio_step(stored, 12, 14)
+
+
+@pytest.mark.parametrize("n_old, n_new", [(12, 13), (6, 8), (12.0, 14), (12, None)])
+def test_ratio_step_bad_ratio_fails(n_old, n_new):
+    with pytest.raises(rules.RuleError):
+        rules.hold_band_on_ratio_step((983, 1638), n_old, n_new)

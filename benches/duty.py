@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# duty.py    trim search on the duty detector with the ring at 1 GHz
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice                                  # noqa: E402
+from model import measure, trim_search                     # noqa: E402
+
+TARGET      = 1.0e9        # Hz
+TMAX        = 20e-12       # 50 steps a cycle at 1 GHz
+LEVEL_MID   = 1.075        # V at vdd = 1.8 V, scaled with vdd
+WINDOW      = (0.90, 1.25) # V, control window
+GAIN        = 2.5          # Kvco over f near 1 V, per volt
+VCTRL_TRIES = 3            # secant steps on vctrl
+FREQ_TOL    = 0.005        # relative
+FREQ_START  = 15e-9        # ring settles before counting
+FREQ_STOP   = 40e-9
+
+# detector timing, clock edges at CLOCK_DELAY + k / FCLK
+FCLK        = 62.5e6
+CLOCK_DELAY = 2e-9
+ENABLE_EDGE = 1            # enable rises half a cycle before this edge
+SETTLE      = 32           # clocks of settling per code
+SWAP_WAIT   = 1            # clocks from the swap to its read
+DUTY_WINDOW = 100e-9       # end of each run over which duty is measured
+MIN_CYCLES  = 10
+SPREAD      = 0.25       # largest departure of one period from the median
+WAVES       = ("time", "v(p1)", "v(vreg)", "v(duty_out)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle
+# ------------------------------------------------------------------------------
+
+def duty_cycle(time, values, level, cycles=None):
+    """Percentage of each whole period spent above level, over the last cycles periods."""
+    rises = measure.crossings(time, values, level, "rise")
+    falls = measure.crossings(time, values, level, "fall")
+    if rises.size < MIN_CYCLES + 1:
+        raise BenchError(f"{rises.size} rising edges, at least {MIN_CYCLES + 1} needed for a duty cycle")
+    if cycles is not None:
+        if rises.size < cycles + 1:
+            raise BenchError(f"{rises.size} rising edges, {cycles + 1} needed")
+        rises = rises[-(cycles + 1):]
+
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > SPREAD):
+        raise BenchError(f"periods from {periods.min():.4g} to {periods.max():.4g} s, the waveform is not a steady clock")
+
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} falling edges between rising edges at {start:.4g} and {stop:.4g} s")
+        high += inside[0] - start
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def frequency(time, values, level, start):
+    rises = measure.crossings(time, values, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < MIN_CYCLES + 1:
+        raise BenchError(f"{rises.size} rising edges after {start:.3g} s, at least {MIN_CYCLES + 1} needed")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def level_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise BenchError(f"no simulated point at {moment:.4g} s")
+    return float(np.interp(moment, time, values))
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def clock_edge(index):
+    return CLOCK_DELAY + index / FCLK
+
+
+def deck(corner, band, code, vctrl, stop, detector):
+    """Bias, regulator, ring, level_restore and detector, with the controller's inputs."""
+    vdd = corner["vdd"]
+    period = 1 / FCLK
+    codes = [(f"band{index}", bit) for index, bit in enumerate(bits(band, 3))]
+    codes += [(f"trim{index}", bit) for index, bit in enumerate(bits(code, 4))]
+    lines = [spice.kit_cell("sky130_fd_sc_hd__inv_2"), "",
+             f"Vdd        vdd      0  {vdd}",
+             f"Venable    enable   0  {vdd}",
+             "Vlevel0    level0   0  0",
+             "Vlevel1    level1   0  0",
+             "Vreset     reset    0  0",
+             f"Vctrl      vctrl    0  {vctrl:.5f}"]
+    lines += [f"V{name:<9} {name:<8} 0  {vdd * bit:g}" for name, bit in codes]
+
+    # controller outputs through kit inverters
+    if detector:
+        enable_at = clock_edge(ENABLE_EDGE) - period / 2
+        swap_at = clock_edge(ENABLE_EDGE + SETTLE) + period / 2
+        sources = {
+            "duty_clk":    f"pulse(0 {vdd} {CLOCK_DELAY - 0.1e-9:.4g} 200p 200p {period / 2 - 0.2e-9:.4g} {period:.4g})",
+            "duty_enable": f"pwl(0 0 {enable_at:.4g} 0 {enable_at + 0.2e-9:.4g} {vdd})",
+            "swap":        f"pwl(0 0 {swap_at:.4g} 0 {swap_at + 0.2e-9:.4g} {vdd})",
+        }
+    else:
+        sources = {"duty_clk": "dc 0", "duty_enable": "dc 0", "swap": "dc 0"}
+    for name, wave in sources.items():
+        lines += [f"V{name}  {name}_source 0  {wave}",
+                  f"R{name}  {name}_source {name}_a 200",
+                  f"X{name}1 {name}_a 0 0 vdd vdd {name}_b  sky130_fd_sc_hd__inv_2",
+                  f"X{name}2 {name}_b 0 0 vdd vdd {name}  sky130_fd_sc_hd__inv_2"]
+
+    lines += [
+        "",
+        "Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias",
+        "Xregulator vctrl vreg enable vbn vdd 0  regulator",
+        "Xring      vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring",
+        "Xrestore   p1 clk_out vreg vdd 0  level_restore",
+        "Xhalf      clk_out reset half half_b vdd 0  divide_by_two",
+        "Xdetector  p1 vreg duty_clk swap duty_enable duty_out vbp vdd 0  duty_detector",
+        "Xreader    duty_out 0 0 vdd vdd duty_out_b  sky130_fd_sc_hd__inv_2",
+        "XMpump     iref iref vdd vdd sky130_fd_pr__pfet_01v8  W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6",
+        "",
+        # A 100 ps pull on p1 starts the ring from its balanced operating point,
+        # which leaves every averaging node and dummy near vreg/2 as in operation.
+        "Ikick      p1 0  pulse(0 100u 0 20p 20p 100p 1)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        "save v(p1) v(vreg) v(duty_out)",
+        f"tran 10p {stop:.5g} 0 {TMAX:g}",
+        "wrdata waves.dat v(p1) v(vreg) v(duty_out)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(corner, name, band, code, vctrl, stop, detector):
+    waves = corner["dir"] / "waves.dat"
+    if waves.exists():
+        waves.unlink()
+    spice.run(corner, name, deck(corner, band, code, vctrl, stop, detector))
+    return read_waves(waves)
+
+
+def read_waves(path):
+    """time, p1, vreg and duty_out from a wrdata file."""
+    try:
+        data = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise BenchError(f"waveform unreadable: {error}") from None
+    missing = [key for key in WAVES if key not in data]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    return [data[key] for key in WAVES]
+
+
+# ------------------------------------------------------------------------------
+# Operating point for 1 GHz
+# ------------------------------------------------------------------------------
+
+def ring_frequency(corner, band, vctrl):
+    time, p1, vreg, _ = simulate(corner, f"freq_b{band}_{vctrl:.4f}", band, trim_search.RESET_CODE,
+                                 vctrl, FREQ_STOP, detector=False)
+    late = time >= FREQ_START
+    return frequency(time, p1, float(np.mean(vreg[late])) / 2, FREQ_START)
+
+
+def tune(corner):
+    """Band nearest 1 GHz at the middle level, then vctrl by secant steps."""
+    middle = LEVEL_MID * corner["vdd"] / 1.8
+
+    # bisect for the band pair around 1 GHz, band 0 being the fastest
+    seen = {}
+    faster, slower = -1, 8
+    while slower - faster > 1:
+        band = (faster + slower) // 2
+        seen[band] = ring_frequency(corner, band, middle)
+        if seen[band] > TARGET:
+            faster = band
+        else:
+            slower = band
+    band = min(seen, key=lambda key: abs(np.log(seen[key] / TARGET)))
+
+    points = [(middle, seen[band])]
+    vctrl = middle
+    for _ in range(VCTRL_TRIES):
+        if abs(points[-1][1] / TARGET - 1) <= FREQ_TOL:
+            break
+        if len(points) == 1:
+            vctrl = middle + (TARGET - points[0][1]) / (GAIN * points[0][1])
+        else:
+            (v0, f0), (v1, f1) = points[-2:]
+            if f1 == f0:
+                break
+            vctrl = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        vctrl = min(max(vctrl, WINDOW[0]), WINDOW[1])
+        points.append((vctrl, ring_frequency(corner, band, vctrl)))
+    vctrl, found = min(points, key=lambda point: abs(point[1] / TARGET - 1))
+    return band, vctrl, found
+
+
+# ------------------------------------------------------------------------------
+# Detector readings
+# ------------------------------------------------------------------------------
+
+def read_code(corner, band, vctrl, code, waves):
+    """Raw decisions with swap low and high after 32 clocks of settling."""
+    low_edge = ENABLE_EDGE + SETTLE
+    high_edge = low_edge + SWAP_WAIT
+    stop = clock_edge(high_edge + 1)
+    time, p1, vreg, out = simulate(corner, f"trim{code:02d}", band, code, vctrl, stop, detector=True)
+    waves[code] = (time, p1, vreg)
+
+    half = corner["vdd"] / 2
+    low = level_at(time, out, clock_edge(low_edge + 1) - 1e-9) > half
+    high = level_at(time, out, clock_edge(high_edge + 1) - 1e-9) > half
+    print(f"code {code:2d}: decisions {int(low)} {int(high)}, duty of p1 "
+          f"{code_duty(time, p1, vreg):.2f} %", file=sys.stderr)
+    return int(low), int(high)
+
+
+def code_duty(time, p1, vreg):
+    late = time >= time[-1] - DUTY_WINDOW
+    return duty_cycle(time[late], p1[late], float(np.mean(vreg[late])) / 2)
+
+
+def main():
+    try:
+        corner = spice.environment()
+        band, vctrl, found = tune(corner)
+        print(f"band {band}, vctrl {vctrl:.4f} V, {found / 1e6:.1f} MHz at the reset code", file=sys.stderr)
+
+        waves = {}
+        result, order = trim_search.search_detector(
+            lambda code: read_code(corner, band, vctrl, code, waves))
+        print(f"codes read in order: {order}", file=sys.stderr)
+        if result.code not in waves:
+            read_code(corner, band, vctrl, result.code, waves)
+        time, p1, vreg = waves[result.code]
+        duty = code_duty(time, p1, vreg)
+        late = time >= time[-1] - DUTY_WINDOW
+        ring = frequency(time[late], p1[late], float(np.mean(vreg[late])) / 2, time[late][0])
+    except (spice.SimulationError, measure.MeasureError, trim_search.TrimError, BenchError) as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"error_pct = {abs(duty - 50):.4f}")
+    print(f"duty_pct = {duty:.4f}")
+    print(f"trim_code = {result.code}")
+    print(f"trim_fail = {int(result.trim_fail)}")
+    for swap, name in zip(trim_search.SWAP_STATES, ("crossing_swap_low", "crossing_swap_high")):
+        if result.crossings[swap] is not None:
+            print(f"{name} = {result.crossings[swap]}")
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"ring_mhz = {ring / 1e6:.2f}")
+    print(f"codes_read = {len(order)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

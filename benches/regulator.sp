@@ -1,0 +1,137 @@
+* umaring regulator bench
+* ==============================================================================
+* regulator.sp    regulator and bias, loop and supply figures
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------
+
+Vdd      vdd      0        dc {vdd}  ac 0
+Vreg_in  vdd      vdd_reg  0
+Venable  enable   0        {vdd}
+Vlevel0  level0   0        0
+Vlevel1  level1   0        {vdd}
+Vctrl    vctrl    0        dc 1.075  ac 1
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+
+Xbias    enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xdut     vctrl vreg enable vbn vdd_reg 0  regulator
+
+* pump input device
+XMpump   iref     iref     vdd      vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------------------
+* Ring stand-in
+* ------------------------------------------------------------------------------
+
+* The ring cannot be linearised, so a diode-connected NMOS stands in for it
+* with the ring's supply capacitance beside it. It draws at least 1.6 mA at
+* 1.25 V at every corner and less than the ring near 0.90 V, so the top of the
+* window checks headroom and the bottom checks phase margin.
+Vload    vreg     vload    0
+XMload   vload    vload    0        0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
+XCring   vload    0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
+
+* ------------------------------------------------------------------------------
+* Start-up copy
+* ------------------------------------------------------------------------------
+
+* A second bias and regulator on a supply that ramps up in 1 us, with enable
+* tied to it, checks that the beta multiplier starts.
+Vramp    vdd_ramp 0        pwl(0 0 1u {vdd})
+Xbias_r  vdd_ramp 0 vdd_ramp iref_r vbn_r vbp_r vpreset_r vdd_ramp 0  bias
+Xdut_r   vctrl vreg_r vdd_ramp vbn_r vdd_ramp 0  regulator
+XMpump_r iref_r   iref_r   vdd_ramp vdd_ramp  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMload_r vreg_r   vreg_r   0        0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
+XCring_r vreg_r   0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
+
+.control
+set num_threads=1
+set bw_worst   = 1e12
+set pm_worst   = 360
+set psrr_worst = 1e3
+set off_worst  = 0
+
+* ------------------------------------------------------------------------------
+* Sweep over the control window
+* ------------------------------------------------------------------------------
+
+foreach level 0.90 1.075 1.25
+  alter vctrl dc = $level
+
+* static offset and load
+  op
+  let offset = 1e3*(v(vreg) - v(vctrl))
+  let iload = 1e3*i(vload)
+  echo "offset_mv_at_$level = $&offset"
+  echo "iload_ma_at_$level = $&iload"
+  if abs(offset) > abs($off_worst)
+    set off_worst = "$&offset"
+  end
+  if $level = 1.075
+    let iq = 1e6*(i(vreg_in) - i(vload))
+    echo "iq_ua = $&iq"
+  end
+
+* The input is applied straight to vctrl and vreg is the fed-back input, so
+* the loop gain follows from the closed-loop response as T/(1 - T).
+  alter @vctrl[acmag] = 1
+  alter @vdd[acmag] = 0
+  ac dec 40 1e3 3e9
+  let response = v(vreg)/v(vctrl)
+  let loop = response/(1 - response)
+  let loop_mag = mag(loop)
+  let loop_phase = 180 + 180/pi*cph(loop)
+  meas ac bw when vdb(vreg) = -3
+  meas ac fc when loop_mag = 1
+  meas ac pm find loop_phase at = fc
+  let bw_mhz = bw/1e6
+  echo "bw_mhz_at_$level = $&bw_mhz"
+  echo "pm_deg_at_$level = $&pm"
+  if bw_mhz < $bw_worst
+    set bw_worst = "$&bw_mhz"
+  end
+  if pm < $pm_worst
+    set pm_worst = "$&pm"
+  end
+
+* supply rejection at 10 Hz
+  alter @vctrl[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac dec 1 10 100
+  let rejection = -vdb(vreg)
+  meas ac psrr find rejection at = 10
+  echo "psrr_db_at_$level = $&psrr"
+  if psrr < $psrr_worst
+    set psrr_worst = "$&psrr"
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Start-up from a supply ramp
+* ------------------------------------------------------------------------------
+
+alter vctrl dc = 1.075
+tran 2n 4u
+meas tran start when v(vreg_r) = 1.065 rise = 1
+meas tran settled find v(vreg_r) at = 4u
+let start_us = start/1e-6
+let start_error = 1e3*(settled - 1.075)
+echo "start_us = $&start_us"
+echo "start_error_mv = $&start_error"
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+echo "bw_mhz = $bw_worst"
+echo "pm_deg = $pm_worst"
+echo "psrr_db = $psrr_worst"
+echo "offset_mv = $off_worst"
+.endc
+
+.end

@@ -1,0 +1,207 @@
+# ==============================================================================
+# corner.py    loop bandwidth and phase margin at one corner
+# ==============================================================================
+
+import math
+import numbers
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import loop, rules
+
+BANDS       = 8
+ACCEPTED    = "accepted"
+HELD        = "held"
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parts:
+    """Block figures measured at one corner."""
+    levels:  tuple          # V, vpreset at levels 0, 1 and 2
+    curves:  np.ndarray     # Hz, clk_out frequency, one row a band, one column a level
+    i_unit:  float          # A, pump unit current
+    r:       float          # ohm
+    c1:      float          # F
+    c2:      float          # F
+    f_reg:   float          # Hz, regulator pole
+    fref:    float = rules.FREF
+
+    def __post_init__(self):
+        levels = _finite(self.levels, "levels")
+        if levels.shape != (3,) or not np.all(np.diff(levels) > 0):
+            raise CornerError(f"levels must be three rising voltages, not {self.levels!r}")
+        curves = _finite(self.curves, "tuning table")
+        if curves.shape != (BANDS, 3) or np.any(curves <= 0):
+            raise CornerError(f"tuning table must hold {BANDS} bands of three positive "
+                              f"frequencies, not shape {curves.shape}")
+        for name in ("i_unit", "r", "c1", "c2", "f_reg", "fref"):
+            value = getattr(self, name)
+            if (isinstance(value, bool) or not isinstance(value, numbers.Real)
+                    or not math.isfinite(value) or value <= 0):
+                raise CornerError(f"{name} must be finite and positive, not {value!r}")
+        object.__setattr__(self, "levels", tuple(float(v) for v in levels))
+        object.__setattr__(self, "curves", curves)
+
+
+@dataclass(frozen=True)
+class Case:
+    n:         int
+    kind:      str         # ACCEPTED, or HELD from N - 2
+    band:      int
+    cal_fail:  bool
+    icp:       int
+    vlock:     float       # V
+    kvco:      float       # Hz/V at the lock point
+    fc:        float       # Hz
+    pm:        float       # degrees
+    bw:        float       # Hz
+
+
+def _finite(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise CornerError(f"{name} is not numeric: {values!r}") from None
+    if not np.all(np.isfinite(array)):
+        raise CornerError(f"{name} holds NaN or infinite values")
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Lock point on a measured curve
+# ------------------------------------------------------------------------------
+
+def lock_point(levels, frequencies, target):
+    """vctrl and Kvco (Hz/V) at target, from a quadratic in log frequency."""
+    levels = _finite(levels, "levels")
+    frequencies = _finite(frequencies, "frequencies")
+    if levels.shape != (3,) or frequencies.shape != (3,) or np.any(frequencies <= 0):
+        raise CornerError("a lock point needs three levels and three positive frequencies")
+    fit = np.polyfit(levels, np.log(frequencies), 2)
+
+    shifted = fit.copy()
+    shifted[-1] -= math.log(target)
+    reach = (levels[0] - 0.2, levels[2] + 0.2)
+    roots = [root.real for root in np.roots(shifted)
+             if abs(root.imag) < 1e-9 and reach[0] < root.real < reach[1]
+             and np.polyval(np.polyder(fit), root.real) > 0]
+    if not roots:
+        raise CornerError(f"no vctrl within 0.2 V of the levels gives {target / 1e6:.1f} MHz "
+                          f"on the curve {frequencies / 1e6} MHz")
+    vlock = min(roots, key=lambda root: abs(root - levels[1]))
+    return vlock, target * np.polyval(np.polyder(fit), vlock)
+
+
+# ------------------------------------------------------------------------------
+# Cases over every ratio
+# ------------------------------------------------------------------------------
+
+def counts(parts, n):
+    return [[rules.count(f, n, parts.fref) for f in band] for band in parts.curves]
+
+
+def gain_code(parts, band, n):
+    """icp from the gain count of a band at ratio N."""
+    table = counts(parts, n)
+    return rules.icp_from_gain(table[band][2] - table[band][0])
+
+
+def evaluate(parts, n, kind, band, cal_fail, icp):
+    vlock, kvco = lock_point(parts.levels, parts.curves[band], n * parts.fref)
+    equations = loop.Loop(fref=parts.fref, r=parts.r, c1=parts.c1, c2=parts.c2,
+                          icp=icp * parts.i_unit, kvco=kvco, n=n, f_reg=parts.f_reg)
+    fc, margin = loop.crossover(equations)
+    return Case(n, kind, band, cal_fail, icp, vlock, kvco, fc, margin,
+                loop.loop_bandwidth(equations))
+
+
+def cases(parts, ratios=rules.RATIOS):
+    """The band chosen at every N, and the band held from N - 2 with icp scaled.
+
+    A band kept after cal_fail at N - 2 is held only where the controller's
+    ratio-step rule holds it. An accepted band always passes that rule.
+    """
+    found = []
+    choices = {}
+    for n in ratios:
+        table = counts(parts, n)
+        choice = rules.choose_band_from_counts(table, n, parts.fref)
+        icp = gain_code(parts, choice.band, n)
+        choices[n] = (choice, icp, (table[choice.band][0], table[choice.band][2]))
+        found.append(evaluate(parts, n, ACCEPTED, choice.band, choice.cal_fail, icp))
+
+        if n - 2 in choices:
+            earlier, earlier_icp, stored = choices[n - 2]
+            if rules.hold_band_on_ratio_step(stored, n - 2, n) == rules.HOLD:
+                held = rules.icp_for_ratio_step(earlier_icp, n - 2, n)
+                found.append(evaluate(parts, n, HELD, earlier.band, earlier.cal_fail, held))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Worst cases
+# ------------------------------------------------------------------------------
+
+def worst(found):
+    """Least and largest bandwidth and least phase margin, each with its case.
+
+    Ties go to the earlier case.
+    """
+    found = list(found)
+    if not found:
+        raise CornerError("no loop cases to judge")
+    for case in found:
+        if not isinstance(case, Case):
+            raise CornerError(f"not a loop case: {case!r}")
+        if not all(math.isfinite(value) for value in (case.bw, case.pm)):
+            raise CornerError(f"N = {case.n} {case.kind} has no finite bandwidth or margin")
+    order = range(len(found))
+    return {
+        "bw_min": found[min(order, key=lambda k: (found[k].bw, k))],
+        "bw_max": found[min(order, key=lambda k: (-found[k].bw, k))],
+        "pm_min": found[min(order, key=lambda k: (found[k].pm, k))],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Regulator response
+# ------------------------------------------------------------------------------
+
+def regulator_pole(frequency, response, probe=2e6):
+    """One-pole equivalent of vreg/vctrl and its -3 dB frequency (both Hz).
+
+    The equivalent pole gives the measured phase lag at probe, near the loop
+    crossover, which is where the loop's phase margin feels the regulator.
+    """
+    frequency = _finite(frequency, "frequency")
+    try:
+        response = np.asarray(response, dtype=complex)
+    except (TypeError, ValueError):
+        raise CornerError("response is not numeric") from None
+    if (frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3
+            or not np.all(np.isfinite(response))):
+        raise CornerError("frequency and response must be matching records of three points or more")
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise CornerError("frequency must be positive and rising")
+    if not frequency[0] <= probe <= frequency[-1]:
+        raise CornerError(f"probe {probe:g} Hz lies outside the sweep")
+
+    logs = np.log(frequency)
+    lag = -np.interp(math.log(probe), logs, np.unwrap(np.angle(response)))
+    if not 0 < lag < math.pi / 2:
+        raise CornerError(f"vreg/vctrl has {math.degrees(-lag):.2f} degrees at {probe:g} Hz, "
+                          "which no single pole gives")
+
+    magnitude = np.abs(response) / abs(response[0])
+    below = np.flatnonzero(magnitude < math.sqrt(0.5))
+    if below.size == 0:
+        raise CornerError("vreg/vctrl never falls 3 dB within the sweep")
+    k = below[0]
+    share = (magnitude[k - 1] - math.sqrt(0.5)) / (magnitude[k - 1] - magnitude[k])
+    corner_frequency = math.exp(logs[k - 1] + share * (logs[k] - logs[k - 1]))
+    return probe / math.tan(lag), corner_frequency

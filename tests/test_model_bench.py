@@ -1,0 +1,359 @@
+# ==============================================================================
+# test_model_bench.py    tests of the corner model and relock measurement
+# ==============================================================================
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import corner, loop, measure, relock, rules
+
+CASES  = os.path.join(os.path.dirname(__file__), "cases")
+LEVELS = (0.95, 1.075, 1.20)
+FREF   = 62.5e6
+
+
+def _curves(f0=1e9, kappa=2.5, step=1.12):
+    return np.array([[f0 * math.exp(kappa * (v - LEVELS[1])) / step ** band for v in LEVELS]
+                     for band in range(corner.BANDS)])
+
+
+def _parts(**changes):
+    values = dict(levels=LEVELS, curves=_curves(), i_unit=0.625e-6, r=8e3, c1=85e-12,
+                  c2=2.1e-12, f_reg=50e6)
+    values.update(changes)
+    return corner.Parts(**values)
+
+
+def _case(n, bw, pm, kind=corner.ACCEPTED):
+    return corner.Case(n, kind, 0, False, 12, 1.0, 2e9, 1.5e6, pm, bw)
+
+
+# ------------------------------------------------------------------------------
+# Lock point and cases
+# ------------------------------------------------------------------------------
+
+def test_lock_point_on_exponential_curve():
+    frequencies = [1e9 * math.exp(2.5 * (v - 1.075)) for v in LEVELS]
+    vlock, kvco = corner.lock_point(LEVELS, frequencies, 875e6)
+    assert vlock == pytest.approx(1.075 + math.log(0.875) / 2.5, abs=1e-9)
+    assert kvco == pytest.approx(2.5 * 875e6, rel=1e-6)
+
+
+def test_lock_point_follows_curvature():
+    # log frequency is 0.8 v^2 + 1.5 v + 20, so Kvco = f (1.6 v + 1.5)
+    frequencies = [math.exp(0.8 * v * v + 1.5 * v + 20) for v in LEVELS]
+    target = math.exp(0.8 * 1.1 ** 2 + 1.5 * 1.1 + 20)
+    vlock, kvco = corner.lock_point(LEVELS, frequencies, target)
+    assert vlock == pytest.approx(1.1, abs=1e-9)
+    assert kvco == pytest.approx(target * (1.6 * 1.1 + 1.5), rel=1e-6)
+
+
+def test_lock_point_out_of_reach_fails():
+    with pytest.raises(corner.CornerError):
+        corner.lock_point(LEVELS, [500e6, 550e6, 600e6], 1.5e9)
+
+
+def test_cases_use_controller_codes():
+    parts = _parts()
+    found = corner.cases(parts)
+    assert [(case.n, case.kind) for case in found] == [
+        (8, "accepted"), (10, "accepted"), (10, "held"), (12, "accepted"), (12, "held"),
+        (14, "accepted"), (14, "held"), (16, "accepted"), (16, "held")]
+
+    accepted = {case.n: case for case in found if case.kind == corner.ACCEPTED}
+    held = {case.n: case for case in found if case.kind == corner.HELD}
+    for n in rules.RATIOS:
+        choice = rules.choose_band_from_counts(corner.counts(parts, n), n)
+        assert accepted[n].band == choice.band
+        assert accepted[n].icp == corner.gain_code(parts, choice.band, n)
+    for n in (10, 12, 14, 16):
+        assert held[n].band == accepted[n - 2].band
+        assert held[n].icp == rules.icp_for_ratio_step(accepted[n - 2].icp, n - 2, n)
+
+    # N = 16, band 0 sits exactly on the nominal curve
+    case = accepted[16]
+    assert (case.band, case.icp) == (0, 12)
+    assert case.vlock == pytest.approx(1.075, abs=1e-9)
+    assert case.kvco == pytest.approx(2.5e9, rel=1e-6)
+    equations = loop.Loop(icp=12 * 0.625e-6, kvco=2.5e9, n=16)
+    assert case.bw == pytest.approx(loop.loop_bandwidth(equations), rel=1e-9)
+    assert case.pm == pytest.approx(loop.crossover(equations)[1], rel=1e-9)
+
+
+def test_held_band_raises_the_gain():
+    found = corner.cases(_parts())
+    for n in (10, 12, 14, 16):
+        accepted, held = [case for case in found if case.n == n]
+        assert held.vlock > accepted.vlock
+
+
+def test_band_kept_after_cal_fail_is_held_only_by_the_rule():
+    # the slowest band misses 500 MHz, so N = 8 keeps band 7 with cal_fail
+    parts = _parts(curves=_curves(f0=1.6e9))
+    found = corner.cases(parts)
+    first = found[0]
+    assert (first.n, first.band, first.cal_fail) == (8, 7, True)
+    stored = tuple(corner.counts(parts, 8)[7][level] for level in (0, 2))
+    decision = rules.hold_band_on_ratio_step(stored, 8, 10)
+    held = [case for case in found if case.n == 10 and case.kind == corner.HELD]
+    assert decision == rules.HOLD and held and held[0].band == 7 and held[0].cal_fail
+
+    parts = _parts(curves=_curves(f0=1.9e9))
+    found = corner.cases(parts)
+    assert found[0].cal_fail and found[0].band == 7
+    stored = tuple(corner.counts(parts, 8)[7][level] for level in (0, 2))
+    assert rules.hold_band_on_ratio_step(stored, 8, 10) == rules.SEARCH
+    assert not [case for case in found if case.n == 10 and case.kind == corner.HELD]
+
+
+@pytest.mark.parametrize("changes", [
+    {"levels": (0.95, 1.20, 1.075)},
+    {"levels": (0.95, 1.075)},
+    {"curves": _curves()[:7]},
+    {"curves": np.where(_curves() > 1.2e9, np.nan, _curves())},
+    {"curves": -_curves()},
+    {"i_unit": 0.0},
+    {"r": float("inf")},
+    {"f_reg": "50 MHz"},
+    {"c1": True},
+])
+def test_garbled_parts_fail(changes):
+    with pytest.raises(corner.CornerError):
+        _parts(**changes)
+
+
+# ------------------------------------------------------------------------------
+# Worst cases
+# ------------------------------------------------------------------------------
+
+def test_worst_picks_each_extreme_in_both_orders():
+    low = _case(8, 1.6e6, 66.0)
+    high = _case(10, 3.2e6, 61.0, corner.HELD)
+    middle = _case(16, 2.4e6, 64.0)
+    for order in ([low, middle, high], [high, middle, low]):
+        worst = corner.worst(order)
+        assert worst["bw_min"] is low
+        assert worst["bw_max"] is high
+        assert worst["pm_min"] is high
+
+    # the least margin need not sit with the widest loop
+    narrow = _case(12, 1.55e6, 55.0)
+    for order in ([narrow, high], [high, narrow]):
+        worst = corner.worst(order)
+        assert worst["pm_min"] is narrow and worst["bw_min"] is narrow
+        assert worst["bw_max"] is high
+
+
+@pytest.mark.parametrize("found", [[], [None], [_case(8, float("nan"), 60.0)], ["bw"]])
+def test_worst_of_garbled_cases_fails(found):
+    with pytest.raises(corner.CornerError):
+        corner.worst(found)
+
+
+# ------------------------------------------------------------------------------
+# Regulator pole
+# ------------------------------------------------------------------------------
+
+def test_regulator_pole_known_answers():
+    frequency = np.logspace(5, 9, 161)
+    single = 1 / (1 + 1j * frequency / 60e6)
+    pole, corner_frequency = corner.regulator_pole(frequency, single)
+    assert pole == pytest.approx(60e6, rel=1e-3)
+    assert corner_frequency == pytest.approx(60e6, rel=0.02)
+
+    # two poles at 60 and 300 MHz lag like one near 50 MHz
+    double = single / (1 + 1j * frequency / 300e6)
+    pole, _ = corner.regulator_pole(frequency, double)
+    assert pole == pytest.approx(1 / (1 / 60e6 + 1 / 300e6), rel=0.01)
+
+
+@pytest.mark.parametrize("response", [
+    lambda f: 1 + 1j * f / 60e6,              # a zero, phase lead
+    lambda f: np.ones_like(f, dtype=complex),  # never falls 3 dB
+    lambda f: np.full(f.shape, np.nan),
+])
+def test_regulator_pole_garbled_fails(response):
+    frequency = np.logspace(5, 9, 161)
+    with pytest.raises(corner.CornerError):
+        corner.regulator_pole(frequency, response(frequency))
+
+
+def test_regulator_pole_probe_outside_sweep_fails():
+    frequency = np.logspace(7, 9, 81)
+    with pytest.raises(corner.CornerError):
+        corner.regulator_pole(frequency, 1 / (1 + 1j * frequency / 60e6))
+
+
+# ------------------------------------------------------------------------------
+# Relock time
+# ------------------------------------------------------------------------------
+
+WRITE   = 2e-6
+TAU     = 1e-6
+WINDOW  = 1 / FREF
+
+
+def _record(start, settle_to, excess, tau=TAU, stop=12e-6, spacing=1e-9):
+    """Frequency that jumps at WRITE and settles exponentially."""
+    times = np.arange(0, stop, spacing)
+    after = times >= WRITE
+    frequency = np.full(times.shape, start)
+    frequency[after] = settle_to * (1 + excess * np.exp(-(times[after] - WRITE) / tau))
+    return times, frequency
+
+
+def _expected(excess, tau=TAU):
+    # window mean of an exponential is exp(-t/tau) tau (exp(W/tau) - 1) / W
+    gain = tau * (math.exp(WINDOW / tau) - 1) / WINDOW
+    return tau * math.log(abs(excess) * gain / relock.TOLERANCE)
+
+
+@pytest.mark.parametrize("excess", [0.1, -0.1])
+def test_relock_known_answer_from_either_side(excess):
+    times, frequency = _record(750e6, 875e6, excess)
+    times, average = relock.window_average(times, frequency, WINDOW)
+    found = relock.settle_time(times, average, 875e6, WRITE)
+    assert found == pytest.approx(_expected(excess), rel=2e-3)
+    assert found == pytest.approx(4.613e-6, rel=2e-3)
+
+
+def test_relock_scales_with_time_constant():
+    times, frequency = _record(750e6, 875e6, 0.1, tau=TAU / 2)
+    times, average = relock.window_average(times, frequency, WINDOW)
+    found = relock.settle_time(times, average, 875e6, WRITE)
+    assert found == pytest.approx(_expected(0.1, TAU / 2), rel=2e-3)
+
+
+def test_relock_to_wrong_target_fails():
+    # settles to 12 fref, so 14 fref is never reached
+    times, frequency = _record(875e6, 750e6, 0.1)
+    times, average = relock.window_average(times, frequency, WINDOW)
+    with pytest.raises(measure.MeasureError):
+        relock.settle_time(times, average, 875e6, WRITE)
+
+
+def test_relock_needs_the_step():
+    times = np.arange(0, 12e-6, 1e-9)
+    frequency = np.full(times.shape, 875e6)
+    with pytest.raises(measure.MeasureError):
+        relock.settle_time(times, frequency, 875e6, WRITE)
+
+
+def test_relock_needs_record_after_settling():
+    times, frequency = _record(750e6, 875e6, 0.1, stop=7e-6)
+    times, average = relock.window_average(times, frequency, WINDOW)
+    with pytest.raises(measure.MeasureError):
+        relock.settle_time(times, average, 875e6, WRITE)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0.0, 1e-6, 1e-6, 2e-6], [1.0, 1.0, 1.0, 1.0]),
+    ([0.0, 1e-6, 2e-6], [1.0, float("nan"), 1.0]),
+    ([0.0, 1e-6, 2e-6], [1.0, 1.0]),
+    ([0.0, 1e-6, 2e-6], ["fast", 1.0, 1.0]),
+])
+def test_garbled_record_fails(times, values):
+    with pytest.raises(measure.MeasureError):
+        relock.window_average(times, values, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        relock.settle_time(times, values, 1.0, 0.0)
+
+
+def test_window_average_known_answer():
+    times = np.linspace(0, 1e-6, 1001)
+    times_out, average = relock.window_average(times, 5e8 + 1e14 * times, 0.1e-6)
+    assert times_out[0] == pytest.approx(0.1e-6)
+    assert np.allclose(average, 5e8 + 1e14 * (times_out - 0.05e-6), rtol=1e-9)
+    with pytest.raises(measure.MeasureError):
+        relock.window_average(times, times, 2e-6)
+
+
+def test_regulator_output_lags_a_ramp():
+    times = np.linspace(0, 200e-9, 2001)
+    f_reg = 50e6
+    tau = 1 / (2 * math.pi * f_reg)
+    vreg = relock.regulator_output(times, 1.0 + 1e6 * times, f_reg)
+    # after the start transient a one-pole filter trails a ramp by tau
+    late = times > 20 * tau
+    assert np.allclose(vreg[late], 1.0 + 1e6 * (times[late] - tau), atol=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator fit, counter and simulator files
+# ------------------------------------------------------------------------------
+
+def test_fit_passes_through_both_lock_points():
+    frequencies = [math.exp(0.8 * v * v + 1.5 * v + 17.98) for v in LEVELS]
+    f0, v0, kappa = relock.fit_curve(LEVELS, frequencies, 12, 14)
+    v14, _ = corner.lock_point(LEVELS, frequencies, 14 * FREF)
+    assert (f0, v0) == (pytest.approx(750e6), pytest.approx(corner.lock_point(LEVELS, frequencies, 750e6)[0]))
+    assert f0 * math.exp(kappa * (v14 - v0)) == pytest.approx(875e6, rel=1e-9)
+
+
+def _counter_period(m_old, m_new, write):
+    table = {}
+    for line in relock.counter_states(m_old, m_new).splitlines()[1:]:
+        state, level, bit, _, following = line.split()
+        table[(int(state), int(bit))] = (level, int(following))
+    state, levels = 0, []
+    for steps in range(1, 17):
+        levels.append(table[(state, write)][0])
+        state = table[(state, write)][1]
+        if state == 0:
+            return steps, levels
+    raise AssertionError("the counter never wraps")
+
+
+def test_counter_changes_modulus_with_the_write():
+    assert _counter_period(6, 7, 0) == (6, ["1s"] * 3 + ["0s"] * 3)
+    assert _counter_period(6, 7, 1) == (7, ["1s"] * 3 + ["0s"] * 4)
+    assert _counter_period(7, 6, 0)[0] == 7
+    assert _counter_period(7, 6, 1)[0] == 6
+
+
+def test_relock_record_files_read(tmp_path):
+    step = relock.Step(f0=750e6, v0=1.0, kappa=2.5, icp_old=8e-6, icp_new=9e-6)
+    with pytest.raises(measure.MeasureError):
+        relock.measure_run(step, str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        relock.measure_run(step, os.path.join(CASES, "modelbench_garbled"))
+
+
+def test_relock_deck_carries_step(tmp_path):
+    step = relock.Step(f0=750e6, v0=1.0, kappa=2.5, icp_old=8.125e-6, icp_new=9.375e-6,
+                       header=os.path.join(CASES, "model_broken_header.spice"))
+    deck = open(relock.write_deck(step, str(tmp_path))).read()
+    assert ".param icp_old = 8.125000e-06" in deck and ".param icp_new = 9.375000e-06" in deck
+    assert ".lib" not in deck
+    write = open(tmp_path / "write.txt").read().split()
+    assert float(write[2]) == pytest.approx(step.write_time)
+    # the write falls midway between ref rising edges
+    assert (step.write_time - relock.REF_START) * FREF % 1 == pytest.approx(0.5)
+
+
+# ------------------------------------------------------------------------------
+# Relock set-up of the bench
+# ------------------------------------------------------------------------------
+
+def test_relock_step_from_band_accepted_at_twelve():
+    from benches import model as bench
+
+    parts = _parts()
+    band, icp_old, icp_new, step = bench.relock_step(parts, None)
+    choice = rules.choose_band_from_counts(corner.counts(parts, 12), 12)
+    assert band == choice.band == 3
+    assert icp_old == corner.gain_code(parts, band, 12)
+    assert icp_new == rules.icp_for_ratio_step(icp_old, 12, 14)
+    assert step.icp_new == pytest.approx(icp_new * 0.625e-6)
+    assert (step.f0, step.kappa) == (pytest.approx(750e6), pytest.approx(2.5))
+    assert step.v0 == pytest.approx(1.075 + math.log(0.75 * 1.12 ** 3) / 2.5)
+
+
+def test_relock_step_without_accepted_band_fails():
+    from benches import model as bench
+
+    with pytest.raises(corner.CornerError):
+        bench.relock_step(_parts(curves=_curves(f0=3e9)), None)
