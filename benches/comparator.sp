@@ -3,8 +3,6 @@
 * comparator.sp    duty detector decisions at both input common modes
 * ==============================================================================
 
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------

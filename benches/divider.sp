@@ -17,8 +17,8 @@ Rreg     vreg_in  vreg     20       $ regulator output resistance
 * Ring stand-in
 * ------------------------------------------------------------------------------
 
-* A 0 to vreg trapezoid through 1 kOhm, with the ring node's own capacitance,
-* gives edges of about a fifth of a period.
+* A 0 to vreg trapezoid with edges of 0.15 period drives p1 through 1 kOhm,
+* about the output resistance of a ring stage.
 Vring    ring     0        pulse(0 1.25 0 {0.15*period} {0.15*period} {0.35*period} {period})
 Rring    ring     p1       1k
 Cp1      p1       0        20f      $ ring node with its dummy loads
@@ -54,14 +54,14 @@ Xcounter half     reset    ndiv0 ndiv1 ndiv2 ndiv3 fb vdd 0  counter
 * Loads
 * ------------------------------------------------------------------------------
 
-* fb drives two NAND3 inputs in the PFD, so two kit NAND3 inputs with a little
-* more gate area stand in for it. A kit clock buffer stands in for the tile
-* clock tree on clk_out.
-Xfb1     fb  vdd vdd  0 0 vdd vdd  fb1   sky130_fd_sc_hd__nand3_2
-Xfb2     fb  vdd vdd  0 0 vdd vdd  fb2   sky130_fd_sc_hd__nand3_1
+* fb drives two NAND3 inputs in the PFD (4.2 um of gate), so two kit inverters
+* with 5 um of gate stand in for them. A kit inverter stands in for the first
+* buffer of the tile clock tree on clk_out.
+Xfb1     fb       0 0 vdd vdd  fb1   sky130_fd_sc_hd__inv_2
+Xfb2     fb       0 0 vdd vdd  fb2   sky130_fd_sc_hd__inv_1
+Xtile    clk_out  0 0 vdd vdd  tile  sky130_fd_sc_hd__inv_2
 Cfb1     fb1      0        1f       $ gate output wire
 Cfb2     fb2      0        1f       $ gate output wire
-Xtile    clk_out  0 0 vdd vdd  tile  sky130_fd_sc_hd__clkbuf_4
 Ctile    tile     0        20f      $ clock tree input stand-in
 
 * top-level wire estimates
@@ -79,9 +79,8 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* 1740 periods hold both count windows and both modulus changes
-alterparam period = 666.667p
-reset
+* Each run of 1740 periods holds an M = 8 and an M = 4 count window and both
+* modulus changes. divider.py reads the two files and prints the figures.
 tran 13.33p 1.16e-6 0 13.33p
 wrdata divider_1500mhz.txt v(p1) v(clk_out) v(half) v(fb) v(reset) v(ndiv0) v(ndiv1) v(ndiv2) v(ndiv3)
 

@@ -67,6 +67,17 @@ def duty_cycle(time, values, level, cycles=None):
     return 100.0 * high / (rises[-1] - rises[0])
 
 
+def mean_share(time, values, top):
+    """Mean of a waveform over its whole periods, in percent of top."""
+    rises = measure.crossings(time, values, top / 2, "rise")
+    if rises.size < MIN_CYCLES + 1:
+        raise BenchError(f"{rises.size} rising edges, at least {MIN_CYCLES + 1} needed for a mean")
+    inside = (time > rises[0]) & (time < rises[-1])
+    points = np.concatenate(([rises[0]], time[inside], [rises[-1]]))
+    levels = np.concatenate(([top / 2], values[inside], [top / 2]))
+    return 100.0 * float(np.trapezoid(levels, points)) / (rises[-1] - rises[0]) / top
+
+
 def frequency(time, values, level, start):
     rises = measure.crossings(time, values, level, "rise")
     rises = rises[rises >= start]
@@ -108,22 +119,21 @@ def deck(corner, band, code, vctrl, stop, detector):
              f"Vctrl      vctrl    0  {vctrl:.5f}"]
     lines += [f"V{name:<9} {name:<8} 0  {vdd * bit:g}" for name, bit in codes]
 
-    # controller outputs through kit inverters
+    # controller outputs, each through one kit inverter from an inverted source
     if detector:
         enable_at = clock_edge(ENABLE_EDGE) - period / 2
         swap_at = clock_edge(ENABLE_EDGE + SETTLE) + period / 2
         sources = {
-            "duty_clk":    f"pulse(0 {vdd} {CLOCK_DELAY - 0.1e-9:.4g} 200p 200p {period / 2 - 0.2e-9:.4g} {period:.4g})",
-            "duty_enable": f"pwl(0 0 {enable_at:.4g} 0 {enable_at + 0.2e-9:.4g} {vdd})",
-            "swap":        f"pwl(0 0 {swap_at:.4g} 0 {swap_at + 0.2e-9:.4g} {vdd})",
+            "duty_clk":    f"pulse({vdd} 0 {CLOCK_DELAY - 0.1e-9:.4g} 200p 200p {period / 2 - 0.2e-9:.4g} {period:.4g})",
+            "duty_enable": f"pwl(0 {vdd} {enable_at:.4g} {vdd} {enable_at + 0.2e-9:.4g} 0)",
+            "swap":        f"pwl(0 {vdd} {swap_at:.4g} {vdd} {swap_at + 0.2e-9:.4g} 0)",
         }
     else:
-        sources = {"duty_clk": "dc 0", "duty_enable": "dc 0", "swap": "dc 0"}
+        sources = {"duty_clk": f"dc {vdd}", "duty_enable": f"dc {vdd}", "swap": f"dc {vdd}"}
     for name, wave in sources.items():
         lines += [f"V{name}  {name}_source 0  {wave}",
-                  f"R{name}  {name}_source {name}_a 200",
-                  f"X{name}1 {name}_a 0 0 vdd vdd {name}_b  sky130_fd_sc_hd__inv_2",
-                  f"X{name}2 {name}_b 0 0 vdd vdd {name}  sky130_fd_sc_hd__inv_2"]
+                  f"R{name}  {name}_source {name}_b 200",
+                  f"X{name}  {name}_b 0 0 vdd vdd {name}  sky130_fd_sc_hd__inv_2"]
 
     lines += [
         "",
@@ -134,6 +144,7 @@ def deck(corner, band, code, vctrl, stop, detector):
         "Xhalf      clk_out reset half half_b vdd 0  divide_by_two",
         "Xdetector  p1 vreg duty_clk swap duty_enable duty_out vbp vdd 0  duty_detector",
         "Xreader    duty_out 0 0 vdd vdd duty_out_b  sky130_fd_sc_hd__inv_2",
+        "* the pump's diode-connected iref input",
         "XMpump     iref iref vdd vdd sky130_fd_pr__pfet_01v8  W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6",
         "",
         # A 100 ps pull on p1 starts the ring from its balanced operating point,
@@ -221,19 +232,29 @@ def tune(corner):
 # Detector readings
 # ------------------------------------------------------------------------------
 
-def read_code(corner, band, vctrl, code, waves):
-    """Raw decisions with swap low and high after 32 clocks of settling."""
+def read_times():
+    """Sample times of the swap-low and swap-high decisions, and the end of the run.
+
+    Each decision is taken on the edge after its settling and read 1 ns before
+    the next edge, so it must have been held for the whole cycle.
+    """
     low_edge = ENABLE_EDGE + SETTLE
     high_edge = low_edge + SWAP_WAIT
-    stop = clock_edge(high_edge + 1)
+    return clock_edge(low_edge + 1) - 1e-9, clock_edge(high_edge + 1) - 1e-9, clock_edge(high_edge + 1)
+
+
+def read_code(corner, band, vctrl, code, waves):
+    """Raw decisions with swap low and high after 32 clocks of settling."""
+    low_at, high_at, stop = read_times()
     time, p1, vreg, out = simulate(corner, f"trim{code:02d}", band, code, vctrl, stop, detector=True)
     waves[code] = (time, p1, vreg)
 
     half = corner["vdd"] / 2
-    low = level_at(time, out, clock_edge(low_edge + 1) - 1e-9) > half
-    high = level_at(time, out, clock_edge(high_edge + 1) - 1e-9) > half
-    print(f"code {code:2d}: decisions {int(low)} {int(high)}, duty of p1 "
-          f"{code_duty(time, p1, vreg):.2f} %", file=sys.stderr)
+    low = level_at(time, out, low_at) > half
+    high = level_at(time, out, high_at) > half
+    late = time >= time[-1] - DUTY_WINDOW
+    print(f"code {code:2d}: decisions {int(low)} {int(high)}, duty of p1 {code_duty(time, p1, vreg):.2f} %, "
+          f"mean {mean_share(time[late], p1[late], float(np.mean(vreg[late]))):.2f} % of vreg", file=sys.stderr)
     return int(low), int(high)
 
 

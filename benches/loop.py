@@ -12,16 +12,17 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
-from benches.blocks import TMAX, TRIM_RESET, lock_voltage, references, sources, tuning  # noqa: E402
+from benches.blocks import TRIM_RESET, lock_voltage, references, sources, tuning  # noqa: E402
 from model import measure, rules                           # noqa: E402
 
 FREF        = 62.5e6
 RATIO       = 16
 PRESET_STEP = 0.050        # vctrl starts this far above its lock value
 FB_LATE     = 1.0e-9       # first fb edge this long after its ref edge
-LOCK_TIME   = 4.0e-6
 STEP        = 0.5e-9
-STEP_TIME   = 4.0e-6
+STEP_TIME   = 3.5e-6       # lock phase, then the reference steps
+AFTER_STEP  = 0.6e-6       # about four times the model's 10 % time
+LOOP_TMAX   = 20e-12       # 50 points a cycle at 1 GHz
 LOCK_LIMIT  = 150e-12      # lock time counts from the last cycle outside this
 
 
@@ -33,14 +34,14 @@ def closed_loop(corner, band, icp, vstart, first_fb):
     vdd = corner["vdd"]
     period = 1 / FREF
     first_ref = first_fb - FB_LATE
-    edges = int((LOCK_TIME + STEP_TIME) / period) + 2
+    edges = int((STEP_TIME + AFTER_STEP) / period) + 2
     # Reference with 100 ps edges through a kit inverter pair, stepping STEP late at STEP_TIME
     points = ["0 0"]
     for cycle in range(edges):
         start = first_ref + cycle * period + (STEP if first_ref + cycle * period > STEP_TIME else 0) - 50e-12
         points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {vdd}",
                    f"{start + period / 2:.5e} {vdd}", f"{start + period / 2 + 100e-12:.5e} 0"]
-    stop = LOCK_TIME + STEP_TIME
+    stop = STEP_TIME + AFTER_STEP
     body = f"""
 {spice.kit_cell('sky130_fd_sc_hd__inv_2')}
 Vdd       vdd      0  {vdd}
@@ -67,12 +68,13 @@ Xdut ref reset enable preset pump_on level0 level1
 + clk_out fb duty_out vctrl vreg vdd 0  umaring
 Cload     clk_out  0  10f
 .ic v(vctrl)={vstart} v(xdut.xfilter.zero)={vstart} v(xdut.p1)=0 v(xdut.p2)={vstart}
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) i(vdd)
-tran 10p {stop:.6g} 0 {TMAX:g}
+tran 20p {stop:.6g} 0 {LOOP_TMAX:g}
 wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)
 .endc
 """

@@ -29,9 +29,9 @@ XMpump   iref     iref     vdd      vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    a
 * ------------------------------------------------------------------------------
 
 * The ring cannot be linearised, so a diode-connected NMOS stands in for it
-* with the ring's supply capacitance beside it. It draws at least 1.6 mA at
-* 1.25 V at every corner and less than the ring near 0.90 V, so the top of the
-* window checks headroom and the bottom checks phase margin.
+* in the small-signal runs, with an estimate of the ring's supply capacitance.
+* It draws about 0.5 mA at 0.90 V and at least 1.6 mA at 1.25 V at every
+* corner, so the top of the window checks headroom at the full ring current.
 Vload    vreg     vload    0
 XMload   vload    vload    0        0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
 XCring   vload    0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
@@ -40,14 +40,25 @@ XCring   vload    0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
 * Start-up copy
 * ------------------------------------------------------------------------------
 
-* A second bias and regulator on a supply that ramps up in 1 us, with enable
-* tied to it, checks that the beta multiplier starts.
+* A second bias and regulator, loaded by the ring at about 1 GHz, run from a
+* supply that ramps up in 1 us with enable tied to it. This checks that the
+* beta multiplier starts, and measures vreg under the ring's switching load.
 Vramp    vdd_ramp 0        pwl(0 0 1u {vdd})
 Xbias_r  vdd_ramp 0 vdd_ramp iref_r vbn_r vbp_r vpreset_r vdd_ramp 0  bias
 Xdut_r   vctrl vreg_r vdd_ramp vbn_r vdd_ramp 0  regulator
 XMpump_r iref_r   iref_r   vdd_ramp vdd_ramp  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMload_r vreg_r   vreg_r   0        0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
-XCring_r vreg_r   0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
+Xring_r  vreg_r band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring
+Xrestore p1 clk_out vreg_r vdd_ramp 0  level_restore
+XCclk    clk_out  0        sky130_fd_pr__cap_mim_m3_1  W=3   L=3     $ divider input estimate
+
+* band 1 runs near 1 GHz at 1.075 V and typical, trim at its reset code
+Vband0   band0    0        {vdd}
+Vband1   band1    0        0
+Vband2   band2    0        0
+Vtrim0   trim0    0        0
+Vtrim1   trim1    0        0
+Vtrim2   trim2    0        0
+Vtrim3   trim3    0        {vdd}
 
 .control
 set num_threads=1
@@ -112,17 +123,29 @@ foreach level 0.90 1.075 1.25
 end
 
 * ------------------------------------------------------------------------------
-* Start-up from a supply ramp
+* Start-up and ring load
 * ------------------------------------------------------------------------------
 
+* The ring needs 50 steps a cycle, so the run ends 1 us after the ramp.
 alter vctrl dc = 1.075
-tran 2n 4u
+tran 20p 2.2u 0 20p
 meas tran start when v(vreg_r) = 1.065 rise = 1
-meas tran settled find v(vreg_r) at = 4u
+meas tran edge_first when v(p1) = 0.54 rise = 1 from = 2.0u
+meas tran edge_last when v(p1) = 0.54 rise = 51 from = 2.0u
+meas tran vreg_mean avg v(vreg_r) from = edge_first to = edge_last
+meas tran vreg_high max v(vreg_r) from = edge_first to = edge_last
+meas tran vreg_low min v(vreg_r) from = edge_first to = edge_last
+meas tran ring_current avg i(vramp) from = edge_first to = edge_last
 let start_us = start/1e-6
-let start_error = 1e3*(settled - 1.075)
+let ring_mhz = 50/(edge_last - edge_first)/1e6
+let ring_offset = 1e3*(vreg_mean - 1.075)
+let ripple = 1e3*(vreg_high - vreg_low)
+let supply_ma = -1e3*ring_current
 echo "start_us = $&start_us"
-echo "start_error_mv = $&start_error"
+echo "ring_mhz = $&ring_mhz"
+echo "ring_offset_mv = $&ring_offset"
+echo "ripple_mv = $&ripple"
+echo "supply_ma = $&supply_ma"
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -5,6 +5,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -121,11 +122,8 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def ring_frequencies(corner, name, points, cycles, slowest):
-    """clk_out frequency at each (band, vctrl), trim at its reset code."""
-    vdd = corner["vdd"]
-    band, vctrl = points[0]
-    body = f"""
+def ring_deck(vdd, band, vctrl):
+    return f"""
 Vdd        vdd      0  {vdd}
 Vctrl      vctrl    0  {vctrl}
 {chr(10).join(f"Vband{index} band{index} 0 {vdd * bit:g}" for index, bit in enumerate(bits(band, 3)))}
@@ -144,21 +142,56 @@ Cload      clk_out  0  5f
 set num_threads=1
 option method=trap
 """
+
+
+def ring_run(vdd, index, band, vctrl, cycles, slowest):
+    """Control lines that measure clk_out at one point and print frequency_INDEX."""
     stop = RING_SETTLE + (cycles + 2) / slowest
-    for index, (band, vctrl) in enumerate(points):
-        body += "".join(f"alter vband{bit_index} dc={bit * vdd}\n" for bit_index, bit in enumerate(bits(band, 3)))
-        body += f"""alter vctrl dc={vctrl}
+    lines = "".join(f"alter vband{bit_index} dc={bit * vdd}\n" for bit_index, bit in enumerate(bits(band, 3)))
+    return lines + f"""alter vctrl dc={vctrl}
 tran 5p {stop:.4g} 0 {RING_TMAX:g}
 meas tran first when v(clk_out)={vdd / 2} rise=1 from={RING_SETTLE:g}
 meas tran last when v(clk_out)={vdd / 2} rise={cycles + 1} from={RING_SETTLE:g}
 let frequency_{index} = {cycles} / (last - first)
 print frequency_{index}
-destroy all
 """
+
+
+def ring_frequencies(corner, name, points, cycles, slowest):
+    """clk_out frequency at each (band, vctrl), trim at its reset code."""
+    vdd = corner["vdd"]
+    body = ring_deck(vdd, *points[0])
+    for index, (band, vctrl) in enumerate(points):
+        body += ring_run(vdd, index, band, vctrl, cycles, slowest) + "destroy all\n"
     body += ".endc\n"
     text = spice.run(corner, name, body)
     found = spice.values(text, [f"frequency_{index}" for index in range(len(points))])
     return [found[f"frequency_{index}"] for index in range(len(points))]
+
+
+def band_scan(corner, vctrl):
+    """clk_out frequency of bands 0, 1, ... at vctrl, up to the first one below 1 GHz.
+
+    Frequency falls with the band code, so every band after that one lies
+    further from 1 GHz and is skipped to save time. Each run keeps its own
+    plot, where the next test of done finds the flag, and comparisons use lt
+    because the control language reads < as a redirection.
+    """
+    vdd = corner["vdd"]
+    body = ring_deck(vdd, 0, vctrl) + "let done = 0\n"
+    for band in range(BANDS):
+        body += "if done = 0\n" + ring_run(vdd, band, band, vctrl, SCAN_CYCLES, SLOWEST)
+        body += f"let done = frequency_{band} lt {TARGET:g}\nend\n"
+    body += ".endc\n"
+    text = spice.run(corner, "bands", body)
+    frequencies = {}
+    for band in range(BANDS):
+        hits = re.findall(rf"(?im)^\s*frequency_{band}\s*=\s*({spice.NUMBER})\s*$", text)
+        if hits:
+            frequencies[band] = float(hits[-1])
+    if 0 not in frequencies:
+        raise SpurError("the band scan printed no frequency for band 0")
+    return frequencies
 
 
 def oscillator_gain(corner):
@@ -166,8 +199,8 @@ def oscillator_gain(corner):
     vdd = corner["vdd"]
     scale = vdd / 1.8
     middle = LEVEL_MID * scale
-    at_middle = ring_frequencies(corner, "bands", [(band, middle) for band in range(BANDS)], SCAN_CYCLES, SLOWEST)
-    band = min(range(BANDS), key=lambda index: abs(at_middle[index] - TARGET))
+    at_middle = band_scan(corner, middle)
+    band = min(at_middle, key=lambda index: (abs(at_middle[index] - TARGET), index))
 
     guess = middle + (TARGET - at_middle[band]) / (GAIN_GUESS * at_middle[band])
     guess = min(max(guess, WINDOW[0] * scale + GAIN_STEP), WINDOW[1] * scale - GAIN_STEP)

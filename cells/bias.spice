@@ -8,23 +8,23 @@
 * Control inverters
 * ------------------------------------------------------------------------------
 
-XMi1   enable_b enable   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
-XMi2   enable_b enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
-XMi3   level0_b level0   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
-XMi4   level0_b level0   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
-XMi5   level1_b level1   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
-XMi6   level1_b level1   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
+XMi1   enable_b enable   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
+XMi2   enable_b enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
+XMi3   level0_b level0   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
+XMi4   level0_b level0   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
+XMi5   level1_b level1   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
+XMi6   level1_b level1   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
 * ------------------------------------------------------------------------------
 
-* XMb1 and XMb4 are the reference units: W=4 L=2 at vbn and W=8 L=2 at vbp
-* each carry the core current (7 uA at tt, 5 to 12 uA over corners).
-XMb1   vbn      vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=4     L=2    nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ long for matching and output resistance
-XMb2   vbp      vbn      bsrc     vss  sky130_fd_pr__nfet_01v8  W=16    L=2    nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74  $ K = 4 against XMb1
-XMb3   vbn      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ mirrors XMb4
-XMb4   vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ long for matching and output resistance
+* The reference units are XMb1 (W=4 L=2 at vbn) and XMb4 (W=8 L=2 at vbp).
+* Each carries the core current, 7 uA at tt and 5 to 12 uA over corners.
+XMb1   vbn      vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ long for matching and output resistance
+XMb2   vbp      vbn      bsrc     vss  sky130_fd_pr__nfet_01v8  W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ K = 4 against XMb1
+XMb3   vbn      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ mirrors XMb4
+XMb4   vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ long for matching and output resistance
 
 * degeneration, about 10.7 kOhm
 XRb1   bsrc     deg1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -34,14 +34,14 @@ XRb4   deg3     deg4     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRb5   deg4     vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
 * start-up
-XMs1   vbp      start    vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.5  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ pulls vbp low while vbn is dead
-XMs2   start    enable_b vdd      vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=8    nf=1  ad=0.122   as=0.122   pd=1.42   ps=1.42   $ weak pull-up, under 1 uA
-XMs3   start    vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=2     L=0.5  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ overrides XMs2 once vbn is up
-XMs4   start    enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMs1   vbp      start    vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.5  nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ pulls vbp low while vbn is dead
+XMs2   start    enable_b vdd      vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=8    nf=1   ad=0.122   as=0.122   pd=1.42   ps=1.42   $ weak pull-up, under 1 uA
+XMs3   start    vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=2     L=0.5  nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ overrides XMs2 once vbn is up
+XMs4   start    enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
 
 * power-down
-XMd1   vbn      enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
-XMd2   vbp      enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ switch
+XMd1   vbn      enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMd2   vbp      enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ switch
 
 * ------------------------------------------------------------------------------
 * Reference ladder
@@ -49,7 +49,7 @@ XMd2   vbp      enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 n
 
 * 72 equal units from vdd, tapped at 8, 38, 43 and 48 units from the bottom
 * for 0.2 V and the three preset levels at 1.8 V
-XMl1   ladder   enable_b vdd      vdd  sky130_fd_pr__pfet_01v8  W=20    L=0.15 nf=4  ad=2.9     as=4.35    pd=21.16  ps=31.74  $ drop under 0.2 % of the ladder
+XMl1   ladder   enable_b vdd      vdd  sky130_fd_pr__pfet_01v8  W=20    L=0.15 nf=4   ad=2.9     as=4.35    pd=21.16  ps=31.74  $ drop under 0.2 % of the ladder
 XRl1   lad1     vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRl2   lad2     lad1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRl3   lad3     lad2     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -128,16 +128,16 @@ XRl72  ladder   lad71    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 * ------------------------------------------------------------------------------
 
 * level0 picks tap0 or tap1
-XMt0n  tap0     level0_b tap01    vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt0p  tap0     level0   tap01    vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
-XMt1n  tap1     level0   tap01    vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt1p  tap1     level0_b tap01    vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+XMt0n  tap0     level0_b tap01    vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt0p  tap0     level0   tap01    vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+XMt1n  tap1     level0   tap01    vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt1p  tap1     level0_b tap01    vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
 
 * level1 overrides with tap2
-XMt2n  tap01    level1_b vsel     vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt2p  tap01    level1   vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
-XMt3n  tap2     level1   vsel     vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt3p  tap2     level1_b vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+XMt2n  tap01    level1_b vsel     vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt2p  tap01    level1   vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+XMt3n  tap2     level1   vsel     vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt3p  tap2     level1_b vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
 
 * ------------------------------------------------------------------------------
 * Preset buffer
@@ -147,23 +147,23 @@ XMt3p  tap2     level1_b vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 n
 * through it, so a two-stage buffer drives the pin (about 40 Ohm at 100 kHz).
 
 * input stage
-XMp1   pdiode   vpreset  ptail    vss  sky130_fd_pr__nfet_01v8  W=4     L=1    nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
-XMp2   pgate    vsel     ptail    vss  sky130_fd_pr__nfet_01v8  W=4     L=1    nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp1
-XMp3   pdiode   pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8  W=4     L=1    nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
-XMp4   pgate    pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8  W=4     L=1    nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp3
-XMp5   ptail    vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=4     L=2    nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
+XMp1   pdiode   vpreset  ptail    vss  sky130_fd_pr__nfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMp2   pgate    vsel     ptail    vss  sky130_fd_pr__nfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp1
+XMp3   pdiode   pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMp4   pgate    pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp3
+XMp5   ptail    vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
 
 * output stage
-XMp6   vpreset  pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  W=16    L=0.5  nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74  $ sources the C1 charging current
-XMp7   vpreset  vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=16    L=2    nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74  $ four bias units, about 28 uA
+XMp6   vpreset  pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  W=16    L=0.5  nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ sources the C1 charging current
+XMp7   vpreset  vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ four bias units, about 28 uA
 
 * compensation
 XRpz   pgate    pzero    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0  $ moves the zero into the left half-plane
 XCpc   pzero    vpreset       sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF
 
 * power-down
-XMp8   pgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
-XMp9   vpreset  enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMp8   pgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMp9   vpreset  enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
 
 * ------------------------------------------------------------------------------
 * Pump reference
@@ -173,18 +173,18 @@ XMp9   vpreset  enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 n
 * unit, so Iref times the filter's R is a fixed fraction of vdd (0.022).
 
 * input stage
-XMr1   rdiode   vladder  rtail    vdd  sky130_fd_pr__pfet_01v8  W=16    L=4    nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74  $ large for offset, PMOS for a 0.2 V input
-XMr2   rgate    vr       rtail    vdd  sky130_fd_pr__pfet_01v8  W=16    L=4    nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74  $ matches XMr1
-XMr3   rdiode   rdiode   vss      vss  sky130_fd_pr__nfet_01v8  W=8     L=4    nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ large for offset
-XMr4   rgate    rdiode   vss      vss  sky130_fd_pr__nfet_01v8  W=8     L=4    nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ matches XMr3
-XMr5   rtail    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16  $ one bias unit
+XMr1   rdiode   vladder  rtail    vdd  sky130_fd_pr__pfet_01v8  W=16    L=4    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ large for offset, PMOS for a 0.2 V input
+XMr2   rgate    vr       rtail    vdd  sky130_fd_pr__pfet_01v8  W=16    L=4    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ matches XMr1
+XMr3   rdiode   rdiode   vss      vss  sky130_fd_pr__nfet_01v8  W=8     L=4    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ large for offset
+XMr4   rgate    rdiode   vss      vss  sky130_fd_pr__nfet_01v8  W=8     L=4    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ matches XMr3
+XMr5   rtail    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ one bias unit
 
 * follower
-XMr6   iref     rgate    vr       vss  sky130_fd_pr__nfet_01v8  W=10    L=1    nf=2  ad=1.45    as=2.9     pd=10.58  ps=21.16  $ weak inversion at 5 uA, saves headroom
+XMr6   iref     rgate    vr       vss  sky130_fd_pr__nfet_01v8  W=10    L=1    nf=2   ad=1.45    as=2.9     pd=10.58  ps=21.16  $ weak inversion at 5 uA, saves headroom
 XCrc   rgate    vss           sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF, dominant pole
 
 * power-down
-XMr7   rgate    enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMr7   rgate    enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
 
 * Rref, 20 units
 XRr1   vr       ref1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0

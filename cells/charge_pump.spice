@@ -192,13 +192,16 @@ XMsdd  dump   dn_b    nd      vss  sky130_fd_pr__nfet_01v8     W=2.00   L=0.15  
 * ------------------------------------------------------------------------------
 
 * Five-transistor OTA in unity gain holds the dump node at vctrl, so the current
-* sources see the same drain voltage whichever way they steer.
+* sources see the same drain voltage whichever way they steer. Its offset moves
+* charge between the steering nodes and vctrl on every pulse (about 40 fF a
+* millivolt), so the stages are long and the loads wide enough to keep the
+* input pair out of triode.
 
 XMot   tail   vgn     vss     vss  sky130_fd_pr__nfet_01v8     W=64.00  L=2.00  nf=32   ad=9.280   as=9.860   pd=73.28  ps=77.86  $ 32 units, covers the largest code
-XMo1   om     vctrl   tail    vss  sky130_fd_pr__nfet_01v8     W=4.00   L=1.00          ad=1.160   as=1.160   pd=8.58   ps=8.58  $ long for low offset
-XMo2   dump   dump    tail    vss  sky130_fd_pr__nfet_01v8     W=4.00   L=1.00          ad=1.160   as=1.160   pd=8.58   ps=8.58  $ long for low offset
-XMo3   om     om      vdd     vdd  sky130_fd_pr__pfet_01v8     W=4.00   L=1.00          ad=1.160   as=1.160   pd=8.58   ps=8.58  $ long for low offset
-XMo4   dump   om      vdd     vdd  sky130_fd_pr__pfet_01v8     W=4.00   L=1.00          ad=1.160   as=1.160   pd=8.58   ps=8.58  $ long for low offset
+XMo1   om     vctrl   tail    vss  sky130_fd_pr__nfet_01v8     W=8.00   L=2.00          ad=2.320   as=2.320   pd=16.58  ps=16.58  $ long for low offset
+XMo2   dump   dump    tail    vss  sky130_fd_pr__nfet_01v8     W=8.00   L=2.00          ad=2.320   as=2.320   pd=16.58  ps=16.58  $ long for low offset
+XMo3   om     om      vdd     vdd  sky130_fd_pr__pfet_01v8     W=32.00  L=2.00  nf=4    ad=4.640   as=6.960   pd=33.16  ps=49.74  $ wide to keep om above the input pair's tail
+XMo4   dump   om      vdd     vdd  sky130_fd_pr__pfet_01v8     W=32.00  L=2.00  nf=4    ad=4.640   as=6.960   pd=33.16  ps=49.74  $ wide to keep om above the input pair's tail
 XMcd   vss    dump    vss     vss  sky130_fd_pr__nfet_01v8     W=10.00  L=10.00         ad=2.900   as=2.900   pd=20.58  ps=20.58  $ about 0.9 pF, absorbs steering steps
 
 * ------------------------------------------------------------------------------

@@ -75,6 +75,7 @@ Xbit1    d1       ck       ck_b     reset    reset_b  q1       q1_b     vdd     
 Xbit2    d2       ck       ck_b     reset    reset_b  q2       q2_b     vdd      vss      counter_flop
 Xfbflop  dfb      ck       ck_b     reset    reset_b  fb_q     fb_q_b   vdd      vss      counter_flop
 
+* output driver
 XMp4   fb       fb_q_b   vdd    vdd  sky130_fd_pr__pfet_01v8   W=3.00  L=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58   $ drives the PFD and its wire
 XMn4   fb       fb_q_b   vss    vss  sky130_fd_pr__nfet_01v8   W=1.50  L=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58   $ drives the PFD and its wire
 
@@ -141,6 +142,8 @@ XMn4   nb       b2       vss    vss  sky130_fd_pr__nfet_01v8   W=1.00  L=0.15  a
 .ends counter_aoi22
 
 .subckt counter_flop d ck ck_b reset reset_b q q_b vdd vss
+
+* master, open while ck is low
 XMn1   m1       ck_b     d      vss  sky130_fd_pr__nfet_01v8   W=0.50  L=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ master input gate
 XMp1   m1       ck       d      vdd  sky130_fd_pr__pfet_01v8   W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ master input gate
 XMp2   mx       m1       vdd    vdd  sky130_fd_pr__pfet_01v8   W=2.00  L=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ NOR series pair
@@ -149,8 +152,10 @@ XMn2   m2       m1       vss    vss  sky130_fd_pr__nfet_01v8   W=0.50  L=0.15  a
 XMn3   m2       reset    vss    vss  sky130_fd_pr__nfet_01v8   W=0.50  L=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ NOR pull-down, reset
 XMp4   mf       m2       vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ feedback, small
 XMn4   mf       m2       vss    vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ feedback, small
-XMn5   m1       ck       mf     vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ keeper gate
-XMp5   m1       ck_b     mf     vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ keeper gate
+XMn5   m1       ck       mf     vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ feedback gate
+XMp5   m1       ck_b     mf     vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ feedback gate
+
+* slave, open while ck is high
 XMn6   s1       ck       m2     vss  sky130_fd_pr__nfet_01v8   W=0.50  L=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ slave input gate
 XMp6   s1       ck_b     m2     vdd  sky130_fd_pr__pfet_01v8   W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ slave input gate
 XMp7   q        s1       vdd    vdd  sky130_fd_pr__pfet_01v8   W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ NAND pull-up
@@ -159,6 +164,6 @@ XMn7   q        s1       qx     vss  sky130_fd_pr__nfet_01v8   W=1.00  L=0.15  a
 XMn8   qx       reset_b  vss    vss  sky130_fd_pr__nfet_01v8   W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ NAND series pair
 XMp9   q_b      q        vdd    vdd  sky130_fd_pr__pfet_01v8   W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ also drives logic
 XMn9   q_b      q        vss    vss  sky130_fd_pr__nfet_01v8   W=0.50  L=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ also drives logic
-XMn10  s1       ck_b     q_b    vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ keeper gate
-XMp10  s1       ck       q_b    vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ keeper gate
+XMn10  s1       ck_b     q_b    vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ feedback gate
+XMp10  s1       ck       q_b    vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ feedback gate
 .ends counter_flop

@@ -55,12 +55,12 @@ XMs4p   average   swap_b    inn       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L
 * PMOS pair, because both inputs sit at 0.45 to 0.63 V
 XMen    source    enable_b  vdd       vdd  sky130_fd_pr__pfet_01v8     W=2.00  L=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ no static current when disabled
 XMtail  tail      vbp       source    vdd  sky130_fd_pr__pfet_01v8     W=8.00  L=2.00  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ copy of the bias block's vbp device, 10 uA
-XMinp   pre_p     inp       tail      tail sky130_fd_pr__pfet_01v8_lvt W=8.00  L=0.50  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ lvt for headroom at ss cold
-XMinn   pre_n     inn       tail      tail sky130_fd_pr__pfet_01v8_lvt W=8.00  L=0.50  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ lvt for headroom at ss cold
-XMlp    pre_p     pre_p     vss       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=1.00  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ diode load
-XMln    pre_n     pre_n     vss       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=1.00  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ diode load
-XMcp    pre_p     pre_n     vss       vss  sky130_fd_pr__nfet_01v8     W=0.50  L=1.00  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ half of the diode, doubles the gain
-XMcn    pre_n     pre_p     vss       vss  sky130_fd_pr__nfet_01v8     W=0.50  L=1.00  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ half of the diode, doubles the gain
+XMinp   pre_p     inp       tail      tail sky130_fd_pr__pfet_01v8_lvt W=32.00 L=1.00  ad=9.280  as=9.280  pd=64.58 ps=64.58  $ lvt for headroom at ss cold, area for offset
+XMinn   pre_n     inn       tail      tail sky130_fd_pr__pfet_01v8_lvt W=32.00 L=1.00  ad=9.280  as=9.280  pd=64.58 ps=64.58  $ lvt for headroom at ss cold, area for offset
+XMlp    pre_p     pre_p     vss       vss  sky130_fd_pr__nfet_01v8     W=2.00  L=1.00  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ diode load
+XMln    pre_n     pre_n     vss       vss  sky130_fd_pr__nfet_01v8     W=2.00  L=1.00  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ diode load
+XMcp    pre_p     pre_n     vss       vss  sky130_fd_pr__nfet_01v8     W=1.40  L=1.00  ad=0.406  as=0.406  pd=3.38  ps=3.38   $ 0.7 of the diode, gain about 3 times
+XMcn    pre_n     pre_p     vss       vss  sky130_fd_pr__nfet_01v8     W=1.40  L=1.00  ad=0.406  as=0.406  pd=3.38  ps=3.38   $ 0.7 of the diode, gain about 3 times
 
 * ------------------------------------------------------------------------------
 * Latch
@@ -68,8 +68,8 @@ XMcn    pre_n     pre_p     vss       vss  sky130_fd_pr__nfet_01v8     W=0.50  L
 
 * PMOS-input StrongARM, reset low while clock_b is high
 XMck    head      clock_b   vdd       vdd  sky130_fd_pr__pfet_01v8     W=2.00  L=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ latch switch
-XMlatp  drain_p   pre_p     head      vdd  sky130_fd_pr__pfet_01v8_lvt W=2.00  L=0.35  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ lvt at its least length, gates near 0.7 V
-XMlatn  drain_n   pre_n     head      vdd  sky130_fd_pr__pfet_01v8_lvt W=2.00  L=0.35  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ lvt at its least length, gates near 0.7 V
+XMlatp  drain_p   pre_p     head      vdd  sky130_fd_pr__pfet_01v8_lvt W=8.00  L=0.50  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ lvt, gates near 0.7 V, area for offset
+XMlatn  drain_n   pre_n     head      vdd  sky130_fd_pr__pfet_01v8_lvt W=8.00  L=0.50  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ lvt, gates near 0.7 V, area for offset
 XMxpp   latch_p   latch_n   drain_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ regeneration
 XMxpn   latch_n   latch_p   drain_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ regeneration
 XMxnp   latch_p   latch_n   vss       vss  sky130_fd_pr__nfet_01v8     W=0.50  L=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ regeneration

@@ -52,17 +52,20 @@ XMc3   vss    d3     vss    vss  sky130_fd_pr__nfet_01v8   W=0.50  L=0.50  ad=0.
 * ------------------------------------------------------------------------------
 
 * The true outputs pass two inverters and the complements pass an always-on
-* transmission gate and one inverter, so the pairs switch together.
+* transmission gate and one inverter, so the pairs switch together. The last
+* stages are skewed so that up and up_b cross near vss and dn and dn_b near vdd.
+* Both steering switches of a pair are then on at the crossing, and the pump's
+* common nodes do not swing. A centred crossing left about 1 fC a cycle on vctrl.
 
 Xup_i1   up_m    up_q    vdd     vss      pfd_inv
-Xup_i2   up      up_m    vdd     vss      pfd_out_inv
+Xup_i2   up      up_m    vdd     vss      pfd_up_drive
 Xup_tg   up_q    up_t    vdd     vss      pfd_pass
-Xup_i3   up_b    up_t    vdd     vss      pfd_out_inv
+Xup_i3   up_b    up_t    vdd     vss      pfd_up_drive
 
 Xdn_i1   dn_m    dn_q    vdd     vss      pfd_inv
-Xdn_i2   dn      dn_m    vdd     vss      pfd_out_inv
+Xdn_i2   dn      dn_m    vdd     vss      pfd_dn_drive
 Xdn_tg   dn_q    dn_t    vdd     vss      pfd_pass
-Xdn_i3   dn_b    dn_t    vdd     vss      pfd_out_inv
+Xdn_i3   dn_b    dn_t    vdd     vss      pfd_dn_drive
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -110,9 +113,21 @@ XMn1   y      a      vss    vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.
 .ends pfd_inv
 
 .subckt pfd_out_inv y a vdd vss
-XMp1   y      a      vdd    vdd  sky130_fd_pr__pfet_01v8   W=1.68  L=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94   $ drives the pump's steering gates
-XMn1   y      a      vss    vss  sky130_fd_pr__nfet_01v8   W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ drives the pump's steering gates
+XMp1   y      a      vdd    vdd  sky130_fd_pr__pfet_01v8   W=1.68  L=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94   $ drives eight clear inputs
+XMn1   y      a      vss    vss  sky130_fd_pr__nfet_01v8   W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ drives eight clear inputs
 .ends pfd_out_inv
+
+* Fast fall, slow rise for the PMOS steering gates
+.subckt pfd_up_drive y a vdd vss
+XMp1   y      a      vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ weak, sets the low crossing
+XMn1   y      a      vss    vss  sky130_fd_pr__nfet_01v8   W=1.68  L=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94   $ strong, drives the steering gate
+.ends pfd_up_drive
+
+* Fast rise, slow fall for the NMOS steering gates
+.subckt pfd_dn_drive y a vdd vss
+XMp1   y      a      vdd    vdd  sky130_fd_pr__pfet_01v8   W=3.36  L=0.15  ad=0.974  as=0.974  pd=7.30  ps=7.30   $ strong, drives the steering gate
+XMn1   y      a      vss    vss  sky130_fd_pr__nfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ weak, sets the high crossing
+.ends pfd_dn_drive
 
 .subckt pfd_slow_inv y a vdd vss
 XMp1   y      a      vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ weak pull-up for delay

@@ -53,7 +53,7 @@ Xfilter   vctrl 0  model_filter
 Nvco      vctrl clk  ring_model
 Aslice    [clk] [d_clk]  slicer
 
-.model ring_model vco(f0 = {f0} v0 = {v0} kappa = {kappa} step = {band_step}
+.model ring_model vco (f0 = {f0} v0 = {v0} kappa = {kappa} step = {band_step}
 +                     band = {band} f_reg = {f_reg})
 .model slicer     adc_bridge(in_low = 0.9 in_high = 0.9 rise_delay = 10p fall_delay = 10p)
 

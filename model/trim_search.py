@@ -8,8 +8,9 @@ CODES       = range(16)
 RESET_CODE  = 8
 SWAP_STATES = (0, 1)
 
-# More pull-up fingers give every stage a faster rise, and p1 stays high for
-# two falls and one rise of a three-stage ring, so its duty grows with the code.
+# More pull-up fingers give a faster rise, which raises the mean of p1 that
+# the detector compares with vreg/2, so its undone decision turns from below
+# to above 50 % as the code rises. The duty at vreg/2 moves far less.
 DUTY_RISES  = True
 
 

@@ -46,6 +46,12 @@ def test_duty_over_the_last_cycles_only():
     assert duty.duty_cycle(TIME, values, 0.5, cycles=15) == pytest.approx(60.0, abs=0.01)
 
 
+@pytest.mark.parametrize("fraction", [0.3, 0.7])
+def test_mean_of_a_trapezoid(fraction):
+    values = trapezoid(TIME, fraction, swing=1.2)
+    assert duty.mean_share(TIME, values, 1.2) == pytest.approx(100 * fraction, abs=0.05)
+
+
 @pytest.mark.parametrize("period", [1e-9, 2e-9])
 def test_frequency_of_a_trapezoid(period):
     values = trapezoid(TIME, 0.4, period=period)
@@ -54,6 +60,16 @@ def test_frequency_of_a_trapezoid(period):
 
 def test_level_at_interpolates():
     assert duty.level_at(np.array([0.0, 1.0]), np.array([0.0, 1.8]), 0.25) == pytest.approx(0.45)
+
+
+def test_each_code_settles_32_clocks_before_its_reads():
+    period = 1 / duty.FCLK
+    enable_at = duty.clock_edge(duty.ENABLE_EDGE) - period / 2
+    low_at, high_at, stop = duty.read_times()
+    edges = [duty.clock_edge(index) for index in range(100)]
+    assert sum(enable_at < edge < low_at - period for edge in edges) == 32
+    assert 0 < high_at - low_at <= 2 * period
+    assert high_at < stop
 
 
 # ------------------------------------------------------------------------------
@@ -71,6 +87,8 @@ def test_too_few_cycles_fail():
 def test_a_flat_waveform_fails():
     with pytest.raises(BenchError):
         duty.duty_cycle(TIME, np.full(TIME.size, 0.4), 0.5)
+    with pytest.raises(BenchError):
+        duty.mean_share(TIME, np.full(TIME.size, 0.4), 1.0)
 
 
 def test_a_glitch_between_edges_fails():

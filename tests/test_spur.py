@@ -96,18 +96,30 @@ def test_pump_code_follows_gain_rule():
 # Band and gain search on a synthetic ring
 # ------------------------------------------------------------------------------
 
-def _synthetic_ring(centres):
-    def frequencies(corner, name, points, cycles, slowest):
-        return [centres[band] * (1 + 2.5 * (vctrl - 1.075)) for band, vctrl in points]
-    return frequencies
+def _synthetic_ring(monkeypatch, centres):
+    def frequency(band, vctrl):
+        return centres[band] * (1 + 2.5 * (vctrl - 1.075))
+
+    def scan(corner, vctrl):
+        found = {}
+        for band in range(len(centres)):
+            found[band] = frequency(band, vctrl)
+            if found[band] < 1e9:
+                break
+        return found
+
+    monkeypatch.setattr(spur, "band_scan", scan)
+    monkeypatch.setattr(spur, "ring_frequencies",
+                        lambda corner, name, points, cycles, slowest: [frequency(*point) for point in points])
 
 
 @pytest.mark.parametrize("centres, band", [
     ([1.45e9, 1.30e9, 1.16e9, 1.04e9, 0.93e9, 0.83e9, 0.74e9, 0.66e9], 3),
-    ([0.66e9, 0.74e9, 0.83e9, 0.93e9, 1.04e9, 1.16e9, 1.30e9, 1.45e9], 4),
+    ([1.45e9, 1.30e9, 1.16e9, 1.07e9, 0.97e9, 0.83e9, 0.74e9, 0.66e9], 4),
+    ([0.98e9, 0.88e9, 0.78e9, 0.70e9, 0.62e9, 0.55e9, 0.49e9, 0.44e9], 0),
 ])
 def test_gain_search_picks_band_nearest_target(monkeypatch, centres, band):
-    monkeypatch.setattr(spur, "ring_frequencies", _synthetic_ring(centres))
+    _synthetic_ring(monkeypatch, centres)
     chosen, kvco, locked = spur.oscillator_gain({"vdd": 1.8})
     assert chosen == band
     assert kvco == pytest.approx(2.5 * centres[band])
@@ -115,6 +127,7 @@ def test_gain_search_picks_band_nearest_target(monkeypatch, centres, band):
 
 
 def test_gain_search_fails_on_a_band_that_does_not_tune(monkeypatch):
+    monkeypatch.setattr(spur, "band_scan", lambda corner, vctrl: {0: 1.2e9, 1: 0.9e9})
     monkeypatch.setattr(spur, "ring_frequencies", lambda corner, name, points, cycles, slowest: [1e9] * len(points))
     with pytest.raises(spur.SpurError, match="does not tune"):
         spur.oscillator_gain({"vdd": 1.8})

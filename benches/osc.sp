@@ -1,0 +1,166 @@
+* umaring oscillator bench
+* ==============================================================================
+* osc.sp    ring tuning curves over every band
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
+
+Vdd      vdd      0        {vdd}
+Vctrl    vctrl    0        1.075
+
+* Kit inverters stand for the controller, so each source is the complement.
+Venable_b  enable_b  0  0
+Vlevel_b   level_b   0  {vdd}
+Vband0_b   band0_b   0  {vdd}
+Vband1_b   band1_b   0  {vdd}
+Vband2_b   band2_b   0  {vdd}
+Vtrim_b    trim_b    0  {vdd}
+Vtrim3_b   trim3_b   0  0
+Vidle_b    idle_b    0  {vdd}
+
+Xenable  enable_b  0 0 vdd vdd  enable  sky130_fd_sc_hd__inv_1
+Xlevel   level_b   0 0 vdd vdd  level   sky130_fd_sc_hd__inv_1
+Xband0   band0_b   0 0 vdd vdd  band0   sky130_fd_sc_hd__inv_1
+Xband1   band1_b   0 0 vdd vdd  band1   sky130_fd_sc_hd__inv_1
+Xband2   band2_b   0 0 vdd vdd  band2   sky130_fd_sc_hd__inv_1
+Xtrim    trim_b    0 0 vdd vdd  trim    sky130_fd_sc_hd__inv_1
+Xtrim3   trim3_b   0 0 vdd vdd  trim3   sky130_fd_sc_hd__inv_1
+Xidle    idle_b    0 0 vdd vdd  idle    sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Bias and regulator
+* ------------------------------------------------------------------------------
+
+Xbias      enable level level iref vbn vbp vpreset vdd 0  bias
+Xregulator vctrl vreg enable vbn vdd 0  regulator
+
+* pump input device
+XMpump   iref     iref     vdd      vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------------------
+* Ring and its loads
+* ------------------------------------------------------------------------------
+
+* trim at its reset code 8
+Xring      vreg band0 band1 band2 trim trim trim trim3 p1 p2 p3 0  ring
+Xrestore   p1 clk_out vreg vdd 0  level_restore
+Xdetector  p1 vreg idle idle idle duty_out vbp vdd 0  duty_detector
+Xhalf      clk_out idle half half_b vdd 0  divide_by_two
+
+* A kit inverter stands in for the first buffer of the tile clock tree.
+Xtile    clk_out  0 0 vdd vdd  tile  sky130_fd_sc_hd__inv_2
+Ctile    tile     0        20f      $ clock tree input stand-in
+
+* top-level wire estimates
+Cw_clk   clk_out  0        2f
+Cw_half  half     0        1f
+
+* The operating point is solved with p1 held low, so each run starts the ring
+* from a full-swing state. A noiseless simulator would otherwise hold the ring
+* at its balanced point for hundreds of ns at ss and -40 C.
+.ic v(p1)=0
+
+* ------------------------------------------------------------------------------
+* Sweep of bands and control levels
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+option method=trap
+set levels = ( 0.95 1.075 1.20 )
+
+* Sources are changed with alter, since a reset reloads the model library.
+op
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
+
+* Frequency is counted on clk_out over 10 periods after 10 ns of settling, and
+* the duty of clk_out is its mean over the same periods.
+* Band 0 runs with a 7 ps step, under 1/50 of its fastest period at ff and
+* -40 C. Each slower band takes the period of the band above it as a lower
+* bound, for a step of 1/55 of it and a run of 10 ns and 20 such periods.
+let duty_worst = 0
+foreach level 0 1 2
+  let step_{$level} = 7e-12
+  let stop_{$level} = 40e-9
+end
+
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let band = 4*$b2 + 2*$b1 + $b0
+      set band = "$&band"
+      let drive = (1 - $b0)*$supply
+      alter Vband0_b dc = $&drive
+      let drive = (1 - $b1)*$supply
+      alter Vband1_b dc = $&drive
+      let drive = (1 - $b2)*$supply
+      alter Vband2_b dc = $&drive
+      foreach level 0 1 2
+        let entry = $level + 1
+        set entry = "$&entry"
+        alter Vctrl dc = $levels[$entry]
+        let step = step_{$level}
+        let stop = stop_{$level}
+        tran $&step $&stop 0 $&step
+        meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
+        meas tran edge_last when v(clk_out)=0.9 rise=11 td=10n
+        meas tran high avg v(clk_out) from=edge_first to=edge_last
+        let period = (edge_last - edge_first)/10
+        set period = "$&period"
+        let duty_error = abs(100*high/$supply - 50)
+        set duty_error = "$&duty_error"
+        setplot const
+        if $duty_error > duty_worst
+          let duty_worst = $duty_error
+        end
+        let f_{$band}_{$level} = 1e-6/$period
+        let value = f_{$band}_{$level}
+        echo "f_b{$band}_l{$level}_mhz = $&value"
+        let step_{$level} = $period/55
+        let stop_{$level} = 10e-9 + 20*$period
+        destroy all
+      end
+    end
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let fmin = f_0_0
+let fmax = f_0_2
+let overlap = 1e3
+foreach band 0 1 2 3 4 5 6 7
+  let low = f_{$band}_0
+  let high = f_{$band}_2
+  let kvco = (high - low)/(1.20 - 0.95)
+  echo "kvco_b{$band}_mhz_per_v = $&kvco"
+  if low < fmin
+    let fmin = low
+  end
+  if high > fmax
+    let fmax = high
+  end
+end
+foreach pair 0 1 2 3 4 5 6
+  let slower = $pair + 1
+  set slower = "$&slower"
+  let low = f_{$pair}_0
+  let high = f_{$slower}_2
+  let ratio = 100*(high/low - 1)
+  if ratio < overlap
+    let overlap = ratio
+  end
+end
+echo "fmin_mhz = $&fmin"
+echo "fmax_mhz = $&fmax"
+echo "overlap_pct = $&overlap"
+echo "restore_duty_error_pct = $&duty_worst"
+.endc
+
+.end
