@@ -95,11 +95,9 @@ meas tran i_ref    avg i(viref)  from=720n  to=800n
 meas tran r_filter avg v(rtop)   from=2020n to=2100n
 meas tran supply   avg v(vdd)    from=0     to=100n
 
-* Nominal R of the same unit at tt and 27 C, from the kit's model: body of
-* 325 ohm/sq over 8.247 by 1.409 um with its temperature term, plus one head.
-let r_body = 325 * 8.247 / 1.409 * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * (27 - 30)^2)
-let r_head = 345.8312 / (1.409 + 0.1558)
-let nominal_mv = 1e3 * 16 * 0.625e-6 * 4 * (r_body + r_head) * supply / 1.8
+* Nominal Icp*R at code 16 is the 0.625 uA unit times the 8 kohm filter that
+* the pump-code constant K assumes, scaled with vdd like the reference.
+let nominal_mv = 1e3 * 16 * 0.625e-6 * 8e3 * supply / 1.8
 
 * Icp times R, the one further from nominal
 let up_r_mv = 1e8 * up_108 * r_filter

@@ -80,8 +80,9 @@ destroy all
 
 * Bands are tried from the slowest at vctrl 1.075 V until one reaches 1 GHz.
 * Of that band and the one before it, the band nearer 1 GHz is kept, as the
-* controller picks the band nearest level 1. Each try runs 40 ns with a 9 ps
-* step, under 1/50 of the fastest band's period there at ff and -40 C.
+* controller picks the band nearest level 1. Each try counts 5 periods after
+* 10 ns in a 45 ns run with a 9 ps step, which is under 1/50 of the fastest
+* band's period there at ff and -40 C.
 set chosen = -1
 set below = -1
 foreach band 7 6 5 4 3 2 1 0
@@ -95,10 +96,10 @@ foreach band 7 6 5 4 3 2 1 0
     alter Vband1_b dc = $&drive
     let drive = (1 - bit2)*$supply
     alter Vband2_b dc = $&drive
-    tran 9p 40n 0 9p
+    tran 9p 45n 0 9p
     meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
-    meas tran edge_last when v(clk_out)=0.9 rise=11 td=10n
-    let frequency = 10/(edge_last - edge_first)
+    meas tran edge_last when v(clk_out)=0.9 rise=6 td=10n
+    let frequency = 5/(edge_last - edge_first)
     set frequency = "$&frequency"
     setplot const
     if $frequency > 1e9
