@@ -13,7 +13,7 @@ TRIM_RESET  = 8
 TMAX        = 10e-12                                       # at least 75 points a cycle at the top band
 LEVEL_CODES = ((0, 0), (1, 0), (0, 1))                     # (level0, level1) for levels 0, 1, 2
 SETTLE      = 10e-9
-STOP        = 45e-9                                        # ten cycles or more down to 300 MHz
+STOP        = 55e-9                                        # ten cycles or more down to 220 MHz
 MIN_EDGES   = 8
 
 
