@@ -3,7 +3,6 @@
 # loop.py    closed umaring loop on transistors at one corner
 # ==============================================================================
 
-import math
 import pathlib
 import sys
 
@@ -23,6 +22,8 @@ STEP        = 0.5e-9
 STEP_TIME   = 3.5e-6       # lock phase, then the reference steps
 AFTER_STEP  = 0.6e-6       # about four times the model's 10 % time
 LOOP_TMAX   = 20e-12       # 50 points a cycle at 1 GHz
+PROBE_TIME  = 60e-9
+ROOT        = pathlib.Path(__file__).resolve().parent.parent
 LOCK_LIMIT  = 150e-12      # lock time counts from the last cycle outside this
 
 
@@ -30,19 +31,18 @@ LOCK_LIMIT  = 150e-12      # lock time counts from the last cycle outside this
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def closed_loop(corner, band, icp, vstart, first_fb):
+def closed_loop(corner, band, icp, vstart, first_ref, stop, name):
+    """The whole umaring from preset codes and vctrl, ref edges from first_ref (None holds ref low)."""
     vdd = corner["vdd"]
     period = 1 / FREF
-    first_ref = first_fb - FB_LATE
-    edges = int((STEP_TIME + AFTER_STEP) / period) + 2
     # Reference with 100 ps edges through a kit inverter pair, stepping STEP late at STEP_TIME
     points = ["0 0"]
-    for cycle in range(edges):
+    for cycle in range(int(stop / period) + 2 if first_ref is not None else 0):
         start = first_ref + cycle * period + (STEP if first_ref + cycle * period > STEP_TIME else 0) - 50e-12
         points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {vdd}",
                    f"{start + period / 2:.5e} {vdd}", f"{start + period / 2 + 100e-12:.5e} 0"]
-    stop = STEP_TIME + AFTER_STEP
     body = f"""
+.include "{ROOT / 'cells/umaring.spice'}"
 {spice.kit_cell('sky130_fd_sc_hd__inv_2')}
 Vdd       vdd      0  {vdd}
 Vsource   source   0  pwl({' '.join(points)})
@@ -75,13 +75,11 @@ set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) i(vdd)
 tran 20p {stop:.6g} 0 {LOOP_TMAX:g}
-wrdata loop.dat v(ref) v(fb) v(vctrl) i(vdd)
+wrdata {name}.dat v(ref) v(fb) v(vctrl) i(vdd)
 .endc
 """
-    (corner["dir"] / "umaring.spice").write_text(
-        (pathlib.Path(__file__).resolve().parent.parent / "cells/umaring.spice").read_text())
-    spice.run(corner, "loop", '.include "umaring.spice"\n' + body)
-    data = measure.read_wrdata(corner["dir"] / "loop.dat")
+    spice.run(corner, name, body)
+    data = measure.read_wrdata(corner["dir"] / f"{name}.dat")
     return data["time"], data["v(ref)"], data["v(fb)"], data["v(vctrl)"], data["i(vdd)"]
 
 
@@ -139,11 +137,13 @@ def main():
     vlock = lock_voltage(levels, curves[band], RATIO * FREF)
     vstart = vlock + PRESET_STEP
 
-    # First fb edge: reset falls at 1.1 ns, then 2M clk_out cycles at the preset frequency
-    fstart = math.exp(np.polyval(np.polyfit(levels, np.log(curves[band]), 2), vstart))
-    first_fb = 1.1e-9 + RATIO / fstart
-
-    time, ref, fb, vctrl, current = closed_loop(corner, band, icp, vstart, first_fb)
+    # A short run with ref held low finds the first fb edge, and the reference starts FB_LATE before it
+    time, _, fb, _, _ = closed_loop(corner, band, icp, vstart, None, PROBE_TIME, "start")
+    first_fb = measure.crossings(time, fb, vdd / 2)
+    if first_fb.size == 0:
+        raise measure.MeasureError(f"no fb edge within {PROBE_TIME * 1e9:.0f} ns of reset")
+    time, ref, fb, vctrl, current = closed_loop(corner, band, icp, vstart, first_fb[0] - FB_LATE,
+                                                STEP_TIME + AFTER_STEP, "loop")
     np.savez_compressed(corner["dir"] / "loop.npz", time=time, ref=ref, fb=fb, vctrl=vctrl,
                         current=current, vdd=vdd, levels=levels, curves=curves, band=band,
                         corner=corner["corner"])
