@@ -10,7 +10,7 @@ BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop
 
-.PHONY: all deps osdi behavioural sim test pytest signoff pending $(BENCHES) crossings clean
+.PHONY: all deps osdi behavioural sim test pytest signoff pending $(BENCHES) clean
 
 all: test
 

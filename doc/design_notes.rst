@@ -192,3 +192,46 @@ hysteresis. It was a time-step artefact and disappears at 50 ps.
 Starting the ring with p1 held low left the dummy and averaging RC nodes near
 the rails and skewed the duty by about 2 % early in the run. The duty bench
 starts from the balanced operating point with a 100 ps kick into p1.
+
+7. Ring and level restore
+=========================
+
+7.1 Standard PMOS too weak on vreg
+----------------------------------
+
+pfet_01v8 at L = 0.3 µm gives only about 2.5 µA/µm at 1 V, because its
+threshold is near 1 V, so it cannot pull up a ring supplied at 0.90 to 1.25 V.
+Every ring PMOS is pfet_01v8_lvt at L = 0.35 µm.
+
+7.2 Floating MOS capacitor kept its charge
+------------------------------------------
+
+With the band switch on the ground side, a MOS capacitor left floating still
+showed 40 to 50 % of its on-state capacitance through depletion to the bulk.
+The switch now sits on the ring-node side, which leaves about 1.6 fF in the
+off state.
+
+7.3 Frequency followed vdd through the band switches
+----------------------------------------------------
+
+NMOS-only band switches gated at 1.8 V made the frequency follow vdd, because
+their on-resistance near the top of the swing depends on the gate level. The
+supply bench read 1.7 % at tt and 2.8 % at ff_cold against 0.5 %, while vreg
+moved only 0.15 mV. Each band unit is now a transmission gate whose PMOS gate
+is driven from vreg, with PMOS-only capacitors behind it (0.27 % at tt,
+0.38 % at ff_cold). The transmission gate cost band-0 speed, so the ring NMOS
+went from L = 0.3 to 0.2 µm, which is worse for flicker.
+
+7.4 Pseudo-resistor rectified the ring swing
+--------------------------------------------
+
+A MOS pseudo-resistor biasing the level restore's first inverter rectified the
+1 V input swing and moved the output duty by 5 to 8 %. A res_high_po resistor
+replaced it.
+
+7.5 Simulator compatibility mode
+--------------------------------
+
+signoff runs ngspice in HSPICE compatibility mode, which gives about 3 %
+lower ring frequency than a plain run. Scratch decks set ngbehavior=hsa to
+match the benches.

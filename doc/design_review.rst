@@ -27,32 +27,35 @@ cover is not built is listed in signoff/pending.
      - Bandwidth is the closed-loop −3 dB point with PFD delay and
        regulator pole. fc is centred at 1.55 MHz (2.4 MHz closed loop).
      - tests/test_loop_equations.py checks the bandwidth measurement against
-       the second-order formula. The model's bw and pm rows per corner are
-       not built.
+       the second-order formula. Bench model gives the bandwidth and phase
+       margin over every N and band at each corner (rows bandwidth_low,
+       bandwidth_high, phase_margin).
    * - R2
      - high
      - Pump current scaled with N doubles the loop gain from N = 8 to 16.
      - icp = round(K/Δcount), from the measured gain of the chosen band.
-     - tests/test_rules.py (icp rule, both orders). The loop bench applies
-       the rule at every corner. The model's sweep over N is not built.
+     - tests/test_rules.py (icp rule, both orders). Benches loop and model
+       apply the rule at every corner, the model over every N.
    * - R3
      - high
      - A beta-multiplier Iu with a resistor filter spreads Icp·R 2:1 over
        corners.
      - The pump reference is a vdd ladder voltage across a resistor of the
        filter's unit, so Icp·R scales with vdd alone.
-     - Bench pumpref, row icp_r_error at every corner.
+     - Bench pumpref, row pump_reference at every corner.
    * - R4
      - high
      - After R1 the jitter came to 12.6 ps with trim and 20.7 ps in fallback.
      - Budget at 125 °C with a 1.5 mW ring and a stronger regulator OTA.
-     - Not built (the model's noise and ISF).
+     - Not built (the model's noise and ISF). Note that the first-cut ring
+       draws 0.74 mW at 1 GHz, half of the budgeted 1.5 mW.
    * - R5
      - high
      - The DVFS timeout equalled the lock detector's latency, so every ratio
        step started a band search.
      - Windows restart at the write, 2048-cycle timeout.
-     - Not built (controller and logic bench).
+     - The model's relock row (bench model, band held from 12 to 14). The
+       controller and its logic bench are not built.
    * - R6
      - high
      - Bands accepted at one point could leave the loop outside its window.
