@@ -78,8 +78,10 @@ tran 20p {stop:.6g} 0 {LOOP_TMAX:g}
 wrdata {name}.dat v(ref) v(fb) v(vctrl) i(vdd)
 .endc
 """
-    spice.run(corner, name, body)
+    spice.run(corner, name, body, stop)
     data = measure.read_wrdata(corner["dir"] / f"{name}.dat")
+    if data["time"][-1] < stop * (1 - 1e-9):
+        raise spice.SimulationError(f"{name}.dat ends at {data['time'][-1]:g} s, before {stop:g} s")
     return data["time"], data["v(ref)"], data["v(fb)"], data["v(vctrl)"], data["i(vdd)"]
 
 

@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -39,8 +40,26 @@ def kit_cell(name):
     return found[0]
 
 
-def run(corner, name, body):
-    """Write NAME.sp with the corner's models and cells, run it, and return its log text."""
+def finished_at(text, stop):
+    """True when the only fault is ngspice's step failure at the final time point itself.
+
+    ngspice 45 can accept the point at tstop and then try one more step of about
+    1e-23 s, which it reports as a timestep too small at time = tstop. The
+    waveform is whole by then, so that message and the batch-mode lines that
+    follow it are not a failure. Any other fault still is.
+    """
+    follow_on = ("Timestep too small", "simulation(s) aborted", "Error: incomplete or empty netlist")
+    faults = ERRORS.findall(text)
+    ends = re.findall(rf"Timestep too small; time = ({NUMBER}),", text)
+    return (stop is not None and len(ends) == 1 and abs(float(ends[0]) - stop) <= 1e-9 * stop
+            and all(any(part in fault for part in follow_on) for fault in faults))
+
+
+def run(corner, name, body, stop=None):
+    """Write NAME.sp with the corner's models and cells, run it, and return its log text.
+
+    stop is the transient's end time, given where finished_at may excuse a last-step failure.
+    """
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -52,7 +71,10 @@ def run(corner, name, body):
     text = done.stdout + done.stderr
     log.write_text(text)
     faults = ERRORS.findall(text)
-    if done.returncode != 0 or faults:
+    if finished_at(text, stop):
+        print(f"note: {deck.name}: ngspice failed a step at the final time {stop:g} s, after the last point",
+              file=sys.stderr)
+    elif done.returncode != 0 or faults:
         raise SimulationError(f"{deck}: " + (faults[0] if faults else f"ngspice exit code {done.returncode}"))
     return text
 

@@ -33,9 +33,34 @@ current the current out of it, and both are positive for a working pump.
 The first whole umaring deck had about 600 MOSFETs and ran at 5.3 ms a time
 point with a 10 ps step limit, so 8 µs of loop would have taken 70 minutes a
 corner. Most of the time is device evaluation. The step limit was raised to
-20 ps (50 points a cycle at 1 GHz), the run after the phase step was cut to
-1 µs (about six times the 10 % time of the loop equations), and the pump and
-counter were drawn with fewer devices.
+20 ps (50 points a cycle at 1 GHz), the lock phase was cut to 3.5 µs and the
+run after the phase step to 0.6 µs (about four times the 10 % time of the loop
+equations), and the KLU solver saves about 10 %. The pump keeps one instance
+for each mirror unit for its matching at the corners (note 4.3), so the deck
+stays near 600 devices, and a corner takes 30 to 33 minutes in the sign-off
+run.
+
+1.4 Slow corner still settling at the phase step
+------------------------------------------------
+
+The loop bench steps the reference at 3.5 µs. At tt and ff_cold the loop has
+settled by then (13.4 and 39.6 ps), but at ss_hot the phase error left by the
+cycle slips of the 50 mV preset was still falling, about 1/e in 0.9 µs, and
+read 244.8 ps against 150 ps. The row lock_corners stays open with that
+figure. A longer lock phase costs about 8 minutes a corner for each extra
+microsecond, so it is weighed against a faster pull-in when the corners are
+closed.
+
+1.5 Step failure after the last time point
+------------------------------------------
+
+In one sign-off run the typical loop deck wrote every point up to its end
+time and then failed with a timestep too small at time = tstop (a step of
+2.5e-23 s), so the run was void although the waveform was whole. The command
+benches now excuse exactly that message, and the batch-mode lines that follow
+it, when the reported time is the end time and the written waveform reaches
+it. Any other fault, or the same fault earlier in the run, still fails the
+bench.
 
 2. Behavioural model
 ====================

@@ -99,3 +99,15 @@ def test_frequency_counts_whole_periods():
         assert blocks.frequency(time, wave, VDD / 2, 10e-9) == pytest.approx(hertz, rel=2e-3)
     with pytest.raises(measure.MeasureError):
         blocks.frequency(time, VDD * (np.sin(2 * np.pi * 100e6 * time) > 0), VDD / 2, 10e-9)
+
+
+def test_last_step_failure_only_at_the_end():
+    from benches import spice
+    case = pathlib.Path(__file__).parent / "cases/loop_final_step.log"
+    text = case.read_text()
+    assert spice.finished_at(text, 4.1e-6)
+    assert not spice.finished_at(text, 4.0e-6)
+    assert not spice.finished_at(text, None)
+    assert not spice.finished_at(text + "Error: singular matrix\n", 4.1e-6)
+    early = text.replace("time = 4.1e-06", "time = 2.3e-06")
+    assert not spice.finished_at(early, 4.1e-6)

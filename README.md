@@ -48,8 +48,8 @@ corner is given, and a row marked open stands in signoff/pending.
 | phase_margin | model.pm_min_deg | ≥ 50° | 64.7° (ss_hot) | model | model |
 | relock | model.relock_us | ≤ 10 µs | 2.64 µs (ss_hot) | model | model |
 | jitter_trim, jitter_fallback | model.jitter_*_ps | ≤ 12, 16 ps | open, not built | model | model |
-| lock_typical | loop.lock_error_ps | ≤ 150 ps | 11.1 ps (tt) | loop | schematic |
-| lock_corners | loop.lock_error_ps | ≤ 150 ps | 239.9 ps (ss_hot), open | loop | schematic |
+| lock_typical | loop.lock_error_ps | ≤ 150 ps | 13.4 ps (tt) | loop | schematic |
+| lock_corners | loop.lock_error_ps | ≤ 150 ps | 244.8 ps (ss_hot), open | loop | schematic |
 | power | loop.power_mw | ≤ 14 mW | 2.04 mW (tt) | loop | schematic |
 | model_agreement | loop.step_error_pct | ≤ 20 % | open, not built | loop | schematic and model |
 | logic and flow rows | logic.*, flow.* | | open, not built | | |
@@ -74,6 +74,15 @@ of the duty bench at tt. The ring's trim moves the mean of p1 by only about
 1 % of vreg over its 16 codes, which is less than the detector's offset of
 about 4.6 mV (σ). The duty error still passes because the untrimmed ring sits
 within 0.5 % of 50 %. This is listed in signoff/pending.
+
+The plots in doc/plots are listed below.
+
+| Plot | Run | Source |
+|---|---|---|
+| lock_tt.png | loop bench at tt in the sign-off run: vctrl and t_fb − t_ref | schematic |
+| tuning_tt.png | loop bench at tt in the sign-off run: every band at the measured preset levels | schematic |
+| behavioural_lock.png | `make behavioural`, N = 16: vctrl and t_fb − t_ref | model |
+| behavioural_step.png | `make behavioural`, N = 16 and 8: phase-step response against the loop equations | model |
 
 ## 3. Tools
 
@@ -104,7 +113,7 @@ N = 16 with vctrl preset 50 mV above its lock value and the first fb edge 1 ns
 after ref. The reference steps by 0.5 ns at 3.5 µs. One corner took 30 to 33
 minutes in the sign-off run on 8 cores with the other benches running beside
 it, against the 25 minutes a corner that the plan budgets. A whole sign-off run
-took 55 minutes.
+took 52 to 55 minutes.
 
 ## 5. Repository
 

@@ -65,3 +65,9 @@ python3 model/run_behavioural.py build/work/model/n8 --n 8 --vstart 1.025
 python3 model/plot_behavioural.py build/work/model/n16 build/work/model/n8 \
     --lock doc/plots/behavioural_lock.png --step doc/plots/behavioural_step.png
 ```
+
+## 5. Model at the corner
+
+The command bench benches/model.py runs the model at each sign-off corner. It measures the blocks through the corner's netlist (vpreset at the three levels, the unit pump current, every band at the three levels, the filter's R, C1 and C2 from an AC sweep of the kit devices, and the regulator's response), applies the controller's band and icp rules for N = 8 to 16, and gives the bandwidth and phase margin for each N in the accepted band and in the band held from N − 2. Kvco is taken at the lock point from a quadratic in log frequency through the three levels. The regulator pole is the single pole with the same phase lag in vreg/vctrl at 2 MHz, the lowest over the three levels, with vreg loaded by the regulator bench's MOS stand-in because a running ring cannot be linearised.
+
+The relock figure comes from the behavioural loop (model/relock.py and model/relock.sp). The oscillator is an exponential fitted through the N = 12 and N = 14 lock points of the band accepted at 12, the counter's modulus changes from 6 to 7 at its wrap, and icp is scaled by 14/12 at the write. The output frequency is averaged over a sliding window of one reference cycle, worked out from the simulated vctrl through the regulator pole and the tuning curve, and it must agree with the fb periods within 0.02 % over the last 1 µs. The relock time runs from the write until that frequency stays within 0.1 % of 14·fref.
