@@ -84,12 +84,10 @@ def counter_states(m_old, m_new):
 
 
 def _header_line(step):
-    header = step.header or os.environ.get("SIGNOFF_HEADER")
-    if header:
-        if not os.path.isfile(header):
-            raise RelockError(f"model header {header} not found")
-        return f".include {os.path.abspath(header)}"
-    return behavioural.KIT_LIB
+    try:
+        return behavioural._header_line(step)
+    except behavioural.RunError as error:
+        raise RelockError(str(error)) from None
 
 
 def write_deck(step, folder):
