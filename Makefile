@@ -4,13 +4,14 @@
 
 SIGNOFF  ?= signoff
 CONFIG   := signoff/umaring.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 PYTHON   ?= python3
 BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop
 
-.PHONY: all deps osdi behavioural sim test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -59,6 +60,56 @@ $(BENCHES): deps osdi
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/bench/$@ -j 1
 
 # ------------------------------------------------------------------------------
+# Runs outside the sign-off
+# ------------------------------------------------------------------------------
+
+# Whole transistor lock from the preset, the first loop's run
+fullloop: deps osdi
+	$(SIGNOFF) sim $(CONFIG) fullloop --corner $(CORNER) --out $(BUILD)/fullloop/$(CORNER) -j 1
+	$(PYTHON) benches/loop_plot.py $(BUILD)/fullloop/$(CORNER)/spec/fullloop/$(CORNER) \
+	    $(BUILD)/fullloop/lock_$(CORNER).png $(BUILD)/fullloop/tuning_$(CORNER).png
+
+# c0 by DC injection and the detector's null against trim code
+SWEEP_CORNERS ?= tt sf fs
+
+trim-sweep: deps
+	@status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	    $(PYTHON) benches/trim_sweep.py --corner $$corner --out $(BUILD)/trim_sweep/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# c0 from the ISF against trim code, and the ISF's known answers at tt
+c0-sweep: deps
+	@status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	    $(PYTHON) model/c0_sweep.py sweep $(BUILD)/c0_sweep/$$corner --corner $$corner --method isf || status=1; \
+	done; \
+	exit $$status
+
+isf-known: deps
+	$(PYTHON) model/c0_sweep.py known $(BUILD)/isf_known/tt --corner tt
+
+# Each block's shortest bench, and the model, at the crossings of the ranges
+CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= pumpref regulator divider comparator supply osc model
+
+$(BUILD)/crossings/crossings.toml: $(CONFIG) benches/crossings.toml
+	@mkdir -p $(BUILD)/crossings
+	cat $(CONFIG) benches/crossings.toml > $@
+
+crossings: deps osdi $(BUILD)/crossings/crossings.toml
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        $(SIGNOFF) sim $(BUILD)/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	            --out $(BUILD)/crossings/$$bench/$$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	        grep -E '^row ' $(BUILD)/crossings/$$bench.$$corner.log || echo "$$bench $$corner: no row printed"; \
+	    done; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -66,7 +117,11 @@ pytest: deps osdi
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps osdi
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -76,7 +131,9 @@ pending:
 test: deps osdi
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
 	exit $$status
 
 clean:

@@ -13,13 +13,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model.measure import MeasureError, crossings, read_wrdata   # noqa: E402
 
-RUNS     = ("divider_1500mhz.txt", "divider_450mhz.txt")
-COLUMNS  = ("time", "v(p1)", "v(clk_out)", "v(half)", "v(fb)", "v(reset)",
-            "v(ndiv0)", "v(ndiv1)", "v(ndiv2)", "v(ndiv3)")
+RUNS     = {"divider_top.txt": "top_", "divider_bottom.txt": "bottom_"}
+NETS     = ("p1", "clk", "half", "fb")
+CONTROLS = ("v(reset)", "v(ndiv0)", "v(ndiv1)", "v(ndiv2)", "v(ndiv3)")
 MODULI   = (4, 8)
-CYCLES   = 64          # reference cycles in a count window
-SETTLE   = 2           # fb cycles left out after reset or a modulus change
 SHORTEST = 4           # least fb high or low time, in input periods
+
+
+def columns(prefix):
+    return ("time",) + tuple(f"v({prefix}{net})" for net in NETS) + CONTROLS
 
 
 # ------------------------------------------------------------------------------
@@ -55,35 +57,45 @@ def segments(table, vdd):
     starts = sorted(starts)
     merged = [starts[0]]
     for start in starts[1:]:
-        if start - merged[-1] > 1e-9:
+        if start - merged[-1] > 1e-10:
             merged.append(start)
     ends = merged[1:] + [time[-1]]
-    return [(start, end, modulus(table, vdd, start + 0.5e-9)) for start, end in zip(merged, ends)]
+    return [(start, end, modulus(table, vdd, start + 0.1e-9)) for start, end in zip(merged, ends)]
+
+
+def cycle_index(input_rises, moments):
+    """Position of each moment in input cycles, counted from the first input rise."""
+    return np.interp(moments, input_rises, np.arange(input_rises.size, dtype=float))
 
 
 # ------------------------------------------------------------------------------
 # Figures of one run
 # ------------------------------------------------------------------------------
 
-def miscount(fb_rises, anchor, period, m):
-    """Edges missing or extra in a window of 64 reference cycles, plus input cycles lost or gained in it."""
-    start = anchor - m * period
-    inside = fb_rises[(fb_rises >= start) & (fb_rises < start + CYCLES * 2 * m * period)]
-    cycles = np.round(np.diff(inside) / period)
-    return abs(inside.size - CYCLES) + int(np.sum(np.abs(cycles - 2 * m)))
+def miscount(input_rises, fb_rises, moduli):
+    """Input cycles gained or lost over every fb period, against 2M at its start."""
+    positions = cycle_index(input_rises, fb_rises)
+    counts = np.round(np.diff(positions)).astype(int)
+    expected = 2 * np.asarray(moduli[:-1])
+    errors = int(np.sum(np.abs(counts - expected)))
+
+    # fb that stops leaves a tail longer than one period at the last modulus
+    tail = int(np.sum(input_rises > fb_rises[-1]))
+    return errors + max(0, tail - 2 * moduli[-1])
 
 
-def runts(fb_rises, fb_falls, period):
-    """fb cycles after the first rise that are no whole modulus or hold a short high or low time."""
+def runts(input_rises, fb_rises, fb_falls):
+    """fb cycles that are no whole modulus or hold a short high or low time."""
     count = 0
     for first, second in zip(fb_rises[:-1], fb_rises[1:]):
         falls = fb_falls[(fb_falls > first) & (fb_falls < second)]
-        length = (second - first) / period
+        start, end = cycle_index(input_rises, [first, second])
+        length = end - start
         whole = any(abs(length - 2 * m) < 0.5 for m in MODULI)
         if falls.size != 1 or not whole:
             count += 1
             continue
-        high = (falls[0] - first) / period
+        high = cycle_index(input_rises, falls[0]) - start
         if min(high, length - high) < SHORTEST - 0.5:
             count += 1
     return count
@@ -104,43 +116,38 @@ def clock_to_fb(fb_rises, half_rises, clock_rises):
     return max(delays)
 
 
-def run_figures(table, vdd):
+def run_figures(table, vdd, prefix=""):
     """count_errors, clk_to_fb (s), runt_count and reset_error of one run."""
-    for name in COLUMNS:
+    for name in columns(prefix):
         if name not in table:
             raise MeasureError(f"column {name} is missing")
     time = table["time"]
-    input_rises = edges(time, table["v(p1)"])
+    wave = {net: table[f"v({prefix}{net})"] for net in NETS}
+    input_rises = edges(time, wave["p1"])
     if input_rises.size < 3:
         raise MeasureError("the input clock does not toggle")
-    period = float(np.median(np.diff(input_rises)))
 
     parts = segments(table, vdd)
     released = parts[0][0]
-    fb_rises = edges(time, table["v(fb)"])
+    if missing := set(MODULI) - {m for _, _, m in parts}:
+        raise MeasureError(f"no stretch at M = {sorted(missing)}")
+    if len(parts) < 3:
+        raise MeasureError("the run holds no change back to the first modulus")
+
+    fb_rises = edges(time, wave["fb"])
     fb_rises = fb_rises[fb_rises > released]
-    fb_falls = edges(time, table["v(fb)"], "fall")
-    half_rises = edges(time, table["v(half)"])
     if fb_rises.size == 0:
         raise MeasureError("fb never rises after reset")
+    fb_falls = edges(time, wave["fb"], "fall")
+    half_rises = edges(time, wave["half"])
 
-    errors, counted = 0, set()
-    for start, end, m in parts:
-        if m in counted:
-            continue
-        counted.add(m)
-        after = fb_rises[fb_rises > start]
-        if after.size <= SETTLE:
-            errors += CYCLES
-        else:
-            errors += miscount(fb_rises, after[SETTLE], period, m)
-    if missing := set(MODULI) - counted:
-        raise MeasureError(f"no stretch at M = {sorted(missing)}")
+    moduli = [modulus(table, vdd, rise) for rise in fb_rises]
+    errors = miscount(input_rises, fb_rises, moduli)
 
     clocks_to_first = int(np.sum((half_rises > released) & (half_rises < fb_rises[0])))
     reset_error = abs(clocks_to_first - parts[0][2])
-    runt_count = runts(fb_rises, fb_falls[fb_falls > fb_rises[0]], period)
-    delay = clock_to_fb(fb_rises, half_rises, edges(time, table["v(clk_out)"]))
+    runt_count = runts(input_rises, fb_rises, fb_falls[fb_falls > fb_rises[0]])
+    delay = clock_to_fb(fb_rises, half_rises, edges(time, wave["clk"]))
     return errors, delay, runt_count, reset_error
 
 
@@ -150,8 +157,8 @@ def run_figures(table, vdd):
 
 def figures(folder, vdd):
     total = {"count_errors": 0, "clk_to_fb_ps": 0.0, "runt_count": 0, "reset_error": 0}
-    for name in RUNS:
-        errors, delay, runt_count, reset_error = run_figures(read_wrdata(folder / name), vdd)
+    for name, prefix in RUNS.items():
+        errors, delay, runt_count, reset_error = run_figures(read_wrdata(folder / name), vdd, prefix)
         total["count_errors"] += errors
         total["clk_to_fb_ps"] = max(total["clk_to_fb_ps"], delay * 1e12)
         total["runt_count"] += runt_count

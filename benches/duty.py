@@ -20,19 +20,19 @@ WINDOW      = (0.90, 1.25) # V, control window
 GAIN        = 2.5          # Kvco over f near 1 V, per volt
 VCTRL_TRIES = 3            # secant steps on vctrl
 FREQ_TOL    = 0.005        # relative
-FREQ_START  = 15e-9        # ring settles before counting
-FREQ_STOP   = 40e-9
+FREQ_START  = 10e-9        # ring settles before counting
+FREQ_STOP   = 30e-9
 
 # detector timing, clock edges at CLOCK_DELAY + k / FCLK
 FCLK        = 62.5e6
 CLOCK_DELAY = 2e-9
 ENABLE_EDGE = 1            # enable rises half a cycle before this edge
-SETTLE      = 32           # clocks of settling per code
-SWAP_WAIT   = 1            # clocks from the swap to its read
-DUTY_WINDOW = 100e-9       # end of each run over which duty is measured
+SETTLE      = 4            # clocks of settling per code
+SWAP_WAIT   = 3            # clocks from the swap to its read
+DUTY_WINDOW = 60e-9        # end of each run over which duty is measured
 MIN_CYCLES  = 10
 SPREAD      = 0.25       # largest departure of one period from the median
-WAVES       = ("time", "v(p1)", "v(vreg)", "v(duty_out)")
+WAVES       = ("time", "v(p1)", "v(vreg)", "v(duty_out)", "v(xdetector.copy)")
 
 
 class BenchError(RuntimeError):
@@ -67,15 +67,25 @@ def duty_cycle(time, values, level, cycles=None):
     return 100.0 * high / (rises[-1] - rises[0])
 
 
-def mean_share(time, values, top):
-    """Mean of a waveform over its whole periods, in percent of top."""
+def balance(time, values, copy, top):
+    """Share of p1 in the summed means of p1 and its inverted copy, over whole periods of p1.
+
+    The detector nulls the difference of the two means, which is 50 % here.
+    """
     rises = measure.crossings(time, values, top / 2, "rise")
     if rises.size < MIN_CYCLES + 1:
-        raise BenchError(f"{rises.size} rising edges, at least {MIN_CYCLES + 1} needed for a mean")
+        raise BenchError(f"{rises.size} rising edges, at least {MIN_CYCLES + 1} needed for a balance")
+    if copy.shape != values.shape:
+        raise BenchError("p1 and its copy are not sampled at the same times")
     inside = (time > rises[0]) & (time < rises[-1])
     points = np.concatenate(([rises[0]], time[inside], [rises[-1]]))
-    levels = np.concatenate(([top / 2], values[inside], [top / 2]))
-    return 100.0 * float(np.trapezoid(levels, points)) / (rises[-1] - rises[0]) / top
+    means = []
+    for wave in (values, copy):
+        levels = np.concatenate(([np.interp(rises[0], time, wave)], wave[inside], [np.interp(rises[-1], time, wave)]))
+        means.append(float(np.trapezoid(levels, points)))
+    if means[0] + means[1] <= 0:
+        raise BenchError("p1 and its copy have no positive mean")
+    return 100.0 * means[0] / (means[0] + means[1])
 
 
 def frequency(time, values, level, start):
@@ -155,9 +165,9 @@ def deck(corner, band, code, vctrl, stop, detector):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        "save v(p1) v(vreg) v(duty_out)",
+        "save v(p1) v(vreg) v(duty_out) v(xdetector.copy)",
         f"tran 10p {stop:.5g} 0 {TMAX:g}",
-        "wrdata waves.dat v(p1) v(vreg) v(duty_out)",
+        "wrdata waves.dat v(p1) v(vreg) v(duty_out) v(xdetector.copy)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -172,7 +182,7 @@ def simulate(corner, name, band, code, vctrl, stop, detector):
 
 
 def read_waves(path):
-    """time, p1, vreg and duty_out from a wrdata file."""
+    """time, p1, vreg, duty_out and the detector's inverted copy from a wrdata file."""
     try:
         data = measure.read_wrdata(path)
     except measure.MeasureError as error:
@@ -188,27 +198,27 @@ def read_waves(path):
 # ------------------------------------------------------------------------------
 
 def ring_frequency(corner, band, vctrl):
-    time, p1, vreg, _ = simulate(corner, f"freq_b{band}_{vctrl:.4f}", band, trim_search.RESET_CODE,
-                                 vctrl, FREQ_STOP, detector=False)
+    time, p1, vreg, _, _ = simulate(corner, f"freq_b{band}_{vctrl:.4f}", band, trim_search.RESET_CODE,
+                                    vctrl, FREQ_STOP, detector=False)
     late = time >= FREQ_START
     return frequency(time, p1, float(np.mean(vreg[late])) / 2, FREQ_START)
 
 
-def tune(corner):
-    """Band nearest 1 GHz at the middle level, then vctrl by secant steps."""
+def tune(corner, band=None):
+    """Band nearest 1 GHz at the middle level, unless one is given, then vctrl by secant steps."""
     middle = LEVEL_MID * corner["vdd"] / 1.8
 
-    # bisect for the band pair around 1 GHz, band 0 being the fastest
-    seen = {}
-    faster, slower = -1, 8
-    while slower - faster > 1:
-        band = (faster + slower) // 2
-        seen[band] = ring_frequency(corner, band, middle)
-        if seen[band] > TARGET:
-            faster = band
-        else:
-            slower = band
-    band = min(seen, key=lambda key: abs(np.log(seen[key] / TARGET)))
+    # Bands slow down with their number, so walk from band 0 until one is at
+    # or below the target, and keep the nearer of the last two.
+    if band is None:
+        seen = {}
+        for band in range(8):
+            seen[band] = ring_frequency(corner, band, middle)
+            if seen[band] <= TARGET:
+                break
+        band = min(seen, key=lambda key: abs(np.log(seen[key] / TARGET)))
+    else:
+        seen = {band: ring_frequency(corner, band, middle)}
 
     points = [(middle, seen[band])]
     vctrl = middle
@@ -244,18 +254,23 @@ def read_times():
 
 
 def read_code(corner, band, vctrl, code, waves):
-    """Raw decisions with swap low and high after 32 clocks of settling."""
+    """Raw decisions with swap low and high after SETTLE clocks of settling."""
     low_at, high_at, stop = read_times()
-    time, p1, vreg, out = simulate(corner, f"trim{code:02d}", band, code, vctrl, stop, detector=True)
-    waves[code] = (time, p1, vreg)
+    time, p1, vreg, out, copy = simulate(corner, f"trim{code:02d}", band, code, vctrl, stop, detector=True)
+    waves[code] = (time, p1, vreg, copy)
 
     half = corner["vdd"] / 2
     low = level_at(time, out, low_at) > half
     high = level_at(time, out, high_at) > half
     late = time >= time[-1] - DUTY_WINDOW
     print(f"code {code:2d}: decisions {int(low)} {int(high)}, duty of p1 {code_duty(time, p1, vreg):.2f} %, "
-          f"mean {mean_share(time[late], p1[late], float(np.mean(vreg[late]))):.2f} % of vreg", file=sys.stderr)
+          f"balance {code_balance(time, p1, vreg, copy):.2f} %", file=sys.stderr)
     return int(low), int(high)
+
+
+def code_balance(time, p1, vreg, copy):
+    late = time >= time[-1] - DUTY_WINDOW
+    return balance(time[late], p1[late], copy[late], float(np.mean(vreg[late])))
 
 
 def code_duty(time, p1, vreg):
@@ -275,18 +290,20 @@ def main():
         print(f"codes read in order: {order}", file=sys.stderr)
         if result.code not in waves:
             read_code(corner, band, vctrl, result.code, waves)
-        time, p1, vreg = waves[result.code]
+        time, p1, vreg, copy = waves[result.code]
         duty = code_duty(time, p1, vreg)
+        share = code_balance(time, p1, vreg, copy)
         late = time >= time[-1] - DUTY_WINDOW
         ring = frequency(time[late], p1[late], float(np.mean(vreg[late])) / 2, time[late][0])
     except (spice.SimulationError, measure.MeasureError, trim_search.TrimError, BenchError) as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"error_pct = {abs(duty - 50):.4f}")
+    print(f"error_pct = {abs(share - 50):.4f}")
+    print(f"balance_pct = {share:.4f}")
     print(f"duty_pct = {duty:.4f}")
     print(f"trim_code = {result.code}")
-    print(f"trim_fail = {int(result.trim_fail)}")
+    print(f"trim_fails = {int(result.trim_fail)}")
     for swap, name in zip(trim_search.SWAP_STATES, ("crossing_swap_low", "crossing_swap_high")):
         if result.crossings[swap] is not None:
             print(f"{name} = {result.crossings[swap]}")

@@ -1,178 +1,252 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py    closed umaring loop on transistors at one corner
+# loop.py    settling run and transistor run of the umaring loop
 # ==============================================================================
 
+import math
+import os
 import pathlib
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
-from benches.blocks import TRIM_RESET, lock_voltage, references, sources, tuning  # noqa: E402
-from model import measure, rules                           # noqa: E402
+from benches.loop_umaring import (FREF, RATIO, closed_loop, controller_codes,  # noqa: E402
+                                  ref_delay, regulator_pole)
+from model import measure, rules, settling                 # noqa: E402
+from model import run_behavioural as behavioural           # noqa: E402
 
-FREF        = 62.5e6
-RATIO       = 16
-PRESET_STEP = 0.050        # vctrl starts this far above its lock value
-FB_LATE     = 1.0e-9       # first fb edge this long after its ref edge
-STEP        = 0.5e-9
-STEP_TIME   = 3.5e-6       # lock phase, then the reference steps
-AFTER_STEP  = 0.6e-6       # about four times the model's 10 % time
-LOOP_TMAX   = 20e-12       # 50 points a cycle at 1 GHz
-PROBE_TIME  = 60e-9
-ROOT        = pathlib.Path(__file__).resolve().parent.parent
-LOCK_LIMIT  = 150e-12      # lock time counts from the last cycle outside this
+PERIOD        = 1 / FREF
+STEP          = settling.STEP
+PROBE_SETTLE  = 40e-9        # open-loop frequency taken after this
+PROBE_STOP    = 90e-9
+REFINE        = 2e-4         # open-loop frequency error that needs no further probe
+PROBES        = 4
+SLOPE_STEP    = 5e-3         # V, second probe when the first needs no step
+START_LIMIT   = 3e-4         # the run is not started in lock beyond this
+VCTRL_LIMIT   = 3e-3         # V, vctrl drift allowed before the first ref edge
+STEP_CYCLE    = 4            # ref edges of the transistor run before the step
+AFTER_MIN     = 10
+AFTER_MAX     = 20
+AFTER_MARGIN  = 1.4          # on the model's 10 % time
+
+SETTLING_RUN   = ("settling run: behavioural oscillator and dividers fitted to this corner's "
+                  "block benches and open-loop probes, PFD and pump behavioural, "
+                  "filter of kit devices (model)")
+TRANSISTOR_RUN = ("transistor run: whole umaring on transistors started in lock, "
+                  "ref stepped after the first cycles (schematic)")
+
+
+Start = namedtuple("Start", "vctrl first_fb delay error kappa")
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
 
 
 # ------------------------------------------------------------------------------
-# Closed loop
+# Transistor run
 # ------------------------------------------------------------------------------
 
-def closed_loop(corner, band, icp, vstart, first_ref, stop, name):
-    """The whole umaring from preset codes and vctrl, ref edges from first_ref (None holds ref low)."""
-    vdd = corner["vdd"]
-    period = 1 / FREF
-    # Reference with 100 ps edges through a kit inverter pair, stepping STEP late at STEP_TIME
-    points = ["0 0"]
-    for cycle in range(int(stop / period) + 2 if first_ref is not None else 0):
-        start = first_ref + cycle * period + (STEP if first_ref + cycle * period > STEP_TIME else 0) - 50e-12
-        points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} {vdd}",
-                   f"{start + period / 2:.5e} {vdd}", f"{start + period / 2 + 100e-12:.5e} 0"]
-    body = f"""
-.include "{ROOT / 'cells/umaring.spice'}"
-{spice.kit_cell('sky130_fd_sc_hd__inv_2')}
-Vdd       vdd      0  {vdd}
-Vsource   source   0  pwl({' '.join(points)})
-Rsource   source   ref_in  50
-Xdrive1   ref_in 0 0 vdd vdd ref_b  sky130_fd_sc_hd__inv_2
-Xdrive2   ref_b  0 0 vdd vdd ref    sky130_fd_sc_hd__inv_2
-Venable   enable   0  {vdd}
-Vpump     pump_on  0  {vdd}
-Vpreset   preset   0  0
-Vlevel0   level0   0  {vdd}
-Vlevel1   level1   0  0
-Vreset    reset    0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
-Vduty_clk duty_clk 0  0
-Vswap     swap     0  0
-Vduty_en  duty_enable 0 0
-{sources('icp', icp, 5, vdd)}
-{sources('band', band, 3, vdd)}
-{sources('trim', TRIM_RESET, 4, vdd)}
-{sources('ndiv', RATIO // 2, 4, vdd)}
-Xdut ref reset enable preset pump_on level0 level1
-+ icp0 icp1 icp2 icp3 icp4 band0 band1 band2 trim0 trim1 trim2 trim3
-+ ndiv0 ndiv1 ndiv2 ndiv3 duty_clk swap duty_enable
-+ clk_out fb duty_out vctrl vreg vdd 0  umaring
-Cload     clk_out  0  10f
-.ic v(vctrl)={vstart} v(xdut.xfilter.zero)={vstart} v(xdut.p1)=0 v(xdut.p2)={vstart}
-.option klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(fb) v(vctrl) i(vdd)
-tran 20p {stop:.6g} 0 {LOOP_TMAX:g}
-wrdata {name}.dat v(ref) v(fb) v(vctrl) i(vdd)
-.endc
-"""
-    spice.run(corner, name, body, stop)
-    data = measure.read_wrdata(corner["dir"] / f"{name}.dat")
-    if data["time"][-1] < stop * (1 - 1e-9):
-        raise spice.SimulationError(f"{name}.dat ends at {data['time'][-1]:g} s, before {stop:g} s")
-    return data["time"], data["v(ref)"], data["v(fb)"], data["v(vctrl)"], data["i(vdd)"]
+def open_loop(site, codes, vstart, name):
+    """Ring frequency and first fb edge with the pump off and ref held low.
+
+    A ref edge in this run, placed early to time the drive chain, coupled
+    its up pulse into vctrl through the idle pump and moved the first fb edge
+    18 ps against the closed run at tt, so the chain is timed on its own.
+    """
+    vdd = site["vdd"]
+    data = closed_loop(site, codes, vstart, [], PROBE_STOP, name, pump=False,
+                       probes=("v(fb)", "v(clk_out)"))
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
+    if fb.size == 0:
+        raise measure.MeasureError(f"{name}: no fb edge within {PROBE_STOP * 1e9:.0f} ns")
+    clock = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
+    clock = clock[clock >= PROBE_SETTLE]
+    if clock.size < 16:
+        raise measure.MeasureError(f"{name}: {clock.size} clk_out edges after {PROBE_SETTLE * 1e9:.0f} ns")
+    ring = (clock.size - 1) / (clock[-1] - clock[0])
+    return ring, float(fb[0])
 
 
-def lock_time(times, errors, limit=LOCK_LIMIT):
-    """Ref edge after which every error stays within limit."""
-    outside = np.flatnonzero(np.abs(errors) > limit)
-    if outside.size == 0:
-        return float(times[0])
-    if outside[-1] + 1 >= times.size:
-        raise measure.MeasureError(f"the error is still beyond {limit * 1e12:.0f} ps at the last edge")
-    return float(times[outside[-1] + 1])
+def start_in_lock(site, codes):
+    """Open-loop probes that bring the ring within REFINE of N*fref.
+
+    Returns the probe nearest the target (vctrl, first fb edge, drive delay
+    and frequency error) and the slope of log frequency against vctrl over
+    all probes, which is the oscillator gain of the whole umaring at its lock
+    point. A probe within REFINE at the first try gets a second one 5 mV
+    below it for that slope.
+    """
+    target = RATIO * FREF
+    delay = ref_delay(site)
+    probes = []
+    vstart = codes.vlock
+    for attempt in range(PROBES):
+        ring, first_fb = open_loop(site, codes, vstart, f"open{attempt}")
+        error = ring / target - 1
+        probes.append((vstart, ring, first_fb, delay, error))
+        print(f"note: open-loop probe {attempt} at vctrl {vstart:.5f} V runs "
+              f"{error * 1e6:+.0f} ppm off", file=sys.stderr)
+        if len(probes) >= 2 and min(abs(probe[4]) for probe in probes) <= REFINE:
+            break
+        if abs(error) <= REFINE:
+            vstart -= SLOPE_STEP
+        elif len(probes) >= 2:
+            (v_old, f_old, *_), (v_new, f_new, *_) = probes[-2:]
+            slope = math.log(f_new / f_old) / (v_new - v_old)
+            if not slope > 0:
+                raise measure.MeasureError(f"the ring does not speed up with vctrl ({slope:.3f} per V "
+                                           f"from {v_old:.4f} to {v_new:.4f} V)")
+            vstart -= math.log(f_new / target) / slope
+        else:
+            vstart -= math.log(ring / target) * target / codes.kvco
+
+    best = min(probes, key=lambda probe: abs(probe[4]))
+    if abs(best[4]) > START_LIMIT:
+        raise measure.MeasureError(f"the ring is still {best[4] * 1e6:+.0f} ppm off {target / 1e6:.0f} MHz "
+                                   f"after {PROBES} open-loop probes")
+    levels = np.array([probe[0] for probe in probes])
+    if np.ptp(levels) < 1e-3:
+        raise measure.MeasureError("the open-loop probes lie within 1 mV, too close for a slope")
+    kappa = np.polyfit(levels, np.log([probe[1] for probe in probes]), 1)[0]
+    if kappa <= 0:
+        raise measure.MeasureError(f"the ring slows as vctrl rises ({kappa:.3f} per V)")
+    vstart, _, first_fb, delay, error = best
+    return Start(vstart, first_fb, delay, error, float(kappa))
 
 
-def figures(time, ref, fb, current, vdd, step_time=STEP_TIME, step=STEP):
-    """Lock error, lock time, power and step times from the closed-loop waveforms."""
-    ref_edges = measure.crossings(time, ref, vdd / 2)
-    fb_edges = measure.crossings(time, fb, vdd / 2)
+def transistor_figures(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
+    """Count, correction sign, power and step times of a run started in lock."""
+    time = data["time"]
+    ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
+    clock_edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
+    if ref_edges.size != cycles:
+        raise measure.MeasureError(f"{ref_edges.size} ref edges in the transistor run, {cycles} sent")
     times, errors = measure.phase_error(ref_edges, fb_edges)
-    settled = times < step_time
-    found = {"initial_error_ps": (fb_edges[0] - ref_edges[0]) * 1e12,
-             "lock_error_ps": measure.lock_error(ref_edges, fb_edges, cycles=16, before=step_time) * 1e12}
-    try:
-        found["lock_time_us"] = lock_time(times[settled], errors[settled]) * 1e6
-    except measure.MeasureError as error:
-        print(f"note: no lock time, {error}", file=sys.stderr)
 
-    last = times[settled][-17:]
-    window = (time >= last[0]) & (time <= last[-1])
-    if np.count_nonzero(window) < 2:
-        raise measure.MeasureError("no samples over the last 16 ref cycles")
-    found["power_mw"] = -vdd * np.trapezoid(current[window], time[window]) / (last[-1] - last[0]) * 1e3
+    t_step = 0.5 * (ref_edges[step_cycle - 1] + ref_edges[step_cycle])
+    elapsed, remaining = measure.remaining_error(times, errors, t_step, step)
+    step_times = measure.settling_times(elapsed, remaining)
+    half = times[times >= t_step][0] + step_times[0]
 
-    elapsed, remaining = measure.remaining_error(times, errors, step_time, step)
-    try:
-        half, tenth = measure.settling_times(elapsed, remaining)
-        found["step_t50_ns"], found["step_t10_ns"] = half * 1e9, tenth * 1e9
-    except measure.MeasureError as error:
-        print(f"note: no step times, {error}", file=sys.stderr)
+    window = (time >= ref_edges[0]) & (time <= ref_edges[-1])
+    power = -vdd * np.trapezoid(data["i(vdd)"][window], time[window]) / (ref_edges[-1] - ref_edges[0])
+    return {
+        "initial_error_ps":  errors[0] * 1e12,
+        "fb_periods":        fb_edges.size - 1,
+        "count_errors":      measure.count_errors(clock_edges, fb_edges, RATIO),
+        "correction_sign":   measure.correction_sign(time, data["v(vctrl)"], t_step, half,
+                                                     remaining, step, PERIOD),
+        "power_mw":          power * 1e3,
+        "step_times":        step_times,
+    }
+
+
+def transistor_run(site, codes, start, after_cycles):
+    """Whole umaring with ref placed on the first fb edge of the open-loop probe.
+
+    The pump is on from the start. Enabled just after the first ref edge
+    instead, it drove vctrl the wrong way for the rest of the run at ss_hot.
+    Up to the first fb edge the run repeats the probe, the PFD being idle.
+    """
+    vstart, first_fb, delay, start_error, _ = start
+    cycles = STEP_CYCLE + after_cycles
+    edges = [first_fb - delay + k * PERIOD + (STEP if k >= STEP_CYCLE else 0) for k in range(cycles)]
+    stop = first_fb + (cycles - 0.5) * PERIOD
+    data = closed_loop(site, codes, vstart, edges, stop, "locked",
+                       probes=("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)"))
+    np.savez_compressed(site["dir"] / "transistor.npz",
+                        **{name.replace("(", "_").rstrip(")"): value for name, value in data.items()})
+    drift = np.interp(first_fb, data["time"], data["v(vctrl)"]) - vstart
+    if abs(drift) > VCTRL_LIMIT:
+        raise measure.MeasureError(f"vctrl moved {drift * 1e3:+.1f} mV before the first ref edge, "
+                                   "so the run did not start in lock")
+    found = transistor_figures(data, site["vdd"], cycles)
+    found.update(vstart_v=vstart, start_error_ppm=start_error * 1e6)
     return found
 
 
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def main():
-    corner = spice.environment()
-    vdd = corner["vdd"]
+    site = spice.environment()
+    codes = controller_codes(site)
+    f_reg = regulator_pole(site, codes.levels)
+    i_unit = 0.5 * (abs(codes.unit_up) + abs(codes.unit_dn))
 
-    levels, unit_up, unit_dn = references(corner)
-    curves = tuning(corner, levels)
-    counts = [[rules.count(value, RATIO) for value in row] for row in curves]
-    choice = rules.choose_band_from_counts(counts, RATIO)
-    band = choice.band
-    delta = counts[band][2] - counts[band][0]
-    icp = rules.icp_from_gain(delta)
-    unaccepted = [n for n in rules.RATIOS if rules.choose_band_from_counts(
-        [[rules.count(value, n) for value in row] for row in curves], n).cal_fail]
-    vlock = lock_voltage(levels, curves[band], RATIO * FREF)
-    vstart = vlock + PRESET_STEP
-
-    # A short run with ref held low finds the first fb edge, and the reference starts FB_LATE before it
-    time, _, fb, _, _ = closed_loop(corner, band, icp, vstart, None, PROBE_TIME, "start")
-    first_fb = measure.crossings(time, fb, vdd / 2)
-    if first_fb.size == 0:
-        raise measure.MeasureError(f"no fb edge within {PROBE_TIME * 1e9:.0f} ns of reset")
-    time, ref, fb, vctrl, current = closed_loop(corner, band, icp, vstart, first_fb[0] - FB_LATE,
-                                                STEP_TIME + AFTER_STEP, "loop")
-    np.savez_compressed(corner["dir"] / "loop.npz", time=time, ref=ref, fb=fb, vctrl=vctrl,
-                        current=current, vdd=vdd, levels=levels, curves=curves, band=band,
-                        corner=corner["corner"])
-    found = figures(time, ref, fb, current, vdd)
-
-    print(f"vpreset_l0 = {levels[0]:.4f}")
-    print(f"vpreset_l1 = {levels[1]:.4f}")
-    print(f"vpreset_l2 = {levels[2]:.4f}")
-    print(f"iu_up_ua = {unit_up * 1e6:.4f}")
-    print(f"iu_dn_ua = {unit_dn * 1e6:.4f}")
-    for index, row in enumerate(curves):
+    print(f"vpreset_l0 = {codes.levels[0]:.4f}")
+    print(f"vpreset_l1 = {codes.levels[1]:.4f}")
+    print(f"vpreset_l2 = {codes.levels[2]:.4f}")
+    show("iu_up_ua", codes.unit_up * 1e6)
+    show("iu_dn_ua", codes.unit_dn * 1e6)
+    for index, row in enumerate(codes.curves):
         for level, value in enumerate(row):
             print(f"f_b{index}_l{level}_mhz = {value / 1e6:.2f}")
-    print(f"band = {band}")
-    print(f"cal_fail = {int(choice.cal_fail)}")
-    print(f"unaccepted_ratios = {len(unaccepted)}")
-    print(f"delta_count = {delta}")
-    print(f"icp_code = {icp}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"vctrl_end_v = {vctrl[-1]:.4f}")
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
+    print(f"band = {codes.band}")
+    print(f"cal_fail = {int(codes.cal_fail)}")
+    print(f"unaccepted_ratios = {codes.unaccepted}")
+    print(f"delta_count = {codes.delta}")
+    print(f"icp_code = {codes.icp}")
+    show("vctrl_lock_v", codes.vlock)
+    show("kvco_curve_ghz_per_v", codes.kvco * 1e-9)
+    show("reg_pole_mhz", f_reg * 1e-6, 2)
+
+    # Open-loop probes
+    start = start_in_lock(site, codes)
+    kvco = start.kappa * RATIO * FREF
+    show("kvco_probe_ghz_per_v", kvco * 1e-9)
+
+    # Settling run
+    settings = settling.fitted_settings(start.vctrl, kvco, i_unit, codes.icp, f_reg, site["header"])
+    model = settling.run(settings, os.path.join(site["dir"], "settling"))
+    np.savez_compressed(site["dir"] / "loop.npz", ref_edges=model.ref_edges, fb_edges=model.fb_edges,
+                        vctrl_time=model.trace["time"], vctrl=model.trace["vctrl"],
+                        levels=codes.levels, curves=codes.curves, band=codes.band,
+                        corner=site["corner"], run="settling run, behavioural oscillator and dividers (model)")
+    print(SETTLING_RUN)
+    show("lock_error_ps", model.lock_error * 1e12)
+    if model.lock_time is None:
+        print(f"note: the settling run is still beyond {settling.LOCK_LIMIT * 1e12:.0f} ps "
+              "at the step", file=sys.stderr)
+    else:
+        show("lock_time_us", model.lock_time * 1e6)
+        print(f"lock_cycles = {model.lock_cycles}")
+    print(f"settling_cycles = {settling.LOCK_CYCLES}")
+    show("model_cpu_s", model.cpu_seconds, 1)
+    if model.step_times is None:
+        raise measure.MeasureError("the settling run gives no step times")
+    show("model_step_t50_ns", model.step_times[0] * 1e9)
+    show("model_step_t10_ns", model.step_times[1] * 1e9)
+
+    # Transistor run
+    after = min(max(math.ceil(AFTER_MARGIN * model.step_times[1] / PERIOD) + 2, AFTER_MIN), AFTER_MAX)
+    found = transistor_run(site, codes, start, after)
+    print(TRANSISTOR_RUN)
+    show("vctrl_start_v", found["vstart_v"])
+    show("start_error_ppm", found["start_error_ppm"], 1)
+    show("initial_error_ps", found["initial_error_ps"])
+    print(f"fb_periods = {found['fb_periods']}")
+    print(f"count_errors = {found['count_errors']}")
+    print(f"correction_sign = {found['correction_sign']}")
+    show("power_mw", found["power_mw"])
+    show("transistor_step_t50_ns", found["step_times"][0] * 1e9)
+    show("transistor_step_t10_ns", found["step_times"][1] * 1e9)
+
+    print("model agreement: settling run against transistor run, same corner and step")
+    show("step_error_pct", measure.step_error_pct(found["step_times"], model.step_times), 2)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, rules.RuleError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, rules.RuleError, settling.SettlingError,
+            behavioural.RunError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,21 +13,22 @@ import numpy as np                                         # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import loop                                   # noqa: E402
+from benches.loop_umaring import RATIO                    # noqa: E402
 from model import measure                                  # noqa: E402
 
 
 def main(run, lock_png, tuning_png):
-    data = np.load(pathlib.Path(run) / "loop.npz")
-    time, vdd, corner = data["time"], float(data["vdd"]), str(data["corner"])
-    ref_edges = measure.crossings(time, data["ref"], vdd / 2)
-    fb_edges = measure.crossings(time, data["fb"], vdd / 2)
-    edges, errors = measure.phase_error(ref_edges, fb_edges)
+    try:
+        data = np.load(pathlib.Path(run) / "loop.npz")
+        corner, label = str(data["corner"]), str(data["run"])
+        edges, errors = measure.phase_error(data["ref_edges"], data["fb_edges"])
+    except (OSError, KeyError, ValueError) as error:
+        raise measure.MeasureError(f"{run}: no loop run to plot ({error})") from None
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(time * 1e6, data["vctrl"], linewidth=0.8)
+    upper.plot(data["vctrl_time"] * 1e6, data["vctrl"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"umaring closed loop on transistors, N = {loop.RATIO}, {corner} (schematic)", fontsize=9)
+    upper.set_title(f"umaring lock, N = {RATIO}, {corner}, {label}", fontsize=9)
     lower.plot(edges * 1e6, errors * 1e12, ".", markersize=2)
     lower.axhline(150, color="grey", linewidth=0.5)
     lower.axhline(-150, color="grey", linewidth=0.5)
@@ -52,4 +53,7 @@ def main(run, lock_png, tuning_png):
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         sys.exit("usage: loop_plot.py RUN_FOLDER LOCK_PNG TUNING_PNG")
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    except measure.MeasureError as error:
+        sys.exit(f"error: {error}")

@@ -11,31 +11,42 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import spice                                  # noqa: E402
-from benches.blocks import references, tuning              # noqa: E402
-from model import corner, loop, measure, relock, rules     # noqa: E402
-from model import run_behavioural as behavioural           # noqa: E402
+from benches import spice                                                  # noqa: E402
+from benches.blocks import TRIM_RESET, references, sources, tuning         # noqa: E402
+from benches.blocks import frequency as clock_frequency                    # noqa: E402
+from model import corner, loop, loop_noise, measure, relock, rules         # noqa: E402
+from model import device_noise, isf, ring_noise                            # noqa: E402
+from model import run_behavioural as behavioural                           # noqa: E402
 
-PROBE        = 2e6                       # Hz, regulator phase taken here
-SWEEP        = (1e5, 1e9, 40)            # Hz, regulator AC sweep, points a decade
-RELOCK_FROM  = 12
-RELOCK_TO    = 14
+PROBE         = 2e6                      # Hz, regulator phase taken here
+PROBE_SWING   = 5e-3                     # V, vctrl sine of the ring-loaded run
+PROBE_SETTLE  = 100e-9                   # s, before the lock-in period
+PROBE_TAIL    = 5e-9                     # s, so that ring periods cover the whole lock-in
+PROBE_TMAX    = 20e-12                   # s, 50 points a cycle at 1 GHz
+SWEEP         = (1e5, 1e9, 40)           # Hz, regulator AC sweep, points a decade
+NOISE_SWEEP   = (1e3, 1e8, 10)           # Hz, .noise sweep, points a decade
+RATIO         = 16
+RELOCK_FROM   = 12
+RELOCK_TO     = 14
+SPOT          = 100e3                    # Hz, free-running phase noise
+TRIM_CODES    = (0, 15)
+ISF_STEPS     = 200                      # points a ring period
+ISF_WORKERS   = 2
+SOURCES       = ("ring", "regulator", "resistor", "pump", "bias", "divider", "reference")
+
+STANDIN = """XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ takes iref as the pump's mirror would
+XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ about 1 mA, the ring's current
+XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ about 1 pF, the ring's supply capacitance"""
 
 
 # ------------------------------------------------------------------------------
 # Regulator
 # ------------------------------------------------------------------------------
 
-def regulator_response(site, level):
-    """vreg/vctrl of the regulator and bias at one vctrl.
-
-    A running ring has no small-signal operating point, so vreg carries the
-    regulator bench's stand-in, a diode-connected NMOS beside a MIM capacitor.
-    """
+def regulator_deck(site, level, analysis):
+    """Bias and regulator at one vctrl, with the regulator bench's stand-in on vreg."""
     vdd = site["vdd"]
-    low, high, points = SWEEP
-    name = f"regulator_{level:.3f}".replace(".", "p")
-    body = f"""
+    return f"""
 Vdd       vdd      0  {vdd}
 Venable   enable   0  {vdd}
 Vlevel0   level0   0  0
@@ -43,30 +54,190 @@ Vlevel1   level1   0  0
 Vctrl     vctrl    0  dc {level}  ac 1
 Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
 Xregulator vctrl vreg enable vbn vdd 0  regulator
-XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
-XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
+{STANDIN}
 .control
 set num_threads=1
-ac dec {points} {low:g} {high:g}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt vr(vreg) vi(vreg)
+{analysis}
 .endc
 """
-    spice.run(site, name, body)
+
+
+def regulator_response(site, level):
+    """vreg/vctrl of the regulator and bias at one vctrl, stand-in load.
+
+    A running ring has no small-signal operating point, so vreg carries the
+    regulator bench's stand-in, a diode-connected NMOS beside a MIM capacitor.
+    """
+    low, high, points = SWEEP
+    name = f"regulator_{level:.3f}".replace(".", "p")
+    analysis = f"ac dec {points} {low:g} {high:g}\nwrdata {name}.txt vr(vreg) vi(vreg)"
+    spice.run(site, name, regulator_deck(site, level, analysis))
     table = measure.read_wrdata(site["dir"] / f"{name}.txt")
     return table["frequency"], table["vr(vreg)"] + 1j * table["vi(vreg)"]
 
 
-def regulator_pole(site, levels):
-    """Lowest one-pole equivalent and -3 dB frequency over the preset levels."""
+def standin_pole(site, levels):
+    """Lowest one-pole equivalent and -3 dB frequency over the levels, stand-in load."""
     poles, corners = [], []
     for level in levels:
         pole, corner_frequency = corner.regulator_pole(*regulator_response(site, level), PROBE)
         poles.append(pole)
         corners.append(corner_frequency)
     return min(poles), min(corners)
+
+
+def ring_loaded_regulator(site, band, level):
+    """vreg/vctrl at PROBE with the running ring on vreg, mean vreg and clk_out frequency.
+
+    A small sine on vctrl is read back from vreg by a lock-in over one whole
+    period, so the ring's own load stays on vreg and its ripple drops out.
+    """
+    vdd = site["vdd"]
+    stop = PROBE_SETTLE + 1 / PROBE + PROBE_TAIL
+    body = f"""
+Vdd       vdd      0  {vdd}
+Venable   enable   0  {vdd}
+Vctrl     vctrl    0  dc {level}  sin({level} {PROBE_SWING} {PROBE:g} 0)
+Vlevel0   level0   0  0
+Vlevel1   level1   0  0
+Vreset    reset    0  0
+{sources('band', band, 3, vdd)}
+{sources('trim', TRIM_RESET, 4, vdd)}
+Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xregulator vctrl vreg enable vbn vdd 0  regulator
+Xring      vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring
+Xrestore   p1 clk_out vreg vdd 0  level_restore
+Xhalf      clk_out reset half half_b vdd 0  divide_by_two
+Rpump      iref vdd 150k
+.ic v(p1)=0 v(p2)={level}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.6g} 0 {PROBE_TMAX:g}
+wrdata ring_regulator.dat v(vctrl) v(vreg) v(clk_out)
+.endc
+"""
+    spice.run(site, "ring_regulator", body, stop=stop)
+    data = measure.read_wrdata(site["dir"] / "ring_regulator.dat")
+    time = data["time"]
+
+    # vreg averaged over each ring period first, since its ripple is larger
+    # than the probe and would leak into a lock-in over one probe period
+    edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
+    middles, means = corner.cycle_means(time, data["v(vreg)"], edges[edges >= PROBE_SETTLE / 2])
+    response = (corner.lock_in(middles, means, PROBE, PROBE_SETTLE)
+                / corner.lock_in(time, data["v(vctrl)"], PROBE, PROBE_SETTLE))
+    kept = middles >= PROBE_SETTLE
+    return (response, float(np.mean(means[kept])),
+            clock_frequency(time, data["v(clk_out)"], vdd / 2, PROBE_SETTLE))
+
+
+# ------------------------------------------------------------------------------
+# Device noise of the loop
+# ------------------------------------------------------------------------------
+
+def noise_analysis(output, source, name):
+    low, high, points = NOISE_SWEEP
+    # The trailing 1 makes ngspice keep every generator's own vector.
+    return f"""noise v({output}) {source} dec {points} {low:g} {high:g} 1
+setplot noise1
+wrdata {name}.txt all"""
+
+
+def regulator_noise(site, level):
+    """Noise density on vreg (V/sqrt(Hz)) by instance, the bias included."""
+    name = "regulator_noise"
+    spice.run(site, name, regulator_deck(site, level, noise_analysis("vreg", "vctrl", name)))
+    frequency, groups, _ = loop_noise.read_noise(site["dir"] / f"{name}.txt")
+    return frequency, groups
+
+
+def pump_noise(site, level, icp):
+    """Output current noise (A/sqrt(Hz)) of the pump with up and dn both on, by instance.
+
+    vctrl is held at its lock value, and Hsense turns the current into it
+    into a voltage of one volt an ampere for the noise analysis.
+    """
+    vdd = site["vdd"]
+    name = "pump_noise"
+    body = f"""
+Vdd       vdd      0  dc {vdd}  ac 1
+Venable   enable   0  {vdd}
+Vlevel0   level0   0  0
+Vlevel1   level1   0  0
+Vup       up       0  {vdd}
+Vup_b     up_b     0  0
+Vdn       dn       0  {vdd}
+Vdn_b     dn_b     0  0
+Vctrl     vctrl    0  {level}
+Hsense    sense    0  Vctrl  1
+{sources('icp', icp, 5, vdd)}
+Xbias     enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xpump     up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 enable iref vctrl vdd 0  charge_pump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{noise_analysis("sense", "vdd", name)}
+.endc
+"""
+    spice.run(site, name, body)
+    frequency, groups, _ = loop_noise.read_noise(site["dir"] / f"{name}.txt")
+    return frequency, groups
+
+
+def group(groups, instance, run):
+    if instance not in groups:
+        raise loop_noise.NoiseError(f"{run} has no noise from {instance}")
+    return groups[instance]
+
+
+def loop_sources(site, equations, grid, level, icp):
+    """Every source but the ring, as L(f) at the output."""
+    frequency, groups = regulator_noise(site, level)
+    regulator = loop_noise.on_offsets(frequency, group(groups, "xregulator", "regulator_noise"), grid)
+    bias_vreg = loop_noise.on_offsets(frequency, group(groups, "xbias", "regulator_noise"), grid)
+
+    frequency, groups = pump_noise(site, level, icp)
+    pump = loop_noise.on_offsets(frequency, group(groups, "xpump", "pump_noise"), grid)
+    bias_pump = loop_noise.on_offsets(frequency, group(groups, "xbias", "pump_noise"), grid)
+
+    # The bias reaches vreg through vbn and the pump through iref. The two are
+    # taken as uncorrelated and added as powers.
+    vreg_gain = loop_noise.vreg_transfer(equations, grid)
+    return {
+        "regulator": loop_noise.through(vreg_gain, regulator),
+        "resistor":  loop_noise.resistor_at_output(equations, grid, site["temp"]),
+        "pump":      loop_noise.pump_at_output(equations, grid, pump),
+        "bias":      loop_noise.power_sum([loop_noise.through(vreg_gain, bias_vreg),
+                                           loop_noise.pump_at_output(equations, grid, bias_pump)]),
+        "divider":   loop_noise.floor_at_output(equations, grid, loop_noise.DIVIDER_FLOOR),
+        "reference": loop_noise.floor_at_output(equations, grid, loop_noise.REFERENCE_FLOOR),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------
+
+def ring_at_code(site, band, vreg, code, grid):
+    """ISF, device noise and free-running L(f) by form at one trim code."""
+    # The extraction's four transients are independent, so two run side by
+    # side. RELTOL is the one that the ISF convergence run settled on.
+    result = isf.extract(site, band, vreg, code, steps=ISF_STEPS, reltol=isf.RELTOL,
+                         workers=ISF_WORKERS)
+    devices = device_noise.measure(site, band, vreg, code, bias=result.bias, f0=result.f0)
+    spectra = ring_noise.free_running(result, devices, grid)
+    return result, {form: np.asarray(spectra.total[form], dtype=float) for form in loop_noise.FORMS}
+
+
+def trim_code(site, band, vreg):
+    """Trim code at the null of c0, by bisection on its sign."""
+    return corner.null_code(lambda code: isf.dc_shift_c0(site, band, vreg, code, reltol=isf.RELTOL),
+                            *TRIM_CODES)
 
 
 # ------------------------------------------------------------------------------
@@ -101,9 +272,7 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
 
 
-def main():
-    site = spice.environment()
-
+def blocks(site):
     # references() reads both currents from i(vctrl) with one sign convention, so
     # a working pump gives them the same sign and only that is checked here.
     levels, unit_up, unit_dn = references(site)
@@ -111,22 +280,44 @@ def main():
         raise spice.SimulationError(f"pump unit currents {unit_up:.3e} A (up) and {unit_dn:.3e} A "
                                     "(down) do not both flow the right way")
     unit_up, unit_dn = abs(unit_up), abs(unit_dn)
+    for level, value in enumerate(levels):
+        show(f"vpreset_l{level}", value)
+    show("iu_up_ua", unit_up * 1e6)
+    show("iu_dn_ua", unit_dn * 1e6)
+
     curves = tuning(site, levels)
     filter_rc = behavioural.filter_values(behavioural.Settings(header=site["header"]),
                                           os.path.join(site["dir"], "filter"))
-    f_reg, reg_bw = regulator_pole(site, levels)
-    parts = corner.Parts(levels=tuple(levels), curves=np.asarray(curves),
-                         i_unit=0.5 * (unit_up + unit_dn), r=filter_rc[0], c1=filter_rc[1],
-                         c2=filter_rc[2], f_reg=f_reg)
+    show("filter_r_kohm", filter_rc[0] * 1e-3)
+    show("filter_c1_pf", filter_rc[1] * 1e12)
+    show("filter_c2_pf", filter_rc[2] * 1e12)
 
-    show("iu_up_ua", unit_up * 1e6)
-    show("iu_dn_ua", unit_dn * 1e6)
-    show("filter_r_kohm", parts.r * 1e-3)
-    show("filter_c1_pf", parts.c1 * 1e12)
-    show("filter_c2_pf", parts.c2 * 1e12)
-    show("reg_pole_mhz", f_reg * 1e-6, 2)
-    show("reg_bw_mhz", reg_bw * 1e-6, 2)
+    pole, bandwidth = standin_pole(site, levels)
+    show("reg_standin_pole_mhz", pole * 1e-6, 2)
+    show("reg_standin_bw_mhz", bandwidth * 1e-6, 2)
+    return corner.Parts(levels=tuple(levels), curves=np.asarray(curves),
+                        i_unit=0.5 * (unit_up + unit_dn), r=filter_rc[0], c1=filter_rc[1],
+                        c2=filter_rc[2], f_reg=pole)
 
+
+def operating_point(site, parts):
+    """Band, vctrl and vreg for 1 GHz, and the regulator pole with the ring on vreg."""
+    choice = rules.choose_band_from_counts(corner.counts(parts, RATIO), RATIO, parts.fref)
+    vctrl, _ = corner.lock_point(parts.levels, parts.curves[choice.band], RATIO * parts.fref)
+    response, vreg, frequency = ring_loaded_regulator(site, choice.band, vctrl)
+    pole = corner.pole_from_lag(response, PROBE)
+    print(f"op_band = {choice.band}")
+    print(f"op_cal_fail = {int(choice.cal_fail)}")
+    show("op_vctrl_v", vctrl)
+    show("op_vreg_v", vreg)
+    show("op_freq_mhz", frequency * 1e-6, 1)
+    show("reg_gain_db", 20 * np.log10(abs(response)), 3)
+    show("reg_lag_deg", -np.degrees(np.angle(response)), 3)
+    show("reg_pole_mhz", pole * 1e-6, 2)
+    return choice.band, vctrl, vreg, pole
+
+
+def loop_figures(parts):
     found = corner.cases(parts)
     for case in found:
         tag = f"n{case.n}" if case.kind == corner.ACCEPTED else f"h{case.n}"
@@ -136,15 +327,18 @@ def main():
         show(f"kvco_{tag}_ghz", case.kvco * 1e-9)
         show(f"bw_{tag}_mhz", case.bw * 1e-6)
         show(f"pm_{tag}_deg", case.pm, 2)
-    print(f"cal_fail_count = {sum(case.cal_fail for case in found if case.kind == corner.ACCEPTED)}")
-    show("vlock_min_v", min(case.vlock for case in found))
-    show("vlock_max_v", max(case.vlock for case in found))
+    judged = [case for case in found if not case.cal_fail]
+    if judged:
+        show("vlock_min_v", min(case.vlock for case in judged))
+        show("vlock_max_v", max(case.vlock for case in judged))
 
     worst = corner.worst(found)
     show("bw_min_mhz", worst["bw_min"].bw * 1e-6)
     show("bw_max_mhz", worst["bw_max"].bw * 1e-6)
     show("pm_min_deg", worst["pm_min"].pm, 2)
 
+
+def relock_figures(site, parts):
     band, icp_old, icp_new, step = relock_step(parts, site["header"])
     result = relock.run(step, os.path.join(site["dir"], "relock"))
     print(f"relock_band = {band}")
@@ -156,10 +350,88 @@ def main():
     show("relock_us", result.relock * 1e6)
 
 
+def noise_figures(site, parts, band, vctrl, vreg):
+    case = next((case for case in corner.cases(parts, (RATIO,)) if case.kind == corner.ACCEPTED), None)
+    if case is None:
+        raise corner.CornerError(f"the band kept at N = {RATIO} does not reach {RATIO * parts.fref / 1e6:g} MHz")
+    equations = loop.Loop(fref=parts.fref, r=parts.r, c1=parts.c1, c2=parts.c2,
+                          icp=case.icp * parts.i_unit, kvco=case.kvco, n=RATIO, f_reg=parts.f_reg)
+    grid = loop_noise.offsets()
+    print("note: every phase noise and jitter figure below is an estimate from simulated "
+          "sensitivities and device noise, not a noise simulation of the running loop")
+    others = loop_sources(site, equations, grid, vctrl, case.icp)
+
+    code, crossed, seen = trim_code(site, band, vreg)
+    print(f"trim_code = {code}")
+    print(f"trim_null_found = {int(crossed)}")
+    for searched, value in sorted(seen.items()):
+        show(f"c0_dc_code{searched}", value, 6)
+
+    results = {}
+    rings = {}
+    for name, trim in (("trim", code), ("fallback", TRIM_RESET)):
+        if trim not in rings:
+            rings[trim] = ring_at_code(site, band, vreg, trim, grid)
+        result, ring = rings[trim]
+        for node, values in sorted(result.nodes.items()):
+            show(f"c0_{name}_{node}", values.c0, 6)
+            show(f"c1_{name}_{node}", values.c1, 6)
+            show(f"gamma_rms_{name}_{node}", values.gamma_rms, 6)
+        for form in loop_noise.FORMS:
+            show(f"pn_{name}_{form.replace('_', '')}_dbc", loop_noise.spot(grid, ring[form], SPOT), 2)
+        results[name] = (ring, loop_noise.budget(equations, grid, ring, others))
+
+    for name, (ring, budget) in results.items():
+        for form in loop_noise.FORMS:
+            show(f"jitter_{name}_{form.replace('_', '')}_ps", budget["jitter_by_form"][form] * 1e12, 3)
+        show(f"jitter_{name}_ps", budget["jitter"] * 1e12, 3)
+    for source in SOURCES:
+        show(f"jitter_{source}_ps", results["trim"][1]["jitter_by_source"][source] * 1e12, 3)
+
+    spot = {name: max(loop_noise.spot(grid, ring[form], SPOT) for form in loop_noise.FORMS)
+            for name, (ring, _) in results.items()}
+    show("pn_gain_db", spot["fallback"] - spot["trim"], 2)
+
+    arrays = {"offsets": grid, "corner": site["corner"], "trim_code": code}
+    for name, (_, budget) in results.items():
+        arrays[f"{name}_total"] = budget["total"]
+        arrays[f"{name}_jitter"] = budget["jitter"]
+        for source, spectrum in budget["spectra"].items():
+            arrays[f"{name}_{source}"] = spectrum
+    np.savez(site["dir"] / "phase_noise.npz", **arrays)
+
+
+def main():
+    site = spice.environment()
+    parts = blocks(site)
+    print(f"unaccepted_ratios = {len(corner.unaccepted(parts))}")
+    band, vctrl, vreg, pole = operating_point(site, parts)
+    parts = corner.Parts(levels=parts.levels, curves=parts.curves, i_unit=parts.i_unit,
+                         r=parts.r, c1=parts.c1, c2=parts.c2, f_reg=pole)
+
+    # Each group below prints what it can, so that one which cannot run
+    # still leaves the others' figures. Its error makes the exit non-zero.
+    failures = []
+    for name, step in (("loop", lambda: loop_figures(parts)),
+                       ("relock", lambda: relock_figures(site, parts)),
+                       ("noise", lambda: noise_figures(site, parts, band, vctrl, vreg))):
+        try:
+            step()
+        except ERRORS as error:
+            failures.append(f"{name}: {error}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+ERRORS = (spice.SimulationError, measure.MeasureError, rules.RuleError, loop.LoopError,
+          corner.CornerError, relock.RelockError, behavioural.RunError, loop_noise.NoiseError,
+          isf.IsfError, device_noise.DeviceNoiseError, ring_noise.RingNoiseError, OSError)
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, rules.RuleError, loop.LoopError,
-            corner.CornerError, relock.RelockError, behavioural.RunError, OSError) as error:
+        sys.exit(main())
+    except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,6 +77,23 @@ let supply = v(vdd)
 set supply = "$&supply"
 destroy all
 
+* band 0 at the bias cell's own level-2 preset
+let drive = 0
+alter Vlevel_b dc = $&drive
+op
+let preset = v(vpreset)
+set preset = "$&preset"
+destroy all
+alter Vlevel_b dc = $supply
+alter Vctrl dc = $preset
+tran 7e-12 40e-9 0 7e-12
+meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
+meas tran edge_last when v(clk_out)=0.9 rise=11 td=10n
+let preset_frequency = 10e-6/(edge_last - edge_first)
+echo "preset_level2_v = $preset"
+echo "band0_level2_mhz = $&preset_frequency"
+destroy all
+
 * Frequency is counted on clk_out over 10 periods after 10 ns of settling, and
 * the duty of clk_out is its mean over the same periods.
 * Band 0 runs with a 7 ps step, under 1/50 of its fastest period at ff and

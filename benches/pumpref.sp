@@ -13,7 +13,9 @@ Vdd       vdd      0    {vdd}
 Vss       vss      0    0
 
 * enable high, preset level 1
-Xbias     vdd vdd vss iref_bias vbn vbp vpreset vdd vss  bias
+Vlevel0   level0   vss  {vdd}
+Vlevel1   level1   vss  0
+Xbias     vdd level0 level1 iref_bias vbn vbp vpreset vdd vss  bias
 Viref     iref     iref_bias  0
 
 * code 16
@@ -24,24 +26,25 @@ Vhigh     high     vss  {vdd}
 * ------------------------------------------------------------------------------
 
 * Edges (ns) shared by ref and fb, in this order:
-*   100       both rise together, clearing whatever state the PFD woke in
+*   20        both rise together, clearing whatever state the PFD woke in
+*   40        eight aligned pairs at 16 ns spacing
 *   200       ref alone, so up stays high across the three vctrl steps
-*   1100      fb clears it, then fb alone at 1200 holds dn high
-*   2100      ref clears it, then eight aligned pairs from 2200 at 16 ns spacing
-Vref      ref_src  vss  pwl(0 0  100n 0  100.1n {vdd}  108n {vdd}  108.1n 0
-+                             200n 0  200.1n {vdd}  1000n {vdd}  1000.1n 0
-+                             2100n 0  2100.1n {vdd}  2108n {vdd}  2108.1n 0
-+                             2200n 0  2200.1n {vdd}  2208n {vdd}  2208.1n 0  2216n 0  2216.1n {vdd}  2224n {vdd}  2224.1n 0
-+                             2232n 0  2232.1n {vdd}  2240n {vdd}  2240.1n 0  2248n 0  2248.1n {vdd}  2256n {vdd}  2256.1n 0
-+                             2264n 0  2264.1n {vdd}  2272n {vdd}  2272.1n 0  2280n 0  2280.1n {vdd}  2288n {vdd}  2288.1n 0
-+                             2296n 0  2296.1n {vdd}  2304n {vdd}  2304.1n 0  2312n 0  2312.1n {vdd}  2320n {vdd}  2320.1n 0)
-Vfb       fb_src   vss  pwl(0 0  100n 0  100.1n {vdd}  108n {vdd}  108.1n 0
-+                             1100n 0  1100.1n {vdd}  1150n {vdd}  1150.1n 0
-+                             1200n 0  1200.1n {vdd}  2150n {vdd}  2150.1n 0
-+                             2200n 0  2200.1n {vdd}  2208n {vdd}  2208.1n 0  2216n 0  2216.1n {vdd}  2224n {vdd}  2224.1n 0
-+                             2232n 0  2232.1n {vdd}  2240n {vdd}  2240.1n 0  2248n 0  2248.1n {vdd}  2256n {vdd}  2256.1n 0
-+                             2264n 0  2264.1n {vdd}  2272n {vdd}  2272.1n 0  2280n 0  2280.1n {vdd}  2288n {vdd}  2288.1n 0
-+                             2296n 0  2296.1n {vdd}  2304n {vdd}  2304.1n 0  2312n 0  2312.1n {vdd}  2320n {vdd}  2320.1n 0)
+*   650       fb clears it, then fb alone at 700 holds dn high
+*   1150      ref clears it
+Vref      ref_src  vss  pwl(0 0  20n 0  20.1n {vdd}  28n {vdd}  28.1n 0
++                             40n 0  40.1n {vdd}  48n {vdd}  48.1n 0  56n 0  56.1n {vdd}  64n {vdd}  64.1n 0
++                             72n 0  72.1n {vdd}  80n {vdd}  80.1n 0  88n 0  88.1n {vdd}  96n {vdd}  96.1n 0
++                             104n 0  104.1n {vdd}  112n {vdd}  112.1n 0  120n 0  120.1n {vdd}  128n {vdd}  128.1n 0
++                             136n 0  136.1n {vdd}  144n {vdd}  144.1n 0  152n 0  152.1n {vdd}  160n {vdd}  160.1n 0
++                             200n 0  200.1n {vdd}  600n {vdd}  600.1n 0
++                             1150n 0  1150.1n {vdd}  1158n {vdd}  1158.1n 0)
+Vfb       fb_src   vss  pwl(0 0  20n 0  20.1n {vdd}  28n {vdd}  28.1n 0
++                             40n 0  40.1n {vdd}  48n {vdd}  48.1n 0  56n 0  56.1n {vdd}  64n {vdd}  64.1n 0
++                             72n 0  72.1n {vdd}  80n {vdd}  80.1n 0  88n 0  88.1n {vdd}  96n {vdd}  96.1n 0
++                             104n 0  104.1n {vdd}  112n {vdd}  112.1n 0  120n 0  120.1n {vdd}  128n {vdd}  128.1n 0
++                             136n 0  136.1n {vdd}  144n {vdd}  144.1n 0  152n 0  152.1n {vdd}  160n {vdd}  160.1n 0
++                             650n 0  650.1n {vdd}  675n {vdd}  675.1n 0
++                             700n 0  700.1n {vdd}  1175n {vdd}  1175.1n 0)
 Rref      ref_src  ref_a  200
 Rfb       fb_src   fb_a   200
 Xref1     ref_a vss vss vdd vdd ref_b  sky130_fd_sc_hd__inv_2
@@ -58,10 +61,11 @@ Xpump     up up_b dn dn_b vss vss vss vss high high iref pump_out vdd vss  charg
 Vsense    pump_out vctrl  0
 Xfilter   vctrl vss vpreset vss  loop_filter
 
-* vctrl steps through 0.90, 1.075 and 1.25 V while up and then dn is held
-Vctrl     vctrl_src vss pwl(0 1.075  200n 1.075  201n 0.9  500n 0.9  501n 1.075  800n 1.075  801n 1.25
-+                               1200n 1.25  1201n 0.9  1500n 0.9  1501n 1.075  1800n 1.075  1801n 1.25
-+                               2150n 1.25  2151n 1.075)
+* vctrl steps through 0.90, 1.075 and 1.25 V while up and then dn is held.
+* The pump current settles to 0.05 % within 100 ns of a step.
+Vctrl     vctrl_src vss pwl(0 1.075  200n 1.075  201n 0.9  350n 0.9  351n 1.075  500n 1.075  501n 1.25
++                               700n 1.25  701n 0.9  850n 0.9  851n 1.075  1000n 1.075  1001n 1.25
++                               1175n 1.25  1176n 1.075)
 Rctrl     vctrl_src vctrl 1
 
 * ------------------------------------------------------------------------------
@@ -82,22 +86,33 @@ XRm4      rm3      vss   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 .control
 set num_threads=1
 option method=trap
-tran 50p 2320n
 
-* pump currents, positive into vctrl
-meas tran up_090   avg i(vsense) from=420n  to=500n
-meas tran up_108   avg i(vsense) from=720n  to=800n
-meas tran up_125   avg i(vsense) from=920n  to=1000n
-meas tran dn_090   avg i(vsense) from=1420n to=1500n
-meas tran dn_108   avg i(vsense) from=1720n to=1800n
-meas tran dn_125   avg i(vsense) from=2020n to=2100n
-meas tran i_ref    avg i(viref)  from=720n  to=800n
-meas tran r_filter avg v(rtop)   from=2020n to=2100n
-meas tran supply   avg v(vdd)    from=0     to=100n
+* The aligned pairs are timed with a 50 ps step, and the held currents,
+* which only need their averages, with 200 ps.
+tran 50p 170n 0 50p
+meas tran supply avg v(vdd) from=0 to=20n
+set supply = "$&supply"
+let half = supply / 2
+meas tran up_width_a trig v(up) val=$&half td=50n rise=1 targ v(up) val=$&half td=50n fall=1
+meas tran up_width_b trig v(up) val=$&half td=98n rise=1 targ v(up) val=$&half td=98n fall=1
+meas tran dn_width_a trig v(dn) val=$&half td=50n rise=1 targ v(dn) val=$&half td=50n fall=1
+meas tran dn_width_b trig v(dn) val=$&half td=98n rise=1 targ v(dn) val=$&half td=98n fall=1
+let pulse_ps = 1e12 * min(min(up_width_a, up_width_b), min(dn_width_a, dn_width_b))
+set pulse_ps = "$&pulse_ps"
+
+tran 200p 1160n 0 200p
+meas tran up_090   avg i(vsense) from=300n  to=350n
+meas tran up_108   avg i(vsense) from=450n  to=500n
+meas tran up_125   avg i(vsense) from=598n  to=648n
+meas tran dn_090   avg i(vsense) from=800n  to=850n
+meas tran dn_108   avg i(vsense) from=950n  to=1000n
+meas tran dn_125   avg i(vsense) from=1098n to=1148n
+meas tran i_ref    avg i(viref)  from=450n  to=500n
+meas tran r_filter avg v(rtop)   from=1098n to=1148n
 
 * Nominal Icp*R at code 16 is the 0.625 uA unit times the 8 kohm filter that
 * the pump-code constant K assumes, scaled with vdd like the reference.
-let nominal_mv = 1e3 * 16 * 0.625e-6 * 8e3 * supply / 1.8
+let nominal_mv = 1e3 * 16 * 0.625e-6 * 8e3 * $supply / 1.8
 
 * Icp times R, the one further from nominal
 let up_r_mv = 1e8 * up_108 * r_filter
@@ -109,21 +124,13 @@ if dn_error > up_error
   let icp_r_mv = dn_r_mv
 end
 let icpr_error_pct = 100 * max(up_error, dn_error)
-let icpr_per_vdd = icp_r_mv / supply
+let icpr_per_vdd = icp_r_mv / $supply
 
 * up and dn mismatch over the control window
 let mismatch_090 = 200 * abs(up_090 + dn_090) / abs(up_090 - dn_090)
 let mismatch_108 = 200 * abs(up_108 + dn_108) / abs(up_108 - dn_108)
 let mismatch_125 = 200 * abs(up_125 + dn_125) / abs(up_125 - dn_125)
 let mismatch_pct = max(mismatch_090, max(mismatch_108, mismatch_125))
-
-* up and dn widths of two aligned pairs, the narrowest reported
-let half = supply / 2
-meas tran up_width_a trig v(up) val=$&half td=2210n rise=1 targ v(up) val=$&half td=2210n fall=1
-meas tran up_width_b trig v(up) val=$&half td=2258n rise=1 targ v(up) val=$&half td=2258n fall=1
-meas tran dn_width_a trig v(dn) val=$&half td=2210n rise=1 targ v(dn) val=$&half td=2210n fall=1
-meas tran dn_width_b trig v(dn) val=$&half td=2258n rise=1 targ v(dn) val=$&half td=2258n fall=1
-let pulse_ps = 1e12 * min(min(up_width_a, up_width_b), min(dn_width_a, dn_width_b))
 
 let icp_up_ua = 1e6 * up_108
 let icp_dn_ua = -1e6 * dn_108
@@ -136,7 +143,25 @@ echo "icp_r_mv = $&icp_r_mv"
 echo "icpr_error_pct = $&icpr_error_pct"
 echo "icpr_per_vdd = $&icpr_per_vdd"
 echo "mismatch_pct = $&mismatch_pct"
-echo "pulse_ps = $&pulse_ps"
+echo "pulse_ps = $pulse_ps"
+
+* preset levels, (level0, level1) = (0, 0), (1, 0) and (0, 1)
+alter vlevel0 dc = 0
+op
+let vpreset_l0 = v(vpreset)
+echo "vpreset_l0 = $&vpreset_l0"
+set level_low = "$&vpreset_l0"
+alter vlevel0 dc = $supply
+op
+let vpreset_l1 = v(vpreset)
+echo "vpreset_l1 = $&vpreset_l1"
+alter vlevel0 dc = 0
+alter vlevel1 dc = $supply
+op
+let vpreset_l2 = v(vpreset)
+echo "vpreset_l2 = $&vpreset_l2"
+let vpreset_span = vpreset_l2 - $level_low
+echo "vpreset_span = $&vpreset_span"
 .endc
 
 .end

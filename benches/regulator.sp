@@ -1,7 +1,13 @@
 * umaring regulator bench
 * ==============================================================================
-* regulator.sp    regulator and bias, loop and supply figures
+* regulator.sp    regulator loop with the ring, and supply figures
 * ==============================================================================
+
+.param band_bit0 = 0
+.param band_bit1 = 0
+.param band_bit2 = 0
+.param vstart    = 0.90
+.param vstep     = 0.01
 
 * ------------------------------------------------------------------------------
 * Supply and controls
@@ -14,24 +20,40 @@ Vlevel0  level0   0        0
 Vlevel1  level1   0        {vdd}
 Vctrl    vctrl    0        dc 1.075  ac 1
 
-* ------------------------------------------------------------------------------
-* Blocks
-* ------------------------------------------------------------------------------
-
 Xbias    enable level0 level1 iref vbn vbp vpreset vdd 0  bias
-Xdut     vctrl vreg enable vbn vdd_reg 0  regulator
 
 * pump input device
 XMpump   iref     iref     vdd      vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
-* Ring stand-in
+* Regulator with the ring
 * ------------------------------------------------------------------------------
 
-* The ring cannot be linearised, so a diode-connected NMOS stands in for it
-* in the small-signal runs, with an estimate of the ring's supply capacitance.
-* It draws about 0.5 mA at 0.90 V and at least 1.6 mA at 1.25 V at every
-* corner, so the top of the window checks headroom at the full ring current.
+* vctrl steps by vstep at 25 ns. The ring runs at the band set by band_bit0
+* to band_bit2 with trim at its reset code 8, and p1 drives the level
+* restorer and the divider's first stage, as in the top cell.
+Vctrl_ring vctrl_ring 0    pwl(0 {vstart} 25n {vstart} 25.1n {vstart+vstep})
+Vband0   band0    0        {vdd*band_bit0}
+Vband1   band1    0        {vdd*band_bit1}
+Vband2   band2    0        {vdd*band_bit2}
+Vtrim    trim     0        0
+Vtrim3   trim3    0        {vdd}
+Vreset   reset    0        0
+
+Xreg_ring vctrl_ring vreg_ring enable vbn vdd 0  regulator
+Xring     vreg_ring band0 band1 band2 trim trim trim trim3 p1_ring p2_ring p3_ring 0  ring
+Xrestore  p1_ring clk_ring vreg_ring vdd 0  level_restore
+Xhalf     clk_ring reset half half_b vdd 0  divide_by_two
+
+* ------------------------------------------------------------------------------
+* Regulator with a stand-in load
+* ------------------------------------------------------------------------------
+
+* The ring cannot be linearised, so a diode-connected NMOS stands in for it in
+* the small-signal runs, with an estimate of the ring's supply capacitance. It
+* is stiffer than the ring, so its loop figures are printed for comparison
+* only, and the rows take the ring-loaded steps.
+Xdut     vctrl vreg enable vbn vdd_reg 0  regulator
 Vload    vreg     vload    0
 XMload   vload    vload    0        0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
 XCring   vload    0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
@@ -40,25 +62,17 @@ XCring   vload    0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
 * Start-up copy
 * ------------------------------------------------------------------------------
 
-* A second bias and regulator, loaded by the ring at about 1 GHz, run from a
-* supply that ramps up in 1 us with enable tied to it. This checks that the
-* beta multiplier starts, and measures vreg under the ring's switching load.
+* A second bias and regulator with the stand-in load run from a supply that
+* ramps up in 1 us with enable tied to it, which checks that the beta
+* multiplier starts.
 Vramp    vdd_ramp 0        pwl(0 0 1u {vdd})
 Xbias_r  vdd_ramp 0 vdd_ramp iref_r vbn_r vbp_r vpreset_r vdd_ramp 0  bias
 Xdut_r   vctrl vreg_r vdd_ramp vbn_r vdd_ramp 0  regulator
 XMpump_r iref_r   iref_r   vdd_ramp vdd_ramp  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-Xring_r  vreg_r band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring
-Xrestore p1 clk_out vreg_r vdd_ramp 0  level_restore
-XCclk    clk_out  0        sky130_fd_pr__cap_mim_m3_1  W=3   L=3     $ divider input estimate
+XMload_r vreg_r   vreg_r   0        0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5
+XCring_r vreg_r   0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22
 
-* band 1 runs near 1 GHz at 1.075 V and typical, trim at its reset code
-Vband0   band0    0        {vdd}
-Vband1   band1    0        0
-Vband2   band2    0        0
-Vtrim0   trim0    0        0
-Vtrim1   trim1    0        0
-Vtrim2   trim2    0        0
-Vtrim3   trim3    0        {vdd}
+.ic v(p1_ring)=0
 
 .control
 set num_threads=1
@@ -68,8 +82,13 @@ set psrr_worst = 1e3
 set off_worst  = 0
 
 * ------------------------------------------------------------------------------
-* Sweep over the control window
+* Stand-in sweep over the control window
 * ------------------------------------------------------------------------------
+
+* The ring's regulator idles at 0 V during the small-signal runs.
+alterparam vstart = 0
+alterparam vstep = 0
+reset
 
 foreach level 0.90 1.075 1.25
   alter vctrl dc = $level
@@ -92,7 +111,7 @@ foreach level 0.90 1.075 1.25
 * the loop gain follows from the closed-loop response as T/(1 - T).
   alter @vctrl[acmag] = 1
   alter @vdd[acmag] = 0
-  ac dec 40 1e3 3e9
+  ac dec 20 1e5 3e9
   let response = v(vreg)/v(vctrl)
   let loop = response/(1 - response)
   let loop_mag = mag(loop)
@@ -101,14 +120,8 @@ foreach level 0.90 1.075 1.25
   meas ac fc when loop_mag = 1
   meas ac pm find loop_phase at = fc
   let bw_mhz = bw/1e6
-  echo "bw_mhz_at_$level = $&bw_mhz"
-  echo "pm_deg_at_$level = $&pm"
-  if bw_mhz < $bw_worst
-    set bw_worst = "$&bw_mhz"
-  end
-  if pm < $pm_worst
-    set pm_worst = "$&pm"
-  end
+  echo "standin_bw_mhz_at_$level = $&bw_mhz"
+  echo "standin_pm_deg_at_$level = $&pm"
 
 * supply rejection at 10 Hz
   alter @vctrl[acmag] = 0
@@ -123,29 +136,188 @@ foreach level 0.90 1.075 1.25
 end
 
 * ------------------------------------------------------------------------------
-* Start-up and ring load
+* Start-up
 * ------------------------------------------------------------------------------
 
-* The ring needs 50 steps a cycle, so the run ends 1 us after the ramp.
 alter vctrl dc = 1.075
-tran 20p 2.2u 0 20p
+tran 1n 1.5u 0 1n
 meas tran start when v(vreg_r) = 1.065 rise = 1
-meas tran edge_first when v(p1) = 0.54 rise = 1 from = 2.0u
-meas tran edge_last when v(p1) = 0.54 rise = 51 from = 2.0u
-meas tran vreg_mean avg v(vreg_r) from = edge_first to = edge_last
-meas tran vreg_high max v(vreg_r) from = edge_first to = edge_last
-meas tran vreg_low min v(vreg_r) from = edge_first to = edge_last
-meas tran ring_current avg i(vramp) from = edge_first to = edge_last
 let start_us = start/1e-6
-let ring_mhz = 50/(edge_last - edge_first)/1e6
-let ring_offset = 1e3*(vreg_mean - 1.075)
-let ripple = 1e3*(vreg_high - vreg_low)
-let supply_ma = -1e3*ring_current
 echo "start_us = $&start_us"
-echo "ring_mhz = $&ring_mhz"
-echo "ring_offset_mv = $&ring_offset"
-echo "ripple_mv = $&ripple"
-echo "supply_ma = $&supply_ma"
+
+* ------------------------------------------------------------------------------
+* Steps with the ring at both window ends and both end bands
+* ------------------------------------------------------------------------------
+
+* Band 0 is the fastest and band 7 the slowest. Each step of 10 mV goes
+* toward the middle of the window. The time step is under 1/50 of the ring's
+* period, 8 ps up to 2.5 GHz in band 0 and 20 ps up to 1 GHz in band 7.
+foreach case 1 2 3 4
+  if $case = 1
+    set label = b0_090
+    set bit = 0
+    set start = 0.90
+    set step = 0.01
+    set tmax = 8p
+  end
+  if $case = 2
+    set label = b0_125
+    set bit = 0
+    set start = 1.25
+    set step = -0.01
+    set tmax = 8p
+  end
+  if $case = 3
+    set label = b7_090
+    set bit = 1
+    set start = 0.90
+    set step = 0.01
+    set tmax = 20p
+  end
+  if $case = 4
+    set label = b7_125
+    set bit = 1
+    set start = 1.25
+    set step = -0.01
+    set tmax = 20p
+  end
+  alterparam band_bit0 = $bit
+  alterparam band_bit1 = $bit
+  alterparam band_bit2 = $bit
+  alterparam vstart = $start
+  alterparam vstep = $step
+  reset
+  tran $tmax 65n 0 $tmax
+
+* ------------------------------------------------------------------------------
+* Cycle-averaged step response
+* ------------------------------------------------------------------------------
+
+* vreg is averaged over whole ring periods from the charge between like edges,
+* so the ripple cancels. A three-stage ring gives six edges a period in the
+* fixed order p1 rise, p2 fall, p3 rise, p1 fall, p2 rise, p3 fall, so the
+* windows that start at each of them fall in time order and a sample comes
+* every sixth of a period. The baseline is the mean of the windows in the
+* 6 ns before the step at 25 ns, and the final value that of the last 6 ns.
+  let charge_total = integ(v(vreg_ring))
+  let ring_half = $start/2
+  set ring_half = "$&ring_half"
+  meas tran edge_a when v(p1_ring)=$ring_half rise=1 from=10n
+  meas tran edge_b when v(p1_ring)=$ring_half rise=6 from=10n
+  let cycle = (edge_b - edge_a)/5
+  let first = edge_a - 1p
+  let count = floor((65n - first)/(1.05*cycle)) - 1
+  let edges = vector(6*count)
+  let charges = vector(6*count)
+  let index = 0
+  while index < count
+    let number = index + 1
+    let slot = 6*index
+    meas tran edge when v(p1_ring)=$ring_half rise=$&number from=$&first
+    meas tran charge find charge_total when v(p1_ring)=$ring_half rise=$&number from=$&first
+    let edges[slot] = edge
+    let charges[slot] = charge
+    meas tran edge when v(p2_ring)=$ring_half fall=$&number from=$&first
+    meas tran charge find charge_total when v(p2_ring)=$ring_half fall=$&number from=$&first
+    let edges[slot + 1] = edge
+    let charges[slot + 1] = charge
+    meas tran edge when v(p3_ring)=$ring_half rise=$&number from=$&first
+    meas tran charge find charge_total when v(p3_ring)=$ring_half rise=$&number from=$&first
+    let edges[slot + 2] = edge
+    let charges[slot + 2] = charge
+    meas tran edge when v(p1_ring)=$ring_half fall=$&number from=$&first
+    meas tran charge find charge_total when v(p1_ring)=$ring_half fall=$&number from=$&first
+    let edges[slot + 3] = edge
+    let charges[slot + 3] = charge
+    meas tran edge when v(p2_ring)=$ring_half rise=$&number from=$&first
+    meas tran charge find charge_total when v(p2_ring)=$ring_half rise=$&number from=$&first
+    let edges[slot + 4] = edge
+    let charges[slot + 4] = charge
+    meas tran edge when v(p3_ring)=$ring_half fall=$&number from=$&first
+    meas tran charge find charge_total when v(p3_ring)=$ring_half fall=$&number from=$&first
+    let edges[slot + 5] = edge
+    let charges[slot + 5] = charge
+    let index = index + 1
+  end
+  let top = 6*count - 1
+  let last_start = top - 6
+  let span = edges[6,$&top] - edges[0,$&last_start]
+  let level = (charges[6,$&top] - charges[0,$&last_start])/span
+  let middle = (edges[6,$&top] + edges[0,$&last_start])/2
+  let windows = length(level)
+
+  let before = (middle + span/2 lt 25e-9)*(middle - span/2 gt 19e-9)
+  let after = middle - span/2 gt 25.1e-9
+  let settled = middle - span/2 gt middle[windows - 1] - 6e-9
+  let initial = mean(level*before)/mean(before)
+  let final = mean(level*settled)/mean(settled)
+  let response = after*(level - initial)/(final - initial)
+  let period = mean(span*after)/mean(after)
+
+* Overshoot, with the attenuation sinc(pi fd T) of the period average
+* divided out. fd is the ringing frequency, from the time of the peak.
+  let peak = vecmax(response)
+  let peak_time = 0
+  let index = 0
+  while index < windows
+    if response[index] = peak
+      let peak_time = middle[index]
+    end
+    let index = index + 1
+  end
+  let smear = pi*0.5/(peak_time - 25.05e-9)*period
+  let overshoot = (peak - 1)*smear/sin(smear)
+  if overshoot < 1e-3
+    let overshoot = 1e-3
+  end
+
+* 10 and 90 % crossings, interpolated between window centres
+  let rise_10 = 0
+  let rise_90 = 0
+  let index = 1
+  while index < windows
+    let low = index - 1
+    if after[low] > 0
+      if rise_10 = 0
+        if response[index] >= 0.1
+          let rise_10 = middle[low] + (0.1 - response[low])/(response[index] - response[low])*(middle[index] - middle[low])
+        end
+      end
+      if rise_90 = 0
+        if response[index] >= 0.9
+          let rise_90 = middle[low] + (0.9 - response[low])/(response[index] - response[low])*(middle[index] - middle[low])
+        end
+      end
+    end
+    let index = index + 1
+  end
+
+* Second-order closed loop. The damping follows from the overshoot and gives
+* the phase margin of the loop. The period average adds about (0.55 T)^2 to
+* the square of the 10-90 % rise, which is taken off (at most halving it),
+* and wn tr = 1.005 + 1.006 zeta - 0.344 zeta^2 + 1.711 zeta^3, a fit to the
+* exact second-order rise within 0.2 % for zeta 0.3 to 0.95. The -3 dB
+* bandwidth follows from wn and zeta.
+  let lnos = ln(overshoot)
+  let zeta = -lnos/sqrt(pi^2 + lnos^2)
+  let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+  let rise_time = rise_90 - rise_10
+  let rise_time = sqrt(max(rise_time^2 - (0.55*period)^2, 0.25*rise_time^2))
+  let wn = (1.005 + 1.006*zeta - 0.344*zeta^2 + 1.711*zeta^3)/rise_time
+  let bw_mhz = wn*sqrt(1 - 2*zeta^2 + sqrt(4*zeta^4 - 4*zeta^2 + 2))/(2*pi)/1e6
+  let overshoot_pct = 100*(peak - 1)
+  let ring_mhz = 1e-6/cycle
+  echo "ring_mhz_$label = $&ring_mhz"
+  echo "overshoot_pct_$label = $&overshoot_pct"
+  echo "pm_deg_$label = $&pm"
+  echo "bw_mhz_$label = $&bw_mhz"
+  if bw_mhz < $bw_worst
+    set bw_worst = "$&bw_mhz"
+  end
+  if pm < $pm_worst
+    set pm_worst = "$&pm"
+  end
+end
 
 * ------------------------------------------------------------------------------
 * Figures

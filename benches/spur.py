@@ -27,14 +27,14 @@ COUNT_CYCLES  = 1024
 TRIM_RESET    = 8
 BANDS         = 8
 
-RING_SETTLE   = 20e-9
+RING_SETTLE   = 10e-9        # the ring's start-up has settled to 0.2 % by 9 ns
 SCAN_CYCLES   = 8            # clk_out cycles per band when choosing the band
-GAIN_CYCLES   = 24           # clk_out cycles per gain point
-SLOWEST       = 0.4e9        # Hz, lowest band frequency the scan must count
+GAIN_CYCLES   = 16           # clk_out cycles per gain point
+SLOWEST       = 0.6e9        # Hz, lowest band frequency the scan must count
 RING_TMAX     = 10e-12       # 100 steps a cycle at 1 GHz
 
 FIRST_REF     = 2e-9         # first ref edge
-LOOP_SETTLE   = 1.2e-6
+LOOP_SETTLE   = 0.4e-6       # the fref ripple is within 3 % of its final value by 0.3 us
 SPUR_CYCLES   = 8
 LOOP_TMAX     = 50e-12       # 320 steps a reference cycle
 GRID          = 512          # resampled points a reference cycle for the DFT
@@ -170,19 +170,74 @@ def ring_frequencies(corner, name, points, cycles, slowest):
 
 
 def band_scan(corner, vctrl):
-    """clk_out frequency of bands 0, 1, ... at vctrl, up to the first one below 1 GHz.
+    """clk_out frequency at vctrl of band 0 and of the bands that bracket 1 GHz.
 
-    Frequency falls with the band code, so every band after that one lies
-    further from 1 GHz and is skipped to save time. Each run keeps its own
-    plot, where the next test of done finds the flag, and comparisons use lt
-    because the control language reads < as a redirection.
+    Band 0 is run first, and the next run jumps to the band that the 12 %
+    band step predicts for 1 GHz. From there the scan steps one band at a
+    time toward 1 GHz until two adjacent bands bracket it, or the codes run
+    out. Variables that outlive a run are kept in the constants plot, and
+    comparisons in let lines use gt because the control language reads > as
+    a redirection there.
     """
     vdd = corner["vdd"]
-    body = ring_deck(vdd, 0, vctrl) + "let done = 0\n"
-    for band in range(BANDS):
-        body += "if done = 0\n" + ring_run(vdd, band, band, vctrl, SCAN_CYCLES, SLOWEST)
-        body += f"let done = frequency_{band} lt {TARGET:g}\nend\n"
-    body += ".endc\n"
+    stop = RING_SETTLE + (SCAN_CYCLES + 2) / SLOWEST
+    body = ring_deck(vdd, 0, vctrl) + f"""let band = 0
+let fast = -1
+let slow = -1
+let tries = 0
+while tries < {BANDS}
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  let drive = {vdd}*bit0
+  alter vband0 dc = $&drive
+  let drive = {vdd}*bit1
+  alter vband1 dc = $&drive
+  let drive = {vdd}*bit2
+  alter vband2 dc = $&drive
+  tran 5p {stop:.4g} 0 {RING_TMAX:g}
+  meas tran first when v(clk_out)={vdd / 2} rise=1 from={RING_SETTLE:g}
+  meas tran last when v(clk_out)={vdd / 2} rise={SCAN_CYCLES + 1} from={RING_SETTLE:g}
+  let frequency = {SCAN_CYCLES}/(last - first)
+  set frequency = "$&frequency"
+  setplot const
+  destroy all
+  set band_now = "$&band"
+  echo "frequency_$band_now = $frequency"
+  let frequency = $frequency
+  let above = frequency gt {TARGET:g}
+  if above = 1
+    let fast = band
+    let next = band + 1
+  else
+    let slow = band
+    let next = band - 1
+  end
+  if tries = 0
+    let guess = floor(ln(frequency/{TARGET:g})/ln(1.12) + 0.5)
+    if guess > 0
+      let next = guess
+      if guess > {BANDS - 1}
+        let next = {BANDS - 1}
+      end
+    end
+  end
+  if fast >= 0
+    if slow - fast = 1
+      break
+    end
+  end
+  if next < 0
+    break
+  end
+  if next > {BANDS - 1}
+    break
+  end
+  let band = next
+  let tries = tries + 1
+end
+.endc
+"""
     text = spice.run(corner, "bands", body)
     frequencies = {}
     for band in range(BANDS):

@@ -4,14 +4,14 @@
 * ==============================================================================
 
 * The supply steps toward the middle of its range: down from above 1.85 V,
-* up otherwise. The step is a 10 ns ramp starting at 140 ns.
+* up otherwise. The step is a 10 ns ramp starting at 118 ns.
 .param vstep = {vdd > 1.85 ? -0.09 : 0.09}
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
 
-Vdd      vdd      0        pwl(0 {vdd} 140n {vdd} 150n {vdd+vstep})
+Vdd      vdd      0        pwl(0 {vdd} 118n {vdd} 128n {vdd+vstep})
 Vctrl    vctrl    0        1.075
 
 * Kit inverters stand for the controller, so each source is the complement.
@@ -78,46 +78,90 @@ destroy all
 * Band search
 * ------------------------------------------------------------------------------
 
-* Bands are tried from the slowest at vctrl 1.075 V until one reaches 1 GHz.
-* Of that band and the one before it, the band nearer 1 GHz is kept, as the
-* controller picks the band nearest level 1. Each try counts 5 periods after
-* 10 ns in a 45 ns run with a 9 ps step, which is under 1/50 of the fastest
-* band's period there at ff and -40 C.
-set chosen = -1
-set below = -1
-foreach band 7 6 5 4 3 2 1 0
-  if $chosen < 0
-    let bit2 = floor($band/4)
-    let bit1 = floor($band/2) - 2*bit2
-    let bit0 = $band - 2*floor($band/2)
-    let drive = (1 - bit0)*$supply
-    alter Vband0_b dc = $&drive
-    let drive = (1 - bit1)*$supply
-    alter Vband1_b dc = $&drive
-    let drive = (1 - bit2)*$supply
-    alter Vband2_b dc = $&drive
-    tran 9p 45n 0 9p
-    meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
-    meas tran edge_last when v(clk_out)=0.9 rise=6 td=10n
-    let frequency = 5/(edge_last - edge_first)
-    set frequency = "$&frequency"
-    setplot const
-    if $frequency > 1e9
-      set chosen = $band
-      set found = $frequency
-      if $below >= 0
-        if 1e9/$below_frequency < $frequency/1e9
-          set chosen = $below
-          set found = $below_frequency
-        end
+* Band 4 is tried first at vctrl 1.075 V, and the next try jumps to the band
+* that the 12 % band step predicts for 1 GHz. From there the search steps
+* one band at a time toward 1 GHz until two adjacent bands bracket it, and
+* of those the band nearer 1 GHz is kept, as the controller picks the band
+* nearest level 1. Each try counts 5 periods after 8 ns in a 22 ns run with
+* a 12 ps step, under 1/50 of a period up to 1.6 GHz, which covers every
+* band near 1 GHz and band 4 at every corner.
+let band = 4
+let fast = -1
+let slow = -1
+let tries = 0
+while tries < 8
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  let drive = (1 - bit0)*$supply
+  alter Vband0_b dc = $&drive
+  let drive = (1 - bit1)*$supply
+  alter Vband1_b dc = $&drive
+  let drive = (1 - bit2)*$supply
+  alter Vband2_b dc = $&drive
+  tran 12p 22n 0 12p
+  meas tran edge_first when v(clk_out)=0.9 rise=1 td=8n
+  meas tran edge_last when v(clk_out)=0.9 rise=6 td=8n
+  let frequency = 5/(edge_last - edge_first)
+  set frequency = "$&frequency"
+  set band_now = "$&band"
+  setplot const
+  destroy all
+  let band = $band_now
+  let frequency = $frequency
+  echo "band_try_$band_now = $frequency"
+  if frequency > 1e9
+    let fast = band
+    let fast_frequency = frequency
+    let next = band + 1
+  else
+    let slow = band
+    let slow_frequency = frequency
+    let next = band - 1
+  end
+  if tries = 0
+    let guess = 4 + floor(ln(frequency/1e9)/ln(1.12) + 0.5)
+    if abs(guess - 4) > 0.5
+      let next = guess
+      if guess < 0
+        let next = 0
       end
-    else
-      set below = $band
-      set below_frequency = $frequency
+      if guess > 7
+        let next = 7
+      end
     end
-    destroy all
+  end
+  if fast >= 0
+    if slow - fast = 1
+      break
+    end
+  end
+  if next < 0
+    break
+  end
+  if next > 7
+    break
+  end
+  let band = next
+  let tries = tries + 1
+end
+
+* a lone side means that every band tried lies on one side of 1 GHz
+if fast < 0
+  let chosen = slow
+  let found = slow_frequency
+else
+  let chosen = fast
+  let found = fast_frequency
+  if slow >= 0
+    if 1e9/slow_frequency < fast_frequency/1e9
+      let chosen = slow
+      let found = slow_frequency
+    end
   end
 end
+set chosen = "$&chosen"
+set found = "$&found"
 let bit2 = floor($chosen/4)
 let bit1 = floor($chosen/2) - 2*bit2
 let bit0 = $chosen - 2*floor($chosen/2)
@@ -133,12 +177,12 @@ echo "band = $chosen"
 * Control voltage search
 * ------------------------------------------------------------------------------
 
-* Secant steps from 1.075 V, starting from a gain of 2.5 f per volt, and held
-* inside the control window.
+* Two secant steps from 1.075 V, starting from a gain of 2.5 f per volt, and
+* held inside the control window. Each counts 10 periods after 9 ns.
 let vlast = 1.075
 let flast = $found
 let slope = 2.5*flast
-foreach try 1 2 3 4
+foreach try 1 2
   let vnext = vlast + (1e9 - flast)/slope
   if vnext < 0.90
     let vnext = 0.90
@@ -148,9 +192,9 @@ foreach try 1 2 3 4
   end
   alter Vctrl dc = $&vnext
   set vnext = "$&vnext"
-  tran 18p 40n 0 18p
-  meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
-  meas tran edge_last when v(clk_out)=0.9 rise=11 td=10n
+  tran 18p 23n 0 18p
+  meas tran edge_first when v(clk_out)=0.9 rise=1 td=9n
+  meas tran edge_last when v(clk_out)=0.9 rise=11 td=9n
   let frequency = 10/(edge_last - edge_first)
   set frequency = "$&frequency"
   setplot const
@@ -167,13 +211,14 @@ echo "vctrl_v = $&vlast"
 * Supply step
 * ------------------------------------------------------------------------------
 
-* Each window holds 100 periods: the first from 20 ns, the second from 250 ns,
-* 100 ns after the step ends.
-tran 18p 380n 0 18p
-meas tran before_first when v(clk_out)=0.9 rise=1 td=20n
-meas tran before_last when v(clk_out)=0.9 rise=101 td=20n
-meas tran after_first when v(clk_out)=0.9 rise=1 td=250n
-meas tran after_last when v(clk_out)=0.9 rise=101 td=250n
+* Each window holds 100 periods: the first from 10 ns, the second from 143 ns,
+* 15 ns after the step ends. The frequency is flat to 0.01 % within 10 ns of
+* the ramp's end at tt. The 20 ps step is 1/50 of a period at 1 GHz.
+tran 20p 250n 0 20p
+meas tran before_first when v(clk_out)=0.9 rise=1 td=10n
+meas tran before_last when v(clk_out)=0.9 rise=101 td=10n
+meas tran after_first when v(clk_out)=0.9 rise=1 td=143n
+meas tran after_last when v(clk_out)=0.9 rise=101 td=143n
 meas tran vreg_before avg v(vreg) from=before_first to=before_last
 meas tran vreg_after avg v(vreg) from=after_first to=after_last
 let f_before = 100/(before_last - before_first)

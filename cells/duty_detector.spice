@@ -5,54 +5,66 @@
 .subckt duty_detector in vreg clk swap enable out vbp vdd vss
 
 * ------------------------------------------------------------------------------
-* Averaging filters
+* Inverted copy
 * ------------------------------------------------------------------------------
 
-* The input resistor is res_high_po W=0.35 L=100 (about 100 kohm), the only load on p1.
-* The ring's dummy loads on p2 and p3 mirror it.
-
-* input RC
-XRin    in        average   vss            sky130_fd_pr__res_high_po   W=0.35  L=100.0   $ tau about 100 ns with Cin
-XCin    average   vss                      sky130_fd_pr__cap_mim_m3_1  W=22.0  L=22.0  $ about 1 pF, over the resistors
-
-* reference divider, four units of the input resistor
-* The enable switches sit either side of the tap, so both carry the same
-* bias and cancel, and the divider draws nothing while disabled.
-XRtop1  vreg      top1      vss            sky130_fd_pr__res_high_po   W=0.35  L=100.0   $ matched to XRin
-XRtop2  top1      top2      vss            sky130_fd_pr__res_high_po   W=0.35  L=100.0   $ matched to XRin
-XMtop   top2      enable    reference vss  sky130_fd_pr__nfet_01v8     W=2.00  L=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ on resistance under 1% of a unit
-XMbot   reference enable    bottom2   vss  sky130_fd_pr__nfet_01v8     W=2.00  L=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ matches XMtop
-XRbot2  bottom2   bottom1   vss            sky130_fd_pr__res_high_po   W=0.35  L=100.0   $ matched to XRin
-XRbot1  bottom1   vss       vss            sky130_fd_pr__res_high_po   W=0.35  L=100.0   $ matched to XRin
-XCref   reference vss                      sky130_fd_pr__cap_mim_m3_1  W=22.0  L=22.0  $ same RC as the input side
-
-* RC preset
-* While disabled, the two averaging capacitors are tied together, so both
-* restart from the same voltage and the first decisions carry the right sign.
-XMpn    average   enable_b  reference vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
-XMpp    average   enable    reference vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+* The mean of p1 is compared with the mean of its copy inverted by a scaled
+* ring stage on vreg. The mean of p1 against a fixed fraction of vreg follows
+* the trip points, which the skewed corners move by 3 to 4 % of vreg at c0's
+* null. The copy's edges follow the same pull-up to pull-down ratio, so the
+* difference of the two means turns sign near c0's null at tt, sf and fs.
+* The null moves about one code for each 0.7 um of XMvp and also with the
+* load on copy, so both are set by simulation and must not be changed alone.
+XMvn    copy      in        vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1.20  L=0.20  ad=0.348  as=0.348  pd=2.98  ps=2.98   $ ring NMOS at 1/10
+XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.20  L=0.35  ad=2.378  as=2.378  pd=16.98 ps=16.98  $ puts the decision null on c0's null at tt
 
 * ------------------------------------------------------------------------------
 * Input swap
 * ------------------------------------------------------------------------------
 
+* The swap sits ahead of the filters, so resistor and capacitor mismatch
+* cancels with the comparator's offset. Larger switches were tried and load
+* copy enough to move the null by several codes.
+
 * swap low
-XMs1n   average   swap_b    inp       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
-XMs1p   average   swap      inp       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
-XMs2n   reference swap_b    inn       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
-XMs2p   reference swap      inn       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
+XMs1n   in        swap_b    front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs1p   in        swap      front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs2n   copy      swap_b    front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs2p   copy      swap      front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 
 * swap high
-XMs3n   reference swap      inp       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
-XMs3p   reference swap_b    inp       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
-XMs4n   average   swap      inn       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
-XMs4p   average   swap_b    inn       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ gate load only
+XMs3n   copy      swap      front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs3p   copy      swap_b    front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs4n   in        swap      front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs4p   in        swap_b    front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+
+* ------------------------------------------------------------------------------
+* Averaging filters
+* ------------------------------------------------------------------------------
+
+* The first pole is 5 ns. The comparator's input pair, about 0.3 pF, is the
+* second pole's capacitor, so the filter adds no capacitor there and settles a
+* swap within three reference cycles. The 1 GHz ripple stays near 1 mV.
+XRp1    front_p   middle_p  vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ about 25 kohm
+XCp1    middle_p  vss                      sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0    $ about 0.2 pF, tau 5 ns
+XRp2    middle_p  inp       vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ second pole with the input pair
+XRn1    front_n   middle_n  vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ matches XRp1
+XCn1    middle_n  vss                      sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0    $ matches XCp1
+XRn2    middle_n  inn       vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ matches XRp2
+
+* RC preset
+* While disabled, both sides are tied together, so they restart from the
+* same voltage and the first decisions carry the right sign.
+XMpn1   middle_p  enable_b  middle_n  vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+XMpp1   middle_p  enable    middle_n  vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+XMpn2   inp       enable_b  inn       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+XMpp2   inp       enable    inn       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
 
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
 
-* PMOS pair, because both inputs sit at 0.45 to 0.63 V
+* PMOS pair, because both inputs sit at 0.45 to 0.75 V
 XMen    source    enable_b  vdd       vdd  sky130_fd_pr__pfet_01v8     W=2.00  L=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58   $ no static current when disabled
 XMtail  tail      vbp       source    vdd  sky130_fd_pr__pfet_01v8     W=8.00  L=2.00  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ copy of the bias block's vbp device, 10 uA
 XMinp   pre_p     inp       tail      tail sky130_fd_pr__pfet_01v8_lvt W=32.00 L=1.00  ad=9.280  as=9.280  pd=64.58 ps=64.58  $ lvt for headroom at ss cold, area for offset
@@ -127,10 +139,13 @@ XMw2    swap_b    swap      vss       vss  sky130_fd_pr__nfet_01v8     W=0.42  L
 * Wire estimates
 * ------------------------------------------------------------------------------
 
-Cw_average   average   vss  2f    $ filter to swap gates
-Cw_reference reference vss  2f    $ filter to swap gates
-Cw_inp       inp       vss  1f
-Cw_inn       inn       vss  1f
+Cw_copy      copy      vss  1f
+Cw_front_p   front_p   vss  1f
+Cw_front_n   front_n   vss  1f
+Cw_middle_p  middle_p  vss  1f
+Cw_middle_n  middle_n  vss  1f
+Cw_inp       inp       vss  2f    $ filter to comparator
+Cw_inn       inn       vss  2f    $ filter to comparator
 Cw_source    source    vss  0.5f
 Cw_tail      tail      vss  1f
 Cw_pre_p     pre_p     vss  1f

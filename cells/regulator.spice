@@ -25,7 +25,7 @@ XMa5   tail     vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=64    L=2    n
 
 * The mirror load sets the pass gate at the diode voltage of XMa3, so the two
 * share L to hold the systematic offset to a few mV over the window.
-XMp1   vreg     gate     vdd      vdd  sky130_fd_pr__pfet_01v8  W=540   L=0.18 nf=108 ad=78.3    as=79.75   pd=571.32 ps=581.9  $ 2 mA with 0.46 V drop at ss and -40 C
+XMp1   vreg     gate     vdd      vdd  sky130_fd_pr__pfet_01v8  W=820   L=0.18 nf=164 ad=118.9   as=121.28  pd=867.56 ps=884.9  $ saturated at 1.25 V out, ss -40 C, 1.71 V
 
 * power-down
 XMp2   gate     enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ only holds the gate high

@@ -43,13 +43,12 @@ run.
 1.4 Slow corner still settling at the phase step
 ------------------------------------------------
 
-The loop bench steps the reference at 3.5 µs. At tt and ff_cold the loop has
+The first loop bench stepped the reference at 3.5 µs. At tt and ff_cold the loop had
 settled by then (13.4 and 39.6 ps), but at ss_hot the phase error left by the
 cycle slips of the 50 mV preset was still falling, about 1/e in 0.9 µs, and
-read 244.8 ps against 150 ps. The row lock_corners stays open with that
-figure. A longer lock phase costs about 8 minutes a corner for each extra
-microsecond, so it is weighed against a faster pull-in when the corners are
-closed.
+read 244.8 ps against 150 ps. The settling run of note 1.6 now holds the
+lock phase for 480 reference cycles before the step. At ss_hot the error stays
+within 150 ps from cycle 226 (3.6 µs) onward.
 
 1.5 Step failure after the last time point
 ------------------------------------------
@@ -61,6 +60,75 @@ benches now excuse exactly that message, and the batch-mode lines that follow
 it, when the reported time is the end time and the written waveform reaches
 it. Any other fault, or the same fault earlier in the run, still fails the
 bench.
+
+
+1.6 The full lock did not fit the sign-off
+------------------------------------------
+
+The whole transistor lock took 23 to 33 minutes a corner on one machine and
+about 70 minutes on another of the same kind, and a clean-clone CI run took
+118 minutes there. The loop bench now makes the two runs that stand in for it:
+a settling run with the behavioural oscillator, dividers, PFD and pump and the
+kit's filter, fitted at the corner, and a transistor run of the whole umaring
+started in lock that shows the count and the sign of the correction and
+gives the transistor step times. The PFD and pump stay behavioural in the
+settling run, because the oscillator needs 2.5 ps steps and about 200
+transistors at that step would take about 100 minutes a corner. The full
+lock stays as the fullloop bench outside the sign-off.
+
+1.7 Behavioural fb edge too early
+---------------------------------
+
+The behavioural counter started at count 0 and gave a rising fb edge at
+0.16 ns, with no room to place ref 1 ns before it. The counter now starts at
+its high count, so the first rising edge comes a whole modulus after start.
+
+1.8 PFD started with dn set
+---------------------------
+
+With fb high under the counter's reset, the PFD's fb flip-flop has a second
+DC solution with dn set. At ss_hot it pulled vctrl 4 mV down in the first
+1.4 ns, and at ff_cold dn stayed set until the first ref edge and vctrl fell
+by about 60 mV. The transistor run sets every PFD flip-flop node to the
+cleared state with .ic, keeps the pump on from the start, and fails if vctrl
+moves by more than 3 mV before the first ref edge.
+
+1.9 Lock point from the tuning bench
+------------------------------------
+
+The whole umaring ran 1.4 to 3.5 % slower than the tuning bench at the same
+vctrl, because the top cell loads p1 with the detector, and a Kvco
+extrapolated past level 2 read 11 % low at ss_hot. A start 243 ppm off moved
+the transistor step times by 8 %. The lock point and Kvco now come from up to
+four open-loop probes of the whole umaring with the pump off, to within
+200 ppm (300 ppm at most). The final probes landed 1 to 29 ppm off.
+
+1.10 A reference edge inside the probe
+--------------------------------------
+
+An early ref edge in the open-loop probe coupled its up pulse into vctrl
+through the disabled pump and moved the first fb edge by 18 ps. The ref
+drive chain is now timed in its own small deck (63 ps at tt), and the probe
+holds ref low.
+
+1.11 Stop time rounded short
+----------------------------
+
+The transistor run's stop time was written with six significant digits, so
+ngspice stopped before the computed end and the end check failed at ss_hot.
+It is written with ten.
+
+1.12 Model agreement does not catch a 30 % gain error
+-----------------------------------------------------
+
+A deliberate test-bug patch that scales the model's Icp by 1.3 gave a step
+error of 20.3 % at tt in a first run and 18.7 % with the final bench, against
+the 20 % limit. Even a perfect model gives only 20.1 % on the 50 % time and
+22.7 % on the 10 % time for a gain of 1.3 in the loop equations, and the
+nominal model runs 0.5 to 11 % slow against the transistors, which partly
+cancels the error. A gain of 0.77 would score about 26 to 28 %. The figure as
+defined does not reliably catch a 1.3 gain error. The case stays as a listed
+miss in signoff/pending.
 
 2. Behavioural model
 ====================
@@ -128,6 +196,51 @@ The Iref amplifier loop had 31 to 37° of phase margin. A 0.8 pF capacitor
 brought it to 74 to 79°, and a W = 16, L = 4 µm input pair cut its offset
 from ±3 % to ±1 %.
 
+3.6 Rejection lost at the cold slow crossing
+--------------------------------------------
+
+The crossing run at ss, −40 °C and 1.71 V gave 37.6 dB of supply rejection
+with vctrl at 1.25 V, against 40 dB, because the W = 540 µm pass device left
+its saturation region at the top of the window. At W = 680 µm it gave
+42.4 dB, and at W = 820 µm 46.7 dB, with the regulator's margin and
+bandwidth still met at every corner and crossing. The pass device is now
+820 µm wide.
+
+3.7 Regulator margin on the real ring
+-------------------------------------
+
+The regulator bench first read its margin on a diode stand-in of 4.6 mS. With
+the first-cut ring running on vreg at ss_hot, a 10 mV vctrl step overshot
+11.7 % at band 0 and 12.2 % at band 7 with vctrl at 0.90 V, which is 56.5° and
+54.4° against 60°. The margin now comes from that step with the ring running,
+at both window ends and in bands 0 and 7. The second-cut ring draws more
+current, which damps the regulator, and passes. The stand-in stays for the
+supply rejection.
+
+3.8 Overshoot read from too few samples
+---------------------------------------
+
+vreg ripples at the ring's edges, so the step is read from vreg averaged over
+whole ring periods. Averaging only between clk_out edges showed 7.8 %
+overshoot where averaging between all six ring edges shows 12.2 %, and a run
+that stopped 25 ns after the step read the final value before the ringing had
+died (18.2 % against 16.3 % on a synthetic step). The bench uses all six edges
+and runs 40 ns after the step.
+
+3.9 Preset levels follow vdd
+----------------------------
+
+The ladder gives 0.9492, 1.0742 and 1.1992 V at tt, 0.9019 to 1.1394 V at
+1.71 V and 0.9966 to 1.2590 V at 1.89 V, so level 2 leaves the control window
+at the high supply and level 0 comes within 2 mV of its floor at the low one.
+A ladder from vdd cannot stay 50 mV inside at both ends and also give the ring
+1.14 V at 1.71 V. Level 2 would have to move by at most 60 mV over the 180 mV
+supply range, which needs a reference held to about ±2 % over corners and
+temperature. The beta multiplier's current spans 5 to 12 µA over corners, and
+a threshold-referenced voltage moves by well over 100 mV with temperature. A
+PNP bandgap would serve but is not a block of this design. The levels are
+kept as they are, and the case stays open in signoff/pending.
+
 4. Detector, pump and filter
 ============================
 
@@ -188,6 +301,28 @@ Two kit inverters of the same input width now stand in for the PFD's inputs.
 A run still takes about 8 minutes of CPU, because both frequencies need 1740
 input periods at 50 points or more.
 
+5.3 Divider rated below the ring's reach
+----------------------------------------
+
+With the pump driving vctrl to vdd, the first-cut ring reached 3597 MHz at
+ff_cold, far above the 1.5 GHz that the divider bench checked. The bench now
+runs the divider chain from the real ring at band 0 with vctrl at vdd, which
+is the highest frequency the loop can reach, and counts every fb period at
+M = 8 and M = 4 and over both modulus changes in 96 periods. The second-cut
+ring reaches 2614 MHz at ff_cold, 2089 MHz at tt and 1572 MHz at ss_hot, and
+the chain counts exactly at each. A 4.0 GHz stand-in at ss_hot made
+level_restore drop edges, but the ring cannot reach that at ss_hot.
+
+5.4 Faults that the pump bench did not catch
+--------------------------------------------
+
+Two planned block faults failed to move a row. With the PFD's whole reset
+delay chain removed, the pulse was still 316 ps at tt against 250 ps, because
+the flip-flops' clear path is slow on its own. One up unit of the pump's
+bit 4 drawn at twice its width moved Icp by only 3.6 %. The block fault is a
+reference mirror unit drawn at half width, which moves both pump rows past
+5 %.
+
 6. Duty detector
 ================
 
@@ -217,6 +352,58 @@ hysteresis. It was a time-step artefact and disappears at 50 ps.
 Starting the ring with p1 held low left the dummy and averaging RC nodes near
 the rails and skewed the duty by about 2 % early in the run. The duty bench
 starts from the balanced operating point with a 100 ps kick into p1.
+
+6.5 The mean of p1 cannot find c0's null
+----------------------------------------
+
+The first-cut detector compared the mean of p1 with vreg/2. On the second-cut
+ring, at c0's null that mean sat at 51.8 % of vreg at sf, 54.7 % at tt and
+58.1 % at fs, and it moved by only 0.1 to 0.4 % a code. The average of any
+static function of one node is unchanged when time is reversed, which swaps
+rise and fall, so it follows the trip points rather than the symmetry of the
+edges. The detector now compares the mean of p1 with the mean of a copy of p1
+inverted by a scaled ring stage on vreg, whose edges follow the same pull-up
+to pull-down ratio. Its decisions cross within one code of c0's null at tt,
+sf and fs.
+
+6.6 Slow pole after the swap
+----------------------------
+
+The comparator's input pair (about 0.3 pF) on top of a second filter
+capacitor gave a pole near 50 ns, so the decision 40 ns after the swap still
+had the old sign. The second capacitor was removed and the filter resistors
+are 25 kΩ, so a code settles in 4 reference cycles instead of 32.
+
+6.7 Swap switches moved the null
+--------------------------------
+
+With the swap ahead of the filters, swap switches of W = 4 µm moved the null
+by about 6 codes through their load on the copy node. They are back at 1 µm,
+and the copy's PMOS was retuned to 8.2 µm. The null moves about one code for
+each 0.7 µm of that device.
+
+6.8 Rectification in the swap switches
+--------------------------------------
+
+The swap switches' on-resistance varies with the signal level, so the
+filtered level differs from the waveform's mean. The decisions null 1.3 to
+2.3 codes below the waveform balance at tt and fs. Wider switches would move
+the null (note 6.7). The decisions are what track c0, and duty.error_pct is
+measured on the waveform balance.
+
+6.9 Kit inverter on vreg
+------------------------
+
+The comparator bench first drove the detector's input from a kit inverter on
+vreg. At 0.9 V its high-threshold PMOS does not switch, so the input stayed
+low. The bench uses an inverter of ring devices, and a secant step on its
+pulse width, since a linear correction missed the ±3 mV target by its sign.
+
+6.10 Tuning search started mid-range
+------------------------------------
+
+The duty bench's band search started at band 3, which gave too few edges in
+15 ns at the slow corners and voided the run. It now walks up from band 0.
 
 7. Ring and level restore
 =========================
@@ -260,3 +447,97 @@ replaced it.
 signoff runs ngspice in HSPICE compatibility mode, which gives about 3 %
 lower ring frequency than a plain run. Scratch decks set ngbehavior=hsa to
 match the benches.
+
+
+7.6 Trim authority against speed
+--------------------------------
+
+The first-cut trim (base PMOS 20 µm, finger unit 0.84 µm) left c0 of one sign
+over every code at every corner. The second-cut ring weakens the base to 22 µm
+against fingers of 5 µm units (5 to 40 µm, switches four times their finger),
+which puts c0's null at code 6.7 at tt, 12.5 at sf, 3.6 at fs, 4.4 at ss_hot
+and 8.3 at ff_cold. The fingers' gates load the previous node whatever the
+code, and the node is dominated by PMOS gate area at the lvt minimum length,
+so band 0 at the level-2 preset fell from about 1140 to 920 MHz at ss_hot
+(1.139 V, 125 °C) against the 1021 MHz that N = 16 needs. Attempts on the ring
+alone at 1.14 V, ss and 125 °C, code 8: base 30 µm with 4 µm units and
+switches three times their finger gave about 1005 MHz; the same with switches
+five times their finger and the band switches halved gave 1067 MHz but lost
+the reach at sf; the final ring gives 920 MHz in the oscillator bench. The
+trim also moves the frequency by −31 % to +15 % at tt, so the controller
+checks the band again after TRIM (model/rules.py). The speed shortfall is
+open in signoff/pending.
+
+7.7 Init lines outside the sign-off
+-----------------------------------
+
+The trim sweep first ran ngspice without the compatibility line that signoff
+sets (ngbehavior=hsa), got different frequencies and chose another band. The
+sweep writes the same init lines as the benches.
+
+8. ISF and device noise
+=======================
+
+8.1 Tight tolerances too slow for the kicks
+-------------------------------------------
+
+A 0.1 % kick moves an edge by well under 100 fs, and the first extraction
+ran at RELTOL = 1e-6 to resolve it, which cost 1.7 s a ring period. The kicked
+run is now compared with a reference run that carries the same kick source at
+zero amplitude, so both share their breakpoints, and edge times are
+interpolated with a cubic. RELTOL = 5e-4 and T/200 then converge (section 8.1
+of the model README).
+
+8.2 Per-device noise vectors missing
+------------------------------------
+
+ngspice writes the per-device noise spectra only when ``.noise`` gets its
+points-per-summary argument, and ``wrdata all`` leaves them out. The device
+noise run now reads the vector names from a short ``display`` run first, and
+uses ``setplot previous`` to reach the spectra, since the current plot after
+``.noise`` is the integrated one. A vector named ``c`` clashed with the
+simulator's constant for the speed of light and was renamed.
+
+8.3 Frequency and kick phase under modulation
+---------------------------------------------
+
+The frequency taken from the first and last edge is biased when the phase is
+modulated, so it is now a least-squares line through every edge. The
+pre-run's frequency differs from the kicked runs by about 1e-4, so the kicks
+drift over a long schedule. The actual phase of each kick is measured and Γ is
+resampled onto the 50 instants.
+
+8.4 Stale copies of the p1 loads
+--------------------------------
+
+The ISF deck first carried hard-coded copies of the dummy loads. When the
+detector input changed, p1 became lighter than p2 and p3 in the deck, and its
+c0 read −0.012 against −0.036 on p2. The loads are now copied from the
+netlist at run time.
+
+8.5 vreg search started too low at sf
+-------------------------------------
+
+At 0.80 V the ring at sf was too slow for the pre-run's window, so the vreg
+search failed. It now starts at 0.90 V.
+
+8.6 c0 kept one sign over every code
+------------------------------------
+
+On the first-cut ring, the c0 sweep by DC injection found no null at any
+corner. c0 ran from 0.498 to 0.326 over codes 0 to 15 at tt, 0.724 to 0.515 at
+sf and 0.346 to 0.207 at fs. The trim's base pull-up was too strong against
+its fingers. The second-cut ring reworks the trim (section 7).
+
+8.7 A null of c0 is not a null of flicker upconversion
+------------------------------------------------------
+
+On the second-cut ring at tt, nulling the node's c0 lowers the phase noise at
+100 kHz by about 6 dB in the estimate from c0 and Γrms. Each device's effective
+ISF, Γ(x)·α(x), tells otherwise. The ring's flicker noise is dominated by the
+NMOS devices, and their own effective DC term stays near −0.3 whatever the
+PMOS trim does, because an NMOS conducts only during the falling half of its
+node's cycle. In that form, the trim moves the phase noise at 100 kHz by less
+than 0.1 dB once the frequency shift with code is allowed for. The stretch row
+trim_noise_gain and the jitter rows take the worse of the two forms, so they
+report this.

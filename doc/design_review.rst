@@ -150,3 +150,81 @@ shortest run that shows it, or is waiting for the part that it concerns.
        rounded mean is taken.
      - tests/test_trim_search.py, with offsets of each sign. Bench duty uses
        the same module. The RTL is not built.
+
+3. Review of the first transistor loop
+======================================
+
+The first loop, with every block as first-cut transistors and locked at
+typical, was read again as a design review, with short single-block runs to
+confirm each finding. The table below lists the cases and what covers each
+now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - high
+     - The trim moved the detector's quantity by 0.5 to 1.7 % over its 16
+       codes, while skew and temperature put it 3.1 % below to 4.2 % above
+       50 %. At tt, 7 of 10 mismatch samples ended in trim_fail.
+     - @T1FIX@
+     - @T1TEST@
+   * - T2
+     - high
+     - The detector nulled the mean of p1, and nothing tied it to c0. A DC
+       current into p1 raised the frequency at every code at tt, sf and fs.
+     - @T2FIX@
+     - @T2TEST@
+   * - T3
+     - high
+     - Band 0 reached about 1140 MHz at ss_hot at level 2, with no margin
+       for the 0.45 to 0.8 of its speed that a drawn ring keeps.
+     - @T3FIX@
+     - @T3TEST@
+   * - T4
+     - medium
+     - The regulator's margin was measured on a diode stand-in about three
+       times stiffer than the ring.
+     - @T4FIX@
+     - @T4TEST@
+   * - T5
+     - high
+     - Trim codes 0 and 15 moved the frequency by −8 to +10 % after the band
+       and icp had been chosen at code 8.
+     - @T5FIX@
+     - @T5TEST@
+   * - T6
+     - medium
+     - Ratiometric preset levels put level 2 at 1.26 V at 1.89 V and
+       level 0 at 0.9025 V at 1.71 V.
+     - @T6FIX@
+     - @T6TEST@
+   * - T7
+     - medium
+     - Above the window the ring can outrun the 1.5 GHz that the divider was
+       checked at, and a miscounting divider drives the loop further up.
+     - @T7FIX@
+     - @T7TEST@
+   * - T8
+     - medium
+     - At ss_hot 244.8 ps of phase error was left at the 3.5 µs step.
+     - @T8FIX@
+     - @T8TEST@
+   * - T9
+     - low
+     - The swap followed the averaging resistors, so their mismatch was not
+       cancelled.
+     - @T9FIX@
+     - @T9TEST@
+   * - T10
+     - high
+     - A clean-clone CI run took 118 minutes on a slower machine and six duty
+       runs passed their time-out.
+     - @T10FIX@
+     - @T10TEST@

@@ -61,10 +61,12 @@ Aslice    [clk] [d_clk]  slicer
 * Feedback divider
 * ------------------------------------------------------------------------------
 
+* The count starts at high_cycles, so fb starts high and its first rising
+* edge comes a whole modulus after start-up, as after the counter's reset.
 Ahalf     one d_clk null null half half_b  toggle
 Acounter  half d_fb  counter
 
 .model toggle     d_tff(clk_delay = 50p set_delay = 50p reset_delay = 50p
 +                       rise_delay = 50p fall_delay = 50p ic = 0)
-.model counter    d_fdiv(div_factor = {modulus} high_cycles = {high_cycles} i_count = 0
+.model counter    d_fdiv(div_factor = {modulus} high_cycles = {high_cycles} i_count = {high_cycles}
 +                        rise_delay = 50p fall_delay = 50p)

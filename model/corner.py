@@ -133,14 +133,30 @@ def cases(parts, ratios=rules.RATIOS):
         choice = rules.choose_band_from_counts(table, n, parts.fref)
         icp = gain_code(parts, choice.band, n)
         choices[n] = (choice, icp, (table[choice.band][0], table[choice.band][2]))
-        found.append(evaluate(parts, n, ACCEPTED, choice.band, choice.cal_fail, icp))
+        _add(found, parts, n, ACCEPTED, choice.band, choice.cal_fail, icp)
 
         if n - 2 in choices:
             earlier, earlier_icp, stored = choices[n - 2]
             if rules.hold_band_on_ratio_step(stored, n - 2, n) == rules.HOLD:
                 held = rules.icp_for_ratio_step(earlier_icp, n - 2, n)
-                found.append(evaluate(parts, n, HELD, earlier.band, earlier.cal_fail, held))
+                _add(found, parts, n, HELD, earlier.band, earlier.cal_fail, held)
     return found
+
+
+def _add(found, parts, n, kind, band, cal_fail, icp):
+    # A band kept after cal_fail may not reach N fref at all. Such a ratio is
+    # counted by unaccepted() and judged there, so its case is dropped.
+    try:
+        found.append(evaluate(parts, n, kind, band, cal_fail, icp))
+    except CornerError:
+        if not cal_fail:
+            raise
+
+
+def unaccepted(parts, ratios=rules.RATIOS):
+    """Ratios for which no band is accepted at the measured levels."""
+    return [n for n in ratios
+            if rules.choose_band_from_counts(counts(parts, n), n, parts.fref).cal_fail]
 
 
 # ------------------------------------------------------------------------------
@@ -150,7 +166,8 @@ def cases(parts, ratios=rules.RATIOS):
 def worst(found):
     """Least and largest bandwidth and least phase margin, each with its case.
 
-    Ties go to the earlier case.
+    Cases in a band kept after cal_fail are left out, and ties go to the
+    earlier case.
     """
     found = list(found)
     if not found:
@@ -160,6 +177,9 @@ def worst(found):
             raise CornerError(f"not a loop case: {case!r}")
         if not all(math.isfinite(value) for value in (case.bw, case.pm)):
             raise CornerError(f"N = {case.n} {case.kind} has no finite bandwidth or margin")
+    found = [case for case in found if not case.cal_fail]
+    if not found:
+        raise CornerError("no ratio has an accepted band")
     order = range(len(found))
     return {
         "bw_min": found[min(order, key=lambda k: (found[k].bw, k))],
@@ -205,3 +225,103 @@ def regulator_pole(frequency, response, probe=2e6):
     share = (magnitude[k - 1] - math.sqrt(0.5)) / (magnitude[k - 1] - magnitude[k])
     corner_frequency = math.exp(logs[k - 1] + share * (logs[k] - logs[k - 1]))
     return probe / math.tan(lag), corner_frequency
+
+
+# ------------------------------------------------------------------------------
+# Ring-loaded regulator
+# ------------------------------------------------------------------------------
+
+def lock_in(time, wave, frequency, start, periods=1):
+    """Complex amplitude of wave at frequency over whole periods from start.
+
+    Trapezoidal weights on the simulator's own time points, so the steps need
+    not be even. Ripple at the ring frequency falls out over whole periods.
+    """
+    time = _finite(time, "time")
+    wave = _finite(wave, "wave")
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 3:
+        raise CornerError("time and wave must be matching records of three points or more")
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise CornerError("time must rise")
+    if not (frequency > 0 and isinstance(periods, numbers.Integral) and periods >= 1):
+        raise CornerError(f"need a positive frequency and whole periods, not {frequency!r}, {periods!r}")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise CornerError(f"record {time[0]:g} to {time[-1]:g} s does not hold {start:g} to {stop:g} s")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave)
+    phasor = values * np.exp(-2j * math.pi * frequency * points)
+    area = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(points))
+    return 2 * area / (stop - start)
+
+
+def cycle_means(time, wave, edges):
+    """Mean of wave over each period between successive edges, at the period's middle."""
+    time = _finite(time, "time")
+    wave = _finite(wave, "wave")
+    edges = _finite(edges, "edges")
+    if time.ndim != 1 or time.shape != wave.shape or edges.ndim != 1 or edges.size < 3:
+        raise CornerError("cycle means need matching time and wave records and three edges or more")
+    if np.any(np.diff(time) < 0) or np.any(np.diff(edges) <= 0):
+        raise CornerError("time and edges must rise")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise CornerError("edges lie outside the record")
+
+    # running integral of the wave, read at each edge
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))])
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, time.size - 2)
+    share = edges - time[index]
+    width = time[index + 1] - time[index]
+    slope = np.where(width > 0, (wave[index + 1] - wave[index]) / np.where(width > 0, width, 1), 0.0)
+    at_edges = area[index] + wave[index] * share + 0.5 * slope * share ** 2
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(at_edges) / np.diff(edges)
+
+
+def pole_from_lag(response, probe):
+    """One-pole equivalent (Hz) of a response with a small lag at probe (Hz)."""
+    lag = -np.angle(response)
+    if not 0 < lag < math.pi / 2:
+        raise CornerError(f"response has {math.degrees(-lag):.3f} degrees at {probe:g} Hz, "
+                          "which no single pole gives")
+    return probe / math.tan(lag)
+
+
+# ------------------------------------------------------------------------------
+# Trim code at the null of c0
+# ------------------------------------------------------------------------------
+
+def null_code(c0_at, low=0, high=15):
+    """Code of least |c0| next to its sign change, by bisection on the sign.
+
+    c0_at(code) gives c0 at one code and is called once a code. Without a sign
+    change over the range the end of least |c0| is taken. Returns the code,
+    whether a sign change was found, and every value seen.
+    """
+    seen = {}
+
+    def value(code):
+        if code not in seen:
+            result = c0_at(code)
+            if isinstance(result, bool) or not isinstance(result, numbers.Real) or not math.isfinite(result):
+                raise CornerError(f"c0 at code {code} is not a finite number: {result!r}")
+            seen[code] = float(result)
+        return seen[code]
+
+    def least(codes):
+        return min(codes, key=lambda code: (abs(value(code)), code))
+
+    if value(low) == 0:
+        return low, True, seen
+    if value(high) == 0 or math.copysign(1, value(low)) == math.copysign(1, value(high)):
+        return least((low, high)), value(high) == 0, seen
+    while high - low > 1:
+        middle = (low + high) // 2
+        if value(middle) == 0:
+            return middle, True, seen
+        if math.copysign(1, value(middle)) == math.copysign(1, value(low)):
+            low = middle
+        else:
+            high = middle
+    return least((low, high)), True, seen

@@ -254,3 +254,82 @@ def settling_times(elapsed, remaining, fractions=(0.5, 0.1)):
         share = (remaining[k - 1] - fraction) / (remaining[k - 1] - remaining[k])
         result.append(float(elapsed[k - 1] + share * (elapsed[k] - elapsed[k - 1])))
     return tuple(result)
+
+
+# ------------------------------------------------------------------------------
+# Lock and step figures of a closed loop
+# ------------------------------------------------------------------------------
+
+def lock_time(times, errors, limit=150e-12):
+    """Ref edge after which every error stays within limit."""
+    times = _increasing(_series(times, "times"), "times")
+    errors = _series(errors, "errors")
+    if times.size != errors.size or times.size == 0:
+        raise MeasureError(f"{times.size} times and {errors.size} errors")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] + 1 >= times.size:
+        raise MeasureError(f"the error is still beyond {limit * 1e12:.0f} ps at the last edge")
+    return float(times[outside[-1] + 1])
+
+
+def count_errors(clock_edges, fb_edges, ratio, periods=10):
+    """Number of fb periods that do not hold exactly ratio clock edges.
+
+    An fb period runs from one fb edge up to the next, the first edge
+    included. At least periods whole fb periods must lie within the clock
+    record.
+    """
+    clock_edges = _increasing(_series(clock_edges, "clock edges"), "clock edges")
+    fb_edges = _increasing(_series(fb_edges, "fb edges"), "fb edges")
+    if isinstance(ratio, bool) or int(ratio) != ratio or ratio < 1:
+        raise MeasureError(f"ratio must be a positive whole number, not {ratio!r}")
+    if clock_edges.size < 2:
+        raise MeasureError("fewer than two clock edges")
+    inside = fb_edges[(fb_edges > clock_edges[0]) & (fb_edges < clock_edges[-1])]
+    if inside.size < periods + 1:
+        raise MeasureError(f"{max(inside.size - 1, 0)} whole fb periods within the clock record, "
+                           f"{periods} needed")
+    counts = np.diff(np.searchsorted(clock_edges, inside))
+    return int(np.count_nonzero(counts != ratio))
+
+
+def correction_sign(time, vctrl, t_step, t_half, remaining, step, period):
+    """1 when the loop corrects a ref step the right way, else 0.
+
+    A ref step made later (step > 0) leaves fb early, so the pump must pull
+    vctrl down to slow the ring. The right way is a mean vctrl from t_step to
+    t_half on that side of its mean over the period before t_step, and a
+    remaining share at the last edge under half of its first value.
+    """
+    time = _increasing(_series(time, "time"), "time", strict=False)
+    vctrl = _series(vctrl, "vctrl")
+    remaining = _series(remaining, "remaining")
+    if time.size != vctrl.size:
+        raise MeasureError(f"time has {time.size} points and vctrl {vctrl.size}")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError("step must be finite and non-zero")
+    if not (math.isfinite(period) and period > 0 and t_half > t_step):
+        raise MeasureError("the period must be positive and t_half after t_step")
+    if remaining.size < 2:
+        raise MeasureError("fewer than two remaining-error samples")
+
+    before = (time >= t_step - period) & (time < t_step)
+    after = (time >= t_step) & (time <= t_half)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise MeasureError("too few vctrl samples around the step")
+    move = np.mean(vctrl[after]) - np.mean(vctrl[before])
+    shrinks = abs(remaining[-1]) < 0.5 * abs(remaining[0])
+    return int(move * step < 0 and shrinks)
+
+
+def step_error_pct(transistor_times, model_times):
+    """Largest relative difference of the model's step times, in % of the transistors'."""
+    transistor_times = _series(transistor_times, "transistor step times")
+    model_times = _series(model_times, "model step times")
+    if transistor_times.size != model_times.size or transistor_times.size == 0:
+        raise MeasureError("the two sides need the same number of step times")
+    if np.any(transistor_times <= 0) or np.any(model_times <= 0):
+        raise MeasureError("step times must be positive")
+    return float(100 * np.max(np.abs(model_times - transistor_times) / transistor_times))

@@ -206,3 +206,36 @@ def hold_band_on_ratio_step(stored_counts, n_old, n_new, cycles=CYCLES, margin=M
     low, high = low * n_old / n_new, high * n_old / n_new
     inside = low * (1 + margin) <= cycles <= high * (1 - margin)
     return HOLD if inside else SEARCH
+
+
+# ------------------------------------------------------------------------------
+# State order
+# ------------------------------------------------------------------------------
+
+# The trim moves the ring by up to about 20 % between codes 0 and 15, far more
+# than the 2 % spare of band acceptance, so CHECK runs again once TRIM has
+# settled. Band acceptance and icp then come from counts at the code that stays.
+STATE_ORDER          = ("OFF", "BIAS", "BAND", "CHECK", "ACQUIRE", "TRIM", "CHECK", "ACQUIRE", "LOCKED")
+FALLBACK_STATE_ORDER = ("OFF", "BIAS", "BAND", "CHECK", "ACQUIRE", "LOCKED")
+
+
+def state_order(fallback=False):
+    """States from reset to LOCKED, with a second CHECK after TRIM unless in fallback."""
+    if not isinstance(fallback, bool):
+        raise RuleError(f"fallback must be True or False, not {fallback!r}")
+    return FALLBACK_STATE_ORDER if fallback else STATE_ORDER
+
+
+def counts_are_current(order, trim_codes):
+    """True when every CHECK after the last trim change counts at the code that stays.
+
+    trim_codes gives the trim code in force in each state of order.
+    """
+    order, trim_codes = tuple(order), tuple(trim_codes)
+    if len(order) != len(trim_codes) or not order:
+        raise RuleError("one trim code is needed for each state")
+    final = trim_codes[-1]
+    checks = [index for index, state in enumerate(order) if state == "CHECK"]
+    if not checks:
+        return False
+    return trim_codes[checks[-1]] == final and all(code == final for code in trim_codes[checks[-1]:])

@@ -87,6 +87,7 @@ class Settings:
     fref:       float = rules.FREF
     steps:      int   = STEPS
     header:     str   = None         # file of models, else the kit's tt section
+    ref_start:  float = REF_START    # s, first ref edge
 
     @property
     def step_cycle(self):
@@ -95,20 +96,20 @@ class Settings:
     @property
     def step_time(self):
         """Midway between the last unstepped ref edge and the first stepped one."""
-        return REF_START + (self.step_cycle - 0.5) / self.fref + 0.5 * self.step
+        return self.ref_start + (self.step_cycle - 0.5) / self.fref + 0.5 * self.step
 
     @property
     def stop_time(self):
-        return REF_START + self.lock_time + self.after_time
+        return self.ref_start + self.lock_time + self.after_time
 
 
 def reference_events(settings):
     """d_source lines: ref rising every cycle, delayed by step from step_cycle on."""
     period = 1 / settings.fref
-    cycles = int(math.ceil((settings.stop_time - REF_START) * settings.fref)) + 1
+    cycles = int(math.ceil((settings.stop_time - settings.ref_start) * settings.fref)) + 1
     lines = ["0.0 0s"]
     for k in range(cycles):
-        edge = REF_START + k * period + (settings.step if k >= settings.step_cycle else 0.0)
+        edge = settings.ref_start + k * period + (settings.step if k >= settings.step_cycle else 0.0)
         lines.append(f"{edge:.12e} 1s")
         lines.append(f"{edge + 0.5 * period:.12e} 0s")
     return "\n".join(lines) + "\n"
@@ -123,7 +124,8 @@ def _header_line(settings):
     return KIT_LIB
 
 
-def write_deck(settings, folder):
+def write_deck(settings, folder, stop=None):
+    """Deck and ref.txt of a run. A stop given here holds ref low up to it."""
     n = rules.check_ratio(settings.n)
     if not 0 < abs(settings.step) < 0.25 / settings.fref:
         raise RunError(f"step {settings.step:g} s must be non-zero and under a quarter cycle")
@@ -157,7 +159,7 @@ def write_deck(settings, folder):
 .control
 pre_osdi {OSDI}
 set num_threads = 1
-tran 1n {settings.stop_time:.6e} 0 {tmax:.6e} uic
+tran 1n {stop or settings.stop_time:.6e} 0 {tmax:.6e} uic
 eprint d_ref d_fb > events.txt
 linearize vctrl
 set wr_singlescale
@@ -169,7 +171,7 @@ wrdata vctrl.txt vctrl
 """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "ref.txt"), "w") as handle:
-        handle.write(reference_events(settings))
+        handle.write("0.0 0s\n" if stop else reference_events(settings))
     path = os.path.join(folder, "behavioural_run.sp")
     with open(path, "w") as handle:
         handle.write(deck)

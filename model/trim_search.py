@@ -8,9 +8,9 @@ CODES       = range(16)
 RESET_CODE  = 8
 SWAP_STATES = (0, 1)
 
-# More pull-up fingers give a faster rise, which raises the mean of p1 that
-# the detector compares with vreg/2, so its undone decision turns from below
-# to above 50 % as the code rises. The duty at vreg/2 moves far less.
+# More pull-up fingers raise the mean of p1 and lower that of the detector's
+# inverted copy, so the undone decision turns from below to above balance as
+# the code rises.
 DUTY_RISES  = True
 
 
@@ -44,14 +44,14 @@ def check_code(code):
 
 
 def undo(decision, swap):
-    """True where p1's duty is above 50 %, with the swap taken out."""
+    """True where p1's mean is above its copy's, with the swap taken out."""
     if swap not in SWAP_STATES:
         raise TrimError(f"swap state {swap!r} is neither 0 nor 1")
     return check_decision(decision) != bool(swap)
 
 
 def passed(above, rising):
-    """True once the decision lies on the far side of 50 % in the direction of the scan."""
+    """True once the decision lies on the far side of balance in the direction of the scan."""
     return above if rising else not above
 
 
@@ -60,7 +60,7 @@ def passed(above, rising):
 # ------------------------------------------------------------------------------
 
 def crossing(above, rising=DUTY_RISES):
-    """Lowest code whose decision has passed 50 % while the code below has not.
+    """Lowest code whose decision has passed balance while the code below has not.
 
     above holds the undone decision of every code from 0 to 15.
     """

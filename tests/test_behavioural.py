@@ -86,3 +86,15 @@ def test_short_run_locks_and_follows_equations(tmp_path):
 def test_bad_settings_fail(tmp_path, options):
     with pytest.raises(behavioural.RunError):
         behavioural.write_deck(behavioural.Settings(**options), str(tmp_path))
+
+
+def test_probe_deck_holds_ref_low(tmp_path):
+    settings = behavioural.Settings(ref_start=7e-9)
+    deck = open(behavioural.write_deck(settings, str(tmp_path), stop=90e-9)).read()
+    assert "tran 1n 9.000000e-08 0" in deck
+    assert open(tmp_path / "ref.txt").read() == "0.0 0s\n"
+
+    behavioural.write_deck(settings, str(tmp_path))
+    rising = [float(line.split()[0]) for line in open(tmp_path / "ref.txt") if line.strip().endswith("1s")]
+    assert rising[0] == pytest.approx(7e-9)
+    assert settings.step_time == pytest.approx(7e-9 + (settings.step_cycle - 0.5) / 62.5e6 + 0.25e-9)

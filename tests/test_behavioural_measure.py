@@ -175,3 +175,124 @@ def test_eprint_rising_edges():
 def test_eprint_garbled_or_missing_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_eprint(os.path.join(CASES, name), ["d_ref", "d_fb"])
+
+
+# ------------------------------------------------------------------------------
+# Lock time, count, correction sign and step agreement
+# ------------------------------------------------------------------------------
+
+def test_lock_time_picks_last_edge_outside():
+    times = np.arange(10) * TREF
+    early_large = np.array([300, 20, 20, -200, 20, 20, 20, 20, 20, 20]) * 1e-12
+    late_large = np.array([20, 20, 20, 200, 20, 20, -300, 20, 20, 20]) * 1e-12
+    assert measure.lock_time(times, early_large) == pytest.approx(4 * TREF)
+    assert measure.lock_time(times, late_large) == pytest.approx(7 * TREF)
+    assert measure.lock_time(times, np.full(10, 20e-12)) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(times, np.append(early_large[:-1], 500e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.lock_time(times, early_large[:-1])
+
+
+def clock_and_fb(ratio_per_period, period=1e-9):
+    """Clock edges every period, and an fb edge after each listed number of them."""
+    counts = np.asarray(ratio_per_period)
+    total = int(counts.sum()) + 8
+    clock = 0.3e-9 + period * np.arange(total)
+    fb = 0.5e-9 + period * np.concatenate([[0], np.cumsum(counts)]) + 2 * period
+    return clock, fb
+
+
+def test_count_errors_of_a_right_divider():
+    clock, fb = clock_and_fb([16] * 12)
+    assert measure.count_errors(clock, fb, 16) == 0
+    assert measure.count_errors(clock, fb, 8) == 12
+
+
+@pytest.mark.parametrize("counts, wrong", [([16] * 5 + [15] + [16] * 6, 1),
+                                           ([17] + [16] * 10 + [18], 2)])
+def test_count_errors_finds_each_wrong_period(counts, wrong):
+    clock, fb = clock_and_fb(counts)
+    assert measure.count_errors(clock, fb, 16) == wrong
+
+
+def test_count_errors_needs_ten_periods_and_clean_input():
+    clock, fb = clock_and_fb([16] * 9)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(clock, fb, 16)
+    clock, fb = clock_and_fb([16] * 12)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(clock[::-1], fb, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(clock, np.append(fb, np.nan), 16)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(clock, fb, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([], fb, 16)
+
+
+def step_response(step, sign, decay=60e-9):
+    """vctrl that dips by sign times 10 mV after a step at 100 ns, and the remaining share."""
+    time = np.arange(0, 400e-9, 0.1e-9)
+    since = np.clip(time - 100e-9, 0, None)
+    vctrl = 1.0 + sign * 0.01 * (time >= 100e-9) * (since / decay) * np.exp(1 - since / decay)
+    elapsed = np.arange(0, 300e-9, TREF)
+    remaining = np.exp(-elapsed / decay)
+    return time, vctrl, remaining
+
+
+@pytest.mark.parametrize("step", [0.5e-9, -0.5e-9])
+def test_correction_sign_follows_the_step(step):
+    right = -1 if step > 0 else 1
+    time, vctrl, remaining = step_response(step, right)
+    assert measure.correction_sign(time, vctrl, 100e-9, 140e-9, remaining, step, TREF) == 1
+    time, vctrl, remaining = step_response(step, -right)
+    assert measure.correction_sign(time, vctrl, 100e-9, 140e-9, remaining, step, TREF) == 0
+
+
+def test_correction_sign_needs_a_shrinking_error():
+    time, vctrl, remaining = step_response(0.5e-9, -1)
+    growing = remaining[::-1]
+    assert measure.correction_sign(time, vctrl, 100e-9, 140e-9, growing, 0.5e-9, TREF) == 0
+
+
+def test_correction_sign_rejects_garbled_input():
+    time, vctrl, remaining = step_response(0.5e-9, -1)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(time, vctrl[:-1], 100e-9, 140e-9, remaining, 0.5e-9, TREF)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(time, vctrl, 100e-9, 140e-9, remaining, 0.0, TREF)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(time, vctrl, 100e-9, 90e-9, remaining, 0.5e-9, TREF)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(time, vctrl, 500e-9, 540e-9, remaining, 0.5e-9, TREF)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(time, np.where(time > 2e-7, np.nan, vctrl), 100e-9, 140e-9,
+                                remaining, 0.5e-9, TREF)
+
+
+@pytest.mark.parametrize("first, second", [((70e-9, 155e-9), (80e-9, 150e-9)),
+                                           ((80e-9, 150e-9), (70e-9, 155e-9))])
+def test_step_error_is_the_larger_relative_difference(first, second):
+    expected = 100 * max(abs(m - t) / t for t, m in zip(first, second))
+    assert measure.step_error_pct(first, second) == pytest.approx(expected)
+    assert measure.step_error_pct((100e-9, 200e-9), (150e-9, 200e-9)) == pytest.approx(50)
+    assert measure.step_error_pct((100e-9, 200e-9), (100e-9, 100e-9)) == pytest.approx(50)
+
+
+def test_step_error_sees_a_loop_gain_of_one_point_three():
+    from model import loop
+    nominal = loop.Loop()
+    assert measure.step_error_pct(loop.step_times(nominal),
+                                  loop.step_times(nominal.scaled(1.3))) > 20
+
+
+def test_step_error_rejects_garbled_times():
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct((70e-9, 155e-9), (70e-9,))
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct((70e-9, 0.0), (70e-9, 155e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct((70e-9, float("nan")), (70e-9, 155e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct((), ())

@@ -47,9 +47,22 @@ def test_duty_over_the_last_cycles_only():
 
 
 @pytest.mark.parametrize("fraction", [0.3, 0.7])
-def test_mean_of_a_trapezoid(fraction):
+def test_balance_against_an_inverted_copy(fraction):
     values = trapezoid(TIME, fraction, swing=1.2)
-    assert duty.mean_share(TIME, values, 1.2) == pytest.approx(100 * fraction, abs=0.05)
+    assert duty.balance(TIME, values, 1.2 - values, 1.2) == pytest.approx(100 * fraction, abs=0.05)
+
+
+def test_balance_against_a_copy_of_another_duty():
+    values = trapezoid(TIME, 0.5, swing=1.0)
+    copy = trapezoid(TIME + 0.25e-9, 0.6, swing=1.0)
+    assert duty.balance(TIME, values, copy, 1.0) == pytest.approx(100 * 0.5 / 1.1, abs=0.05)
+    assert duty.balance(TIME, copy, values, 1.0) == pytest.approx(100 * 0.6 / 1.1, abs=0.05)
+
+
+def test_balance_needs_matching_samples():
+    values = trapezoid(TIME, 0.5)
+    with pytest.raises(BenchError):
+        duty.balance(TIME, values, values[:-1], 1.0)
 
 
 @pytest.mark.parametrize("period", [1e-9, 2e-9])
@@ -62,13 +75,13 @@ def test_level_at_interpolates():
     assert duty.level_at(np.array([0.0, 1.0]), np.array([0.0, 1.8]), 0.25) == pytest.approx(0.45)
 
 
-def test_each_code_settles_32_clocks_before_its_reads():
+def test_each_code_settles_four_clocks_before_its_reads():
     period = 1 / duty.FCLK
     enable_at = duty.clock_edge(duty.ENABLE_EDGE) - period / 2
     low_at, high_at, stop = duty.read_times()
     edges = [duty.clock_edge(index) for index in range(100)]
-    assert sum(enable_at < edge < low_at - period for edge in edges) == 32
-    assert 0 < high_at - low_at <= 2 * period
+    assert sum(enable_at < edge < low_at - period for edge in edges) == 4
+    assert 2 * period < high_at - low_at <= 4 * period
     assert high_at < stop
 
 
@@ -88,7 +101,7 @@ def test_a_flat_waveform_fails():
     with pytest.raises(BenchError):
         duty.duty_cycle(TIME, np.full(TIME.size, 0.4), 0.5)
     with pytest.raises(BenchError):
-        duty.mean_share(TIME, np.full(TIME.size, 0.4), 1.0)
+        duty.balance(TIME, np.full(TIME.size, 0.4), np.full(TIME.size, 0.6), 1.0)
 
 
 def test_a_glitch_between_edges_fails():
@@ -115,9 +128,15 @@ def test_time_outside_the_run_fails():
 # ------------------------------------------------------------------------------
 
 def test_recorded_waves_read_back():
-    time, p1, vreg, out = duty.read_waves(CASES / "duty_waves_good.dat")
-    assert time.size == p1.size == vreg.size == out.size == 481
+    time, p1, vreg, out, copy = duty.read_waves(CASES / "trim_waves_good.dat")
+    assert time.size == p1.size == vreg.size == out.size == copy.size == 481
     assert duty.duty_cycle(time, p1, float(np.mean(vreg)) / 2) == pytest.approx(40.0, abs=0.01)
+    assert duty.balance(time, p1, copy, float(np.mean(vreg))) == pytest.approx(40.0, abs=0.05)
+
+
+def test_waves_without_the_copy_fail():
+    with pytest.raises(BenchError):
+        duty.read_waves(CASES / "duty_waves_good.dat")
 
 
 @pytest.mark.parametrize("name", ["duty_waves_missing.dat", "duty_waves_ragged.dat", "duty_waves_other.dat"])

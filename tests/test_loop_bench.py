@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop_bench.py    figures of the transistor loop bench
+# test_loop_bench.py    figures of the loop benches
 # ==============================================================================
 
 import math
@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import loop                                   # noqa: E402
+from benches import loop, loop_full, loop_umaring        # noqa: E402
 from model import measure                                  # noqa: E402
 
 VDD    = 1.8
@@ -33,9 +33,9 @@ def waveforms(offset, tau=1e-6, current=-2e-3, stop=8e-6, late=None):
     """ref with a 0.5 ns step at 4 us, fb offset from it and following the step with time constant tau."""
     time = np.arange(0, stop, DT)
     plain = np.arange(PERIOD, stop - PERIOD, PERIOD)
-    ref_edges = plain + np.where(plain > loop.STEP_TIME, loop.STEP, 0)
-    since = np.clip(plain - plain[plain > loop.STEP_TIME][0], 0, None)
-    follow = np.where(plain > loop.STEP_TIME, loop.STEP * (1 - np.exp(-since / tau)), 0)
+    ref_edges = plain + np.where(plain > loop_full.STEP_TIME, loop_full.STEP, 0)
+    since = np.clip(plain - plain[plain > loop_full.STEP_TIME][0], 0, None)
+    follow = np.where(plain > loop_full.STEP_TIME, loop_full.STEP * (1 - np.exp(-since / tau)), 0)
     fb_edges = plain + offset + follow
     if late is not None:
         fb_edges = fb_edges + np.where(plain < late[0], late[1], 0)
@@ -47,7 +47,7 @@ def waveforms(offset, tau=1e-6, current=-2e-3, stop=8e-6, late=None):
 @pytest.mark.parametrize("offset", [100e-12, -100e-12])
 def test_lock_error_power_and_step(offset):
     time, ref, fb, current = waveforms(offset)
-    found = loop.figures(time, ref, fb, current, VDD)
+    found = loop_full.figures(time, ref, fb, current, VDD)
     assert found["lock_error_ps"] == pytest.approx(100, abs=1)
     assert found["power_mw"] == pytest.approx(3.6, rel=1e-3)
     assert found["initial_error_ps"] == pytest.approx(offset * 1e12, abs=1)
@@ -57,38 +57,29 @@ def test_lock_error_power_and_step(offset):
 
 
 def test_slower_step_gives_longer_times():
-    fast = loop.figures(*waveforms(0, tau=0.5e-6), VDD)
-    slow = loop.figures(*waveforms(0, tau=1.0e-6), VDD)
+    fast = loop_full.figures(*waveforms(0, tau=0.5e-6), VDD)
+    slow = loop_full.figures(*waveforms(0, tau=1.0e-6), VDD)
     assert slow["step_t50_ns"] == pytest.approx(2 * fast["step_t50_ns"], rel=0.05)
 
 
 def test_lock_time_after_late_edges():
-    found = loop.figures(*waveforms(20e-12, late=(1.5e-6, 400e-12)), VDD)
+    found = loop_full.figures(*waveforms(20e-12, late=(1.5e-6, 400e-12)), VDD)
     assert found["lock_time_us"] == pytest.approx(1.5, abs=PERIOD * 1e6 * 1.01)
-
-
-def test_lock_time_picks_last_edge_outside():
-    times = np.arange(10) * PERIOD
-    early_large = np.array([300, 20, 20, -200, 20, 20, 20, 20, 20, 20]) * 1e-12
-    late_large = np.array([20, 20, 20, 200, 20, 20, -300, 20, 20, 20]) * 1e-12
-    assert loop.lock_time(times, early_large) == pytest.approx(4 * PERIOD)
-    assert loop.lock_time(times, late_large) == pytest.approx(7 * PERIOD)
-    with pytest.raises(measure.MeasureError):
-        loop.lock_time(times, np.append(early_large[:-1], 500e-12))
 
 
 def test_flat_feedback_fails():
     time, ref, fb, current = waveforms(0)
     with pytest.raises(measure.MeasureError):
-        loop.figures(time, ref, np.zeros_like(fb), current, VDD)
+        loop_full.figures(time, ref, np.zeros_like(fb), current, VDD)
 
 
 def test_lock_voltage_inverts_the_curve():
+    from benches import blocks
     levels = [0.95, 1.075, 1.20]
     frequencies = [600e6 * math.exp(2.5 * (level - 0.95)) for level in levels]
-    assert loop.lock_voltage(levels, frequencies, 1e9) == pytest.approx(0.95 + math.log(1e9 / 600e6) / 2.5, abs=1e-6)
+    assert blocks.lock_voltage(levels, frequencies, 1e9) == pytest.approx(0.95 + math.log(1e9 / 600e6) / 2.5, abs=1e-6)
     with pytest.raises(Exception):
-        loop.lock_voltage(levels, frequencies, 5e9)
+        blocks.lock_voltage(levels, frequencies, 5e9)
 
 
 def test_frequency_counts_whole_periods():
@@ -111,3 +102,106 @@ def test_last_step_failure_only_at_the_end():
     assert not spice.finished_at(text + "Error: singular matrix\n", 4.1e-6)
     early = text.replace("time = 4.1e-06", "time = 2.3e-06")
     assert not spice.finished_at(early, 4.1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Transistor run started in lock
+# ------------------------------------------------------------------------------
+
+def test_reference_wave_centres_each_ramp():
+    points = loop_umaring.reference_wave([10e-9, 26e-9, 90e-9], 50e-9, VDD).split()
+    pairs = np.array(points, dtype=float).reshape(-1, 2)
+    rising = pairs[1::4]
+    assert rising.shape == (2, 2)
+    assert rising[:, 0] + loop_umaring.REF_RAMP / 2 == pytest.approx([10e-9, 26e-9])
+    assert np.all(rising[:, 1] == 0) and np.all(pairs[2::4, 1] == VDD)
+
+
+def locked_waves(cycles=18, step_cycle=4, tau=60e-9, sign=-1, skip=None, current=-3e-3):
+    """ref stepping 0.5 ns late at step_cycle, fb following it, 16 clock edges an fb period."""
+    time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)
+    plain = PERIOD * (np.arange(cycles) + 0.25)
+    ref_edges = plain + np.where(np.arange(cycles) >= step_cycle, loop.STEP, 0)
+    since = np.clip(plain - plain[step_cycle], 0, None)
+    follow = np.where(np.arange(cycles) >= step_cycle, loop.STEP * (1 - np.exp(-since / tau)), 0)
+    fb_edges = plain + follow
+    clock_edges = np.concatenate([fb + np.arange(16) * PERIOD / 16 for fb in fb_edges])
+    if skip is not None:
+        clock_edges = np.delete(clock_edges, skip)
+    vctrl = 1.0 + sign * 0.01 * np.exp(-np.clip(time - plain[step_cycle], 0, None) / tau) \
+        * (time > plain[step_cycle])
+    return {"time": time, "v(ref)": square(time, ref_edges, PERIOD / 2),
+            "v(fb)": square(time, fb_edges, 0.3 * PERIOD),
+            "v(clk_out)": square(time, clock_edges, 0.3 * PERIOD / 16),
+            "v(vctrl)": vctrl, "i(vdd)": np.full_like(time, current)}
+
+
+def test_transistor_figures_of_a_right_loop():
+    found = loop.transistor_figures(locked_waves(), VDD, 18)
+    assert found["count_errors"] == 0
+    assert found["correction_sign"] == 1
+    assert found["fb_periods"] == 17
+    assert found["power_mw"] == pytest.approx(5.4, rel=1e-3)
+    assert abs(found["initial_error_ps"]) < 1
+    # remaining share exp(-t/tau) from the first stepped edge, sampled each cycle
+    assert found["step_times"][0] == pytest.approx(60e-9 * math.log(2), rel=0.03)
+    assert found["step_times"][1] == pytest.approx(60e-9 * math.log(10), rel=0.03)
+
+
+def test_transistor_figures_see_a_miscount_and_a_wrong_sign():
+    assert loop.transistor_figures(locked_waves(skip=100), VDD, 18)["count_errors"] == 1
+    assert loop.transistor_figures(locked_waves(sign=1), VDD, 18)["correction_sign"] == 0
+
+
+def test_transistor_figures_fail_on_missing_edges():
+    waves = locked_waves()
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_figures(waves, VDD, 19)
+    waves["v(fb)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_figures(waves, VDD, 18)
+
+
+def fake_codes(vlock=1.0, kvco=2.5e9):
+    return loop_umaring.Codes([0.95, 1.075, 1.2], 0.6e-6, 0.6e-6, np.ones((8, 3)), 1, False,
+                              500, 16, 0, vlock, kvco)
+
+
+def test_start_in_lock_steps_to_the_target(monkeypatch):
+    calls = []
+
+    def open_loop(site, codes, vstart, name):
+        calls.append(vstart)
+        return 1e9 * math.exp(2.2 * (vstart - 1.004)), 20e-9
+
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
+    start = loop.start_in_lock({}, fake_codes())
+    assert abs(start.error) <= loop.REFINE
+    assert start.vctrl == pytest.approx(1.004, abs=1e-4)
+    assert start.kappa == pytest.approx(2.2, rel=1e-6)
+    assert calls[0] == 1.0 and len(calls) <= loop.PROBES
+    assert (start.first_fb, start.delay) == (20e-9, 60e-12)
+
+
+def test_start_in_lock_probes_again_for_the_slope(monkeypatch):
+    calls = []
+
+    def open_loop(site, codes, vstart, name):
+        calls.append(vstart)
+        return 1e9 * math.exp(1.5 * (vstart - 1.0)) * (1 + 2e-5), 20e-9 + len(calls) * 1e-9
+
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
+    start = loop.start_in_lock({}, fake_codes())
+    assert calls == [1.0, pytest.approx(1.0 - loop.SLOPE_STEP)]
+    assert start.vctrl == 1.0 and start.first_fb == 21e-9
+    assert start.kappa == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [lambda v: 1.01e9, lambda v: 1e9 * math.exp(-2 * (v - 1.0))])
+def test_start_in_lock_fails_when_the_ring_does_not_tune(monkeypatch, frequency):
+    monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
+    monkeypatch.setattr(loop, "open_loop", lambda site, codes, vstart, name: (frequency(vstart), 20e-9))
+    with pytest.raises(measure.MeasureError):
+        loop.start_in_lock({}, fake_codes())

@@ -357,3 +357,124 @@ def test_relock_step_without_accepted_band_fails():
 
     with pytest.raises(corner.CornerError):
         bench.relock_step(_parts(curves=_curves(f0=3e9)), None)
+
+
+# ------------------------------------------------------------------------------
+# Ratios without a band
+# ------------------------------------------------------------------------------
+
+def test_unaccepted_ratios_counted_and_left_out_of_worst():
+    # band 7 at f0 = 1.9 GHz stays above 625 MHz, so N = 8 and 10 have no band
+    parts = _parts(curves=_curves(f0=1.9e9))
+    assert corner.unaccepted(parts) == [8, 10]
+    found = corner.cases(parts)
+    worst = corner.worst(found)
+    assert all(not case.cal_fail for case in worst.values())
+    assert corner.unaccepted(_parts()) == []
+
+
+def test_ratio_out_of_reach_is_dropped_not_raised():
+    parts = _parts(curves=_curves(f0=3.0e9))
+    found = corner.cases(parts)
+    assert 8 in corner.unaccepted(parts)
+    assert not [case for case in found if case.n == 8]
+
+
+def test_worst_without_any_accepted_band_fails():
+    failed = corner.Case(8, corner.ACCEPTED, 7, True, 12, 1.0, 2e9, 1.5e6, 60.0, 2e6)
+    with pytest.raises(corner.CornerError):
+        corner.worst([failed])
+
+
+# ------------------------------------------------------------------------------
+# Lock-in of the ring-loaded regulator
+# ------------------------------------------------------------------------------
+
+def _wobble(phase, ripple=0.02, seed=3):
+    # uneven time steps, DC, the probe sine and ripple at the ring frequency
+    steps = np.random.default_rng(seed).uniform(2e-12, 12e-12, 90000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    ring = 1.013e9
+    wave = (1.0 + 5e-3 * np.cos(2 * math.pi * 2e6 * time - phase)
+            + ripple * np.sin(2 * math.pi * ring * time) ** 3)
+    edges = np.arange(1, int(time[-1] * ring)) / ring
+    return time, wave, edges
+
+
+@pytest.mark.parametrize("phase", [0.02, -0.3, 1.2])
+def test_lock_in_known_sine(phase):
+    time, wave, edges = _wobble(phase)
+    answer = corner.lock_in(*corner.cycle_means(time, wave, edges), 2e6, 100e-9)
+    assert abs(answer) == pytest.approx(5e-3, rel=1e-4)
+    assert np.angle(answer) == pytest.approx(-phase, abs=1e-4)
+
+
+def test_cycle_means_known_answer():
+    time = np.linspace(0, 10, 1001)
+    middles, means = corner.cycle_means(time, 2 * time + np.sin(2 * math.pi * time), [1.0, 2.5, 4.0])
+    assert np.allclose(middles, [1.75, 3.25])
+    expected = [2 * 1.75 - (math.cos(2 * math.pi * 2.5) - math.cos(2 * math.pi * 1.0)) / (2 * math.pi * 1.5),
+                2 * 3.25 - (math.cos(2 * math.pi * 4.0) - math.cos(2 * math.pi * 2.5)) / (2 * math.pi * 1.5)]
+    assert np.allclose(means, expected, atol=1e-4)
+
+
+def test_lock_in_record_too_short_fails():
+    time, wave, edges = _wobble(0.1)
+    with pytest.raises(corner.CornerError):
+        corner.lock_in(time, wave, 2e6, 300e-9)
+    with pytest.raises(corner.CornerError):
+        corner.lock_in(time[::-1], wave, 2e6, 100e-9)
+    with pytest.raises(corner.CornerError):
+        corner.cycle_means(time, wave, edges[::-1])
+
+
+def test_pole_from_lag():
+    for pole in (40e6, 120e6):
+        response = 1 / (1 + 1j * 2e6 / pole)
+        assert corner.pole_from_lag(response, 2e6) == pytest.approx(pole, rel=1e-9)
+    with pytest.raises(corner.CornerError):
+        corner.pole_from_lag(1 + 0.01j, 2e6)
+
+
+# ------------------------------------------------------------------------------
+# Trim code at the null of c0
+# ------------------------------------------------------------------------------
+
+def _counted(c0):
+    calls = []
+
+    def at(code):
+        calls.append(code)
+        return c0(code)
+    return at, calls
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_null_code_either_slope(sign):
+    at, calls = _counted(lambda code: sign * 0.02 * (code - 6.3))
+    code, crossed, seen = corner.null_code(at)
+    assert (code, crossed) == (6, True)
+    assert len(calls) == len(set(calls)) <= 6
+    at, _ = _counted(lambda code: sign * 0.02 * (code - 6.7))
+    assert corner.null_code(at)[0] == 7
+
+
+def test_null_code_takes_lower_on_tie():
+    at, _ = _counted(lambda code: code - 6.5)
+    assert corner.null_code(at)[0] == 6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_null_code_without_sign_change(sign):
+    # c0 of one sign over the whole range: the end of least |c0|, in both orders
+    at, _ = _counted(lambda code: sign * (0.1 + 0.01 * code))
+    assert corner.null_code(at)[:2] == (0, False)
+    at, _ = _counted(lambda code: sign * (0.3 - 0.01 * code))
+    assert corner.null_code(at)[:2] == (15, False)
+
+
+def test_null_code_garbled_value_fails():
+    with pytest.raises(corner.CornerError):
+        corner.null_code(lambda code: float("nan"))
+    with pytest.raises(corner.CornerError):
+        corner.null_code(lambda code: "0.1")

@@ -204,3 +204,42 @@ def test_ratio_step_garbled_counts_fail(stored):
 def test_ratio_step_bad_ratio_fails(n_old, n_new):
     with pytest.raises(rules.RuleError):
         rules.hold_band_on_ratio_step((983, 1638), n_old, n_new)
+
+
+# ------------------------------------------------------------------------------
+# State order
+# ------------------------------------------------------------------------------
+
+def test_check_runs_again_after_trim():
+    order = rules.state_order()
+    trim = order.index("TRIM")
+    assert "CHECK" in order[trim + 1:]
+    assert order.index("CHECK") < trim
+    assert order[-1] == "LOCKED"
+
+
+def test_fallback_has_no_trim_and_one_check():
+    order = rules.state_order(fallback=True)
+    assert "TRIM" not in order
+    assert order.count("CHECK") == 1
+
+
+def test_counts_current_only_at_the_code_that_stays():
+    order = rules.state_order()
+    trim = order.index("TRIM")
+    codes = [8] * (trim + 1) + [11] * (len(order) - trim - 1)
+    assert rules.counts_are_current(order, codes)
+    single = ("BAND", "CHECK", "TRIM", "LOCKED")
+    assert not rules.counts_are_current(single, (8, 8, 11, 11))
+    assert rules.counts_are_current(single, (8, 8, 8, 8))
+
+
+@pytest.mark.parametrize("codes", [(8, 8), (), None])
+def test_counts_current_needs_a_code_per_state(codes):
+    with pytest.raises((rules.RuleError, TypeError)):
+        rules.counts_are_current(rules.state_order(), codes)
+
+
+def test_fallback_flag_must_be_boolean():
+    with pytest.raises(rules.RuleError):
+        rules.state_order(fallback="no")

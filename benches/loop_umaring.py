@@ -1,0 +1,207 @@
+# ==============================================================================
+# loop_umaring.py    whole umaring on transistors and its preset codes
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import spice
+from benches.blocks import TRIM_RESET, references, sources, tuning
+from model import corner as model_corner
+from model import measure, rules
+
+FREF        = 62.5e6
+RATIO       = 16
+LOOP_TMAX   = 20e-12       # 50 points a cycle at 1 GHz
+REF_RAMP    = 100e-12
+REG_PROBE   = 2e6                      # Hz, regulator phase taken here
+REG_SWEEP   = (1e5, 1e9, 40)           # Hz, points a decade
+ROOT        = spice.ROOT
+
+
+@dataclass
+class Codes:
+    levels:      list           # V, vpreset at levels 0, 1 and 2
+    unit_up:     float          # A
+    unit_dn:     float          # A
+    curves:      np.ndarray     # Hz, one row a band, one column a level
+    band:        int
+    cal_fail:    bool
+    delta:       int            # gain count of the band
+    icp:         int
+    unaccepted:  int            # ratios with no accepted band
+    vlock:       float          # V, lock point of the band at N = 16
+    kvco:        float          # Hz/V there
+
+
+# ------------------------------------------------------------------------------
+# Preset codes from the block benches
+# ------------------------------------------------------------------------------
+
+def controller_codes(site):
+    """Band, icp and lock point that the controller's rules give at this corner."""
+    levels, unit_up, unit_dn = references(site)
+    curves = tuning(site, levels)
+    counts = [[rules.count(value, RATIO) for value in row] for row in curves]
+    choice = rules.choose_band_from_counts(counts, RATIO)
+    delta = counts[choice.band][2] - counts[choice.band][0]
+    unaccepted = [n for n in rules.RATIOS if rules.choose_band_from_counts(
+        [[rules.count(value, n) for value in row] for row in curves], n).cal_fail]
+    try:
+        vlock, kvco = model_corner.lock_point(levels, curves[choice.band], RATIO * FREF)
+    except model_corner.CornerError as error:
+        raise spice.SimulationError(str(error)) from None
+    return Codes(levels, unit_up, unit_dn, curves, choice.band, choice.cal_fail, delta,
+                 rules.icp_from_gain(delta), len(unaccepted), float(vlock), float(kvco))
+
+
+def regulator_pole(site, levels):
+    """Lowest one-pole equivalent of vreg/vctrl over the preset levels.
+
+    A running ring has no small-signal operating point, so vreg carries the
+    regulator bench's stand-in, a diode-connected NMOS beside a MIM capacitor.
+    """
+    vdd = site["vdd"]
+    low, high, points = REG_SWEEP
+    poles = []
+    for level in levels:
+        name = f"loop_regulator_{level:.3f}".replace(".", "p")
+        body = f"""
+Vdd       vdd      0  {vdd}
+Venable   enable   0  {vdd}
+Vlevel0   level0   0  0
+Vlevel1   level1   0  0
+Vctrl     vctrl    0  dc {level}  ac 1
+Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xregulator vctrl vreg enable vbn vdd 0  regulator
+XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ pump input, as on the regulator bench
+XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ ring stand-in, as on the regulator bench
+XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ ring node capacitance stand-in
+.control
+set num_threads=1
+ac dec {points} {low:g} {high:g}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt vr(vreg) vi(vreg)
+.endc
+"""
+        spice.run(site, name, body)
+        table = measure.read_wrdata(site["dir"] / f"{name}.txt")
+        response = table["vr(vreg)"] + 1j * table["vi(vreg)"]
+        try:
+            poles.append(model_corner.regulator_pole(table["frequency"], response, REG_PROBE)[0])
+        except model_corner.CornerError as error:
+            raise spice.SimulationError(f"{name}: {error}") from None
+    return min(poles)
+
+
+# ------------------------------------------------------------------------------
+# Whole umaring deck
+# ------------------------------------------------------------------------------
+
+def reference_wave(edges, stop, vdd, period=1 / FREF):
+    """PWL points of a square ref whose rising ramps are centred on the given times."""
+    points = ["0 0"]
+    for edge in edges:
+        if edge - REF_RAMP / 2 >= stop:
+            break
+        start = edge - REF_RAMP / 2
+        points += [f"{start:.6e} 0", f"{start + REF_RAMP:.6e} {vdd}",
+                   f"{start + period / 2:.6e} {vdd}", f"{start + period / 2 + REF_RAMP:.6e} 0"]
+    return " ".join(points)
+
+
+def ref_delay(site, edge=2e-9, stop=6e-9):
+    """Delay of the ref drive chain into the PFD, from the source's mid-ramp to ref at vdd/2."""
+    vdd = site["vdd"]
+    body = f"""
+{spice.kit_cell('sky130_fd_sc_hd__inv_2')}
+Vdd       vdd      0  {vdd}
+Vsource   source   0  pwl({reference_wave([edge], stop, vdd)})
+Rsource   source   ref_in  50
+Xdrive1   ref_in 0 0 vdd vdd ref_b  sky130_fd_sc_hd__inv_2
+Xdrive2   ref_b  0 0 vdd vdd ref    sky130_fd_sc_hd__inv_2
+Vfb       fb       0  0
+Xpfd      ref fb up up_b dn dn_b vdd 0  pfd
+{pfd_idle(vdd, "xpfd")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.6e} 0 5p
+wrdata loop_ref_delay.dat v(ref)
+.endc
+"""
+    spice.run(site, "loop_ref_delay", body)
+    data = measure.read_wrdata(site["dir"] / "loop_ref_delay.dat")
+    crossing = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
+    if crossing.size != 1:
+        raise measure.MeasureError(f"{crossing.size} ref edges in the drive-delay run, one expected")
+    return float(crossing[0] - edge)
+
+
+def pfd_idle(vdd, instance="xdut.xpfd"):
+    """.ic lines that start both PFD flip-flops cleared, with ref low and fb high.
+
+    With fb high under reset the fb flip-flop has a second DC solution with dn
+    set, and from it the pump pulled vctrl 60 mV down before the first ref
+    edge at ff_cold.
+    """
+    nodes = {"ref_n1": vdd, "ref_n2": vdd, "ref_n3": vdd, "ref_n4": 0, "up_q": 0, "up_qb": vdd,
+             "fb_n1": 0, "fb_n2": vdd, "fb_n3": 0, "fb_n4": vdd, "dn_q": 0, "dn_qb": vdd,
+             "clr_b": vdd}
+    return "\n".join(f".ic v({instance}.{name})={value}" for name, value in nodes.items())
+
+
+def closed_loop(site, codes, vstart, ref_edges, stop, name, pump=True,
+                probes=("v(ref)", "v(fb)", "v(vctrl)", "i(vdd)")):
+    """The whole umaring from the codes and vctrl, ref rising at ref_edges (source side).
+
+    With pump False the pump is disabled and vctrl stays on the filter, which
+    gives the open-loop frequency.
+    """
+    vdd = site["vdd"]
+    body = f"""
+.include "{ROOT / 'cells/umaring.spice'}"
+{spice.kit_cell('sky130_fd_sc_hd__inv_2')}
+Vdd       vdd      0  {vdd}
+Vsource   source   0  pwl({reference_wave(ref_edges, stop, vdd)})
+Rsource   source   ref_in  50
+Xdrive1   ref_in 0 0 vdd vdd ref_b  sky130_fd_sc_hd__inv_2
+Xdrive2   ref_b  0 0 vdd vdd ref    sky130_fd_sc_hd__inv_2
+Venable   enable   0  {vdd}
+Vpump     pump_on  0  {vdd if pump else 0}
+Vpreset   preset   0  0
+Vlevel0   level0   0  {vdd}
+Vlevel1   level1   0  0
+Vreset    reset    0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Vduty_clk duty_clk 0  0
+Vswap     swap     0  0
+Vduty_en  duty_enable 0 0
+{sources('icp', codes.icp, 5, vdd)}
+{sources('band', codes.band, 3, vdd)}
+{sources('trim', TRIM_RESET, 4, vdd)}
+{sources('ndiv', RATIO // 2, 4, vdd)}
+Xdut ref reset enable preset pump_on level0 level1
++ icp0 icp1 icp2 icp3 icp4 band0 band1 band2 trim0 trim1 trim2 trim3
++ ndiv0 ndiv1 ndiv2 ndiv3 duty_clk swap duty_enable
++ clk_out fb duty_out vctrl vreg vdd 0  umaring
+Cload     clk_out  0  10f
+.ic v(vctrl)={vstart} v(xdut.xfilter.zero)={vstart} v(xdut.p1)=0 v(xdut.p2)={vstart}
+{pfd_idle(vdd)}
+.option klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(probes)}
+tran 20p {stop:.9e} 0 {LOOP_TMAX:g}
+wrdata {name}.dat {' '.join(probes)}
+.endc
+"""
+    spice.run(site, name, body, stop)
+    data = measure.read_wrdata(site["dir"] / f"{name}.dat")
+    if data["time"][-1] < stop * (1 - 1e-9):
+        raise spice.SimulationError(f"{name}.dat ends at {data['time'][-1]:g} s, before {stop:g} s")
+    return data
