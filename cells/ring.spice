@@ -54,13 +54,13 @@ XMs1_3   finger1_3  trim3_b    vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=1
 * band capacitors, 1 2 4 units
 XMb1_0   p1         band0      cap1_0     vss   sky130_fd_pr__nfet_01v8_lvt  W=2     L=0.15 nf=1  ad=0.580  as=0.580  pd=4.58   ps=4.58   $ lvt, half the cap's width, less drain on the node
 XMg1_0   p1         band0_b    cap1_0     vreg  sky130_fd_pr__pfet_01v8_lvt  W=2     L=0.35 nf=1  ad=0.580  as=0.580  pd=4.58   ps=4.58   $ lvt, half the cap's width, less drain on the node
-XMq1_0   vreg       cap1_0     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=5.6   L=2.2  nf=1  ad=1.624  as=1.624  pd=11.78  ps=11.78  $ lvt inverts below vreg - 0.4 V, band 7 under 490 MHz at ff cold level 0
+XMq1_0   vreg       cap1_0     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=4     L=2.2  nf=1  ad=1.160  as=1.160  pd=8.58   ps=8.58   $ lvt inverts below vreg - 0.4 V, 8.8 um2 of gate
 XMb1_1   p1         band1      cap1_1     vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15 nf=2  ad=1.160  as=1.160  pd=9.16   ps=9.16   $ 2 units
 XMg1_1   p1         band1_b    cap1_1     vreg  sky130_fd_pr__pfet_01v8_lvt  W=4     L=0.35 nf=2  ad=1.160  as=1.160  pd=9.16   ps=9.16   $ 2 units
-XMq1_1   vreg       cap1_1     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=2.2  nf=2  ad=3.248  as=3.248  pd=23.56  ps=23.56  $ 2 units
+XMq1_1   vreg       cap1_1     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=8     L=2.2  nf=2  ad=2.320  as=2.320  pd=17.16  ps=17.16  $ 2 units
 XMb1_2   p1         band2      cap1_2     vss   sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.15 nf=4  ad=2.320  as=2.320  pd=18.32  ps=18.32  $ 4 units
 XMg1_2   p1         band2_b    cap1_2     vreg  sky130_fd_pr__pfet_01v8_lvt  W=8     L=0.35 nf=4  ad=2.320  as=2.320  pd=18.32  ps=18.32  $ 4 units
-XMq1_2   vreg       cap1_2     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=22.4  L=2.2  nf=4  ad=6.496  as=6.496  pd=47.12  ps=47.12  $ 4 units
+XMq1_2   vreg       cap1_2     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=16    L=2.2  nf=4  ad=4.640  as=4.640  pd=34.32  ps=34.32  $ 4 units
 
 * ------------------------------------------------------------------------------
 * Stage 2, p1 to p2
@@ -83,13 +83,13 @@ XMs2_3   finger2_3  trim3_b    vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=1
 * band capacitors, 1 2 4 units
 XMb2_0   p2         band0      cap2_0     vss   sky130_fd_pr__nfet_01v8_lvt  W=2     L=0.15 nf=1  ad=0.580  as=0.580  pd=4.58   ps=4.58   $ as stage 1
 XMg2_0   p2         band0_b    cap2_0     vreg  sky130_fd_pr__pfet_01v8_lvt  W=2     L=0.35 nf=1  ad=0.580  as=0.580  pd=4.58   ps=4.58   $ as stage 1
-XMq2_0   vreg       cap2_0     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=5.6   L=2.2  nf=1  ad=1.624  as=1.624  pd=11.78  ps=11.78  $ as stage 1
+XMq2_0   vreg       cap2_0     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=4     L=2.2  nf=1  ad=1.160  as=1.160  pd=8.58   ps=8.58   $ as stage 1
 XMb2_1   p2         band1      cap2_1     vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15 nf=2  ad=1.160  as=1.160  pd=9.16   ps=9.16   $ as stage 1
 XMg2_1   p2         band1_b    cap2_1     vreg  sky130_fd_pr__pfet_01v8_lvt  W=4     L=0.35 nf=2  ad=1.160  as=1.160  pd=9.16   ps=9.16   $ as stage 1
-XMq2_1   vreg       cap2_1     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=2.2  nf=2  ad=3.248  as=3.248  pd=23.56  ps=23.56  $ as stage 1
+XMq2_1   vreg       cap2_1     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=8     L=2.2  nf=2  ad=2.320  as=2.320  pd=17.16  ps=17.16  $ as stage 1
 XMb2_2   p2         band2      cap2_2     vss   sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.15 nf=4  ad=2.320  as=2.320  pd=18.32  ps=18.32  $ as stage 1
 XMg2_2   p2         band2_b    cap2_2     vreg  sky130_fd_pr__pfet_01v8_lvt  W=8     L=0.35 nf=4  ad=2.320  as=2.320  pd=18.32  ps=18.32  $ as stage 1
-XMq2_2   vreg       cap2_2     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=22.4  L=2.2  nf=4  ad=6.496  as=6.496  pd=47.12  ps=47.12  $ as stage 1
+XMq2_2   vreg       cap2_2     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=16    L=2.2  nf=4  ad=4.640  as=4.640  pd=34.32  ps=34.32  $ as stage 1
 
 * ------------------------------------------------------------------------------
 * Stage 3, p2 to p3
@@ -112,13 +112,13 @@ XMs3_3   finger3_3  trim3_b    vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=1
 * band capacitors, 1 2 4 units
 XMb3_0   p3         band0      cap3_0     vss   sky130_fd_pr__nfet_01v8_lvt  W=2     L=0.15 nf=1  ad=0.580  as=0.580  pd=4.58   ps=4.58   $ as stage 1
 XMg3_0   p3         band0_b    cap3_0     vreg  sky130_fd_pr__pfet_01v8_lvt  W=2     L=0.35 nf=1  ad=0.580  as=0.580  pd=4.58   ps=4.58   $ as stage 1
-XMq3_0   vreg       cap3_0     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=5.6   L=2.2  nf=1  ad=1.624  as=1.624  pd=11.78  ps=11.78  $ as stage 1
+XMq3_0   vreg       cap3_0     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=4     L=2.2  nf=1  ad=1.160  as=1.160  pd=8.58   ps=8.58   $ as stage 1
 XMb3_1   p3         band1      cap3_1     vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15 nf=2  ad=1.160  as=1.160  pd=9.16   ps=9.16   $ as stage 1
 XMg3_1   p3         band1_b    cap3_1     vreg  sky130_fd_pr__pfet_01v8_lvt  W=4     L=0.35 nf=2  ad=1.160  as=1.160  pd=9.16   ps=9.16   $ as stage 1
-XMq3_1   vreg       cap3_1     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=2.2  nf=2  ad=3.248  as=3.248  pd=23.56  ps=23.56  $ as stage 1
+XMq3_1   vreg       cap3_1     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=8     L=2.2  nf=2  ad=2.320  as=2.320  pd=17.16  ps=17.16  $ as stage 1
 XMb3_2   p3         band2      cap3_2     vss   sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.15 nf=4  ad=2.320  as=2.320  pd=18.32  ps=18.32  $ as stage 1
 XMg3_2   p3         band2_b    cap3_2     vreg  sky130_fd_pr__pfet_01v8_lvt  W=8     L=0.35 nf=4  ad=2.320  as=2.320  pd=18.32  ps=18.32  $ as stage 1
-XMq3_2   vreg       cap3_2     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=22.4  L=2.2  nf=4  ad=6.496  as=6.496  pd=47.12  ps=47.12  $ as stage 1
+XMq3_2   vreg       cap3_2     vreg       vreg  sky130_fd_pr__pfet_01v8_lvt  W=16    L=2.2  nf=4  ad=4.640  as=4.640  pd=34.32  ps=34.32  $ as stage 1
 
 * ------------------------------------------------------------------------------
 * Dummy loads on p2 and p3

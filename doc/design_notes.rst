@@ -298,8 +298,10 @@ first rise comes exactly M clocks after reset.
 
 With the real PFD as the fb load the divider bench took 12 minutes at tt.
 Two kit inverters of the same input width now stand in for the PFD's inputs.
-A run still takes about 8 minutes of CPU, because both frequencies need 1740
-input periods at 50 points or more.
+The first bench still counted 64 reference cycles at each of two frequencies,
+about 8 minutes of CPU here and 20 minutes a corner on a slower machine. It
+now counts every fb period over 96 input periods a run (note 5.3), which
+proves the count in about 90 s.
 
 5.3 Divider rated below the ring's reach
 ----------------------------------------
@@ -463,12 +465,33 @@ so band 0 at the level-2 preset fell from about 1140 to 920 MHz at ss_hot
 alone at 1.14 V, ss and 125 °C, code 8: base 30 µm with 4 µm units and
 switches three times their finger gave about 1005 MHz; the same with switches
 five times their finger and the band switches halved gave 1067 MHz but lost
-the reach at sf; the final ring gives 920 MHz in the oscillator bench. The
-trim also moves the frequency by −31 % to +15 % at tt, so the controller
-checks the band again after TRIM (model/rules.py). The speed shortfall is
-open in signoff/pending.
+the reach at sf; the final ring gives 920 MHz in the oscillator bench. A
+fourth attempt drove each finger's gate through a transmission gate from the
+stage input and held an idle finger's gate at vreg, so idle fingers no longer
+load the node. Band 0 at the level-2 preset rose to 1020.7 MHz at ss_hot and
+125 °C, and fs at 125 °C reached 1181 MHz at 1.20 V, but the detector's null
+moved 2 to 5 codes away from c0's null at tt, sf and fs, and band 7 at ff
+−40 °C rose to 556 MHz. It was not taken, and it is the starting point for
+the next ring. The trim also moves the frequency by −31 % to +15 % at tt, so
+the controller checks the band again after TRIM (model/rules.py). The speed
+shortfall is open in signoff/pending.
 
-7.7 Init lines outside the sign-off
+7.7 Band 7 too fast at ff_cold
+------------------------------
+
+With the band switches halved for speed, band 7 at ff_cold runs at 569.6 MHz at
+the level-0 preset (0.9966 V at 1.89 V), above the 490 MHz that N = 8 needs
+with its 2 % spare, so N = 8 has no band there. Band capacitors 1.4 times
+wider (5.6 µm a unit) brought band 7 at ff −40 °C from 499 to 440 MHz at 0.95 V
+and left band 0 unchanged, and the oscillator and duty benches passed at every
+corner. A CI run then showed that they moved supply.shift_pct at ff_cold from
+0.41 to 0.69 % and regulator.bw_mhz at ss_hot from 74.0 to 47.5 MHz. The
+larger capacitors sit behind band switches whose NMOS gates follow vdd
+(note 7.3), and the slower band 7 draws less current from the regulator. They
+were put back, and the ratio stays open in signoff/pending. Every block that
+a cell change can move is now rerun before the change is kept.
+
+7.8 Init lines outside the sign-off
 -----------------------------------
 
 The trim sweep first ran ngspice without the compatibility line that signoff
@@ -532,12 +555,40 @@ its fingers. The second-cut ring reworks the trim (section 7).
 8.7 A null of c0 is not a null of flicker upconversion
 ------------------------------------------------------
 
-On the second-cut ring at tt, nulling the node's c0 lowers the phase noise at
-100 kHz by about 6 dB in the estimate from c0 and Γrms. Each device's effective
-ISF, Γ(x)·α(x), tells otherwise. The ring's flicker noise is dominated by the
+In a run on the second-cut ring during its design (tt, c0's null at code 7
+against code 8), nulling the node's c0 lowered the phase noise at 100 kHz by
+about 6 dB in the estimate from c0 and Γrms. Each device's effective ISF,
+Γ(x)·α(x), tells otherwise. The ring's flicker noise is dominated by the
 NMOS devices, and their own effective DC term stays near −0.3 whatever the
 PMOS trim does, because an NMOS conducts only during the falling half of its
 node's cycle. In that form, the trim moves the phase noise at 100 kHz by less
 than 0.1 dB once the frequency shift with code is allowed for. The stretch row
 trim_noise_gain and the jitter rows take the worse of the two forms, so they
 report this.
+
+9. Sign-off cost
+================
+
+9.1 Duty runs past their time-out
+---------------------------------
+
+A clean-clone CI run of the first loop took 118 minutes on a machine of this
+kind at 2.0 GHz, against CI's limit of 120, and 6 of the 10 duty runs passed
+their 20-minute time-out, so the sign-off failed on a passing design. Each
+code that the trim search read simulated about 560 ns of the 1 GHz ring with
+the detector, because the detector needed 32 reference cycles to settle, and
+the loop's three corners ran about 70 minutes each and started 40 minutes late
+because their rows came last. The detector now settles in 4 reference cycles
+(note 6.6), the loop makes the specification's two runs (note 1.6), the block
+benches are shorter, the project's block rows run at tt, ss_hot and ff_cold
+only, and the rows of long benches come first. Every bench's time-out is at
+least three times its run measured here, doubled for a machine twice as slow.
+
+9.2 Model bench over its share
+------------------------------
+
+The first model bench with the ISF and device noise took 12 to 20 minutes a
+corner, because its ISF runs used RELTOL = 1e-5. The convergence run of the
+model README (section 8.1) shows that RELTOL = 5e-4 with 200 points a period
+moves c0 by at most 3.4 %, and the bench now uses it, which brings tt to
+9.0 minutes with two ISF runs side by side.

@@ -47,8 +47,8 @@ cover is not built is listed in signoff/pending.
      - high
      - After R1 the jitter came to 12.6 ps with trim and 20.7 ps in fallback.
      - Budget at 125 °C with a 1.5 mW ring and a stronger regulator OTA.
-     - Not built (the model's noise and ISF). Note that the first-cut ring
-       draws 0.74 mW at 1 GHz, half of the budgeted 1.5 mW.
+     - Bench model, rows jitter_trim and jitter_fallback at all five corners,
+       with the jitter of each source printed.
    * - R5
      - high
      - The DVFS timeout equalled the lock detector's latency, so every ratio
@@ -62,19 +62,22 @@ cover is not built is listed in signoff/pending.
      - Acceptance needs N·fref and (N+2)·fref inside the band's level-0 to
        level-2 range with 2 % to spare.
      - tests/test_rules.py. Bench osc reports every band at the three
-       levels. The loop bench counts the ratios with no accepted band (row
+       levels. The model bench counts the ratios with no accepted band (row
        ratio_coverage).
    * - R7
      - high
      - An NMOS comparator pair starves at the detector's 0.45 to 0.63 V
        common mode.
      - PMOS input pair biased from vbp.
-     - Bench comparator, row comparator_decisions at every corner.
+     - Bench comparator, row comparator_decisions at every corner. At the
+       ss −40 °C crossing it gives 15 wrong decisions, listed in
+       signoff/pending.
    * - R8
      - medium
      - The divide-by-two was rated below the ring's calibration frequency.
      - The divider chain counts exactly up to the fastest band at 1.25 V.
-     - Bench divider, row divider_count at every corner.
+     - Bench divider, row divider_count at tt, ss_hot and ff_cold, from the
+       ring at its top frequency (T7).
    * - R9
      - medium
      - Preset levels settle slowly into C1, so the first band decision was
@@ -86,14 +89,16 @@ cover is not built is listed in signoff/pending.
      - The model-agreement figure as a share of the step missed a 30 % gain
        error.
      - Compare the times to 50 % and 10 % of the step.
-     - The loop bench prints the transistor step times. The model's side and
-       the deliberate Icp fault are not built.
+     - Bench loop, row model_agreement at tt, ss_hot and ff_cold. The
+       deliberate test-bug patch that scales the model's Icp by 1.3 gives
+       18.7 % at tt, under the 20 % limit, so it is a listed miss in
+       signoff/pending.
    * - R11
      - medium
      - The CI time budget covered only the lock run.
      - A core-minute budget per run.
-     - The README states the loop bench's measured run time. The ISF
-       convergence run is not built.
+     - The README gives each bench's core-minutes and the CI time. The ISF
+       convergence run is in the model README (section 8.1).
    * - R12
      - medium
      - 33 dB of supply rejection left no margin at the high Kvco end.
@@ -128,7 +133,7 @@ shortest run that shows it, or is waiting for the part that it concerns.
        1.89 V level 0 is 1.00 V, while the range rows use fixed voltages.
      - The ring is sized for 490 MHz at the actual level 0 and 1020 MHz at
        the actual level 2 at each supply.
-     - The loop bench measures vpreset from the bias cell, counts every band
+     - The model bench measures vpreset from the bias cell, counts every band
        there and reports the ratios that no band accepts (row
        ratio_coverage).
    * - S3
@@ -173,58 +178,86 @@ now.
      - The trim moved the detector's quantity by 0.5 to 1.7 % over its 16
        codes, while skew and temperature put it 3.1 % below to 4.2 % above
        50 %. At tt, 7 of 10 mismatch samples ended in trim_fail.
-     - @T1FIX@
-     - @T1TEST@
+     - The base pull-up is weaker (22 µm) and the fingers far stronger (5 µm
+       units, switches four times their finger), so code 0 is too weak and
+       code 15 too strong at every corner.
+     - Bench duty at all five corners and 10 mismatch samples at tt, rows
+       trim_reach (duty.trim_fails) and trim_accuracy.
    * - T2
      - high
      - The detector nulled the mean of p1, and nothing tied it to c0. A DC
        current into p1 raised the frequency at every code at tt, sf and fs.
-     - @T2FIX@
-     - @T2TEST@
+     - The detector compares the mean of p1 with the mean of a copy of p1
+       inverted by a scaled ring stage, whose edges follow the same pull-up
+       to pull-down ratio.
+     - make trim-sweep (c0 by DC injection and the detector's null against
+       code at tt, sf and fs) and make c0-sweep (c0 from the ISF). The model
+       bench prints c0 at its null code and at the reset code. The searched
+       code lies 3.3 to 3.6 codes from c0's null at ss_hot and ff_cold,
+       listed in signoff/pending.
    * - T3
      - high
      - Band 0 reached about 1140 MHz at ss_hot at level 2, with no margin
        for the 0.45 to 0.8 of its speed that a drawn ring keeps.
-     - @T3FIX@
-     - @T3TEST@
+     - Not reached. Four attempts are recorded in the design notes and
+       signoff/pending, and the speed-for-trim trade is open.
+     - Bench osc prints band0_level2_mhz at every corner and both
+       temperature ends. Row ring_top_band waits for the drawn ring.
    * - T4
      - medium
      - The regulator's margin was measured on a diode stand-in about three
        times stiffer than the ring.
-     - @T4FIX@
-     - @T4TEST@
+     - Margin and bandwidth come from a 10 mV vctrl step with the ring
+       running, at both window ends in bands 0 and 7.
+     - Bench regulator, rows regulator_bandwidth and regulator_margin at
+       tt, ss_hot and ff_cold, and the model's regulator pole from a lock-in
+       on the ring-loaded regulator.
    * - T5
      - high
      - Trim codes 0 and 15 moved the frequency by −8 to +10 % after the band
        and icp had been chosen at code 8.
-     - @T5FIX@
-     - @T5TEST@
+     - The controller runs CHECK again after TRIM, so band acceptance and
+       icp come from counts at the code that stays.
+     - tests/test_rules.py (state order). The RTL is not built.
    * - T6
      - medium
      - Ratiometric preset levels put level 2 at 1.26 V at 1.89 V and
        level 0 at 0.9025 V at 1.71 V.
-     - @T6FIX@
-     - @T6TEST@
+     - None yet. A ladder from vdd cannot keep both ends 50 mV inside the
+       window and give the ring 1.14 V at 1.71 V, and a bandgap is not a
+       block of this design.
+     - Benches pumpref and model print the three levels at every corner.
+       Open in signoff/pending.
    * - T7
      - medium
      - Above the window the ring can outrun the 1.5 GHz that the divider was
        checked at, and a miscounting divider drives the loop further up.
-     - @T7FIX@
-     - @T7TEST@
+     - The divider chain is checked from the real ring at band 0 with vctrl
+       at vdd, the highest frequency the loop can reach (2614 MHz at
+       ff_cold).
+     - Bench divider, row divider_count at tt, ss_hot and ff_cold, and at
+       the four crossings (make crossings).
    * - T8
      - medium
      - At ss_hot 244.8 ps of phase error was left at the 3.5 µs step.
-     - @T8FIX@
-     - @T8TEST@
+     - The settling run holds 480 reference cycles before the step. ss_hot
+       stays within 150 ps from cycle 226 onward.
+     - Bench loop, row lock_corners.
    * - T9
      - low
      - The swap followed the averaging resistors, so their mismatch was not
        cancelled.
-     - @T9FIX@
-     - @T9TEST@
+     - The swap sits ahead of the averaging filters.
+     - Bench duty, 10 mismatch samples at tt. The comparator bench's
+       crossing run at ss −40 °C shows more than 3 mV of systematic offset
+       in one swap state, listed in signoff/pending.
    * - T10
      - high
      - A clean-clone CI run took 118 minutes on a slower machine and six duty
        runs passed their time-out.
-     - @T10FIX@
-     - @T10TEST@
+     - The loop makes the specification's two runs, the duty detector
+       settles in 4 reference cycles, the block benches are shorter, block
+       rows run at three corners, and every time-out is at least three times
+       its bench's run on a machine twice as slow.
+     - The README gives each bench's core-minutes and the CI time of a
+       clean-clone run.
