@@ -6,9 +6,10 @@ umaring is a per-tile clock PLL for a many-core accelerator, built on SKY130 at
 single-ended inverter ring on its own regulator, tuned by switched MOS
 capacitor bands. Switchable PMOS fingers in each stage equalise rise and fall,
 which drives the DC term c0 of the impulse sensitivity function toward zero
-and so cuts the upconversion of flicker noise (ISF symmetry trim). In fallback
-mode the trim stays at its reset code, and every noise figure is reported both
-ways.
+(ISF symmetry trim). A duty detector compares the mean of p1 with the mean of
+a copy of p1 inverted by a scaled ring stage, and the controller searches the
+trim code for its null. In fallback mode the trim stays at its reset code 8,
+and every noise figure is reported both ways.
 
 ## 1. Block diagram
 
@@ -29,62 +30,219 @@ connects them.
 
 ## 2. Results
 
-The figures below come from the schematic (no block is drawn yet) or from
-the model, as the source column says. Each names the bench of
-signoff/umaring.toml that made it, in the sign-off run at the three corners
-(tt, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The worst
-corner is given, and a row marked open stands in signoff/pending.
+### 2.1 Rows of the specification
 
-| Row | Figure | Limit | Worst | Bench | Source |
+The figures below come from the clean-clone CI run of this revision
+(`signoff run signoff/umaring.toml`), at the five corners of the
+limits file: tt, ss_hot (ss, 1.71 V, 125 °C), ff_cold (ff, 1.89 V, −40 °C), and
+the skewed sf and fs at 1.8 V and 27 °C. No block is drawn yet, so every
+figure comes from the schematic or from the model built on the schematic
+blocks, as the source column says. The worst value over the corners is given
+with its corner. A row marked open stands in signoff/pending.
+
+The rows of the limits file are listed below.
+
+| Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| lock_typical | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run) | met |
+| lock_corners | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run) | met |
+| power | loop.power_mw | ≤ 14 mW | 2.953 (tt) | loop | schematic (transistor run) | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 11.43 (ff_cold) | loop | model and schematic | met |
+| logic_bench | logic.failures | ≤ 0 | not measured | logic | — | open, not built |
+| logic_cases | logic.cases | ≥ 8 | not measured | logic | — | open, not built |
+| logic_reset | logic.reset_unknowns | ≤ 0 | not measured | logic | — | open, not built |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured | flow | — | open, not built |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured | flow | — | open, not built |
+| flow_routing | flow.violations | ≤ 0 | not measured | flow | — | open, not built |
+| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.045 (tt sample 6) | duty | schematic | met |
+| trim_reach | duty.trim_fails | ≤ 0 | 0 (tt sample 9) | duty | schematic | met |
+| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 8.976 (sf) | model | model | met |
+| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 8.993 (sf) | model | model | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.163 (tt) | model | model | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.494 (ss_hot) | model | model | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.53 (ss_hot) | model | model | met |
+| relock | model.relock_us | ≤ 10 us | 2.62 (ss_hot) | model | model | met |
+| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 8.976 (sf) | model | model | stretch, met |
+| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.91 (sf) | model | model | stretch, missed |
+| range_low | osc.fmin_mhz | ≤ 500 MHz | 499.1 (ff_cold temp=-40) | osc | schematic | met |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 993.3 (fs temp=125) | osc | schematic | open |
+| band_overlap | osc.overlap_pct | ≥ 10 % | 33.33 (ff_cold temp=125) | osc | schematic | met |
+| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.4106 (ff_cold) | supply | schematic | met |
+| reference_spur | spur.spur_dbc | ≤ -32 dBc | -71.87 (tt sample 5) | spur | schematic | met |
+
+The closed loop is judged by the two runs that the specification allows where
+a whole transistor lock passes 30 minutes a corner. The settling run is the
+behavioural loop fitted at the corner (OpenVAF oscillator and XSPICE dividers,
+PFD and pump, kit filter), started 50 mV above lock with fb 1 ns late, and it
+gives loop.lock_error_ps. The transistor run is the whole umaring on
+transistors started within 200 ppm of lock. It gives loop.count_errors,
+loop.correction_sign, loop.power_mw and the transistor side of
+loop.step_error_pct. Note that the settling run still takes the regulator pole from
+the regulator loaded by the diode stand-in, while the model bench takes it
+from the regulator loaded by the running ring (design review T4). The jitter and phase-noise figures are estimates from
+simulated sensitivities (the ring's ISF by charge kicks) and device noise
+(.noise at frozen bias points), never from a noiseless transient.
+
+### 2.2 Rows of the project
+
+The project adds rows of its own for the design review's findings, listed
+below with the same run.
+
+| Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| loop_count | loop.count_errors | ≤ 0 | 0 (tt) | loop | schematic (transistor run) | met |
+| loop_correction | loop.correction_sign | ≥ 1 | 1 (ff_cold) | loop | schematic (transistor run) | met |
+| ratio_coverage | model.unaccepted_ratios | ≤ 0 | 2 (ss_hot) | model | model | open |
+| comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt) | comparator | schematic | met |
+| divider_count | divider.count_errors | ≤ 0 | 0 (tt) | divider | schematic | met |
+| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 73.98 (ss_hot) | regulator | schematic | met |
+| regulator_margin | regulator.pm_deg | ≥ 60 deg | 65.21 (ff_cold) | regulator | schematic | met |
+| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 47.87 (ff_cold) | regulator | schematic | met |
+| pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 0.6544 (tt) | pumpref | schematic | met |
+| pump_matching | pumpref.mismatch_pct | ≤ 5 % | 0.7989 (ss_hot) | pumpref | schematic | met |
+| pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 418.2 (ff_cold) | pumpref | schematic | met |
+
+Both faults of signoff/umaring.toml were caught in the same run, each a
+deliberate test-bug patch in tests/faults/ applied to a copy. With half the
+units of the pump reference resistor in the bias cell (pump_reference_resistor),
+model.bw_max_mhz read 5.39 to 5.69 MHz at the five corners against 4 MHz. With
+one pump reference mirror unit drawn at half width (pump_reference_unit),
+pumpref.mismatch_pct read 6.55 to 6.99 % against 5 %.
+
+### 2.3 Trim and c0
+
+The recorded trim sweep (`make trim-sweep`) places c0's null by DC injection
+into p1 (±4 µA, Δω = c0·I/(2·qmax), with qmax from an assumed 100 fF node, so
+c0 places the null rather than giving its size), beside the null of the
+detector's waveform quantity and the code that the duty bench's search picks.
+It ran on the ring of this revision with the regulator's first pass device.
+
+| Corner | Band, vctrl | c0 at codes 0 / 8 / 15 | c0 null | Detector quantity null | Searched code |
 |---|---|---|---|---|---|
-| range_low | osc.fmin_mhz | ≤ 500 MHz | 366 MHz (ff_cold, −40 °C) | osc | schematic |
-| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1262 MHz (ss_hot, 125 °C) | osc | schematic |
-| band_overlap | osc.overlap_pct | ≥ 10 % | 13.6 % (ff_cold, 125 °C) | osc | schematic |
-| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.38 % (ff_cold) | supply | schematic |
-| reference_spur | spur.spur_dbc | ≤ −32 dBc | −77.8 dBc (tt, 10 samples) | spur | schematic, behavioural oscillator |
-| trim_accuracy | duty.error_pct | ≤ 1.5 % | 0.47 % (tt, 10 samples) | duty | schematic |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.13 MHz (ff_cold) | model | model |
-| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.58 MHz (ss_hot) | model | model |
-| phase_margin | model.pm_min_deg | ≥ 50° | 64.7° (ss_hot) | model | model |
-| relock | model.relock_us | ≤ 10 µs | 2.64 µs (ss_hot) | model | model |
-| jitter_trim, jitter_fallback | model.jitter_*_ps | ≤ 12, 16 ps | open, not built | model | model |
-| lock_typical | loop.lock_error_ps | ≤ 150 ps | 13.4 ps (tt) | loop | schematic |
-| lock_corners | loop.lock_error_ps | ≤ 150 ps | 244.8 ps (ss_hot), open | loop | schematic |
-| power | loop.power_mw | ≤ 14 mW | 2.04 mW (tt) | loop | schematic |
-| model_agreement | loop.step_error_pct | ≤ 20 % | open, not built | loop | schematic and model |
-| logic and flow rows | logic.*, flow.* | | open, not built | | |
+| tt | 0, 1.050 V | +0.135 / −0.011 / −0.053 | 6.69 | 8.02 | 6 |
+| sf | 1, 1.086 V | +0.234 / +0.041 / −0.012 | 12.47 | 13.27 | 12 |
+| fs | 0, 1.114 V | +0.055 / −0.040 / −0.076 | 3.59 | 5.85 | 4 |
+| ss_hot | 0, 1.192 V | +0.080 / −0.032 / −0.063 | 4.44 | 8.68 | 8 |
+| ff_cold | 3, 1.107 V | +0.107 / +0.002 / −0.037 | 8.31 | 8.27 | 5 |
 
-The project adds rows of its own for the findings of the design review, listed
-below.
+The searched code lies within one code of c0's null at tt, sf and fs (0.69,
+0.47 and 0.41 codes), and 3.6 and 3.3 codes from it at ss_hot and ff_cold.
 
-| Row | Figure | Limit | Worst | Bench | Source |
-|---|---|---|---|---|---|
-| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 64.8 MHz (ss_hot) | regulator | schematic |
-| regulator_margin | regulator.pm_deg | ≥ 60° | 71.7° (ss_hot) | regulator | schematic |
-| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 46.5 dB (ff_cold) | regulator | schematic |
-| pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 0.61 % (tt) | pumpref | schematic |
-| pump_matching | pumpref.mismatch_pct | ≤ 5 % | 0.41 % (ss_hot) | pumpref | schematic |
-| pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 418 ps (ff_cold) | pumpref | schematic |
-| comparator_decisions | comparator.wrong_decisions | 0 | 0 | comparator | schematic |
-| divider_count | divider.count_errors | 0 | 0 | divider | schematic |
-| ratio_coverage | loop.unaccepted_ratios | 0 | 0 | loop | schematic |
+The sign-off runs the duty bench's rows with their 10 mismatch samples at tt
+only, as it does every row with samples. The bench was also run once at each
+other corner with `signoff sim signoff/umaring.toml duty --corner C` on this
+ring with the regulator's first pass device (540 µm). No search ended in
+trim_fail, and duty.error_pct was 0.439 % at tt, 0.211 % at sf, 0.388 % at fs,
+0.078 % at ss_hot and 0.754 % at ff_cold, against 1.5 %.
 
-Note that the trim search ends in trim_fail in 7 of the 10 mismatch samples
-of the duty bench at tt. The ring's trim moves the mean of p1 by only about
-1 % of vreg over its 16 codes, which is less than the detector's offset of
-about 4.6 mV (σ). The duty error still passes because the untrimmed ring sits
-within 0.5 % of 50 %. This is listed in signoff/pending.
+The ISF's known answers (`make isf-known`, model README section 8.4) were run
+at tt on the first-cut ring and on the second-cut ring during its design, not
+on this revision's final ring. A small sinusoidal current into p1 at offsets
+of about 20 and 50 MHz from f0 gave sidebands within 0.1 to 0.6 dB of
+c1·I/(4·qmax·Δω), and c0 from the ISF agreed with c0 from the frequency shift
+under a DC current within 0.006 (for example −0.055 against −0.049).
+
+The model bench gives the free-running ring's phase noise at 100 kHz in both
+forms, at the code of c0's null (trim) and at the reset code (fallback), in
+the same CI run. These are estimates from simulated sensitivities and device
+noise.
+
+| Corner | Trim code | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
+|---|---|---|---|---|---|---|
+| tt | 7 | +0.003 / -0.033 | -81.4 / -81.3 | -74.2 / -73.9 | 0.28 | 8.52 / 8.52 |
+| ss_hot | 4 | +0.020 / -0.133 | -80.6 / -80.3 | -74.2 / -73.2 | 0.98 | 7.96 / 7.93 |
+| ff_cold | 8 | +0.010 / +0.010 | -84.1 / -84.1 | -74.6 / -74.6 | 0.00 | 6.83 / 6.83 |
+| sf | 13 | -0.008 / +0.153 | -81.2 / -79.9 | -73.0 / -73.9 | -0.91 | 8.98 / 8.99 |
+| fs | 4 | -0.030 / -0.157 | -81.7 / -80.3 | -75.8 / -74.2 | 1.57 | 8.79 / 8.80 |
+
+The model shows that a null of the node's c0 is not a null of flicker
+upconversion. The estimate from each device's effective ISF, Γ(x)·α(x), lies
+about 7 dB above the estimate from c0 and Γrms, and the trim moves it by
+1.6 dB at most, and the wrong way at sf. The NMOS devices' flicker noise dominates, and their own
+effective DC term stays near −0.3 whatever the PMOS trim does, because an NMOS
+conducts only while its node falls. The stretch row trim_noise_gain is
+missed, and the loop jitter is the same with the trim on and in fallback to
+within a few hundredths of a picosecond.
+
+The jitter of each source at the worst corner (sf, trim on) is listed
+below. Sources add as powers, and the ring enters in the worse of its two
+forms.
+
+| Source | Jitter (ps rms) |
+|---|---|
+| ring | 2.26 |
+| regulator | 6.45 |
+| resistor | 4.25 |
+| pump | 3.77 |
+| bias | 1.23 |
+| divider | 0.20 |
+| reference | 0.20 |
+| total | 8.98 |
+
+### 2.4 Runs outside the sign-off
+
+`make crossings` runs each block's shortest bench at ss −40 °C and 1.71 V, ff
+125 °C and 1.71 V, and ss and ff with the passives at the opposite extreme.
+pumpref, regulator, divider and supply met their rows at all four crossings,
+after the regulator's pass device was widened for the ss −40 °C crossing
+(37.6 dB of rejection before, 46.7 dB after). The comparator gave 15 wrong
+decisions at ss −40 °C and none at the other three. The oscillator bench and
+the model's bandwidth were not run at the crossings. Both open items are in
+signoff/pending.
+
+The whole transistor lock (`make fullloop`) was run only as a short check
+(0.55 µs at tt with a shortened lock phase) on this revision, not to its end.
+The first loop's run at tt locked to 13.4 ps on the first-cut blocks.
+
+### 2.5 Plots
 
 The plots in doc/plots are listed below.
 
 | Plot | Run | Source |
 |---|---|---|
-| lock_tt.png | loop bench at tt in the sign-off run: vctrl and t_fb − t_ref | schematic |
-| tuning_tt.png | loop bench at tt in the sign-off run: every band at the measured preset levels | schematic |
+| lock_tt.png | loop bench at tt in the CI run: vctrl and t_fb − t_ref of the settling run | model |
+| tuning_tt.png | loop bench at tt in the CI run: every band at the measured preset levels | schematic |
+| phase_noise.png | model bench at the worst jitter corner in the CI run: phase noise by source, trim on and fallback | model estimate |
 | behavioural_lock.png | `make behavioural`, N = 16: vctrl and t_fb − t_ref | model |
 | behavioural_step.png | `make behavioural`, N = 16 and 8: phase-step response against the loop equations | model |
 
-## 3. Tools
+## 3. Sign-off cost
+
+The CI run of this revision took 38 minutes on this machine (8 cores at
+about 2.4 GHz), with an empty HOME, from the clone to the last line. Its
+benches summed the core-minutes in the following table, taken as the wall time
+of each run folder. The architecture's budget is 400 core-minutes on a machine
+about twice as slow, which is about 200 here.
+
+| Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
+|---|---|---|---|---|
+| comparator | 5 | 16.3 | 3.4 | 25 |
+| divider | 3 | 5.3 | 1.9 | 15 |
+| duty | 10 | 22.0 | 2.7 | 20 |
+| loop | 3 | 21.3 | 7.5 | 50 |
+| model | 5 | 46.1 | 9.7 | 70 |
+| osc | 10 | 25.9 | 3.4 | 25 |
+| pumpref | 3 | 1.3 | 0.5 | 5 |
+| regulator | 3 | 2.7 | 1.0 | 10 |
+| spur | 10 | 7.1 | 0.8 | 8 |
+| supply | 5 | 4.3 | 1.0 | 8 |
+| fault pump_reference_resistor (model) | 5 | 45.6 | 9.7 | 70 |
+| fault pump_reference_unit (pumpref) | 3 | 1.4 | 0.5 | 5 |
+| Total | | 199.3 | | |
+
+The model bench runs its ISF transients two at a time, so its CPU time is
+about 15 % above its wall time (10.5 against 9.0 minutes at tt in a single
+run). That brings the whole run to about 215 core-minutes here, or about 430
+on the slower machine, slightly above the budget. The model bench and its
+fault rerun are the largest share, because the fault reruns the whole model at
+every corner.
+
+Each bench's time-out is at least three times its longest run here, doubled
+for a machine twice as slow. The time-outs of osc, comparator and model were
+raised to the values above after this run, from its run times and the model's
+10.9 minutes in an earlier run, with no other change.
+
+## 4. Tools
 
 The project needs ngspice, OpenVAF, Python 3 with the packages of
 requirements.txt, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
@@ -92,36 +250,38 @@ command of this machine. The last line of `signoff run` gives the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
-## 4. Use
+## 5. Use
 
-Two commands do all the set-up on a fresh machine:
+Two commands do all the set-up on a fresh machine, as listed below.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the closed loop on transistors at typical and writes doc/plots/lock_tt.png and doc/plots/tuning_tt.png |
-| `make test` | Runs the tests (pytest) and the whole sign-off, `signoff run signoff/umaring.toml` |
+| `make sim` | Runs the loop bench at typical and redraws doc/plots/lock_tt.png and doc/plots/tuning_tt.png |
+| `make test` | Runs the tests (pytest) and `signoff run` on every configuration in signoff/ |
 
 `make BENCH` runs one bench at one corner (CORNER=tt by default), for example
-`make osc CORNER=ss_hot`. The benches are osc, supply, regulator, spur, pumpref,
-divider, duty, comparator, model and loop. `make behavioural` runs the
-behavioural loop at N = 16 and 8 and redraws its plots.
+`make osc CORNER=ss_hot`. The benches are osc, supply, regulator, spur,
+pumpref, divider, duty, comparator, model and loop. The runs outside the
+sign-off are listed below.
 
-The loop bench measures the blocks at its corner (vpreset at the three levels,
-the unit pump current, every band at the three levels), applies the
-controller's band and icp rules, and runs the whole umaring on transistors at
-N = 16 with vctrl preset 50 mV above its lock value and the first fb edge 1 ns
-after ref. The reference steps by 0.5 ns at 3.5 µs. One corner took 30 to 33
-minutes in the sign-off run on 8 cores with the other benches running beside
-it, against the 25 minutes a corner that the plan budgets. A whole sign-off run
-took 52 to 55 minutes.
+| Command | What it does |
+|---|---|
+| `make fullloop` | The whole transistor lock from the preset at CORNER, about 25 to 70 minutes |
+| `make trim-sweep` | c0 by DC injection and the detector's null against trim code at tt, sf and fs |
+| `make c0-sweep` | c0 from the ISF against trim code at tt, sf and fs |
+| `make isf-known` | The ISF's known answers at tt (injected sidebands, DC shift) |
+| `make crossings` | Each block's shortest bench and the model at the four crossings |
+| `make behavioural` | The behavioural loop at N = 16 and 8, and its plots |
 
-## 5. Repository
+## 6. Repository
+
+The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the top cell umaring |
-| benches/ | ngspice decks and command benches, with their scripts |
-| model/ | Loop equations, controller rules, measurement code, behavioural loop |
-| signoff/ | umaring.toml, the copied limits file and the pending list |
-| tests/ | Tests of the measurement code; cases/ for inputs written here |
+| benches/ | ngspice decks and command benches, with their scripts, and the crossing corners |
+| model/ | Loop equations, controller rules, ISF and noise, measurement code, behavioural loop |
+| signoff/ | umaring.toml, the copied limits files and the pending list |
+| tests/ | Tests of the measurement code, cases/ for inputs written here, faults/ for deliberate test-bug patches |
 | doc/ | Design review table, design notes and plots |

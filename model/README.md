@@ -283,7 +283,7 @@ The model bench of section 7 was run alone at each corner with `signoff sim sign
 
 The regulator is the largest source at every corner (4.8 to 6.4 ps), ahead of the filter resistor and the pump. The trim changes the loop jitter by less than 0.05 ps, because the ring's share stays near 2 ps once the loop has suppressed it, and the trimmed code raises Γrms while it lowers c0. At ss_hot no band is accepted at N = 16, so its noise figures use band 0, kept after cal_fail, at vctrl = 1.18 V.
 
-The bench needs 12 to 20 minutes a corner on this machine, with two ISF runs side by side, against the 9 minutes aimed at. At tt the block measurements and relock take 4.8 minutes, the trim search 4.0 minutes (six c0 values by DC injection), and each ISF extraction with its device noise about 5 minutes. When the trim code is the reset code, the second extraction is not repeated.
+These runs used RELTOL = 1e-5 for the ISF and took 12 to 20 minutes a corner. The bench now uses the RELTOL = 5·10⁻⁴ of the convergence run (section 8.1), which brings a corner to 8.4 to 9.7 minutes in the CI run, with two ISF runs side by side. When the trim code is the reset code, the second extraction is not repeated.
 
 ## 10. Commands
 
