@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from benches import spice
+from model import corner as model_corner
 from model import measure
 
 TRIM_RESET  = 8
@@ -15,6 +16,12 @@ LEVEL_CODES = ((0, 0), (1, 0), (0, 1))                     # (level0, level1) fo
 SETTLE      = 10e-9
 STOP        = 55e-9                                        # ten cycles or more down to 220 MHz
 MIN_EDGES   = 8
+REGULATOR_SWEEP = (1e5, 1e9, 40)                           # Hz, AC sweep, points a decade
+REGULATOR_PROBE = 2e6                                      # Hz, regulator phase taken here
+
+STANDIN = """XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ takes iref as the pump's mirror would
+XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ about 1 mA, the ring's current
+XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ about 1 pF, the ring's supply capacitance"""
 
 
 def bits(value, width):
@@ -135,3 +142,51 @@ def lock_voltage(levels, frequencies, target):
     if not roots:
         raise spice.SimulationError(f"no vctrl in reach gives {target / 1e6:.1f} MHz: {frequencies}")
     return min(roots, key=lambda root: abs(root - levels[1]))
+
+# ------------------------------------------------------------------------------
+# Regulator with the stand-in load
+# ------------------------------------------------------------------------------
+
+def regulator_deck(site, level, analysis):
+    """Bias and regulator at one vctrl, with the regulator bench's stand-in on vreg."""
+    vdd = site["vdd"]
+    return f"""
+Vdd       vdd      0  {vdd}
+Venable   enable   0  {vdd}
+Vlevel0   level0   0  0
+Vlevel1   level1   0  0
+Vctrl     vctrl    0  dc {level}  ac 1
+Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
+Xregulator vctrl vreg enable vbn vdd 0  regulator
+{STANDIN}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+"""
+
+
+def regulator_response(site, level):
+    """vreg/vctrl of the regulator and bias at one vctrl, stand-in load.
+
+    A running ring has no small-signal operating point, so vreg carries the
+    regulator bench's stand-in, a diode-connected NMOS beside a MIM capacitor.
+    """
+    low, high, points = REGULATOR_SWEEP
+    name = f"regulator_{level:.3f}".replace(".", "p")
+    analysis = f"ac dec {points} {low:g} {high:g}\nwrdata {name}.txt vr(vreg) vi(vreg)"
+    spice.run(site, name, regulator_deck(site, level, analysis))
+    table = measure.read_wrdata(site["dir"] / f"{name}.txt")
+    return table["frequency"], table["vr(vreg)"] + 1j * table["vi(vreg)"]
+
+
+def standin_pole(site, levels):
+    """Lowest one-pole equivalent and -3 dB frequency over the levels, stand-in load."""
+    poles, corners = [], []
+    for level in levels:
+        pole, corner_frequency = model_corner.regulator_pole(*regulator_response(site, level), REGULATOR_PROBE)
+        poles.append(pole)
+        corners.append(corner_frequency)
+    return min(poles), min(corners)

@@ -14,8 +14,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
+from benches.blocks import standin_pole                     # noqa: E402
 from benches.loop_umaring import (FREF, RATIO, closed_loop, controller_codes,  # noqa: E402
-                                  ref_delay, regulator_pole)
+                                  ref_delay)
 from model import measure, rules, settling                 # noqa: E402
 from model import run_behavioural as behavioural           # noqa: E402
 
@@ -178,7 +179,7 @@ def transistor_run(site, codes, start, after_cycles):
 def main():
     site = spice.environment()
     codes = controller_codes(site)
-    f_reg = regulator_pole(site, codes.levels)
+    f_reg, _ = standin_pole(site, codes.levels)
     i_unit = 0.5 * (abs(codes.unit_up) + abs(codes.unit_dn))
 
     print(f"vpreset_l0 = {codes.levels[0]:.4f}")

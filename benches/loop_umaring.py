@@ -15,8 +15,6 @@ FREF        = 62.5e6
 RATIO       = 16
 LOOP_TMAX   = 20e-12       # 50 points a cycle at 1 GHz
 REF_RAMP    = 100e-12
-REG_PROBE   = 2e6                      # Hz, regulator phase taken here
-REG_SWEEP   = (1e5, 1e9, 40)           # Hz, points a decade
 ROOT        = spice.ROOT
 
 
@@ -54,46 +52,6 @@ def controller_codes(site):
         raise spice.SimulationError(str(error)) from None
     return Codes(levels, unit_up, unit_dn, curves, choice.band, choice.cal_fail, delta,
                  rules.icp_from_gain(delta), len(unaccepted), float(vlock), float(kvco))
-
-
-def regulator_pole(site, levels):
-    """Lowest one-pole equivalent of vreg/vctrl over the preset levels.
-
-    A running ring has no small-signal operating point, so vreg carries the
-    regulator bench's stand-in, a diode-connected NMOS beside a MIM capacitor.
-    """
-    vdd = site["vdd"]
-    low, high, points = REG_SWEEP
-    poles = []
-    for level in levels:
-        name = f"loop_regulator_{level:.3f}".replace(".", "p")
-        body = f"""
-Vdd       vdd      0  {vdd}
-Venable   enable   0  {vdd}
-Vlevel0   level0   0  0
-Vlevel1   level1   0  0
-Vctrl     vctrl    0  dc {level}  ac 1
-Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
-Xregulator vctrl vreg enable vbn vdd 0  regulator
-XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ pump input, as on the regulator bench
-XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ ring stand-in, as on the regulator bench
-XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ ring node capacitance stand-in
-.control
-set num_threads=1
-ac dec {points} {low:g} {high:g}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt vr(vreg) vi(vreg)
-.endc
-"""
-        spice.run(site, name, body)
-        table = measure.read_wrdata(site["dir"] / f"{name}.txt")
-        response = table["vr(vreg)"] + 1j * table["vi(vreg)"]
-        try:
-            poles.append(model_corner.regulator_pole(table["frequency"], response, REG_PROBE)[0])
-        except model_corner.CornerError as error:
-            raise spice.SimulationError(f"{name}: {error}") from None
-    return min(poles)
 
 
 # ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                                  # noqa: E402
 from benches.blocks import TRIM_RESET, references, sources, tuning         # noqa: E402
+from benches.blocks import regulator_deck, standin_pole                     # noqa: E402
 from benches.blocks import frequency as clock_frequency                    # noqa: E402
 from model import corner, loop, loop_noise, measure, relock, rules         # noqa: E402
 from model import device_noise, isf, ring_noise                            # noqa: E402
@@ -23,7 +24,6 @@ PROBE_SWING   = 5e-3                     # V, vctrl sine of the ring-loaded run
 PROBE_SETTLE  = 100e-9                   # s, before the lock-in period
 PROBE_TAIL    = 5e-9                     # s, so that ring periods cover the whole lock-in
 PROBE_TMAX    = 20e-12                   # s, 50 points a cycle at 1 GHz
-SWEEP         = (1e5, 1e9, 40)           # Hz, regulator AC sweep, points a decade
 NOISE_SWEEP   = (1e3, 1e8, 10)           # Hz, .noise sweep, points a decade
 RATIO         = 16
 RELOCK_FROM   = 12
@@ -34,58 +34,9 @@ ISF_STEPS     = 200                      # points a ring period
 ISF_WORKERS   = 2
 SOURCES       = ("ring", "regulator", "resistor", "pump", "bias", "divider", "reference")
 
-STANDIN = """XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ takes iref as the pump's mirror would
-XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ about 1 mA, the ring's current
-XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ about 1 pF, the ring's supply capacitance"""
 
 
-# ------------------------------------------------------------------------------
-# Regulator
-# ------------------------------------------------------------------------------
 
-def regulator_deck(site, level, analysis):
-    """Bias and regulator at one vctrl, with the regulator bench's stand-in on vreg."""
-    vdd = site["vdd"]
-    return f"""
-Vdd       vdd      0  {vdd}
-Venable   enable   0  {vdd}
-Vlevel0   level0   0  0
-Vlevel1   level1   0  0
-Vctrl     vctrl    0  dc {level}  ac 1
-Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
-Xregulator vctrl vreg enable vbn vdd 0  regulator
-{STANDIN}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{analysis}
-.endc
-"""
-
-
-def regulator_response(site, level):
-    """vreg/vctrl of the regulator and bias at one vctrl, stand-in load.
-
-    A running ring has no small-signal operating point, so vreg carries the
-    regulator bench's stand-in, a diode-connected NMOS beside a MIM capacitor.
-    """
-    low, high, points = SWEEP
-    name = f"regulator_{level:.3f}".replace(".", "p")
-    analysis = f"ac dec {points} {low:g} {high:g}\nwrdata {name}.txt vr(vreg) vi(vreg)"
-    spice.run(site, name, regulator_deck(site, level, analysis))
-    table = measure.read_wrdata(site["dir"] / f"{name}.txt")
-    return table["frequency"], table["vr(vreg)"] + 1j * table["vi(vreg)"]
-
-
-def standin_pole(site, levels):
-    """Lowest one-pole equivalent and -3 dB frequency over the levels, stand-in load."""
-    poles, corners = [], []
-    for level in levels:
-        pole, corner_frequency = corner.regulator_pole(*regulator_response(site, level), PROBE)
-        poles.append(pole)
-        corners.append(corner_frequency)
-    return min(poles), min(corners)
 
 
 def ring_loaded_regulator(site, band, level):
