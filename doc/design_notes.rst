@@ -325,6 +325,14 @@ bit 4 drawn at twice its width moved Icp by only 3.6 %. The block fault is a
 reference mirror unit drawn at half width, which moves both pump rows past
 5 %.
 
+5.5 Top-frequency run too short at ss_hot
+-----------------------------------------
+
+The divider bench measures the ring's period in a short first run and times
+the reset and ndiv edges from it. A 9.5 ns first run would have held too few
+periods for the second-cut ring at ss_hot (1.57 GHz at the top), so it now
+measures six periods.
+
 6. Duty detector
 ================
 
@@ -406,6 +414,14 @@ pulse width, since a linear correction missed the ±3 mV target by its sign.
 
 The duty bench's band search started at band 3, which gave too few edges in
 15 ns at the slow corners and voided the run. It now walks up from band 0.
+
+6.11 Control-language traps in the bench decks
+----------------------------------------------
+
+After ``op``, ``v(vdd)[0]`` fails because the vector is a scalar, and
+``$&vector`` cannot reach a vector of another plot, so values are kept with
+``set`` or ``@vdd[dc]``. A failed ``meas`` keeps its previous value, so the
+decks rely on the error line, which voids the run.
 
 7. Ring and level restore
 =========================
@@ -565,6 +581,29 @@ node's cycle. In that form, the trim moves the phase noise at 100 kHz by less
 than 0.1 dB once the frequency shift with code is allowed for. The stretch row
 trim_noise_gain and the jitter rows take the worse of the two forms, so they
 report this.
+
+8.8 Noise output with a repeated column
+---------------------------------------
+
+``wrdata all`` on the noise plot writes the frequency column twice, which the
+waveform reader rejects as a repeated name. The loop-noise model reads .noise
+output with its own reader, which also checks that the generators of each
+instance add up to the total output noise.
+
+8.9 Pump .noise without an AC input
+-----------------------------------
+
+The pump's .noise run stopped with "ac input not found", because its input
+source carried no AC value. The supply source now carries ``ac 1``.
+
+8.10 Regulator lock-in disturbed by the ring
+--------------------------------------------
+
+A lock-in over one period of the raw vreg picked up the ring's ripple, about
+0.14° of error on a 1° lag, or roughly 14 % on the regulator pole. vreg is
+now averaged over each ring period before the lock-in. The last period mean
+first ended before the lock-in window closed and the bench stopped, so the
+transient runs 5 ns longer.
 
 9. Sign-off cost
 ================
