@@ -30,6 +30,7 @@ RELOCK_FROM   = 12
 RELOCK_TO     = 14
 SPOT          = 100e3                    # Hz, free-running phase noise
 TRIM_CODES    = (0, 15)
+TRIM_PERIODS  = 15                       # periods under DC injection, enough for the sign of c0
 ISF_STEPS     = 200                      # points a ring period
 ISF_WORKERS   = 2
 SOURCES       = ("ring", "regulator", "resistor", "pump", "bias", "divider", "reference")
@@ -187,7 +188,8 @@ def ring_at_code(site, band, vreg, code, grid):
 
 def trim_code(site, band, vreg):
     """Trim code at the null of c0, by bisection on its sign."""
-    return corner.null_code(lambda code: isf.dc_shift_c0(site, band, vreg, code, reltol=isf.RELTOL),
+    return corner.null_code(lambda code: isf.dc_shift_c0(site, band, vreg, code, reltol=isf.RELTOL,
+                                                             periods=TRIM_PERIODS),
                             *TRIM_CODES)
 
 

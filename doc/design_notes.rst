@@ -631,3 +631,20 @@ corner, because its ISF runs used RELTOL = 1e-5. The convergence run of the
 model README (section 8.1) shows that RELTOL = 5e-4 with 200 points a period
 moves c0 by at most 3.4 %, and the bench now uses it, which brings tt to
 9.0 minutes with two ISF runs side by side.
+
+9.3 Whole run over the budget
+-----------------------------
+
+The clean-clone CI run of the second cut summed about 215 core-minutes of CPU
+here, about 430 on a machine twice as slow against the budget of 400. The
+model bench and its fault rerun took 46 core-minutes each, because the fault
+reruns the whole model at every corner. The tuning transients of the loop and
+model benches now stop at 45 ns instead of 55 ns, which still leaves eight
+rising edges after the 10 ns of settling down to 230 MHz, and the trim search
+of the model bench measures 15 periods under DC injection instead of 30, which
+is enough for the sign of c0. At tt this brought the model bench from 584 to
+524 s of CPU, with the same trim code (7) and the same rows. The comparator row
+now runs at tt, ss_hot and ff_cold, because the bench sets its input 3 mV from
+the detector's own copy at each corner, so process skew never reaches the
+comparison. It gave no wrong decision at sf and fs in the five-corner run
+before the change.

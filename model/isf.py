@@ -519,14 +519,14 @@ def extract(site, band, vreg, code, nodes=NODES, instants=INSTANTS, steps=STEPS,
 # ------------------------------------------------------------------------------
 
 def dc_shift_c0(site, band, vreg, code, node="p1", current=DC_CURRENT, steps=STEPS, reltol=RELTOL,
-                name="isf_dc"):
+                name="isf_dc", periods=DC_PERIODS):
     """c0 of one node from the frequency shift under +current and -current of DC."""
     label = f"{name}_c{code}_{node}"
     waves, f0, _ = prerun(site, band, vreg, code, f"{label}_pre", 16, reltol, steps)
     bias = bias_points(waves, f0, vreg / 2)
     cnode = node_capacitance(site, band, vreg, code, bias, f0, f"{label}_cnode")[node]
     period = 1 / f0
-    stop = (WARMUP + DC_PERIODS) * period
+    stop = (WARMUP + periods) * period
     start = (WARMUP - 1) * period
     found = {}
     for sign, tag in ((1, "plus"), (-1, "minus")):
