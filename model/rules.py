@@ -5,6 +5,7 @@
 import math
 import numbers
 from dataclasses import dataclass
+from fractions import Fraction
 
 FREF       = 62.5e6      # Hz
 CYCLES     = 1024        # ref cycles of a gain count
@@ -206,6 +207,41 @@ def hold_band_on_ratio_step(stored_counts, n_old, n_new, cycles=CYCLES, margin=M
     low, high = low * n_old / n_new, high * n_old / n_new
     inside = low * (1 + margin) <= cycles <= high * (1 - margin)
     return HOLD if inside else SEARCH
+
+
+# ------------------------------------------------------------------------------
+# Count limits for the controller
+# ------------------------------------------------------------------------------
+
+def _spare(margin):
+    # the margin as the decimal it is written as, so limits fall on whole counts exactly
+    return Fraction(repr(float(margin)))
+
+
+def acceptance_limits(n, cycles=CYCLES, margin=MARGIN):
+    """Most level-0 count and least level-2 count of a band accepted for ratio N.
+
+    Both counts are taken at N over cycles ref cycles. The limits give the
+    same acceptance as choose_band_from_counts.
+    """
+    check_ratio(n)
+    spare = _spare(margin)
+    top = n + 2 if n + 2 <= max(RATIOS) else n
+    return (math.floor(Fraction(cycles) / (1 + spare)),
+            math.ceil(Fraction(cycles * top) / (n * (1 - spare))))
+
+
+def hold_limits(n_old, n_new, cycles=CYCLES, margin=MARGIN):
+    """Most level-0 count and least level-2 count, taken at n_old, that hold the band at n_new.
+
+    The limits give the same decision as hold_band_on_ratio_step.
+    """
+    check_ratio(n_old)
+    check_ratio(n_new)
+    spare = _spare(margin)
+    low = math.floor(Fraction(cycles * n_new) / (1 + spare))
+    high = math.ceil(Fraction(cycles * n_new) / (1 - spare))
+    return low // n_old, -(-high // n_old)
 
 
 # ------------------------------------------------------------------------------

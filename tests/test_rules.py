@@ -207,6 +207,49 @@ def test_ratio_step_bad_ratio_fails(n_old, n_new):
 
 
 # ------------------------------------------------------------------------------
+# Count limits for the controller
+# ------------------------------------------------------------------------------
+
+def test_acceptance_limits_known_answers():
+    assert rules.acceptance_limits(16) == (1003, 1045)      # 1024 / 1.02, 1024 / 0.98
+    assert rules.acceptance_limits(8) == (1003, 1307)       # 1024 * 10 / (8 * 0.98) = 1306.1
+
+
+@pytest.mark.parametrize("n", rules.RATIOS)
+def test_acceptance_limits_match_band_choice(n):
+    low_limit, high_limit = rules.acceptance_limits(n)
+    for low in (low_limit - 1, low_limit, low_limit + 1):
+        for high in (high_limit - 1, high_limit, high_limit + 1):
+            accepted = not rules.choose_band_from_counts([(low, 1024, high)], n).cal_fail
+            assert accepted == (low <= low_limit and high >= high_limit), (n, low, high)
+
+
+def test_hold_limits_known_answers():
+    assert rules.hold_limits(12, 14) == (1171, 1220)
+    assert rules.hold_limits(14, 12) == (860, 896)
+    assert rules.hold_limits(16, 16) == rules.acceptance_limits(16)
+
+
+@pytest.mark.parametrize("n_old", rules.RATIOS)
+@pytest.mark.parametrize("n_new", rules.RATIOS)
+def test_hold_limits_match_hold_rule(n_old, n_new):
+    low_limit, high_limit = rules.hold_limits(n_old, n_new)
+    for low in (low_limit - 1, low_limit, low_limit + 1):
+        for high in (high_limit - 1, high_limit, high_limit + 1):
+            decision = rules.hold_band_on_ratio_step((low, high), n_old, n_new)
+            expected = rules.HOLD if low <= low_limit and high >= high_limit else rules.SEARCH
+            assert decision == expected, (n_old, n_new, low, high)
+
+
+@pytest.mark.parametrize("n_old, n_new", [(12, 13), (7, 8), (None, 8)])
+def test_limits_bad_ratio_fails(n_old, n_new):
+    with pytest.raises(rules.RuleError):
+        rules.hold_limits(n_old, n_new)
+    with pytest.raises(rules.RuleError):
+        rules.acceptance_limits(n_new if n_old == 12 else n_old)
+
+
+# ------------------------------------------------------------------------------
 # State order
 # ------------------------------------------------------------------------------
 
