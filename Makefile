@@ -9,9 +9,9 @@ JOBS     ?= $(shell nproc)
 PYTHON   ?= python3
 BUILD    := build
 
-BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop
+BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic
 
-.PHONY: all deps osdi behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi layout layout-plot lint synth behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -43,6 +43,56 @@ behavioural: osdi
 	    --lock doc/plots/behavioural_lock.png --step doc/plots/behavioural_step.png
 
 # ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+RTL      := $(wildcard rtl/*.sv)
+LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+lint:
+	verilator --lint-only -Wall --top-module umaring_controller $(RTL)
+
+synth:
+	@mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang $(RTL) --top umaring_controller; synth -top umaring_controller; \
+	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; \
+	    dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow*; \
+	    opt_clean; check -assert; select -assert-none t:\$$*; \
+	    tee -o $(BUILD)/synth/stat.txt stat -liberty $(LIBERTY)"
+
+# ------------------------------------------------------------------------------
+# Drawn ring
+# ------------------------------------------------------------------------------
+
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE   ?= /opt/eda/bin/python
+RING_GDS     := $(BUILD)/layout/ring.gds
+RING_NETLIST := $(BUILD)/layout/ring_extracted.spice
+
+# Magic writes the GDS only at the end of the script, so a missing file
+# after the run means the script stopped.
+$(RING_GDS): layout/ring.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	RING_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl \
+	    < /dev/null > $(BUILD)/layout/ring.log 2>&1
+	test -s $@
+
+# The benches simulate this netlist, with the parallel units merged.
+$(RING_NETLIST): $(RING_GDS) layout/extract.tcl layout/merge_units.py
+	rm -f $@ $(BUILD)/layout/ring_magic.spice
+	RING_GDS=$(abspath $(RING_GDS)) RING_EXTRACTED=$(abspath $(BUILD)/layout/ring_magic.spice) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	    < /dev/null > $(BUILD)/layout/extract.log 2>&1
+	$(PYTHON) layout/merge_units.py $(BUILD)/layout/ring_magic.spice $@
+
+layout: $(RING_GDS) $(RING_NETLIST)
+
+layout-plot: $(RING_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(RING_GDS) doc/plots/ring_layout.png
+
+# ------------------------------------------------------------------------------
 # Closed loop at typical
 # ------------------------------------------------------------------------------
 
@@ -56,7 +106,7 @@ sim: deps osdi
 
 CORNER ?= tt
 
-$(BENCHES): deps osdi
+$(BENCHES): deps osdi layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/bench/$@ -j 1
 
 # ------------------------------------------------------------------------------
@@ -113,10 +163,10 @@ crossings: deps osdi $(BUILD)/crossings/crossings.toml
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-pytest: deps osdi
+pytest: deps osdi layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps osdi
+signoff: deps osdi layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -128,7 +178,7 @@ pending:
 	@cat signoff/pending
 
 # Both halves run even when the first fails, so one CI run shows every miss.
-test: deps osdi
+test: deps osdi layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do \

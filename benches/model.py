@@ -193,6 +193,10 @@ def trim_code(site, band, vreg):
                             *TRIM_CODES)
 
 
+class NotReached(corner.CornerError):
+    """The blocks at this corner give no band where a figure needs one."""
+
+
 # ------------------------------------------------------------------------------
 # Relock
 # ------------------------------------------------------------------------------
@@ -201,10 +205,10 @@ def relock_step(parts, header):
     counts = corner.counts(parts, RELOCK_FROM)
     choice = rules.choose_band_from_counts(counts, RELOCK_FROM, parts.fref)
     if choice.cal_fail:
-        raise corner.CornerError(f"no band is accepted at N = {RELOCK_FROM}, so no band can be held")
+        raise NotReached(f"no band is accepted at N = {RELOCK_FROM}, so no band can be held")
     stored = (counts[choice.band][0], counts[choice.band][2])
     if rules.hold_band_on_ratio_step(stored, RELOCK_FROM, RELOCK_TO) != rules.HOLD:
-        raise corner.CornerError(f"the controller would not hold band {choice.band} "
+        raise NotReached(f"the controller would not hold band {choice.band} "
                                  f"from N = {RELOCK_FROM} to {RELOCK_TO}")
 
     icp_old = corner.gain_code(parts, choice.band, RELOCK_FROM)
@@ -306,7 +310,7 @@ def relock_figures(site, parts):
 def noise_figures(site, parts, band, vctrl, vreg):
     case = next((case for case in corner.cases(parts, (RATIO,)) if case.kind == corner.ACCEPTED), None)
     if case is None:
-        raise corner.CornerError(f"the band kept at N = {RATIO} does not reach {RATIO * parts.fref / 1e6:g} MHz")
+        raise NotReached(f"the band kept at N = {RATIO} does not reach {RATIO * parts.fref / 1e6:g} MHz")
     equations = loop.Loop(fref=parts.fref, r=parts.r, c1=parts.c1, c2=parts.c2,
                           icp=case.icp * parts.i_unit, kvco=case.kvco, n=RATIO, f_reg=parts.f_reg)
     grid = loop_noise.offsets()
@@ -362,14 +366,26 @@ def main():
     parts = corner.Parts(levels=parts.levels, curves=parts.curves, i_unit=parts.i_unit,
                          r=parts.r, c1=parts.c1, c2=parts.c2, f_reg=pole)
 
-    # Each group below prints what it can, so that one which cannot run
-    # still leaves the others' figures. Its error makes the exit non-zero.
-    failures = []
-    for name, step in (("loop", lambda: loop_figures(parts)),
+    return run_groups((("loop", lambda: loop_figures(parts)),
                        ("relock", lambda: relock_figures(site, parts)),
-                       ("noise", lambda: noise_figures(site, parts, band, vctrl, vreg))):
+                       ("noise", lambda: noise_figures(site, parts, band, vctrl, vreg))))
+
+
+def run_groups(groups):
+    """Exit status of the figure groups, each run even when another fails.
+
+    A group whose figures the blocks cannot give (no band where one is
+    needed) prints no figure, so its rows fail as not measured, and the
+    other groups' rows are still judged. Any other error makes the exit
+    non-zero.
+    """
+    failures = []
+    for name, step in groups:
         try:
             step()
+        except NotReached as error:
+            print(f"note: {name} figures not measured: {error}")
+            print(f"note: {name} figures not measured: {error}", file=sys.stderr)
         except ERRORS as error:
             failures.append(f"{name}: {error}")
     for failure in failures:

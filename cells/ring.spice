@@ -156,48 +156,4 @@ XCc3     filter_c3  vss                         sky130_fd_pr__cap_mim_m3_1  W=10
 XRd3     p3         filter_d3  vss              sky130_fd_pr__res_high_po   W=0.35  L=25.0  $ as its filter resistor
 XCd3     filter_d3  vss                         sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0  $ as its filter capacitor
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-Cw_p1          p1          vss  2f    $ ring node, about 25 um
-Cw_p2          p2          vss  2f
-Cw_p3          p3          vss  2f
-Cw_trim0_b     trim0_b     vss  1f    $ runs past all three stages
-Cw_trim1_b     trim1_b     vss  1f
-Cw_trim2_b     trim2_b     vss  1f
-Cw_trim3_b     trim3_b     vss  1f
-Cw_band0_b     band0_b     vss  1f
-Cw_band1_b     band1_b     vss  1f
-Cw_band2_b     band2_b     vss  1f
-Cw_finger1_0   finger1_0   vss  0.5f
-Cw_finger1_1   finger1_1   vss  0.5f
-Cw_finger1_2   finger1_2   vss  0.5f
-Cw_finger1_3   finger1_3   vss  1f
-Cw_finger2_0   finger2_0   vss  0.5f
-Cw_finger2_1   finger2_1   vss  0.5f
-Cw_finger2_2   finger2_2   vss  0.5f
-Cw_finger2_3   finger2_3   vss  1f
-Cw_finger3_0   finger3_0   vss  0.5f
-Cw_finger3_1   finger3_1   vss  0.5f
-Cw_finger3_2   finger3_2   vss  0.5f
-Cw_finger3_3   finger3_3   vss  1f
-Cw_cap1_0      cap1_0      vss  0.5f
-Cw_cap1_1      cap1_1      vss  0.5f
-Cw_cap1_2      cap1_2      vss  0.5f
-Cw_cap2_0      cap2_0      vss  0.5f
-Cw_cap2_1      cap2_1      vss  0.5f
-Cw_cap2_2      cap2_2      vss  0.5f
-Cw_cap3_0      cap3_0      vss  0.5f
-Cw_cap3_1      cap3_1      vss  0.5f
-Cw_cap3_2      cap3_2      vss  0.5f
-Cw_restore2    restore2    vss  1f
-Cw_copy2       copy2       vss  1f
-Cw_filter_c2   filter_c2   vss  1f
-Cw_filter_d2   filter_d2   vss  1f
-Cw_restore3    restore3    vss  1f
-Cw_copy3       copy3       vss  1f
-Cw_filter_c3   filter_c3   vss  1f
-Cw_filter_d3   filter_d3   vss  1f
-
 .ends ring

@@ -648,3 +648,113 @@ now runs at tt, ss_hot and ff_cold, because the bench sets its input 3 mV from
 the detector's own copy at each corner, so process skew never reaches the
 comparison. It gave no wrong decision at sf and fs in the five-corner run
 before the change.
+
+10. Controller
+==============
+
+10.1 Logic bench that never ended
+---------------------------------
+
+The first logic bench run never finished and grew to 21 GB. Reset was held
+low from time zero, which gives no falling edge, so the asynchronously reset
+flip-flops stayed unknown for a cycle, and the loop model divided by an
+unknown ndiv and scheduled fb edges forever at one instant. The bench now
+asserts reset 1 ns after the start, and the model treats unknown controls as
+off and schedules edges only below 10 GHz.
+
+10.2 Unknown test on ports
+--------------------------
+
+The ring model stopped in CHECK, because Icarus 13's $isunknown on a
+concatenation of ports returned 1 for known values after a few cycles. The
+model now tests the reduction XOR of the bits against 1'bx.
+
+10.3 Lock in the restart cycle
+------------------------------
+
+The lock detector still showed the last window's flag in the cycle of its
+restart, so ACQUIRE could take lock in its first cycle. This was found by
+reading the RTL before the first run and was not seen in simulation. The
+detector is held in restart outside ACQUIRE and LOCKED, and its flag is
+ignored in a restart cycle.
+
+10.4 Band choice on a tie
+-------------------------
+
+At N = 12 the band search picked band 2 or band 3 depending on the window
+phase, because 64-cycle counts give 68 and 60 or 61 for bands 2 and 3 (797
+and 712 MHz against 750 MHz), a tie broken by one count. The last two bands of
+the search are now counted over 1024 cycles.
+
+10.5 Area
+---------
+
+The first synthesis gave 31,782 µm² with 569 flip-flops, from a decision
+cache of 16 codes in two swap states, stored counts kept twice, separate
+result registers and full multipliers for the band-hold rule. Probes are now
+read afresh, counts are kept once, the window result stays in the start
+register and the count limits are tables, which gives 25,371 µm². That is
+still about three times the area budget, and the gap stands in
+signoff/pending.
+
+11. Drawn ring
+==============
+
+11.1 Generated cells under one name
+-----------------------------------
+
+The kit's Magic toolkit names a generated MOS cell by a short hash of its
+parameters, and two different parameter sets (W = 4 µm, L = 2.2 µm, nf = 1
+and W = 8 µm, nf = 2) got the same name, so the later drawing replaced the
+first and Magic's DRC showed overlaps and bent gates at the MOS capacitors.
+ring.tcl now makes each generated cell under its own name, with the same
+defaults and drawing procedure.
+
+11.2 Device offset and well notches
+-----------------------------------
+
+With the gate contacted only at the bottom, the generator centres the whole
+device, so the diffusion sits 0.18 µm (PMOS) or 0.155 µm (NMOS) above the cell
+origin, and the first placement put PMOS gates against the tap strip. The
+lift is now subtracted when placing. The generators' own wells also stuck out
+below each PMOS row and left n-well notches, so the row well now reaches
+0.7 µm below the baseline.
+
+11.3 Short local tracks
+-----------------------
+
+Track extents were first collected with ``dict lappend`` on a nested key,
+which appends to the row's entry, so the local tracks of the band capacitors
+and trim fingers were drawn 0.7 µm long and LVS counted 26 NMOS against 14.
+The extents are now read and set with nested keys. The metal-3 pads of the
+via stacks at the filter resistors' upper ends were also under the minimum
+area and were enlarged.
+
+11.4 Slow first floorplan
+-------------------------
+
+The first floorplan ran every net on metal-2 tracks in a full-width channel
+below each row and on metal-3 spines at the left edge, with the dummy loads of
+p2 and p3 in a far column. p1, p2 and p3 carried 84, 124 and 127 fF of
+wiring, and the extracted ring ran at 0.65 to 0.76 of the bare schematic
+(654.5 MHz at ss_hot and 125 °C). In the second floorplan each ring node is
+one metal-2 bus along its drains and one metal-1 strap along the next
+stage's gates, with the row changes on metal-3 through the inverter NMOS, the
+dummy loads beside the node they load and the node's metal kept off its
+neighbours. This gives 39 to 44 fF and 0.87 to 0.91 of the schematic
+(822.1 MHz there). Drawing the band NMOS as multi-finger devices, to shorten
+the bus further, failed DRC and LVS, because the script's finger pitch does
+not match the generator's at L = 0.15 µm, and was dropped.
+
+11.5 Extracted netlist three times as slow
+------------------------------------------
+
+Magic's netlist of the drawn ring holds 242 MOS instances for the schematic's
+89, because the ring is drawn in units of one finger, and the model bench ran
+2.4 times as long on it at tt. Magic's own merge of parallel devices writes
+M on the first unit, whose diffusion area can already hold a region that the
+units share, so it multiplied that area about 2.6 times over and the ring ran
+16 % slow. layout/merge_units.py now merges
+the units by adding widths, fingers, areas and perimeters, on a flat
+extraction, and the merged netlist gives the frequency of Magic's own netlist
+within 0.4 % at 89 devices.

@@ -35,7 +35,9 @@ cover is not built is listed in signoff/pending.
      - Pump current scaled with N doubles the loop gain from N = 8 to 16.
      - icp = round(K/Δcount), from the measured gain of the chosen band.
      - tests/test_rules.py (icp rule, both orders). Benches loop and model
-       apply the rule at every corner, the model over every N.
+       apply the rule at every corner, the model over every N. Logic bench
+       cases gain_high_then_low and gain_low_then_high, and every
+       calibration checks icp against the rule on the RTL's own count.
    * - R3
      - high
      - A beta-multiplier Iu with a resistor filter spreads Icp·R 2:1 over
@@ -54,8 +56,10 @@ cover is not built is listed in signoff/pending.
      - The DVFS timeout equalled the lock detector's latency, so every ratio
        step started a band search.
      - Windows restart at the write, 2048-cycle timeout.
-     - The model's relock row (bench model, band held from 12 to 14). The
-       controller and its logic bench are not built.
+     - The model's relock row (bench model, band held from 12 to 14). Logic
+       bench cases ratio_12_to_14 and ratio_14_to_12 (band held, lock
+       dropped and regained) and ratio_held_band_short (band search only
+       after 2048 cycles).
    * - R6
      - high
      - Bands accepted at one point could leave the loop outside its window.
@@ -126,8 +130,9 @@ shortest run that shows it, or is waiting for the part that it concerns.
      - On a ratio write, the stored level-0 and level-2 counts are rescaled
        to the new N, and the band is held only if the target lies between
        them with 2 % to spare. Otherwise the band search runs.
-     - tests/test_rules.py (band hold on a ratio step). The controller is
-       not built.
+     - tests/test_rules.py (band hold on a ratio step). Logic bench case
+       ratio_walk_8_to_14, and tests/test_logic_bench.py, which compares
+       the RTL's count limits with the rule.
    * - S2
      - The preset levels follow vdd, so at 1.71 V level 2 is 1.14 V and at
        1.89 V level 0 is 1.00 V, while the range rows use fixed voltages.
@@ -147,14 +152,16 @@ shortest run that shows it, or is waiting for the part that it concerns.
        corrupts the gain count.
      - The latest write is kept pending and applied on entry to BAND or
        LOCKED. A write in CAL_FAIL restarts BAND.
-     - Not built (controller and logic bench).
+     - Logic bench cases write_during_check, write_during_acquire and
+       write_in_cal_fail.
    * - S5
      - Two one-bit readings per trim code cannot cancel the comparator
        offset by stopping at the first disagreement.
      - The crossing code is found in each swap state separately and the
        rounded mean is taken.
      - tests/test_trim_search.py, with offsets of each sign. Bench duty uses
-       the same module. The RTL is not built.
+       the same module. Logic bench cases trim_offset_positive,
+       trim_offset_negative, trim_one_state_crossing and trim_no_crossing.
 
 3. Review of the first transistor loop
 ======================================
@@ -202,7 +209,10 @@ now.
      - Not reached. Four attempts are recorded in the design notes and
        signoff/pending, and the speed-for-trim trade is open.
      - Bench osc prints band0_level2_mhz at every corner and both
-       temperature ends. Row ring_top_band waits for the drawn ring.
+       temperature ends. signoff/ring.toml judges the drawn ring alone
+       (row ring_top_band, bench ring), which keeps 0.87 to 0.91 of the
+       schematic's speed and misses at 4 of 10 points, and every bench of
+       signoff/umaring.toml simulates the extracted ring.
    * - T4
      - medium
      - The regulator's margin was measured on a diode stand-in about three
@@ -218,7 +228,9 @@ now.
        and icp had been chosen at code 8.
      - The controller runs CHECK again after TRIM, so band acceptance and
        icp come from counts at the code that stays.
-     - tests/test_rules.py (state order). The RTL is not built.
+     - tests/test_rules.py (state order). Logic bench cases
+       calibration_n16 and calibration_n8 check the state order and that the
+       last CHECK counts at the trim code that stays.
    * - T6
      - medium
      - Ratiometric preset levels put level 2 at 1.26 V at 1.89 V and

@@ -355,8 +355,37 @@ def test_relock_step_from_band_accepted_at_twelve():
 def test_relock_step_without_accepted_band_fails():
     from benches import model as bench
 
-    with pytest.raises(corner.CornerError):
+    with pytest.raises(bench.NotReached):
         bench.relock_step(_parts(curves=_curves(f0=3e9)), None)
+
+
+def test_group_without_band_leaves_others_and_exit(capsys):
+    from benches import model as bench
+
+    def unreached():
+        raise bench.NotReached("no band is accepted at N = 12")
+
+    def measured():
+        print("bw_max_mhz = 2.4000")
+
+    assert bench.run_groups((("relock", unreached), ("loop", measured))) == 0
+    out = capsys.readouterr().out
+    assert "note: relock figures not measured: no band is accepted at N = 12" in out
+    assert "bw_max_mhz = 2.4000" in out
+
+
+def test_group_error_makes_exit_non_zero(capsys):
+    from benches import model as bench
+
+    def broken():
+        raise measure.MeasureError("no edge")
+
+    def unreached():
+        raise bench.NotReached("no band")
+
+    assert bench.run_groups((("loop", broken), ("relock", unreached))) == 1
+    assert bench.run_groups((("relock", unreached), ("loop", broken))) == 1
+    assert "error: loop: no edge" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

@@ -206,7 +206,97 @@ The plots in doc/plots are listed below.
 | behavioural_lock.png | `make behavioural`, N = 16: vctrl and t_fb − t_ref | model |
 | behavioural_step.png | `make behavioural`, N = 16 and 8: phase-step response against the loop equations | model |
 
-## 3. Sign-off cost
+## 3. Controller
+
+The controller in rtl/ is synthesisable SystemVerilog, one module a file, and
+runs on ref. It powers up the bias, searches the band at the middle preset
+level, checks the band at the outer levels and sets icp from the measured gain,
+acquires lock, searches the trim code, checks the band again at the code that
+stays, and then watches lock. fb is counted in its own domain by a Gray
+counter that is read through two flip-flops. ndiv and icp change on the
+falling edge of ref. Every rule (band acceptance, icp, band hold on a ratio
+step, trim search) is that of model/rules.py and model/trim_search.py.
+
+The states are listed below.
+
+| Code | State | What it does |
+|---|---|---|
+| 0 | OFF | Everything off, codes at reset (band 0, trim 8, icp 12, N = 16) |
+| 1 | BIAS | Bias and regulator on, filter preset to level 1, 256 cycles |
+| 2 | BAND | Binary search at level 1, 16 cycles of settling and 64 of counting a step, the last two bands over 1024 |
+| 3 | CHECK | Counts at levels 0 and 2 over 1024 cycles after 96 of settling, acceptance, walk to a neighbour, icp |
+| 4 | ACQUIRE | Preset released, pump on, lock within 2048 cycles or the band search again |
+| 5 | TRIM | Crossing code in each swap state after 32 cycles a code, rounded mean, trim_fail keeps code 8 |
+| 6 | LOCKED | Lock detector running, a ratio write starts the DVFS step |
+| 7 | CAL_FAIL | No band accepted, the nearest band kept with the loop closed |
+
+A calibration runs BIAS, BAND, CHECK, ACQUIRE, TRIM, CHECK, ACQUIRE and
+LOCKED, and in fallback mode BIAS, BAND, CHECK, ACQUIRE and LOCKED. The lock
+detector counts fb over 256 ref cycles, declares lock after four windows
+within ±1 count and loses it at any window beyond ±2. A ratio write while
+LOCKED clears lock, restarts the windows and applies the new modulus and the
+scaled icp with the band held when the band-hold rule allows, and the band
+search runs only after 2048 cycles without lock or at a loss-of-lock window.
+A write in any other state is kept and applied on entry to BAND or LOCKED, and
+one in CAL_FAIL restarts BAND. In the logic bench a calibration at N = 16
+takes 9,620 ref cycles (154 µs), and 6,045 in fallback.
+
+The registers are listed below. A refused write sets the refused bit of the
+status register and changes nothing.
+
+| Address | Name | Write | Read |
+|---|---|---|---|
+| 0 | control | bit 0 enable, bit 1 fallback, bit 2 manual | the same |
+| 1 | ratio | N, refused unless even and 8 to 16 | M = N/2 in force |
+| 2 | band | 0 to 7, manual mode only | band in force |
+| 3 | trim | 0 to 15, manual mode only | trim in force |
+| 4 | icp | 1 to 31, manual mode only | icp in force |
+| 5 | status | any write clears refused | bit 0 locked, 1 cal_fail, 2 trim_fail, 5:3 state, 6 refused |
+| 6 | gain | refused | Δcount of the band in force |
+
+The logic bench (benches/logic.py) runs Verilator's lint, a Yosys synthesis
+to sky130_fd_sc_hd at tt, the self-checking bench tb/controller_tb.sv around
+the behavioural loop of tb/loop_model.sv, and the Icarus reset test
+tb/reset_test.sv. The bench has 24 cases: calibration at N = 8 and 16, a band
+that just reaches, calibrations that cannot succeed at both ends, a trim with
+no crossing and with a crossing in one swap state, detector offsets of each
+sign, gain counts in both orders, ratio steps 12 to 14 and 14 to 12, the walk
+8, 10, 12, 14, a held band that cannot reach, ratio writes during CHECK,
+ACQUIRE and CAL_FAIL, loss of lock, fallback, manual mode, refused writes,
+reset in mid-calibration and the lock window. The synthesis gives 2,909
+cells and 25,371 µm² (422 flip-flops), about three times the controller's
+area budget, which stands in signoff/pending. The controller has not been
+through the OpenROAD flow.
+
+## 4. Drawn ring
+
+layout/ring.tcl draws the ring in Magic from the kit's device generators,
+with every port labelled on metal in the top cell, and `make layout` builds the
+GDS and the netlist that the benches simulate. Each stage is one row, with the
+trim switches and MOS capacitors at one end and the devices on the ring node
+in one cluster at the other. Each ring node is one metal-2 bus along the
+drains and one metal-1 strap along the next stage's gates, so p1, p2 and p3
+carry 39, 43 and 44 fF of wiring. The ring is 9,537.5 µm² (128.3 × 74.4 µm).
+The plot doc/plots/ring_layout.png is drawn from the built GDS by
+layout/plot_layout.py.
+
+The devices are drawn in units of one finger, so Magic's netlist holds 242 MOS
+instances for the schematic's 89. layout/extract.tcl extracts the flat ring
+with capacitance only, and layout/merge_units.py merges the parallel units,
+adding their widths, fingers, areas and perimeters. The merged netlist is the
+one that signoff simulates in both configurations (key extracted), and it
+gives the same frequency as Magic's own netlist within 0.4 %.
+
+signoff/ring.toml judges the drawn ring alone. DRC is clean in the kit's
+KLayout deck and in Magic's full rules, and LVS matches 89 devices and 12
+ports. Row ring_top_band (band 0, code 8, level-2 preset) is missed at 4 of
+the 10 corner and temperature points, at worst 825.3 MHz at ss_hot and 125 °C
+against 1021 MHz. The extracted ring runs at 0.87 to 0.91 of the bare
+schematic, and the bare schematic itself reaches only 921.4 MHz there. The
+fault finger_bridge, a patch to ring.tcl that leaves every trim finger open,
+is caught by LVS.
+
+## 5. Sign-off cost
 
 The CI run of this revision took 38 minutes on this machine (8 cores at
 about 2.4 GHz), with an empty HOME, from the clone to the last line. Its
@@ -242,7 +332,7 @@ for a machine twice as slow. The time-outs of osc, comparator and model were
 raised to the values above after this run, from its run times and the model's
 10.9 minutes in an earlier run, with no other change.
 
-## 4. Tools
+## 6. Tools
 
 The project needs ngspice, OpenVAF, Python 3 with the packages of
 requirements.txt, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
@@ -250,7 +340,7 @@ command of this machine. The last line of `signoff run` gives the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
-## 5. Use
+## 7. Use
 
 Two commands do all the set-up on a fresh machine, as listed below.
 
@@ -261,7 +351,10 @@ Two commands do all the set-up on a fresh machine, as listed below.
 
 `make BENCH` runs one bench at one corner (CORNER=tt by default), for example
 `make osc CORNER=ss_hot`. The benches are osc, supply, regulator, spur,
-pumpref, divider, duty, comparator, model and loop. The runs outside the
+pumpref, divider, duty, comparator, model, loop and logic. `make layout`
+builds the ring's GDS and its merged netlist, `make layout-plot` redraws
+doc/plots/ring_layout.png, and `make lint` and `make synth` run Verilator's
+lint and the Yosys synthesis of the controller alone. The runs outside the
 sign-off are listed below.
 
 | Command | What it does |
@@ -273,15 +366,18 @@ sign-off are listed below.
 | `make crossings` | Each block's shortest bench and the model at the four crossings |
 | `make behavioural` | The behavioural loop at N = 16 and 8, and its plots |
 
-## 6. Repository
+## 8. Repository
 
 The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the top cell umaring |
+| rtl/ | The controller, one SystemVerilog module a file |
+| tb/ | The controller's logic bench, its loop model and the reset test |
+| layout/ | The ring's Magic script, its extraction and the layout plot |
 | benches/ | ngspice decks and command benches, with their scripts, and the crossing corners |
 | model/ | Loop equations, controller rules, ISF and noise, measurement code, behavioural loop |
-| signoff/ | umaring.toml, the copied limits files and the pending list |
+| signoff/ | umaring.toml, ring.toml, the copied limits files and the pending list |
 | tests/ | Tests of the measurement code, cases/ for inputs written here, faults/ for deliberate test-bug patches |
 | doc/ | Design review table, design notes and plots |
