@@ -82,9 +82,9 @@ $(RING_GDS): layout/ring.tcl
 # The benches simulate this netlist, with the parallel units merged.
 $(RING_NETLIST): $(RING_GDS) layout/extract.tcl layout/merge_units.py
 	rm -f $@ $(BUILD)/layout/ring_magic.spice
-	RING_GDS=$(abspath $(RING_GDS)) RING_EXTRACTED=$(abspath $(BUILD)/layout/ring_magic.spice) \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
-	    < /dev/null > $(BUILD)/layout/extract.log 2>&1
+	cd $(BUILD)/layout && RING_GDS=$(abspath $(RING_GDS)) RING_EXTRACTED=$(abspath $(BUILD)/layout/ring_magic.spice) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) \
+	    < /dev/null > extract.log 2>&1
 	$(PYTHON) layout/merge_units.py $(BUILD)/layout/ring_magic.spice $@
 
 layout: $(RING_GDS) $(RING_NETLIST)
