@@ -758,3 +758,15 @@ units share, so it multiplied that area about 2.6 times over and the ring ran
 the units by adding widths, fingers, areas and perimeters, on a flat
 extraction, and the merged netlist gives the frequency of Magic's own netlist
 within 0.4 % at 89 devices.
+
+9.4 Budget after the drawn ring
+-------------------------------
+
+The clean-clone CI run with the drawn ring in every bench took 47 minutes
+here and 212 CPU core-minutes, still above the budget on a machine twice as
+slow. The savings of note 9.3 (about 16 core-minutes) came back through the
+extracted ring's wiring capacitance, the logic bench and the ring's own
+configuration. The fault on the model bench reran all five corners two at a
+time, so the fault stage alone took 26 minutes. The duty runs took up to
+3.4 minutes and the supply runs 1.3, so their time-outs were raised to 25 and
+10 minutes to stay at six times the longest run.

@@ -35,40 +35,50 @@ connects them.
 The figures below come from the clean-clone CI run of this revision
 (`signoff run signoff/umaring.toml`), at the five corners of the
 limits file: tt, ss_hot (ss, 1.71 V, 125 °C), ff_cold (ff, 1.89 V, −40 °C), and
-the skewed sf and fs at 1.8 V and 27 °C. No block is drawn yet, so every
-figure comes from the schematic or from the model built on the schematic
-blocks, as the source column says. The worst value over the corners is given
-with its corner. A row marked open stands in signoff/pending.
+the skewed sf and fs at 1.8 V and 27 °C. The ring is drawn, and every bench
+that holds the ring simulates its extracted netlist (capacitance only), while
+the other blocks are still schematics, as the source column says. The worst
+value over the corners is given with its corner. A row marked open stands in
+signoff/pending.
 
 The rows of the limits file are listed below.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run) | met |
-| lock_corners | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run) | met |
-| power | loop.power_mw | ≤ 14 mW | 2.953 (tt) | loop | schematic (transistor run) | met |
-| model_agreement | loop.step_error_pct | ≤ 20 % | 11.43 (ff_cold) | loop | model and schematic | met |
-| logic_bench | logic.failures | ≤ 0 | not measured | logic | — | open, not built |
-| logic_cases | logic.cases | ≥ 8 | not measured | logic | — | open, not built |
-| logic_reset | logic.reset_unknowns | ≤ 0 | not measured | logic | — | open, not built |
+| lock_typical | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run), fitted to the extracted ring | met |
+| lock_corners | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt, ss_hot, ff_cold) | loop | model (settling run), fitted to the extracted ring | met |
+| power | loop.power_mw | ≤ 14 mW | 2.973 (tt) | loop | transistor run, extracted ring | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 22.89 (ss_hot) | loop | model and transistor run, extracted ring | open |
+| logic_bench | logic.failures | ≤ 0 | 0 | logic | RTL | met |
+| logic_cases | logic.cases | ≥ 8 | 24 | logic | RTL | met |
+| logic_reset | logic.reset_unknowns | ≤ 0 | 0 | logic | RTL | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured | flow | — | open, not built |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured | flow | — | open, not built |
 | flow_routing | flow.violations | ≤ 0 | not measured | flow | — | open, not built |
-| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.045 (tt sample 6) | duty | schematic | met |
-| trim_reach | duty.trim_fails | ≤ 0 | 0 (tt sample 9) | duty | schematic | met |
-| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 8.976 (sf) | model | model | met |
-| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 8.993 (sf) | model | model | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.163 (tt) | model | model | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.494 (ss_hot) | model | model | met |
-| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.53 (ss_hot) | model | model | met |
-| relock | model.relock_us | ≤ 10 us | 2.62 (ss_hot) | model | model | met |
-| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 8.976 (sf) | model | model | stretch, met |
-| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.91 (sf) | model | model | stretch, missed |
-| range_low | osc.fmin_mhz | ≤ 500 MHz | 499.1 (ff_cold temp=-40) | osc | schematic | met |
-| range_high | osc.fmax_mhz | ≥ 1000 MHz | 993.3 (fs temp=125) | osc | schematic | open |
-| band_overlap | osc.overlap_pct | ≥ 10 % | 33.33 (ff_cold temp=125) | osc | schematic | met |
-| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.4106 (ff_cold) | supply | schematic | met |
-| reference_spur | spur.spur_dbc | ≤ -32 dBc | -71.87 (tt sample 5) | spur | schematic | met |
+| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.147 (tt sample 6) | duty | schematic blocks, extracted ring | met |
+| trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
+| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 9.014 (sf) | model | model estimate, extracted ring | met |
+| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 9.027 (sf) | model | model estimate, extracted ring | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.169 (ff_cold) | model | model, extracted ring | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.471 (ss_hot) | model | model, extracted ring | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.63 (ss_hot) | model | model, extracted ring | met |
+| relock | model.relock_us | ≤ 10 us | not measured at ss_hot, 2.17 elsewhere (tt) | model | model, extracted ring | open |
+| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 9.014 (sf) | model | model estimate, extracted ring | stretch, met |
+| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.79 (sf) | model | model estimate, extracted ring | stretch, missed |
+| range_low | osc.fmin_mhz | ≤ 500 MHz | 470.9 (ff_cold temp=-40) | osc | extracted ring | met |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 913.4 (ss_hot temp=125) | osc | extracted ring | open |
+| band_overlap | osc.overlap_pct | ≥ 10 % | 32.94 (ff_cold temp=125) | osc | extracted ring | met |
+| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.2672 (ff_cold) | supply | schematic blocks, extracted ring | met |
+| reference_spur | spur.spur_dbc | ≤ -32 dBc | -71.57 (tt sample 2) | spur | schematic blocks, extracted ring | met |
+
+The drawn ring keeps 0.87 to 0.91 of the schematic's speed, so at ss_hot band
+0 reaches only 846.9 MHz at the level-2 preset and no band is accepted at N =
+12, 14 or 16. There the loop locks on band 0 with cal_fail set, at vctrl
+1.281 V, above the 1.25 V top of the control window. The settling run and
+the transistor run still lock and count correctly, but their step times
+differ by 22.89 %, and the model bench gives no relock time, because the
+controller holds no band on a step from N = 12. At ff_cold N = 8 has no
+accepted band, because band 7 runs at 537.5 MHz at the level-0 preset.
 
 The closed loop is judged by the two runs that the specification allows where
 a whole transistor lock passes 30 minutes a corner. The settling run is the
@@ -90,24 +100,27 @@ below with the same run.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| loop_count | loop.count_errors | ≤ 0 | 0 (tt) | loop | schematic (transistor run) | met |
-| loop_correction | loop.correction_sign | ≥ 1 | 1 (ff_cold) | loop | schematic (transistor run) | met |
-| ratio_coverage | model.unaccepted_ratios | ≤ 0 | 2 (ss_hot) | model | model | open |
-| comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt) | comparator | schematic | met |
-| divider_count | divider.count_errors | ≤ 0 | 0 (tt) | divider | schematic | met |
-| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 73.98 (ss_hot) | regulator | schematic | met |
-| regulator_margin | regulator.pm_deg | ≥ 60 deg | 65.21 (ff_cold) | regulator | schematic | met |
-| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 47.87 (ff_cold) | regulator | schematic | met |
+| loop_count | loop.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
+| loop_correction | loop.correction_sign | ≥ 1 | 1 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
+| ratio_coverage | model.unaccepted_ratios | ≤ 0 | 3 (ss_hot) | model | model, extracted ring | open |
+| comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt, ss_hot, ff_cold) | comparator | schematic | met |
+| divider_count | divider.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | divider | schematic blocks, extracted ring | met |
+| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 62.19 (ss_hot) | regulator | schematic blocks, extracted ring | met |
+| regulator_margin | regulator.pm_deg | ≥ 60 deg | 64.22 (ff_cold) | regulator | schematic blocks, extracted ring | met |
+| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 47.87 (ff_cold) | regulator | schematic blocks, extracted ring | met |
 | pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 0.6544 (tt) | pumpref | schematic | met |
 | pump_matching | pumpref.mismatch_pct | ≤ 5 % | 0.7989 (ss_hot) | pumpref | schematic | met |
 | pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 418.2 (ff_cold) | pumpref | schematic | met |
 
-Both faults of signoff/umaring.toml were caught in the same run, each a
+The three faults of signoff/umaring.toml were caught in the same run, each a
 deliberate test-bug patch in tests/faults/ applied to a copy. With half the
 units of the pump reference resistor in the bias cell (pump_reference_resistor),
-model.bw_max_mhz read 5.39 to 5.69 MHz at the five corners against 4 MHz. With
+model.bw_max_mhz read 5.36 to 5.68 MHz at the five corners against 4 MHz. With
 one pump reference mirror unit drawn at half width (pump_reference_unit),
-pumpref.mismatch_pct read 6.55 to 6.99 % against 5 %.
+pumpref.mismatch_pct read 6.55 to 6.99 % against 5 %. With the lock window of
+the controller's lock detector widened from ±1 to ±2 counts
+(logic_lock_window), the logic bench gave one failure. The fault of
+signoff/ring.toml (finger_bridge) was caught by LVS in the same run.
 
 ### 2.3 Trim and c0
 
@@ -115,7 +128,8 @@ The recorded trim sweep (`make trim-sweep`) places c0's null by DC injection
 into p1 (±4 µA, Δω = c0·I/(2·qmax), with qmax from an assumed 100 fF node, so
 c0 places the null rather than giving its size), beside the null of the
 detector's waveform quantity and the code that the duty bench's search picks.
-It ran on the ring of this revision with the regulator's first pass device.
+It ran on the schematic ring with the regulator's first pass device, before
+the ring was drawn, and was not run again on the extracted ring.
 
 | Corner | Band, vctrl | c0 at codes 0 / 8 / 15 | c0 null | Detector quantity null | Searched code |
 |---|---|---|---|---|---|
@@ -144,25 +158,26 @@ under a DC current within 0.006 (for example −0.055 against −0.049).
 
 The model bench gives the free-running ring's phase noise at 100 kHz in both
 forms, at the code of c0's null (trim) and at the reset code (fallback), in
-the same CI run. These are estimates from simulated sensitivities and device
-noise.
+the same CI run, on the extracted ring. These are estimates from simulated
+sensitivities and device noise. The c0 of p1 at the reset and searched codes
+below is that of the drawn ring.
 
 | Corner | Trim code | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
 |---|---|---|---|---|---|---|
-| tt | 7 | +0.003 / -0.033 | -81.4 / -81.3 | -74.2 / -73.9 | 0.28 | 8.52 / 8.52 |
-| ss_hot | 4 | +0.020 / -0.133 | -80.6 / -80.3 | -74.2 / -73.2 | 0.98 | 7.96 / 7.93 |
-| ff_cold | 8 | +0.010 / +0.010 | -84.1 / -84.1 | -74.6 / -74.6 | 0.00 | 6.83 / 6.83 |
-| sf | 13 | -0.008 / +0.153 | -81.2 / -79.9 | -73.0 / -73.9 | -0.91 | 8.98 / 8.99 |
-| fs | 4 | -0.030 / -0.157 | -81.7 / -80.3 | -75.8 / -74.2 | 1.57 | 8.79 / 8.80 |
+| tt | 6 | -0.013 / -0.078 | -81.5 / -81.2 | -74.2 / -73.7 | 0.53 | 8.53 / 8.53 |
+| ss_hot | 3 | -0.002 / -0.160 | -81.8 / -80.4 | -74.0 / -72.6 | 1.37 | 6.55 / 6.69 |
+| ff_cold | 7 | +0.012 / -0.022 | -84.2 / -84.0 | -74.8 / -74.3 | 0.44 | 6.89 / 6.89 |
+| sf | 12 | -0.016 / +0.115 | -81.3 / -80.5 | -73.0 / -73.8 | -0.79 | 9.01 / 9.03 |
+| fs | 3 | +0.009 / -0.165 | -82.8 / -80.5 | -76.1 / -73.9 | 2.25 | 7.89 / 7.92 |
 
 The model shows that a null of the node's c0 is not a null of flicker
 upconversion. The estimate from each device's effective ISF, Γ(x)·α(x), lies
-about 7 dB above the estimate from c0 and Γrms, and the trim moves it by
-1.6 dB at most, and the wrong way at sf. The NMOS devices' flicker noise dominates, and their own
-effective DC term stays near −0.3 whatever the PMOS trim does, because an NMOS
-conducts only while its node falls. The stretch row trim_noise_gain is
-missed, and the loop jitter is the same with the trim on and in fallback to
-within a few hundredths of a picosecond.
+about 7 to 9 dB above the estimate from c0 and Γrms, and the trim moves it by
+2.3 dB at most, and the wrong way at sf. The NMOS devices' flicker noise
+dominates, and their own effective DC term stays near −0.3 whatever the PMOS
+trim does, because an NMOS conducts only while its node falls. The stretch row
+trim_noise_gain is missed, and the loop jitter is the same with the trim on
+and in fallback to within 0.14 ps.
 
 The jitter of each source at the worst corner (sf, trim on) is listed
 below. Sources add as powers, and the ring enters in the worse of its two
@@ -170,20 +185,20 @@ forms.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring | 2.26 |
-| regulator | 6.45 |
-| resistor | 4.25 |
-| pump | 3.77 |
+| ring | 2.21 |
+| regulator | 6.49 |
+| resistor | 4.28 |
+| pump | 3.80 |
 | bias | 1.23 |
 | divider | 0.20 |
 | reference | 0.20 |
-| total | 8.98 |
+| total | 9.01 |
 
 ### 2.4 Runs outside the sign-off
 
 `make crossings` runs each block's shortest bench at ss −40 °C and 1.71 V, ff
 125 °C and 1.71 V, and ss and ff with the passives at the opposite extreme.
-pumpref, regulator, divider and supply met their rows at all four crossings,
+It was last run on the schematic ring, not on the drawn one. pumpref, regulator, divider and supply met their rows at all four crossings,
 after the regulator's pass device was widened for the ss −40 °C crossing
 (37.6 dB of rejection before, 46.7 dB after). The comparator gave 15 wrong
 decisions at ss −40 °C and none at the other three. The oscillator bench and
@@ -191,7 +206,8 @@ the model's bandwidth were not run at the crossings. Both open items are in
 signoff/pending.
 
 The whole transistor lock (`make fullloop`) was run only as a short check
-(0.55 µs at tt with a shortened lock phase) on this revision, not to its end.
+(0.55 µs at tt with a shortened lock phase) on the schematic ring, not to its
+end, and not on the drawn ring.
 The first loop's run at tt locked to 13.4 ps on the first-cut blocks.
 
 ### 2.5 Plots
@@ -200,9 +216,10 @@ The plots in doc/plots are listed below.
 
 | Plot | Run | Source |
 |---|---|---|
-| lock_tt.png | loop bench at tt in the CI run: vctrl and t_fb − t_ref of the settling run | model |
-| tuning_tt.png | loop bench at tt in the CI run: every band at the measured preset levels | schematic |
-| phase_noise.png | model bench at the worst jitter corner in the CI run: phase noise by source, trim on and fallback | model estimate |
+| lock_tt.png | loop bench at tt in the CI run: vctrl and t_fb − t_ref of the settling run | model, fitted to the extracted ring |
+| tuning_tt.png | loop bench at tt in the CI run: every band at the measured preset levels | extracted ring |
+| phase_noise.png | model bench at the worst jitter corner (sf) in the CI run: phase noise by source, trim on and fallback | model estimate, extracted ring |
+| ring_layout.png | `make layout-plot`, from the GDS that `make layout` builds | drawn ring |
 | behavioural_lock.png | `make behavioural`, N = 16: vctrl and t_fb − t_ref | model |
 | behavioural_step.png | `make behavioural`, N = 16 and 8: phase-step response against the loop equations | model |
 
@@ -298,39 +315,47 @@ is caught by LVS.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 38 minutes on this machine (8 cores at
-about 2.4 GHz), with an empty HOME, from the clone to the last line. Its
-benches summed the core-minutes in the following table, taken as the wall time
-of each run folder. The architecture's budget is 400 core-minutes on a machine
-about twice as slow, which is about 200 here.
+The CI run of this revision took 47 minutes on this machine (8 cores at
+about 2.4 GHz), with an empty HOME, from the clone to the last line, and
+212 core-minutes of CPU in all. Its benches summed the core-minutes in the
+following table, taken as the wall time of each run folder. The
+architecture's budget is 400 core-minutes on a machine about twice as slow,
+which is about 200 here.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 5 | 16.3 | 3.4 | 25 |
-| divider | 3 | 5.3 | 1.9 | 15 |
-| duty | 10 | 22.0 | 2.7 | 20 |
-| loop | 3 | 21.3 | 7.5 | 50 |
-| model | 5 | 46.1 | 9.7 | 70 |
-| osc | 10 | 25.9 | 3.4 | 25 |
-| pumpref | 3 | 1.3 | 0.5 | 5 |
+| comparator | 3 | 9.6 | 3.4 | 25 |
+| divider | 3 | 5.5 | 2.0 | 15 |
+| duty | 10 | 23.1 | 3.4 | 25 |
+| logic | 1 | 0.2 | 0.2 | 3 |
+| loop | 3 | 20.9 | 7.0 | 50 |
+| model | 5 | 47.4 | 10.3 | 70 |
+| osc | 10 | 29.6 | 3.6 | 25 |
+| pumpref | 3 | 1.2 | 0.5 | 5 |
 | regulator | 3 | 2.7 | 1.0 | 10 |
-| spur | 10 | 7.1 | 0.8 | 8 |
-| supply | 5 | 4.3 | 1.0 | 8 |
-| fault pump_reference_resistor (model) | 5 | 45.6 | 9.7 | 70 |
-| fault pump_reference_unit (pumpref) | 3 | 1.4 | 0.5 | 5 |
-| Total | | 199.3 | | |
+| spur | 10 | 7.0 | 0.8 | 8 |
+| supply | 5 | 5.3 | 1.3 | 10 |
+| fault pump_reference_resistor (model) | 5 | 43.8 | 9.7 | 70 |
+| fault pump_reference_unit (pumpref) | 3 | 1.6 | 0.6 | 5 |
+| fault logic_lock_window (logic) | 1 | 0.3 | 0.3 | 3 |
+| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 2.4 | 0.3 | 10 |
+| Total | | 200.6 | | |
 
-The model bench runs its ISF transients two at a time, so its CPU time is
-about 15 % above its wall time (10.5 against 9.0 minutes at tt in a single
-run). That brings the whole run to about 215 core-minutes here, or about 430
-on the slower machine, slightly above the budget. The model bench and its
-fault rerun are the largest share, because the fault reruns the whole model at
-every corner.
+The tuning transients of the loop and model benches are shorter, the model's
+trim search measures fewer periods, and the comparator row runs at the three
+main corners, which took about 16 core-minutes off the run measured before
+them. The extracted ring's wiring capacitance (model, osc, duty and supply),
+the logic bench and the drawn ring's own configuration added about 17. The model bench runs its ISF transients two at a
+time, so its CPU time lies above its wall time, and the whole run at 212
+CPU core-minutes comes to about 424 on the slower machine, above the budget.
+The model bench and its fault rerun remain the largest share, because the
+fault reruns the whole model at every corner, and signoff ran its five
+corners two at a time, so the fault stage alone took 26 of the 47 minutes.
+Both open items stand in signoff/pending.
 
 Each bench's time-out is at least three times its longest run here, doubled
-for a machine twice as slow. The time-outs of osc, comparator and model were
-raised to the values above after this run, from its run times and the model's
-10.9 minutes in an earlier run, with no other change.
+for a machine twice as slow. The time-outs of duty and supply were raised to
+the values above after this run, from its run times, with no other change.
 
 ## 6. Tools
 
