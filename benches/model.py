@@ -209,7 +209,7 @@ def relock_step(parts, header):
     stored = (counts[choice.band][0], counts[choice.band][2])
     if rules.hold_band_on_ratio_step(stored, RELOCK_FROM, RELOCK_TO) != rules.HOLD:
         raise NotReached(f"the controller would not hold band {choice.band} "
-                                 f"from N = {RELOCK_FROM} to {RELOCK_TO}")
+                         f"from N = {RELOCK_FROM} to {RELOCK_TO}")
 
     icp_old = corner.gain_code(parts, choice.band, RELOCK_FROM)
     icp_new = rules.icp_for_ratio_step(icp_old, RELOCK_FROM, RELOCK_TO)
