@@ -11,7 +11,7 @@ BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic
 
-.PHONY: all deps osdi layout layout-plot lint synth behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi layout layout-plot behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -41,25 +41,6 @@ behavioural: osdi
 	$(PYTHON) model/run_behavioural.py $(BUILD)/behavioural/n8 --n 8 --vstart 1.025
 	$(PYTHON) model/plot_behavioural.py $(BUILD)/behavioural/n16 $(BUILD)/behavioural/n8 \
 	    --lock doc/plots/behavioural_lock.png --step doc/plots/behavioural_step.png
-
-# ------------------------------------------------------------------------------
-# Controller
-# ------------------------------------------------------------------------------
-
-RTL      := $(wildcard rtl/*.sv)
-LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-
-lint:
-	verilator --lint-only -Wall --top-module umaring_controller $(RTL)
-
-synth:
-	@mkdir -p $(BUILD)/synth
-	yosys -q -l $(BUILD)/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
-	    read_slang $(RTL) --top umaring_controller; synth -top umaring_controller; \
-	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; \
-	    dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow*; \
-	    opt_clean; check -assert; select -assert-none t:\$$*; \
-	    tee -o $(BUILD)/synth/stat.txt stat -liberty $(LIBERTY)"
 
 # ------------------------------------------------------------------------------
 # Drawn ring
@@ -163,7 +144,7 @@ crossings: deps osdi $(BUILD)/crossings/crossings.toml
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-pytest: deps osdi layout
+pytest: deps osdi
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps osdi layout

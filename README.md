@@ -378,8 +378,8 @@ Two commands do all the set-up on a fresh machine, as listed below.
 `make osc CORNER=ss_hot`. The benches are osc, supply, regulator, spur,
 pumpref, divider, duty, comparator, model, loop and logic. `make layout`
 builds the ring's GDS and its merged netlist, `make layout-plot` redraws
-doc/plots/ring_layout.png, and `make lint` and `make synth` run Verilator's
-lint and the Yosys synthesis of the controller alone. The runs outside the
+doc/plots/ring_layout.png, and `make logic` runs the controller's lint,
+synthesis, logic bench and reset test. The runs outside the
 sign-off are listed below.
 
 | Command | What it does |
