@@ -770,3 +770,15 @@ configuration. The fault on the model bench reran all five corners two at a
 time, so the fault stage alone took 26 minutes. The duty runs took up to
 3.4 minutes and the supply runs 1.3, so their time-outs were raised to 25 and
 10 minutes to stay at six times the longest run.
+
+11.6 Model bench voided at ss_hot
+---------------------------------
+
+The first model run at ss_hot on the extracted ring exited with an error,
+because no band is accepted at N = 12 there, so the relock step could not be
+set up, and the exit voided every model row at that corner, the bandwidth and
+jitter rows included. A group whose figures the blocks cannot give (no band
+where one is needed) now prints a note and no figure, so its own rows fail as
+not measured while the other groups' rows are judged, and any other error
+still makes the exit non-zero. In the CI run the relock row stays open at
+ss_hot and the other model rows are judged there.

@@ -293,7 +293,7 @@ GDS and the netlist that the benches simulate. Each stage is one row, with the
 trim switches and MOS capacitors at one end and the devices on the ring node
 in one cluster at the other. Each ring node is one metal-2 bus along the
 drains and one metal-1 strap along the next stage's gates, so p1, p2 and p3
-carry 39, 43 and 44 fF of wiring. The ring is 9,537.5 µm² (128.3 × 74.4 µm).
+carry 39, 43 and 44 fF of wiring (`signoff extract signoff/ring.toml`). The ring is 9,537.5 µm² (128.3 × 74.4 µm).
 The plot doc/plots/ring_layout.png is drawn from the built GDS by
 layout/plot_layout.py.
 
@@ -306,9 +306,9 @@ gives the same frequency as Magic's own netlist within 0.4 %.
 
 signoff/ring.toml judges the drawn ring alone. DRC is clean in the kit's
 KLayout deck and in Magic's full rules, and LVS matches 89 devices and 12
-ports. Row ring_top_band (band 0, code 8, level-2 preset) is missed at 4 of
-the 10 corner and temperature points, at worst 825.3 MHz at ss_hot and 125 °C
-against 1021 MHz. The extracted ring runs at 0.87 to 0.91 of the bare
+ports. In the CI run, row ring_top_band (band 0, code 8, level-2 preset) is
+missed at 4 of the 10 corner and temperature points, at worst 825.3 MHz at
+ss_hot and 125 °C against 1021 MHz. The extracted ring runs at 0.87 to 0.91 of the bare
 schematic, and the bare schematic itself reaches only 921.4 MHz there. The
 fault finger_bridge, a patch to ring.tcl that leaves every trim finger open,
 is caught by LVS.
