@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 PYTHON   ?= python3
 BUILD    := build
 
-BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic
+BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic flow
 
 .PHONY: all deps osdi layout layout-plot behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
@@ -100,13 +100,14 @@ fullloop: deps osdi
 	$(PYTHON) benches/loop_plot.py $(BUILD)/fullloop/$(CORNER)/spec/fullloop/$(CORNER) \
 	    $(BUILD)/fullloop/lock_$(CORNER).png $(BUILD)/fullloop/tuning_$(CORNER).png
 
-# c0 by DC injection and the detector's null against trim code
+# c0 by DC injection and the detector's null against trim code, on the drawn ring
 SWEEP_CORNERS ?= tt sf fs
 
-trim-sweep: deps
+trim-sweep: deps layout
 	@status=0; \
 	for corner in $(SWEEP_CORNERS); do \
-	    $(PYTHON) benches/trim_sweep.py --corner $$corner --out $(BUILD)/trim_sweep/$$corner || status=1; \
+	    $(PYTHON) benches/trim_sweep.py --corner $$corner --ring $(abspath $(RING_NETLIST)) \
+	        --out $(abspath $(BUILD))/trim_sweep/$$corner || status=1; \
 	done; \
 	exit $$status
 

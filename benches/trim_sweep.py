@@ -62,14 +62,18 @@ def header_text(row):
     return "\n".join(lines) + "\n"
 
 
-def prepare(name, folder):
+def prepare(name, folder, ring=None):
     row = corner_row(name)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
     header.write_text(header_text(row))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    paths = [ring if cell == "ring" and ring else ROOT / "cells" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in paths if not pathlib.Path(path).is_file()]
+    if missing:
+        raise SweepError("netlist not found: " + ", ".join(missing))
+    netlist.write_text("\n".join(pathlib.Path(path).read_text() for path in paths))
     return {"header": str(header), "netlist": str(netlist), "dir": folder, "corner": name,
             "vdd": float(row["vdd"]), "temp": float(row["temp"])}
 
@@ -135,10 +139,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=pathlib.Path, required=True)
     parser.add_argument("--band", type=int, choices=range(8), help="hold this band and tune vctrl only")
+    parser.add_argument("--ring", type=pathlib.Path, help="ring netlist in place of cells/ring.spice")
     arguments = parser.parse_args()
     try:
-        corner = prepare(arguments.corner, arguments.out)
+        corner = prepare(arguments.corner, arguments.out, arguments.ring)
         band, vctrl, found = duty.tune(corner, arguments.band)
+        print(f"ring netlist: {arguments.ring or 'cells/ring.spice'}")
         print(f"{arguments.corner}: band {band}, vctrl {vctrl:.4f} V, {found / 1e6:.1f} MHz at code "
               f"{trim_search.RESET_CODE}")
         rows = [read_code(corner, band, vctrl, code) for code in trim_search.CODES]

@@ -8,6 +8,16 @@ module controller_tb;
 
     `include "rules.svh"
 
+    // Registers that the bench reads inside the controller. A gate-level run
+    // includes their flip-flops' outputs from the netlist in their place.
+`ifdef GATE_LEVEL
+    `include "gate_probes.svh"
+`else
+    `define CHECK_LOW     dut.check_low
+    `define CHECK_HIGH    dut.check_high
+    `define RATIO_PENDING dut.ratio_pending
+`endif
+
     localparam real HALF_PERIOD = 8.0;     // ns, ref at 62.5 MHz
     localparam int  CALIBRATION = 40000;   // cycles allowed for a calibration
 
@@ -33,7 +43,7 @@ module controller_tb;
     logic        fb;
     logic        duty;
     logic        reg_write = 1'b0;
-    logic [2:0]  reg_address = '0;
+    logic [2:0]  reg_address = STATUS_REGISTER;
     logic [15:0] reg_write_data = '0;
     logic [15:0] reg_read_data;
     logic        bias_enable;
@@ -96,7 +106,15 @@ module controller_tb;
     int          edge_faults;
     int          ndiv_changes;
 
-    assign state = dut.state;
+    // The state is read from the status register, which the bench leaves
+    // addressed between accesses, half a nanosecond after each ref edge so
+    // that a gate-level read has settled. It lags by one cycle after a write.
+    always @(posedge ref_clk) begin
+        #0.5;
+        if (reg_address == STATUS_REGISTER) begin
+            state = 3'(status_state(reg_read_data));
+        end
+    end
 
     always @(posedge ref_clk) begin
         cycle = cycle + 1;
@@ -188,13 +206,15 @@ module controller_tb;
         reg_write_data = 16'(data);
         @(negedge ref_clk);
         reg_write      = 1'b0;
+        reg_address    = STATUS_REGISTER;
     endtask
 
     task automatic read_register(input logic [2:0] address, output int data);
         @(negedge ref_clk);
         reg_address = address;
         #1;
-        data = reg_read_data;
+        data        = reg_read_data;
+        reg_address = STATUS_REGISTER;
     endtask
 
     task automatic wait_state(input logic [2:0] wanted, input int limit, output bit reached);
@@ -395,7 +415,7 @@ module controller_tb;
         calibrate(n_old, 1'b1, reached);
         old_band = band;
         old_icp  = icp;
-        check(hold_band(dut.check_low, dut.check_high, n_old, n_new), "the rules do not hold the band for this step");
+        check(hold_band(`CHECK_LOW, `CHECK_HIGH, n_old, n_new), "the rules do not hold the band for this step");
         entries = band_entries;
         write_register(RATIO_REGISTER, n_new);
         run(40);
@@ -425,7 +445,7 @@ module controller_tb;
         n_check  = 8;
         searched = 1'b0;
         for (int n = 10; n <= 14; n += 2) begin
-            hold     = hold_band(dut.check_low, dut.check_high, n_check, n);
+            hold     = hold_band(`CHECK_LOW, `CHECK_HIGH, n_check, n);
             entries  = band_entries;
             old_icp  = icp;
             old_band = band;
@@ -454,7 +474,7 @@ module controller_tb;
         int entries;
         start_case(name);
         calibrate(12, 1'b1, reached);
-        check(hold_band(dut.check_low, dut.check_high, 12, 14), "the rules do not hold the band");
+        check(hold_band(`CHECK_LOW, `CHECK_HIGH, 12, 14), "the rules do not hold the band");
         entries = band_entries;
         model.speed = 0.75;
         check(model.frequency(1.25, band, trim) < 14 * FREF, "the held band still reaches");
@@ -486,7 +506,7 @@ module controller_tb;
         check(reached, "no lock at the old ratio");
         check(ndiv == 8 && ndiv_changes == 0, "ratio applied before LOCKED");
         check_gain(16);
-        hold    = hold_band(dut.check_low, dut.check_high, 16, n_new);
+        hold    = hold_band(`CHECK_LOW, `CHECK_HIGH, 16, n_new);
         old_icp = icp;
         wait_relock(2048 + CALIBRATION, reached);
         check(reached && ndiv == n_new / 2 && fb_on_target(), "no lock at the new ratio");
@@ -581,7 +601,7 @@ module controller_tb;
         refused_write(RATIO_REGISTER, 18, 1'b1, "ratio 18");
         refused_write(RATIO_REGISTER, 0, 1'b1, "ratio 0");
         refused_write(RATIO_REGISTER, 16'h0108, 1'b1, "ratio 264");
-        check(!dut.ratio_pending, "a refused ratio is pending");
+        check(!`RATIO_PENDING, "a refused ratio is pending");
         refused_write(BAND_REGISTER, 3, 1'b1, "band outside manual mode");
         refused_write(ICP_REGISTER, 10, 1'b1, "icp outside manual mode");
         refused_write(GAIN_REGISTER, 5, 1'b1, "gain write");
