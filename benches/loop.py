@@ -38,7 +38,7 @@ SETTLING_RUN   = ("settling run: behavioural oscillator and dividers fitted to t
                   "block benches and open-loop probes, PFD and pump behavioural, "
                   "filter of kit devices (model)")
 TRANSISTOR_RUN = ("transistor run: whole umaring on transistors started in lock, "
-                  "ref stepped after the first cycles (schematic)")
+                  "ref stepped after the first cycles (schematic blocks, extracted ring)")
 
 
 Start = namedtuple("Start", "vctrl first_fb delay error kappa")

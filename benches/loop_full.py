@@ -21,7 +21,8 @@ STEP_TIME   = 3.5e-6       # lock phase, then the reference steps
 AFTER_STEP  = 0.6e-6       # about four times the model's 10 % time
 PROBE_TIME  = 60e-9
 LOCK_LIMIT  = 150e-12      # lock time counts from the last cycle outside this
-FULL_RUN    = "full transistor run: whole umaring on transistors from the preset vctrl (schematic)"
+FULL_RUN    = ("full transistor run: whole umaring on transistors from the preset vctrl "
+               "(schematic blocks, extracted ring)")
 
 
 def figures(time, ref, fb, current, vdd, step_time=STEP_TIME, step=STEP):
@@ -78,7 +79,7 @@ def main():
                         ref_edges=measure.crossings(time, data["v(ref)"], vdd / 2),
                         fb_edges=measure.crossings(time, data["v(fb)"], vdd / 2),
                         vctrl_time=time, vctrl=vctrl, levels=codes.levels, curves=codes.curves,
-                        band=codes.band, corner=site["corner"], run="full transistor run (schematic)")
+                        band=codes.band, corner=site["corner"], run="full transistor run (schematic blocks, extracted ring)")
 
     print(f"band = {codes.band}")
     print(f"cal_fail = {int(codes.cal_fail)}")

@@ -44,7 +44,7 @@ def main(run, lock_png, tuning_png):
     axes.axhspan(500, 1000, color="grey", alpha=0.15)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("clk_out (MHz)")
-    axes.set_title(f"Tuning curves at the preset levels, trim 8, {corner} (schematic)", fontsize=9)
+    axes.set_title(f"Tuning curves at the preset levels, trim 8, {corner} (schematic blocks, extracted ring)", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(tuning_png, dpi=90)

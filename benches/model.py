@@ -32,7 +32,7 @@ SPOT          = 100e3                    # Hz, free-running phase noise
 TRIM_CODES    = (0, 15)
 TRIM_PERIODS  = 15                       # periods under DC injection, enough for the sign of c0
 ISF_STEPS     = 200                      # points a ring period
-ISF_WORKERS   = 2
+ISF_WORKERS   = 1
 SOURCES       = ("ring", "regulator", "resistor", "pump", "bias", "divider", "reference")
 
 
@@ -177,8 +177,8 @@ def loop_sources(site, equations, grid, level, icp):
 
 def ring_at_code(site, band, vreg, code, grid):
     """ISF, device noise and free-running L(f) by form at one trim code."""
-    # The extraction's four transients are independent, so two run side by
-    # side. RELTOL is the one that the ISF convergence run settled on.
+    # RELTOL is the one that the ISF convergence run settled on. The four
+    # transients run one after another, so the bench holds one core.
     result = isf.extract(site, band, vreg, code, steps=ISF_STEPS, reltol=isf.RELTOL,
                          workers=ISF_WORKERS)
     devices = device_noise.measure(site, band, vreg, code, bias=result.bias, f0=result.f0)

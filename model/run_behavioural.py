@@ -211,6 +211,9 @@ def filter_values(settings, folder):
 .include {os.path.join(MODEL, "filter.sp")}
 Xfilter vctrl 0 model_filter
 Itest 0 vctrl dc 0 ac 1
+* The filter has no DC path, and with low-sheet passives at ss the operating
+* point found none by gmin stepping, so 1 Tohm (1e5 times |Z| at 1 kHz) holds it.
+Rdc vctrl 0 1e12
 .control
 set num_threads = 1
 ac dec {int(round((points - 1) / math.log10(high / low)))} {low:g} {high:g}
