@@ -649,6 +649,18 @@ the detector's own copy at each corner, so process skew never reaches the
 comparison. It gave no wrong decision at sf and fs in the five-corner run
 before the change.
 
+9.4 Budget after the drawn ring
+-------------------------------
+
+The clean-clone CI run with the drawn ring in every bench took 47 minutes
+here and 212 CPU core-minutes, still above the budget on a machine twice as
+slow. The savings of note 9.3 (about 16 core-minutes) came back through the
+extracted ring's wiring capacitance, the logic bench and the ring's own
+configuration. The fault on the model bench reran all five corners two at a
+time, so the fault stage alone took 26 minutes. The duty runs took up to
+3.4 minutes and the supply runs 1.3, so their time-outs were raised to 25 and
+10 minutes to stay at six times the longest run.
+
 10. Controller
 ==============
 
@@ -759,18 +771,6 @@ the units by adding widths, fingers, areas and perimeters, on a flat
 extraction, and the merged netlist gives the frequency of Magic's own netlist
 within 0.4 % at 89 devices.
 
-9.4 Budget after the drawn ring
--------------------------------
-
-The clean-clone CI run with the drawn ring in every bench took 47 minutes
-here and 212 CPU core-minutes, still above the budget on a machine twice as
-slow. The savings of note 9.3 (about 16 core-minutes) came back through the
-extracted ring's wiring capacitance, the logic bench and the ring's own
-configuration. The fault on the model bench reran all five corners two at a
-time, so the fault stage alone took 26 minutes. The duty runs took up to
-3.4 minutes and the supply runs 1.3, so their time-outs were raised to 25 and
-10 minutes to stay at six times the longest run.
-
 11.6 Model bench voided at ss_hot
 ---------------------------------
 
@@ -782,3 +782,56 @@ where one is needed) now prints a note and no figure, so its own rows fail as
 not measured while the other groups' rows are judged, and any other error
 still makes the exit non-zero. In the CI run the relock row stays open at
 ss_hot and the other model rows are judged there.
+
+11.7 Filter run without a DC path
+---------------------------------
+
+The model bench at ss with the passives at their low extreme (make crossings)
+stopped in the filter's impedance run, because the filter has no DC path and
+ngspice found no operating point there by gmin or source stepping. A 1 TΩ
+resistor from vctrl to ground now holds the operating point. It lies five
+decades above the filter's impedance at 1 kHz, so the impedance is unchanged
+where the loop uses it.
+
+11.8 Trim code on the drawn ring
+--------------------------------
+
+The trim sweep of the drawn ring (make trim-sweep on the extracted netlist)
+places c0's null at codes 6.32, 11.96 and 3.47 at tt, sf and fs, and the duty
+bench's search without mismatch picks codes 6, 12 and 5. The searched code
+thus lies 1.53 codes from the null at fs, against one code, while it lay 0.41
+codes from it on the schematic ring. The detector quantity's own null lies 1.9
+to 2.5 codes above c0's null at tt and fs on both rings, and only the
+comparator's offset in each swap state brought the schematic's search back
+within one code. No change has been tried on the drawn ring yet.
+
+12. Controller hardening
+========================
+
+12.1 No datapath-only delay in OpenSTA
+--------------------------------------
+
+The first flow run stopped while it read the SDC after synthesis, because
+OpenSTA does not accept `set_max_delay -datapath_only`. The Gray-count
+crossing from fb to ref is now held to one fb period by
+`set_max_delay -ignore_clock_latency`, which times the same data path, with a
+hold-only false path between the two clocks.
+
+12.2 State register lost in synthesis
+-------------------------------------
+
+The logic bench read the sequencer's state from inside the design, and Yosys
+re-encodes that state machine, so the routed netlist has no state register.
+The bench now reads the state from the status register. It reaches the gain
+check's level counts and the pending-ratio flag through the flip-flops that
+synthesis names after those registers, and fails if a bit is missing.
+
+12.3 Flow run time
+------------------
+
+The flow bench takes about 15.5 minutes on one core, of which detailed
+routing takes 631 s and global routing with its repair 184 s. The first
+detailed-routing pass left 1,574 violations on the 4,422 cells, placed at
+46.5 %, and later passes cleared them. On a machine twice as slow this one
+bench would take about 31 core-minutes, more than the 25 that the umaring
+architecture (section 3.5) gives the logic bench, flow and drawn ring together.
