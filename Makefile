@@ -11,7 +11,7 @@ BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic flow
 
-.PHONY: all deps osdi layout layout-plot behavioural sim fullloop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -99,6 +99,10 @@ fullloop: deps osdi
 	$(SIGNOFF) sim $(CONFIG) fullloop --corner $(CORNER) --out $(BUILD)/fullloop/$(CORNER) -j 1
 	$(PYTHON) benches/loop_plot.py $(BUILD)/fullloop/$(CORNER)/spec/fullloop/$(CORNER) \
 	    $(BUILD)/fullloop/lock_$(CORNER).png $(BUILD)/fullloop/tuning_$(CORNER).png
+
+# Whole transistor lock by the RTL controller through d_cosim
+cosim-loop: deps osdi layout
+	$(SIGNOFF) sim $(CONFIG) cosim --corner $(CORNER) --out $(BUILD)/cosim/$(CORNER) -j 1
 
 # c0 by DC injection and the detector's null against trim code, on the drawn ring
 SWEEP_CORNERS ?= tt sf fs

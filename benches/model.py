@@ -16,6 +16,7 @@ from benches.blocks import TRIM_RESET, references, sources, tuning         # noq
 from benches.blocks import regulator_deck, standin_pole                     # noqa: E402
 from benches.blocks import frequency as clock_frequency                    # noqa: E402
 from model import corner, loop, loop_noise, measure, relock, rules         # noqa: E402
+from model import cosim, dvfs                                              # noqa: E402
 from model import device_noise, isf, ring_noise                            # noqa: E402
 from model import run_behavioural as behavioural                           # noqa: E402
 
@@ -368,6 +369,7 @@ def main():
 
     return run_groups((("loop", lambda: loop_figures(parts)),
                        ("relock", lambda: relock_figures(site, parts)),
+                       ("dvfs", lambda: dvfs.figures(site, parts)),
                        ("noise", lambda: noise_figures(site, parts, band, vctrl, vreg))))
 
 
@@ -395,7 +397,8 @@ def run_groups(groups):
 
 ERRORS = (spice.SimulationError, measure.MeasureError, rules.RuleError, loop.LoopError,
           corner.CornerError, relock.RelockError, behavioural.RunError, loop_noise.NoiseError,
-          isf.IsfError, device_noise.DeviceNoiseError, ring_noise.RingNoiseError, OSError)
+          isf.IsfError, device_noise.DeviceNoiseError, ring_noise.RingNoiseError, cosim.CosimError,
+          dvfs.DvfsError, OSError)
 
 
 if __name__ == "__main__":

@@ -835,3 +835,35 @@ detailed-routing pass left 1,574 violations on the 4,422 cells, placed at
 46.5 %, and later passes cleared them. On a machine twice as slow this one
 bench would take about 31 core-minutes, more than the 25 that the umaring
 architecture (section 3.5) gives the logic bench, flow and drawn ring together.
+
+12.4 Controller lock on transistors
+-----------------------------------
+
+The controller's own lock detector needs four windows of 256 ref cycles,
+and from the preset codes in manual mode BIAS holds another 256, so the
+earliest lock comes 1,300 ref cycles (20.8 µs) after reset. The whole umaring
+on transistors runs at 4.1 to 4.5 minutes of one core a simulated
+microsecond here, so one such run takes well over an hour and a half. It runs
+outside the sign-off (make cosim-loop), and the sign-off judges the
+controller's sequence in the behavioural loop at every corner instead.
+
+12.5 Behavioural loop with the controller
+-----------------------------------------
+
+The first DVFS run sliced the oscillator model's waveform, which needs 50
+steps a cycle of the fastest band and took 426 s at tt for the 131 µs from
+reset through calibration and both ratio steps. The oscillator model now also
+gives its frequency, and an XSPICE d_osc places the ring edges from it, so
+the step can be 320 ps (50 a reference cycle). The run takes about 30 s and
+gave the same codes and lock times at tt, and settling times within 1.4 %.
+
+12.6 Padded record at a stopped run
+-----------------------------------
+
+The controller run stops at the rise of locked through ngspice's `stop
+when`, and the first version wrote vctrl through `linearize`, which pads the
+record with zeros up to the transient's stop time. Its end values read the
+padding. The bench now cuts the record at ngspice's last time point. The long
+run at tt was started before the fix, so its end values are read from its
+files, and its lock flag and cycle, which come from the event record, are not
+affected.

@@ -282,8 +282,80 @@ sign, gain counts in both orders, ratio steps 12 to 14 and 14 to 12, the walk
 ACQUIRE and CAL_FAIL, loss of lock, fallback, manual mode, refused writes,
 reset in mid-calibration and the lock window. The synthesis gives 2,909
 cells and 25,371 µm² (422 flip-flops), about three times the controller's
-area budget, which stands in signoff/pending. The controller has not been
-through the OpenROAD flow.
+area budget, which stands in signoff/pending.
+
+### 3.1 Hardened controller
+
+flow/run.sh takes the controller through the stock OpenROAD flow on
+sky130hd, with flow/config.mk and the constraints of
+flow/umaring_controller.sdc. ref is a 16 ns clock, and fb is a 6.0 ns clock
+(1.3 GHz divided by N = 8), asynchronous to ref except through the Gray-code
+crossing, which is held to one fb period. The flow repairs at the kit's slow
+(1.60 V, 100 °C) and fast (1.95 V, −40 °C) views, the nearest outside the
+supply range, with a 5 % derate. The flow's `make lvs` fails as installed,
+so it is left out. The flow bench (benches/flow.py) then times the routed
+design with one view loaded at a time and runs the logic bench on the routed
+netlist with the kit's cell models. Its figures in a single run of this
+revision (`python3 benches/flow.py --out DIR`, 15.5 minutes on one core) are
+listed below.
+
+| Figure | Value |
+|---|---|
+| flow.setup_slack_ns, slow view | 0.285 |
+| flow.hold_slack_ns, fast view | 0.099 |
+| flow.violations, routing DRC and antenna | 0 |
+| flow.gate_failures, logic bench on the routed netlist | 0 of 24 cases |
+| Standard-cell area with well taps | 33,871 µm² (4,422 cells) |
+| Core area, utilisation | 72,835 µm², 46.5 % |
+| Power at tt, inputs at 0.1 transitions a ref cycle, fb at 166.7 MHz | 4.04 mW |
+
+Setup is limited by the fb counter's 14-bit incrementer, and hold by the
+reset removal check into the gain check's counters. The power is pessimistic,
+because fb is taken at its constraint rate and not at the 62.5 MHz of lock.
+
+### 3.2 Controller in the loop
+
+model/cosim.py builds the RTL controller with Icarus for ngspice's d_cosim,
+through tb/controller_cosim.sv, which has one input vector and one output
+vector and a register host that writes the control, ratio and code registers
+only through the register port. Every bridge has an explicit delay.
+
+The model bench runs the DVFS sequence at every corner in the behavioural
+loop fitted at the corner (model/dvfs.py): an oscillator with every band's
+measured curve, selected by the controller's band code, the pump at icp times
+the measured unit current, vctrl held at the measured preset level while
+preset is high, and the counter at the controller's modulus. The controller
+runs in its automatic mode with fallback set, because the behavioural loop
+has no duty detector, from reset at N = 12 through BIAS, BAND, CHECK and
+ACQUIRE to LOCKED. Its host then writes N = 14, waits for lock, and writes
+N = 12. A lock time runs from the write to the rise of locked, and a settling
+time to the output frequency within 0.1 % of its target, as model.relock_us
+is measured. The figures of single model-bench runs of this revision are
+listed below.
+
+| Corner | Enable to lock (µs) | Up, lock (µs) | Up, 0.1 % (µs) | Down, lock (µs) | Down, 0.1 % (µs) | Band and icp |
+|---|---|---|---|---|---|---|
+| tt | 100.8 | 16.76 | 2.51 | 16.76 | 2.60 | band 2 held, icp 14 to 16 and back |
+| ss_hot | none, CAL_FAIL at 80.4 µs | none | none | none | none | no band accepted at N = 12 |
+| ff_cold | 96.7 | 16.76 | 2.05 | 16.76 | 2.13 | band 6 held, icp 16 to 19 and back |
+| sf | 96.7 | 16.76 | 2.49 | 16.76 | 2.62 | band 3 held, icp 15 to 18 and back |
+| fs | 100.8 | 16.76 | 2.48 | 16.76 | 2.57 | band 1 held, icp 14 to 16 and back |
+
+Each run takes 20 to 35 s of the model bench at its corner.
+
+Lock follows the frequency by about 14 µs, because the lock detector needs
+four whole windows of 256 ref cycles after its restart (1,024 cycles,
+16.4 µs). The band is held on both steps, and icp is scaled by 14/12 and
+back. At ss_hot no band is accepted at N = 12, so the controller ends in
+CAL_FAIL and gives no step, which is the cause of the open rows relock and
+ratio_coverage.
+
+`make cosim-loop` runs the whole umaring on transistors at CORNER with the
+controller through d_cosim in manual mode at the preset codes, so that its
+own lock detector must declare lock on the transistor loop. The earliest
+lock comes 1,300 ref cycles after reset, which takes about 100 minutes of
+one core, so the run stays outside the sign-off (signoff/pending,
+controller_lock_transistor). Its run at tt was still going when this revision was committed.
 
 ## 4. Drawn ring
 
@@ -376,7 +448,7 @@ Two commands do all the set-up on a fresh machine, as listed below.
 
 `make BENCH` runs one bench at one corner (CORNER=tt by default), for example
 `make osc CORNER=ss_hot`. The benches are osc, supply, regulator, spur,
-pumpref, divider, duty, comparator, model, loop and logic. `make layout`
+pumpref, divider, duty, comparator, model, loop, logic and flow. `make layout`
 builds the ring's GDS and its merged netlist, `make layout-plot` redraws
 doc/plots/ring_layout.png, and `make logic` runs the controller's lint,
 synthesis, logic bench and reset test. The runs outside the
@@ -385,7 +457,8 @@ sign-off are listed below.
 | Command | What it does |
 |---|---|
 | `make fullloop` | The whole transistor lock from the preset at CORNER, about 25 to 70 minutes |
-| `make trim-sweep` | c0 by DC injection and the detector's null against trim code at tt, sf and fs |
+| `make cosim-loop` | The whole transistor loop locked by the RTL controller through d_cosim at CORNER, about 100 minutes or more |
+| `make trim-sweep` | c0 by DC injection and the detector's null against trim code at tt, sf and fs, on the drawn ring |
 | `make c0-sweep` | c0 from the ISF against trim code at tt, sf and fs |
 | `make isf-known` | The ISF's known answers at tt (injected sidebands, DC shift) |
 | `make crossings` | Each block's shortest bench and the model at the four crossings |
@@ -399,10 +472,11 @@ The folders are listed below.
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the top cell umaring |
 | rtl/ | The controller, one SystemVerilog module a file |
-| tb/ | The controller's logic bench, its loop model and the reset test |
+| tb/ | The controller's logic bench, its loop model, the reset test and the d_cosim wrapper |
 | layout/ | The ring's Magic script, its extraction and the layout plot |
 | benches/ | ngspice decks and command benches, with their scripts, and the crossing corners |
 | model/ | Loop equations, controller rules, ISF and noise, measurement code, behavioural loop |
 | signoff/ | umaring.toml, ring.toml, the copied limits files and the pending list |
 | tests/ | Tests of the measurement code, cases/ for inputs written here, faults/ for deliberate test-bug patches |
-| doc/ | Design review table, design notes and plots |
+| flow/ | The controller's OpenROAD flow script, configuration and constraints |
+| doc/ | Datasheet, design review table, design notes and plots |

@@ -9,13 +9,15 @@ The model package holds the loop equations, the controller's band and pump-code 
 | loop.py | Open-loop gain, crossover and phase margin, closed-loop bandwidth, phase-step response |
 | rules.py | Counts, band acceptance and choice, icp from the gain count, icp on a ratio step |
 | measure.py | ngspice output readers, edge crossings, fb-minus-ref error, lock error, step times |
-| vco.va | Verilog-A oscillator with an exponential tuning curve and the regulator pole |
+| vco.va | Verilog-A oscillators with the regulator pole: one band on an exponential curve (vco), or every band on its own curve selected by a 3-bit code (vco_banded) |
 | filter.sp | Loop filter of kit resistors (res_high_po) and capacitors (cap_mim_m3_1) |
 | behavioural.sp | XSPICE reference, PFD, divide-by-two and counter, pump as switched current sources |
 | run_behavioural.py | Writes and runs the behavioural deck, fits the filter, compares with the equations |
 | plot_behavioural.py | Lock and phase-step plots of behavioural runs |
 | corner.py | Block measurements at a corner turned into loop cases, unaccepted ratios, regulator pole, c0 null search |
 | relock.py, relock.sp | Behavioural relock after a ratio step with the band held |
+| cosim.py | Builds the RTL controller for ngspice's d_cosim, writes its bridges, reads its event records |
+| dvfs.py, dvfs.sp | Behavioural loop under the RTL controller: calibration, then ratio steps 12 to 14 and back |
 | settling.py | Settling run of the loop bench, the behavioural loop fitted at the corner |
 | isf.py | Ring deck, charge-kick ISF, Fourier coefficients, DC-injection c0, injected sidebands |
 | device_noise.py | .noise of every ring device at frozen bias points, γ, flicker fit, α(x) |
@@ -68,6 +70,8 @@ The implied bandwidth is that of the equation loop whose gain is scaled to match
 The command bench benches/model.py runs the model at each sign-off corner. It measures the blocks through the corner's netlist (vpreset at the three levels, the unit pump current, every band at the three levels, the filter's R, C1 and C2 from an AC sweep of the kit devices, and the regulator's response), applies the controller's band and icp rules for N = 8 to 16, and gives the bandwidth and phase margin for each N in the accepted band and in the band held from N − 2. Kvco is taken at the lock point from a quadratic in log frequency through the three levels. The regulator pole is the single pole with the same phase lag in vreg/vctrl at 2 MHz, taken by a lock-in on a transient of the regulator loaded by the running ring (section 7.2), because a running ring cannot be linearised.
 
 The relock figure comes from the behavioural loop (model/relock.py and model/relock.sp). The oscillator is an exponential fitted through the N = 12 and N = 14 lock points of the band accepted at 12, the counter's modulus changes from 6 to 7 at its wrap, and icp is scaled by 14/12 at the write. The output frequency is averaged over a sliding window of one reference cycle, worked out from the simulated vctrl through the regulator pole and the tuning curve, and it must agree with the fb periods within 0.02 % over the last 1 µs. The relock time runs from the write until that frequency stays within 0.1 % of 14·fref.
+
+The DVFS figures come from the behavioural loop with the RTL controller in it (model/dvfs.py and model/dvfs.sp, through model/cosim.py). The controller runs in fallback mode, because the behavioural loop has no duty detector, from reset at N = 12 through its calibration to LOCKED. Its register host then writes N = 14, waits until LOCKED has held for 16 cycles, and writes N = 12. The oscillator (vco_banded) carries every band's curve as a quadratic in log frequency through the three measured levels, so the controller's counts see the measured table. The pump is icp times the measured unit current, vctrl is held at the measured vpreset of the level in force while preset is high (and at 0 V with the bias off), and the counter's modulus is ndiv. d_osc places the ring edges from the model's frequency output, which lets the step be 320 ps (50 a reference cycle). The run that slices the model's waveform at 50 steps a cycle of the fastest band gave the same codes and lock times at tt and settling times within 1.4 %, in 426 s against 31 s. The lock times run from the ratio write to the rise of locked, and the settling times are measured as the relock time above, up to the next write.
 
 ### 6.1 Settling run and transistor run
 
