@@ -267,6 +267,10 @@ In the logic bench a calibration at N = 16 takes 9,620 ref cycles (154 µs),
 and 6,045 cycles (96.7 µs) in fallback. In the behavioural loop with the
 controller, in fallback at N = 12, enable to lock takes 100.8 µs at tt, and
 96.7 to 100.8 µs at the other corners where a band is accepted (model bench).
+On the whole umaring on transistors at tt, with the controller in manual mode
+at the preset codes, locked rose at ref cycle 1,299 after reset release
+(20.78 µs), the earliest that BIAS and four lock windows allow (make
+cosim-loop, run outside the sign-off).
 
 6.2 Ratio change
 ----------------
@@ -295,7 +299,7 @@ to 14 (ratio_walk_8_to_14) and the band search after 2048 cycles
 (ratio_held_band_short).
 
 The timings of the behavioural loop with the controller are listed below
-(single model-bench runs of this revision, fallback, up from N = 12 to 14 and down again). A lock time runs
+(model bench in the CI run of this revision, fallback, up from N = 12 to 14 and down again). A lock time runs
 from the write to the rise of locked, and a settling time to the output
 frequency within 0.1 % of its target.
 

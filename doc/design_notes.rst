@@ -842,10 +842,11 @@ architecture (section 3.5) gives the logic bench, flow and drawn ring together.
 The controller's own lock detector needs four windows of 256 ref cycles,
 and from the preset codes in manual mode BIAS holds another 256, so the
 earliest lock comes 1,300 ref cycles (20.8 µs) after reset. The whole umaring
-on transistors runs at 4.1 to 4.5 minutes of one core a simulated
-microsecond here, so one such run takes well over an hour and a half. It runs
-outside the sign-off (make cosim-loop), and the sign-off judges the
-controller's sequence in the behavioural loop at every corner instead.
+on transistors ran at 4.1 to 4.5 minutes of one core a simulated
+microsecond in short trials and at about 7.9 with the pump on, so the run at
+tt took 164.6 minutes. It runs outside the sign-off (make cosim-loop), and
+the sign-off judges the controller's sequence in the behavioural loop at
+every corner instead.
 
 12.5 Behavioural loop with the controller
 -----------------------------------------
@@ -856,6 +857,10 @@ reset through calibration and both ratio steps. The oscillator model now also
 gives its frequency, and an XSPICE d_osc places the ring edges from it, so
 the step can be 320 ps (50 a reference cycle). The run takes about 30 s and
 gave the same codes and lock times at tt, and settling times within 1.4 %.
+The lowest point of d_osc's frequency table (1 MHz at 0 V) first shifted
+the frequency by 0.1 %, and was lowered to 1 kHz. In the first trials the
+controller never left OFF, because Icarus read a stale register-host
+program from its working folder, so the build now runs in the run folder.
 
 12.6 Padded record at a stopped run
 -----------------------------------

@@ -59,7 +59,9 @@ cover is not built is listed in signoff/pending.
      - The model's relock row (bench model, band held from 12 to 14). Logic
        bench cases ratio_12_to_14 and ratio_14_to_12 (band held, lock
        dropped and regained) and ratio_held_band_short (band search only
-       after 2048 cycles).
+       after 2048 cycles). The model bench's DVFS run with the RTL
+       controller in the behavioural loop at every corner (band held on
+       both steps, lock 16.76 µs after each write).
    * - R6
      - high
      - Bands accepted at one point could leave the loop outside its window.

@@ -52,9 +52,9 @@ The rows of the limits file are listed below.
 | logic_bench | logic.failures | ≤ 0 | 0 | logic | RTL | met |
 | logic_cases | logic.cases | ≥ 8 | 24 | logic | RTL | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 | 0 | logic | RTL | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | not measured | flow | — | open, not built |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | not measured | flow | — | open, not built |
-| flow_routing | flow.violations | ≤ 0 | not measured | flow | — | open, not built |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.285 (slow view) | flow | routed controller | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.099 (fast view) | flow | routed controller | met |
+| flow_routing | flow.violations | ≤ 0 | 0 | flow | routed controller | met |
 | trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.147 (tt sample 6) | duty | schematic blocks, extracted ring | met |
 | trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
 | jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 9.014 (sf) | model | model estimate, extracted ring | met |
@@ -100,6 +100,8 @@ below with the same run.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
+| flow_gate_bench | flow.gate_failures | ≤ 0 | 0 | flow | routed controller, kit cell models | met |
+| flow_gate_cases | flow.gate_cases | ≥ 24 | 24 | flow | routed controller, kit cell models | met |
 | loop_count | loop.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | loop_correction | loop.correction_sign | ≥ 1 | 1 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | ratio_coverage | model.unaccepted_ratios | ≤ 0 | 3 (ss_hot) | model | model, extracted ring | open |
@@ -330,8 +332,7 @@ has no duty detector, from reset at N = 12 through BIAS, BAND, CHECK and
 ACQUIRE to LOCKED. Its host then writes N = 14, waits for lock, and writes
 N = 12. A lock time runs from the write to the rise of locked, and a settling
 time to the output frequency within 0.1 % of its target, as model.relock_us
-is measured. The figures of single model-bench runs of this revision are
-listed below.
+is measured. The figures of the CI run of this revision are listed below.
 
 | Corner | Enable to lock (µs) | Up, lock (µs) | Up, 0.1 % (µs) | Down, lock (µs) | Down, 0.1 % (µs) | Band and icp |
 |---|---|---|---|---|---|---|
@@ -355,7 +356,14 @@ controller through d_cosim in manual mode at the preset codes, so that its
 own lock detector must declare lock on the transistor loop. The earliest
 lock comes 1,300 ref cycles after reset, which takes about 100 minutes of
 one core, so the run stays outside the sign-off (signoff/pending,
-controller_lock_transistor). Its run at tt was still going when this revision was committed.
+controller_lock_transistor). Its run at tt
+(`make cosim-loop`, the committed bench, extracted ring) locked: the
+controller entered ACQUIRE at ref cycle 272 after reset release, with vctrl
+at 1.0732 V from the level-1 preset of 1.0742 V, and raised locked at cycle
+1,299 (20.78 µs), the earliest that four windows allow, with every window
+counting 256 fb edges. It took 164.6 minutes of one core, on a machine shared
+with other runs. Its printed run_us reads the end of a padded record (design
+notes, section 12.6), and the figures above come from its event record.
 
 ## 4. Drawn ring
 
@@ -387,47 +395,46 @@ is caught by LVS.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 47 minutes on this machine (8 cores at
-about 2.4 GHz), with an empty HOME, from the clone to the last line, and
-212 core-minutes of CPU in all. Its benches summed the core-minutes in the
-following table, taken as the wall time of each run folder. The
-architecture's budget is 400 core-minutes on a machine about twice as slow,
-which is about 200 here.
+The CI run of this revision took 58 minutes on this machine (8 cores at
+about 2.4 GHz), with an empty HOME, from the clone to the last line. One
+more core ran the controller's transistor lock (`make cosim-loop`) for the
+whole time, so the run times below are somewhat long. The benches summed the
+core-minutes in the following table, taken as the wall time of each run
+folder. The architecture's budget is 400 core-minutes on a machine about
+twice as slow, which is about 200 here.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 3 | 9.6 | 3.4 | 25 |
-| divider | 3 | 5.5 | 2.0 | 15 |
-| duty | 10 | 23.1 | 3.4 | 25 |
+| comparator | 3 | 10.9 | 3.7 | 25 |
+| divider | 3 | 8.2 | 2.8 | 15 |
+| duty | 10 | 25.0 | 3.7 | 25 |
+| flow | 1 | 16.9 | 16.9 | 95 |
 | logic | 1 | 0.2 | 0.2 | 3 |
-| loop | 3 | 20.9 | 7.0 | 50 |
-| model | 5 | 47.4 | 10.3 | 70 |
-| osc | 10 | 29.6 | 3.6 | 25 |
-| pumpref | 3 | 1.2 | 0.5 | 5 |
-| regulator | 3 | 2.7 | 1.0 | 10 |
-| spur | 10 | 7.0 | 0.8 | 8 |
-| supply | 5 | 5.3 | 1.3 | 10 |
-| fault pump_reference_resistor (model) | 5 | 43.8 | 9.7 | 70 |
-| fault pump_reference_unit (pumpref) | 3 | 1.6 | 0.6 | 5 |
-| fault logic_lock_window (logic) | 1 | 0.3 | 0.3 | 3 |
-| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 2.4 | 0.3 | 10 |
-| Total | | 200.6 | | |
+| loop | 3 | 23.3 | 8.0 | 50 |
+| model | 5 | 59.7 | 13.1 | 70 |
+| osc | 10 | 28.0 | 3.0 | 25 |
+| pumpref | 3 | 1.5 | 0.5 | 5 |
+| regulator | 3 | 3.6 | 1.3 | 10 |
+| spur | 10 | 8.4 | 0.9 | 8 |
+| supply | 5 | 5.3 | 1.2 | 10 |
+| fault pump_reference_resistor (model) | 5 | 52.9 | 11.7 | 70 |
+| fault pump_reference_unit (pumpref) | 3 | 1.4 | 0.6 | 5 |
+| fault logic_lock_window (logic) | 1 | 0.2 | 0.2 | 3 |
+| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 1.8 | 0.3 | 10 |
+| Total | | 247.3 | | |
 
-The tuning transients of the loop and model benches are shorter, the model's
-trim search measures fewer periods, and the comparator row runs at the three
-main corners, which took about 16 core-minutes off the run measured before
-them. The extracted ring's wiring capacitance (model, osc, duty and supply),
-the logic bench and the drawn ring's own configuration added about 17. The model bench runs its ISF transients two at a
-time, so its CPU time lies above its wall time, and the whole run at 212
-CPU core-minutes comes to about 424 on the slower machine, above the budget.
-The model bench and its fault rerun remain the largest share, because the
-fault reruns the whole model at every corner, and signoff ran its five
-corners two at a time, so the fault stage alone took 26 of the 47 minutes.
-Both open items stand in signoff/pending.
+The spec stage took 24.5 minutes and the fault stage 32. signoff gives each
+of the three faults an equal share of the 8 cores, so the model's fault
+reran its five corners two at a time, in three rounds of about 11 minutes.
+Beside the last run, the flow bench (16.9 core-minutes), the DVFS run in the
+model bench (about half a minute a corner, twice over with the fault) and the
+ISF transients, which now run one after another, added to the cost. The
+whole run comes to about 495 core-minutes on the slower machine, above the
+budget, and on such a machine the CI would take about two hours. Both open
+items stand in signoff/pending.
 
-Each bench's time-out is at least three times its longest run here, doubled
-for a machine twice as slow. The time-outs of duty and supply were raised to
-the values above after this run, from its run times, with no other change.
+Each bench's time-out is at least five times its longest run here, so a
+machine twice as slow still stays under it.
 
 ## 6. Tools
 
