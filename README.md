@@ -213,8 +213,7 @@ end, and not on the drawn ring.
 The first loop's run at tt locked to 13.4 ps on the first-cut blocks.
 
 The release run of the drawn ring (`signoff run signoff/ring.toml
---release`, this session, before the last changes to the ring's benches,
-which were none) ended SIGNOFF FAIL, because ring_top_band is open and a
+--release`, on the same ring and bench as the CI run) ended SIGNOFF FAIL, because ring_top_band is open and a
 release admits nothing open. The release run of signoff/umaring.toml was not
 made, because it reruns the whole sign-off, and with model_agreement, relock,
 range_high and ratio_coverage open in the CI run it cannot pass. umaring is
