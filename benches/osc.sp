@@ -12,7 +12,8 @@ Vctrl    vctrl    0        1.075
 
 * Kit inverters stand for the controller, so each source is the complement.
 Venable_b  enable_b  0  0
-Vlevel_b   level_b   0  {vdd}
+Vlevel0_b  level0_b  0  {vdd}
+Vlevel1_b  level1_b  0  {vdd}
 Vband0_b   band0_b   0  {vdd}
 Vband1_b   band1_b   0  {vdd}
 Vband2_b   band2_b   0  {vdd}
@@ -21,7 +22,8 @@ Vtrim3_b   trim3_b   0  0
 Vidle_b    idle_b    0  {vdd}
 
 Xenable  enable_b  0 0 vdd vdd  enable  sky130_fd_sc_hd__inv_1
-Xlevel   level_b   0 0 vdd vdd  level   sky130_fd_sc_hd__inv_1
+Xlevel0  level0_b  0 0 vdd vdd  level0  sky130_fd_sc_hd__inv_1
+Xlevel1  level1_b  0 0 vdd vdd  level1  sky130_fd_sc_hd__inv_1
 Xband0   band0_b   0 0 vdd vdd  band0   sky130_fd_sc_hd__inv_1
 Xband1   band1_b   0 0 vdd vdd  band1   sky130_fd_sc_hd__inv_1
 Xband2   band2_b   0 0 vdd vdd  band2   sky130_fd_sc_hd__inv_1
@@ -33,7 +35,7 @@ Xidle    idle_b    0 0 vdd vdd  idle    sky130_fd_sc_hd__inv_1
 * Bias and regulator
 * ------------------------------------------------------------------------------
 
-Xbias      enable level level iref vbn vbp vpreset vdd 0  bias
+Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
 Xregulator vctrl vreg enable vbn vdd 0  regulator
 
 * pump input device
@@ -69,7 +71,6 @@ Cw_half  half     0        1f
 .control
 set num_threads=1
 option method=trap
-set levels = ( 0.95 1.075 1.20 )
 
 * Sources are changed with alter, since a reset reloads the model library.
 op
@@ -77,22 +78,29 @@ let supply = v(vdd)
 set supply = "$&supply"
 destroy all
 
-* band 0 at the bias cell's own level-2 preset
+* The three preset levels as the bias cell gives them at this corner, each
+* read from vpreset with the level inputs set as the controller sets them.
 let drive = 0
-alter Vlevel_b dc = $&drive
+alter Vlevel1_b dc = $&drive
 op
 let preset = v(vpreset)
-set preset = "$&preset"
+set preset_2 = "$&preset"
 destroy all
-alter Vlevel_b dc = $supply
-alter Vctrl dc = $preset
-tran 7e-12 40e-9 0 7e-12
-meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
-meas tran edge_last when v(clk_out)=0.9 rise=11 td=10n
-let preset_frequency = 10e-6/(edge_last - edge_first)
-echo "preset_level2_v = $preset"
-echo "band0_level2_mhz = $&preset_frequency"
+alter Vlevel1_b dc = $supply
+alter Vlevel0_b dc = $&drive
+op
+let preset = v(vpreset)
+set preset_1 = "$&preset"
 destroy all
+alter Vlevel0_b dc = $supply
+op
+let preset = v(vpreset)
+set preset_0 = "$&preset"
+destroy all
+set levels = ( $preset_0 $preset_1 $preset_2 )
+echo "preset_level0_v = $preset_0"
+echo "preset_level1_v = $preset_1"
+echo "preset_level2_v = $preset_2"
 
 * Frequency is counted on clk_out over 10 periods after 10 ns of settling, and
 * the duty of clk_out is its mean over the same periods.
@@ -155,7 +163,7 @@ let overlap = 1e3
 foreach band 0 1 2 3 4 5 6 7
   let low = f_{$band}_0
   let high = f_{$band}_2
-  let kvco = (high - low)/(1.20 - 0.95)
+  let kvco = (high - low)/($preset_2 - $preset_0)
   echo "kvco_b{$band}_mhz_per_v = $&kvco"
   if low < fmin
     let fmin = low
@@ -174,6 +182,8 @@ foreach pair 0 1 2 3 4 5 6
     let overlap = ratio
   end
 end
+let value = f_0_2
+echo "band0_level2_mhz = $&value"
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&overlap"

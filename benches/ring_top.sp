@@ -11,10 +11,11 @@
 * Supplies and controls
 * ------------------------------------------------------------------------------
 
-* The ring runs from the level-2 preset, 1.20 V scaled by vdd/1.8.
+* The ring runs from vdd - 0.45 V, the lowest level-2 preset that the bias
+* cell may give.
 Vdd      vdd      0        {vdd}
-Vreg     vreg     0        {1.2*vdd/1.8}
-Vmid     mid      0        {0.6*vdd/1.8}
+Vreg     vreg     0        {vdd-0.45}
+Vmid     mid      0        {(vdd-0.45)/2}
 
 * band 0, trim at its reset code 8
 Vband    band     0        0
