@@ -90,9 +90,9 @@ def figures(tracks, release, end):
     The ACQUIRE entry time is returned alongside, or None when the run never got there.
     """
     names = {name: tracks[f"cosim_{name}"] for name in EVENTS}
-    ref = cosim.rises(names["ref_clk"])
-    fb = cosim.rises(names["fb"])
-    lock = cosim.rises(names["locked"])
+    ref = measure.rises(names["ref_clk"])
+    fb = measure.rises(names["fb"])
+    lock = measure.rises(names["locked"])
     found = {"controller_locked": int(lock.size > 0)}
     states = cosim.code_changes(tracks, "cosim_state", 3)
     acquire = [moment for moment, state in states if cosim.STATES[state] == "ACQUIRE"]
@@ -127,7 +127,7 @@ def main():
     started = time.perf_counter()
     text = spice.run(site, "cosim", body)
     wall = time.perf_counter() - started
-    tracks = cosim.read_events(site["dir"] / "cosim_events.txt", [f"cosim_{name}" for name in EVENTS])
+    tracks = measure.read_events(site["dir"] / "cosim_events.txt", [f"cosim_{name}" for name in EVENTS])
 
     # linearize pads the record with zeros up to the tran stop time when the
     # stop condition ended the run, so the record is cut at the last time point

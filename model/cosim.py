@@ -2,7 +2,6 @@
 # cosim.py    controller build and XSPICE bridge for d_cosim
 # ==============================================================================
 
-import math
 import pathlib
 import shutil
 import subprocess
@@ -26,7 +25,6 @@ OUTPUTS = ("ratio_write", "program_done", "bias_enable", "preset", "level0", "le
            "detector_enable", "swap", "locked", "cal_fail", "trim_fail", "state0", "state1", "state2")
 
 REGISTERS = {"control": 0, "ratio": 1, "band": 2, "trim": 3, "icp": 4}
-LEVELS    = {"0": 0, "1": 1, "U": -1}
 STATES    = ("OFF", "BIAS", "BAND", "CHECK", "ACQUIRE", "TRIM", "LOCKED", "CAL_FAIL")
 
 # Bridge timing
@@ -152,58 +150,8 @@ A{prefix}_out   [{digital_out}]
 
 
 # ------------------------------------------------------------------------------
-# Event records
+# Event tracks
 # ------------------------------------------------------------------------------
-
-def read_events(path, names):
-    """Changes of digital nodes in an ngspice eprint file, as (times, levels) for each node.
-
-    A level is 1 or 0, or -1 for an unknown state. The file must list
-    exactly the nodes in names, in that order.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CosimError(f"{path}: no such file (did the simulation run?)")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    try:
-        start = next(k for k, fields in enumerate(lines) if fields == ["Time", "or", "Step"])
-    except StopIteration:
-        raise CosimError(f"{path}: not an eprint file (no 'Time or Step' line)") from None
-    header = [fields[0] for fields in lines[start + 1:start + 1 + len(names)]]
-    if header != list(names):
-        raise CosimError(f"{path}: nodes {header}, expected {list(names)}")
-
-    rows = lines[start + 1 + len(names):]
-    rows = rows[:next((k for k, fields in enumerate(rows) if fields[0].startswith("****")), len(rows))]
-    if not rows:
-        raise CosimError(f"{path}: no events")
-    tracks = {name: ([], []) for name in names}
-    last = -math.inf
-    for number, fields in enumerate(rows, start=1):
-        if len(fields) != len(names) + 1:
-            raise CosimError(f"{path}: event row {number} has {len(fields)} fields")
-        try:
-            time = float(fields[0])
-        except ValueError:
-            raise CosimError(f"{path}: event row {number} has no time") from None
-        if not math.isfinite(time) or time < last:
-            raise CosimError(f"{path}: event row {number} goes back in time")
-        last = time
-        for name, state in zip(names, fields[1:]):
-            if state[:1] not in LEVELS:
-                raise CosimError(f"{path}: event row {number} has state {state!r}")
-            times, levels = tracks[name]
-            if not levels or levels[-1] != LEVELS[state[0]]:
-                times.append(time)
-                levels.append(LEVELS[state[0]])
-    return {name: (np.array(times), np.array(levels, dtype=int)) for name, (times, levels) in tracks.items()}
-
-
-def rises(track):
-    """Times at which a node goes from 0 to 1."""
-    times, levels = track
-    return times[1:][(levels[:-1] == 0) & (levels[1:] == 1)]
-
 
 def level_at(track, time):
     """Level of a node at a time, after any change at that same time."""

@@ -272,8 +272,8 @@ def steps(tracks, record, release, end, fref, ratios=(RATIO_UP, RATIO_START)):
     # The enable write starts a falling edge and the sequencer leaves OFF a
     # rising edge and one cycle later
     enable = bias - 1.5 / fref
-    locks = cosim.rises(tracks["cosim_locked"])
-    writes = [moment for moment in cosim.rises(tracks["cosim_ratio_write"]) if moment > bias]
+    locks = measure.rises(tracks["cosim_locked"])
+    writes = [moment for moment in measure.rises(tracks["cosim_ratio_write"]) if moment > bias]
     first = first_after(locks, enable)
 
     found = []
@@ -304,7 +304,7 @@ def figures(site, parts, edges="timed"):
     deck, release, stop, tmax = write_deck(folder, parts, vdd, site["header"], edges)
     wall, stopped, end = run_ngspice(deck)
 
-    tracks = cosim.read_events(folder / "events.txt", EVENTS)
+    tracks = measure.read_events(folder / "events.txt", EVENTS)
     record = measure.read_wrdata(folder / "rate.txt")
     kept = record["time"] <= end
     record = {name: values[kept] for name, values in record.items()}
@@ -317,7 +317,7 @@ def figures(site, parts, edges="timed"):
     print(f"note: dvfs ran {(end - release) * 1e6:.1f} us in {wall:.1f} s, {edges} ring edges, time step at most "
           f"{tmax * 1e12:.1f} ps, final state {cosim.STATES[final]}, states "
           + " ".join(cosim.STATES[state] for _, state in states[1:]))
-    print(f"dvfs_cal_fail = {int(cosim.rises(tracks['cosim_cal_fail']).size > 0)}")
+    print(f"dvfs_cal_fail = {int(measure.rises(tracks['cosim_cal_fail']).size > 0)}")
     print(f"dvfs_final_state = {final}")
     print(f"dvfs_wall_s = {wall:.1f}")
     if first is None:

@@ -76,11 +76,14 @@ def read_wrdata(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
-def read_eprint(path, names):
-    """Rising-edge times of digital nodes from an ngspice eprint file.
+STATES = {"0": 0, "1": 1, "U": -1}
 
-    An edge is a change from a 0 state to a 1 state, of any strength. The
-    file must list exactly the nodes in names, in that order.
+
+def read_events(path, names):
+    """Changes of digital nodes in an ngspice eprint file, as (times, levels) for each node.
+
+    A level is 1 or 0, of any strength, or -1 for an unknown state. The file
+    must list exactly the nodes in names, in that order.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file (did the simulation run?)")
@@ -101,8 +104,7 @@ def read_eprint(path, names):
                       len(rows))]
     if not rows:
         raise MeasureError(f"{path}: no events")
-    edges = {name: [] for name in names}
-    previous = [None] * len(names)
+    tracks = {name: ([], []) for name in names}
     last = -math.inf
     for number, fields in enumerate(rows, start=1):
         if len(fields) != len(names) + 1:
@@ -114,13 +116,25 @@ def read_eprint(path, names):
         if not math.isfinite(time) or time < last:
             raise MeasureError(f"{path}: event row {number} goes back in time")
         last = time
-        for column, (name, state) in enumerate(zip(names, fields[1:])):
-            if state[:1] not in ("0", "1", "U"):
+        for name, state in zip(names, fields[1:]):
+            if state[:1] not in STATES:
                 raise MeasureError(f"{path}: event row {number} has state {state!r}")
-            if previous[column] == "0" and state[0] == "1":
-                edges[name].append(time)
-            previous[column] = state[0]
-    return {name: np.array(times) for name, times in edges.items()}
+            times, levels = tracks[name]
+            if not levels or levels[-1] != STATES[state[0]]:
+                times.append(time)
+                levels.append(STATES[state[0]])
+    return {name: (np.array(times), np.array(levels, dtype=int)) for name, (times, levels) in tracks.items()}
+
+
+def rises(track):
+    """Times at which a node goes from 0 to 1."""
+    times, levels = track
+    return times[1:][(levels[:-1] == 0) & (levels[1:] == 1)]
+
+
+def read_eprint(path, names):
+    """Rising-edge times of digital nodes from an ngspice eprint file."""
+    return {name: rises(track) for name, track in read_events(path, names).items()}
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from benches import loop_cosim
-from model import cosim
+from model import cosim, measure
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 NODES = ["cosim_ref_clk", "cosim_state0", "cosim_state1", "cosim_state2"]
@@ -26,15 +26,15 @@ def _case(name):
 # ------------------------------------------------------------------------------
 
 def test_events_known_changes():
-    tracks = cosim.read_events(_case("cosim_events_good.txt"), NODES)
+    tracks = measure.read_events(_case("cosim_events_good.txt"), NODES)
     times, levels = tracks["cosim_state0"]
     assert list(levels) == [-1, 0, 1, 0]
     assert times == pytest.approx([0, 1e-10, 18.1e-9, 34.1e-9])
-    assert cosim.rises(tracks["cosim_ref_clk"]) == pytest.approx([2e-9, 18.1e-9, 34.1e-9, 50.1e-9])
+    assert measure.rises(tracks["cosim_ref_clk"]) == pytest.approx([2e-9, 18.1e-9, 34.1e-9, 50.1e-9])
 
 
 def test_events_levels_and_codes():
-    tracks = cosim.read_events(_case("cosim_events_good.txt"), NODES)
+    tracks = measure.read_events(_case("cosim_events_good.txt"), NODES)
     assert cosim.level_at(tracks["cosim_state0"], 18.1e-9) == 1
     assert cosim.level_at(tracks["cosim_state0"], 18.0e-9) == 0
     assert cosim.code_at(tracks, "cosim_state", 3, 40e-9) == 4
@@ -45,7 +45,7 @@ def test_events_levels_and_codes():
 
 
 def test_events_unknown_code_fails():
-    tracks = cosim.read_events(_case("cosim_events_good.txt"), NODES)
+    tracks = measure.read_events(_case("cosim_events_good.txt"), NODES)
     with pytest.raises(cosim.CosimError):
         cosim.code_at(tracks, "cosim_state", 3, 0.0)
     with pytest.raises(cosim.CosimError):
@@ -56,8 +56,8 @@ def test_events_unknown_code_fails():
                                   "cosim_events_nodes.txt", "model_wrdata_good.txt",
                                   "no_such_file.txt"])
 def test_events_bad_record_fails(name):
-    with pytest.raises(cosim.CosimError):
-        cosim.read_events(_case(name), NODES)
+    with pytest.raises(measure.MeasureError):
+        measure.read_events(_case(name), NODES)
 
 
 # ------------------------------------------------------------------------------
@@ -172,8 +172,8 @@ def test_bridge_self_test(tmp_path):
     done = subprocess.run(["ngspice", "-b", "self_test.cir"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
 
-    tracks = cosim.read_events(tmp_path / "events.txt", EVENTS)
-    ref = cosim.rises(tracks["cosim_ref_clk"])
+    tracks = measure.read_events(tmp_path / "events.txt", EVENTS)
+    ref = measure.rises(tracks["cosim_ref_clk"])
     states = cosim.code_changes(tracks, "cosim_state", 3)
     cycle = {cosim.STATES[state]: int(np.count_nonzero((ref > release) & (ref <= moment)))
              for moment, state in states}
