@@ -93,8 +93,12 @@ def frequency(time, wave, level, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def tuning(corner, levels):
-    """clk_out frequency of every band at the three preset levels, trim at reset."""
+def point_file(band, level):
+    return f"tuning_b{band}_l{level}.dat"
+
+
+def tuning_deck(corner, levels, runs):
+    """Tuning circuit, trim at reset, with one transient for each (band, level, stop time) run."""
     vdd = corner["vdd"]
     body = f"""
 Vdd       vdd      0  {vdd}
@@ -117,19 +121,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
-    for band in range(8):
-        for level in range(3):
-            body += "".join(f"alter vband{index} dc={bit * vdd}\n" for index, bit in enumerate(bits(band, 3)))
-            body += f"""alter vctrl dc={levels[level]}
-tran 5p {STOP:.4g} 0 {TMAX:g}
-wrdata tuning_b{band}_l{level}.dat v(clk_out)
+    for band, level, stop in runs:
+        body += "".join(f"alter vband{index} dc={bit * vdd}\n" for index, bit in enumerate(bits(band, 3)))
+        body += f"""alter vctrl dc={levels[level]}
+tran 5p {stop:.4g} 0 {TMAX:g}
+wrdata {point_file(band, level)} v(clk_out)
 """
-    body += ".endc\n"
-    spice.run(corner, "tuning", body)
+    return body + ".endc\n"
+
+
+def tuning(corner, levels):
+    """clk_out frequency of every band at the three preset levels, trim at reset."""
+    vdd = corner["vdd"]
+    runs = [(band, level, STOP) for band in range(8) for level in range(3)]
+    spice.run(corner, "tuning", tuning_deck(corner, levels, runs))
     curves = np.zeros((8, 3))
     for band in range(8):
         for level in range(3):
-            data = measure.read_wrdata(corner["dir"] / f"tuning_b{band}_l{level}.dat")
+            data = measure.read_wrdata(corner["dir"] / point_file(band, level))
             curves[band, level] = frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
     return curves
 

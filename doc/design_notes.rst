@@ -872,3 +872,63 @@ padding. The bench now cuts the record at ngspice's last time point. The long
 run at tt was started before the fix, so its end values are read from its
 files, and its lock flag and cycle, which come from the event record, are not
 affected.
+
+13. Supply bench
+================
+
+13.1 Supply row blind to the switched bands
+-------------------------------------------
+
+The supply bench searched for the band nearest 1 GHz, which is band 0 with no
+band switch on at four corners, so the bands that the rules choose for the
+low ratios were never stepped. The bench now takes the band and vctrl that
+the controller's rules give for N = 8, 10 and 16, from tuning measured in the
+same run at the bias cell's levels, steps vdd by 90 mV at each and reports the
+worst. On the present ring, with the drawn ring extracted, it reads the
+following.
+
+======== ====================== ====================== ======================
+Corner   N = 8                  N = 10                 N = 16
+======== ====================== ====================== ======================
+tt       band 6, −0.516 %       band 4, −0.587 %       band 0, +0.008 %
+ff_cold  band 7, +0.245 % (a)   band 7, +0.590 %       band 3, +0.697 %
+ss_hot   band 2, −0.556 %       band 0, −0.004 %       band 0, −0.027 % (a)
+======== ====================== ====================== ======================
+
+(a) No band is accepted, so the nearest band is kept as after cal_fail.
+
+vreg moves by 0.08 to 0.30 mV in every case, so the frequency follows vdd
+through the band switches' gates (note 7.3) and not through the regulator.
+Band 0 at N = 16 moves by under 0.03 %. At tt band 7 misses N = 8 by one
+level-2 count (637.87 MHz gives 1306 counts against the 1307 needed), so
+band 6 is chosen there.
+
+13.2 Whole tuning table too slow for the bench
+----------------------------------------------
+
+The model bench's tuning run, 24 points of 45 ns, took 167 s at tt, and each
+step run takes about 36 s, so a bench built on both would take about 4.6
+minutes a corner. Every band adds switched capacitance to the one before it,
+so the bands accepted for a ratio form a run. The rules' choice then rests on
+the level-0 and level-2 points at the two ends of that run and on the whole
+curves of the one or two bands whose level-1 frequency lies beside N·fref.
+The bench measures only those points, in batches, and the rules choose among
+the candidate bands. Each probe stops once eight edges are certain after the
+10 ns of settling at 0.8 of its estimated frequency. Where no band is
+accepted, or a measured level does not fall with the band number, all 24
+points are measured and the rules choose from the whole table. On 3,000
+synthetic tables the search chose exactly the band that the rules chose from
+the whole table. At tt it measures 17 points in three batches and the bench
+takes 2.9 minutes. At ff_cold and ss_hot one ratio has no band, so the whole
+table is measured, and the bench takes 3.5 and 3.9 minutes.
+
+13.3 Windows and time step at the low bands
+-------------------------------------------
+
+The 100-period windows are sized for a ring 5 % slower than planned, because
+the step circuit (detector, clock-tree stand-in and kit inverters) runs 1 to
+2 % below the tuning circuit at a vctrl between the levels. The N = 8 run
+lasts 463 ns at 40 ps, 50 steps a period. At tt, ff_cold and ss_hot the two
+halves of the first window differ by at most 0.02 % and those of the second
+by at most 0.003 %. At 20 ps the N = 8 run at tt gave 495.48 instead of
+495.16 MHz before the step and −0.523 instead of −0.516 %.
