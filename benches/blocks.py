@@ -18,6 +18,8 @@ STOP        = 45e-9                                        # eight cycles or mor
 MIN_EDGES   = 8
 REGULATOR_SWEEP = (1e5, 1e9, 40)                           # Hz, AC sweep, points a decade
 REGULATOR_PROBE = 2e6                                      # Hz, regulator phase taken here
+WINDOW_LOW      = 0.90                                     # V, regulator input pair at ss cold
+WINDOW_HEADROOM = 0.37                                     # V below vdd, pump up source and pass device
 
 STANDIN = """XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4   L=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ takes iref as the pump's mirror would
 XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ about 1 mA, the ring's current
@@ -26,6 +28,10 @@ XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ about 1 pF
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def control_window(vdd):
+    return WINDOW_LOW, vdd - WINDOW_HEADROOM
 
 
 def sources(prefix, value, width, vdd):

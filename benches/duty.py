@@ -11,12 +11,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
+from benches.blocks import control_window                  # noqa: E402
 from model import measure, trim_search                     # noqa: E402
 
 TARGET      = 1.0e9        # Hz
 TMAX        = 20e-12       # 50 steps a cycle at 1 GHz
-LEVEL_MID   = 1.075        # V at vdd = 1.8 V, scaled with vdd
-WINDOW      = (0.90, 1.25) # V, control window
 GAIN        = 2.5          # Kvco over f near 1 V, per volt
 VCTRL_TRIES = 3            # secant steps on vctrl
 FREQ_TOL    = 0.005        # relative
@@ -206,7 +205,8 @@ def ring_frequency(corner, band, vctrl):
 
 def tune(corner, band=None):
     """Band nearest 1 GHz at the middle level, unless one is given, then vctrl by secant steps."""
-    middle = LEVEL_MID * corner["vdd"] / 1.8
+    low, high = control_window(corner["vdd"])
+    middle = (low + high) / 2
 
     # Bands slow down with their number, so walk from band 0 until one is at
     # or below the target, and keep the nearer of the last two.
@@ -232,7 +232,7 @@ def tune(corner, band=None):
             if f1 == f0:
                 break
             vctrl = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
-        vctrl = min(max(vctrl, WINDOW[0]), WINDOW[1])
+        vctrl = min(max(vctrl, low), high)
         points.append((vctrl, ring_frequency(corner, band, vctrl)))
     vctrl, found = min(points, key=lambda point: abs(point[1] / TARGET - 1))
     return band, vctrl, found

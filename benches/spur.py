@@ -13,13 +13,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
+from benches.blocks import control_window                  # noqa: E402
 from model import rules                                    # noqa: E402
 
 FREF          = 62.5e6       # Hz
 RATIO         = 16
 TARGET        = RATIO * FREF
-LEVEL_MID     = 1.075        # V at vdd = 1.8 V, scaled with vdd
-WINDOW        = (0.90, 1.25) # V, control window
 GAIN_GUESS    = 2.5          # Kvco over f, per volt, to place the two gain points
 GAIN_STEP     = 0.025        # V either side of the 1 GHz estimate
 DELTA_LEVELS  = 0.25         # V, level 2 less level 0 at vdd = 1.8 V
@@ -252,13 +251,13 @@ end
 def oscillator_gain(corner):
     """Band nearest 1 GHz at mid-window, Kvco there, and the vctrl giving 1 GHz."""
     vdd = corner["vdd"]
-    scale = vdd / 1.8
-    middle = LEVEL_MID * scale
+    low, high = control_window(vdd)
+    middle = (low + high) / 2
     at_middle = band_scan(corner, middle)
     band = min(at_middle, key=lambda index: (abs(at_middle[index] - TARGET), index))
 
     guess = middle + (TARGET - at_middle[band]) / (GAIN_GUESS * at_middle[band])
-    guess = min(max(guess, WINDOW[0] * scale + GAIN_STEP), WINDOW[1] * scale - GAIN_STEP)
+    guess = min(max(guess, low + GAIN_STEP), high - GAIN_STEP)
     points = [(band, guess - GAIN_STEP), (band, guess + GAIN_STEP)]
     low, high = ring_frequencies(corner, "gain", points, GAIN_CYCLES, 0.8 * TARGET)
     kvco = (high - low) / (2 * GAIN_STEP)

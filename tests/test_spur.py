@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches import spur
+from benches import blocks, spur
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FREF = 62.5e6
@@ -96,9 +96,12 @@ def test_pump_code_follows_gain_rule():
 # Band and gain search on a synthetic ring
 # ------------------------------------------------------------------------------
 
+MIDDLE = sum(blocks.control_window(1.8)) / 2
+
+
 def _synthetic_ring(monkeypatch, centres):
     def frequency(band, vctrl):
-        return centres[band] * (1 + 2.5 * (vctrl - 1.075))
+        return centres[band] * (1 + 2.5 * (vctrl - MIDDLE))
 
     def scan(corner, vctrl):
         found = {}
@@ -123,7 +126,7 @@ def test_gain_search_picks_band_nearest_target(monkeypatch, centres, band):
     chosen, kvco, locked = spur.oscillator_gain({"vdd": 1.8})
     assert chosen == band
     assert kvco == pytest.approx(2.5 * centres[band])
-    assert centres[band] * (1 + 2.5 * (locked - 1.075)) == pytest.approx(1e9)
+    assert centres[band] * (1 + 2.5 * (locked - MIDDLE)) == pytest.approx(1e9)
 
 
 def test_gain_search_fails_on_a_band_that_does_not_tune(monkeypatch):
