@@ -874,7 +874,7 @@ files, and its lock flag and cycle, which come from the event record, are not
 affected.
 
 13. Supply bench
-================
+
 
 13.1 Supply row blind to the switched bands
 -------------------------------------------
@@ -932,3 +932,58 @@ lasts 463 ns at 40 ps, 50 steps a period. At tt, ff_cold and ss_hot the two
 halves of the first window differ by at most 0.02 % and those of the second
 by at most 0.003 %. At 20 ps the N = 8 run at tt gave 495.48 instead of
 495.16 MHz before the step and −0.523 instead of −0.516 %.
+=======
+14. Ring speed and supply domain
+================================
+
+14.1 Gate-switched trim fingers slower at the reset code
+--------------------------------------------------------
+
+Each ring node carried the gates of all four trim fingers (75 µm at the lvt
+minimum length) whatever the code, and band 0 reached 1102 MHz at ss,
+125 °C, vreg = 1.26 V and code 8 on the schematic. Driving each finger's gate
+through a transmission gate on vreg levels from the stage input, with an idle
+finger's gate held at vreg, gave 1055 to 1075 MHz there (gates of 0.1 to 0.2
+of their finger's width), and wider gates were slower still (961 MHz at 0.4).
+The gates' channel and junctions load the stage input, and their resistance
+delays the finger's gate (swinging only 0.16 to 1.02 V at 1.26 V with gates of
+0.1), so a finger that should switch acts as a partly-on pull-up. With the
+NMOS gates at the 1.8 V trim bits the same ring gave 1141 MHz, which brings
+vdd into the ring. A hybrid, with the 40 µm finger kept on its source switch
+and the three smaller fingers gate-switched, reached 1206 MHz, but stepped the
+frequency by about 33 % between codes 7 and 8 and made the detector's balance
+fall between those codes at tt and fs, so the search could cross twice. The
+source-switched fingers were kept. Their switches are now eight times their
+finger (four before), which gives 1196.6 MHz in the ring bench with the band
+changes of note 14.2.
+An off switch leaks enough at 125 °C to hold its finger's source near vreg, so
+the wider switches also speed up the low codes there.
+
+14.2 Band switches gated from vreg
+----------------------------------
+
+The band switches' NMOS gates took the band bits at 1.8 V, so the supply
+reached the ring's load past the regulator (review V10). Gating the same
+node-side transmission gate from vreg left a dead zone at 0.95 V and −40 °C,
+where Vtn + |Vtp| of the lvt devices reaches vreg: band 7 ran at 1136 MHz
+against 1057 MHz for band 0 at ff. Each band unit is now a 5 × 5 µm MIM
+capacitor from the ring node to a node that one lvt NMOS switches to ground,
+with its gate from a second inverter on vreg. The switch's source sits at
+ground, so it conducts at 0.95 V with no dead zone. On the schematic with the
+reset code, band 7 runs at 482 MHz at ff, −40 °C and 0.95 V, band 0 at
+1238 MHz at ss, 125 °C and 1.29 V, and adjacent bands overlap by at least
+64 % between 0.95 V and vdd − 0.42 V at ss and ff at both temperature ends.
+
+14.3 A copy stage that follows the trim loses the detector's slope
+------------------------------------------------------------------
+
+A copy stage built as a scaled ring stage with the same trim, tried on the
+hybrid ring of note 14.1, made the copy's waveform nearly that of the next
+ring node, whose mean equals that of p1 at every code. The balance then moved
+by only 0.4 to 1.4 % over the whole code range at tt, sf and fs, less than the
+comparator's offset. The copy keeps its fixed pull-up, which gives the
+detector its slope, and it only follows the ring's structure while the ring
+keeps source-switched fingers. With the wider switches and the MIM band units
+the search picked code 5 at fs against c0's null at 3.25. XMvp went from 8.2
+to 7.5 µm, and the p2 and p3 dummies with it, which brings the searched code
+to 6, 10 and 4 at tt, sf and fs (nulls 5.95, 10.20 and 3.25).
