@@ -9,6 +9,7 @@
 .param vstart    = 0.90
 .param vstep     = 0.01
 
+
 * ------------------------------------------------------------------------------
 * Supply and controls
 * ------------------------------------------------------------------------------
@@ -18,7 +19,7 @@ Vreg_in  vdd      vdd_reg  0
 Venable  enable   0        {vdd}
 Vlevel0  level0   0        0
 Vlevel1  level1   0        {vdd}
-Vctrl    vctrl    0        dc 1.075  ac 1
+Vctrl    vctrl    0        dc 1.1  ac 1
 
 Xbias    enable level0 level1 iref vbn vbp vpreset vdd 0  bias
 
@@ -90,19 +91,38 @@ alterparam vstart = 0
 alterparam vstep = 0
 reset
 
-foreach level 0.90 1.075 1.25
+let window_low = 0.90
+let window_top = @vdd[dc] - 0.37
+let window_mid = (window_low + window_top)/2
+set level_low = "$&window_low"
+set level_mid = "$&window_mid"
+set level_top = "$&window_top"
+* the control window, 0.90 V to vdd - 0.37 V
+foreach case 1 2 3
+  if $case = 1
+    set point = low
+    set level = $level_low
+  end
+  if $case = 2
+    set point = mid
+    set level = $level_mid
+  end
+  if $case = 3
+    set point = top
+    set level = $level_top
+  end
   alter vctrl dc = $level
 
 * static offset and load
   op
   let offset = 1e3*(v(vreg) - v(vctrl))
   let iload = 1e3*i(vload)
-  echo "offset_mv_at_$level = $&offset"
-  echo "iload_ma_at_$level = $&iload"
+  echo "offset_mv_at_$point = $&offset"
+  echo "iload_ma_at_$point = $&iload"
   if abs(offset) > abs($off_worst)
     set off_worst = "$&offset"
   end
-  if $level = 1.075
+  if $case = 2
     let iq = 1e6*(i(vreg_in) - i(vload))
     echo "iq_ua = $&iq"
   end
@@ -120,8 +140,8 @@ foreach level 0.90 1.075 1.25
   meas ac fc when loop_mag = 1
   meas ac pm find loop_phase at = fc
   let bw_mhz = bw/1e6
-  echo "standin_bw_mhz_at_$level = $&bw_mhz"
-  echo "standin_pm_deg_at_$level = $&pm"
+  echo "standin_bw_mhz_at_$point = $&bw_mhz"
+  echo "standin_pm_deg_at_$point = $&pm"
 
 * supply rejection at 10 Hz
   alter @vctrl[acmag] = 0
@@ -129,7 +149,7 @@ foreach level 0.90 1.075 1.25
   ac dec 1 10 100
   let rejection = -vdb(vreg)
   meas ac psrr find rejection at = 10
-  echo "psrr_db_at_$level = $&psrr"
+  echo "psrr_db_at_$point = $&psrr"
   if psrr < $psrr_worst
     set psrr_worst = "$&psrr"
   end
@@ -139,9 +159,10 @@ end
 * Start-up
 * ------------------------------------------------------------------------------
 
-alter vctrl dc = 1.075
+alter vctrl dc = $level_mid
 tran 1n 1.5u 0 1n
-meas tran start when v(vreg_r) = 1.065 rise = 1
+let start_level = $level_mid - 0.01
+meas tran start when v(vreg_r) = $&start_level rise = 1
 let start_us = start/1e-6
 echo "start_us = $&start_us"
 
@@ -154,30 +175,30 @@ echo "start_us = $&start_us"
 * period, 8 ps up to 2.5 GHz in band 0 and 20 ps up to 1 GHz in band 7.
 foreach case 1 2 3 4
   if $case = 1
-    set label = b0_090
+    set label = b0_low
     set bit = 0
     set start = 0.90
     set step = 0.01
     set tmax = 8p
   end
   if $case = 2
-    set label = b0_125
+    set label = b0_top
     set bit = 0
-    set start = 1.25
+    set start = $level_top
     set step = -0.01
     set tmax = 8p
   end
   if $case = 3
-    set label = b7_090
+    set label = b7_low
     set bit = 1
     set start = 0.90
     set step = 0.01
     set tmax = 20p
   end
   if $case = 4
-    set label = b7_125
+    set label = b7_top
     set bit = 1
-    set start = 1.25
+    set start = $level_top
     set step = -0.01
     set tmax = 20p
   end

@@ -8,12 +8,12 @@
 * Control inverters
 * ------------------------------------------------------------------------------
 
-XMi1   enable_b enable   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
-XMi2   enable_b enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
-XMi3   level0_b level0   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
-XMi4   level0_b level0   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
-XMi5   level1_b level1   vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
-XMi6   level1_b level1   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
+XMi1   enable_b enable   vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
+XMi2   enable_b enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
+XMi3   level0_b level0   vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
+XMi4   level0_b level0   vdd      vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
+XMi5   level1_b level1   vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum inverter
+XMi6   level1_b level1   vdd      vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum inverter
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -21,10 +21,10 @@ XMi6   level1_b level1   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 n
 
 * The reference units are XMb1 (W=4 L=2 at vbn) and XMb4 (W=8 L=2 at vbp).
 * Each carries the core current, 7 uA at tt and 5 to 12 uA over corners.
-XMb1   vbn      vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ long for matching and output resistance
-XMb2   vbp      vbn      bsrc     vss  sky130_fd_pr__nfet_01v8  W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ K = 4 against XMb1
-XMb3   vbn      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ mirrors XMb4
-XMb4   vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ long for matching and output resistance
+XMb1   vbn      vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ long for matching and output resistance
+XMb2   vbp      vbn      bsrc     vss  sky130_fd_pr__nfet_01v8      W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ K = 4 against XMb1
+XMb3   vbn      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ mirrors XMb4
+XMb4   vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ long for matching and output resistance
 
 * degeneration, about 10.7 kOhm
 XRb1   bsrc     deg1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -34,160 +34,116 @@ XRb4   deg3     deg4     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRb5   deg4     vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
 * start-up
-XMs1   vbp      start    vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.5  nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ pulls vbp low while vbn is dead
-XMs2   start    enable_b vdd      vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=8    nf=1   ad=0.122   as=0.122   pd=1.42   ps=1.42   $ weak pull-up, under 1 uA
-XMs3   start    vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=2     L=0.5  nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ overrides XMs2 once vbn is up
-XMs4   start    enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMs1   vbp      start    vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.5  nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ pulls vbp low while vbn is dead
+XMs2   start    enable_b vdd      vdd  sky130_fd_pr__pfet_01v8      W=0.42  L=8    nf=1   ad=0.122   as=0.122   pd=1.42   ps=1.42   $ weak pull-up, under 1 uA
+XMs3   start    vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=2     L=0.5  nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ overrides XMs2 once vbn is up
+XMs4   start    enable_b vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
 
 * power-down
-XMd1   vbn      enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
-XMd2   vbp      enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ switch
+XMd1   vbn      enable_b vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMd2   vbp      enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ switch
 
 * ------------------------------------------------------------------------------
-* Reference ladder
+* Level-0 reference
 * ------------------------------------------------------------------------------
 
-* 72 equal units from vdd, tapped at 8, 38, 43 and 48 units from the bottom
-* for 0.2 V and the three preset levels at 1.8 V
-XMl1   ladder   enable_b vdd      vdd  sky130_fd_pr__pfet_01v8  W=20    L=0.15 nf=4   ad=2.9     as=4.35    pd=21.16  ps=31.74  $ drop under 0.2 % of the ladder
-XRl1   lad1     vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl2   lad2     lad1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl3   lad3     lad2     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl4   lad4     lad3     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl5   lad5     lad4     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl6   lad6     lad5     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl7   lad7     lad6     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl8   vladder  lad7     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl9   lad9     vladder  vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl10  lad10    lad9     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl11  lad11    lad10    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl12  lad12    lad11    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl13  lad13    lad12    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl14  lad14    lad13    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl15  lad15    lad14    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl16  lad16    lad15    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl17  lad17    lad16    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl18  lad18    lad17    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl19  lad19    lad18    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl20  lad20    lad19    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl21  lad21    lad20    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl22  lad22    lad21    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl23  lad23    lad22    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl24  lad24    lad23    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl25  lad25    lad24    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl26  lad26    lad25    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl27  lad27    lad26    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl28  lad28    lad27    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl29  lad29    lad28    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl30  lad30    lad29    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl31  lad31    lad30    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl32  lad32    lad31    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl33  lad33    lad32    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl34  lad34    lad33    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl35  lad35    lad34    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl36  lad36    lad35    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl37  lad37    lad36    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl38  tap0     lad37    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl39  lad39    tap0     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl40  lad40    lad39    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl41  lad41    lad40    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl42  lad42    lad41    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl43  tap1     lad42    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl44  lad44    tap1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl45  lad45    lad44    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl46  lad46    lad45    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl47  lad47    lad46    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl48  tap2     lad47    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl49  lad49    tap2     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl50  lad50    lad49    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl51  lad51    lad50    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl52  lad52    lad51    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl53  lad53    lad52    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl54  lad54    lad53    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl55  lad55    lad54    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl56  lad56    lad55    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl57  lad57    lad56    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl58  lad58    lad57    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl59  lad59    lad58    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl60  lad60    lad59    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl61  lad61    lad60    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl62  lad62    lad61    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl63  lad63    lad62    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl64  lad64    lad63    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl65  lad65    lad64    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl66  lad66    lad65    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl67  lad67    lad66    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl68  lad68    lad67    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl69  lad69    lad68    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl70  lad70    lad69    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl71  lad71    lad70    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRl72  ladder   lad71    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+* vref0 is 1.2 times the VGS of a replica of the regulator's input pair at
+* the pair's current density, plus one core current through 12 resistor
+* units. The resistor term grows with temperature as the VGS falls, so vref0
+* stays near 0.95 V from -40 to 125 C.
+XMv1   vref0    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ one core current
+XRv1   vref0    vtop1    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv2   vtop1    vtop2    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv3   vtop2    vtop3    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv4   vtop3    vtop4    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv5   vtop4    vtop5    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv6   vtop5    vtop6    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv7   vtop6    vtop7    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv8   vtop7    vtop8    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv9   vtop8    vtop9    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv10  vtop9    vtop10   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv11  vtop10   vtop11   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv12  vtop11   vmult    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XMv2   vmult    vgate    vss      vss  sky130_fd_pr__nfet_01v8      W=5     L=0.5  nf=1   ad=1.45    as=1.45    pd=10.58  ps=10.58  $ regulator input pair at 1/8
+
+* VGS multiplier
+XRx1   vmult    vmx1     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRx2   vmx1     vgate    vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy1   vgate    vmy1     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy2   vmy1     vmy2     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy3   vmy2     vmy3     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy4   vmy3     vmy4     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy5   vmy4     vmy5     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy6   vmy5     vmy6     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy7   vmy6     vmy7     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy8   vmy7     vmy8     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy9   vmy8     vmy9     vss  sky130_fd_pr__res_high_po  W=0.35  L=25
+XRy10  vmy9     vss      vss  sky130_fd_pr__res_high_po  W=0.35  L=25
 
 * ------------------------------------------------------------------------------
-* Level select
+* Level-2 reference
 * ------------------------------------------------------------------------------
 
-* level0 picks tap0 or tap1
-XMt0n  tap0     level0_b tap01    vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt0p  tap0     level0   tap01    vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
-XMt1n  tap1     level0   tap01    vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt1p  tap1     level0_b tap01    vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+* vref0 across 27 units sets a current that drops vref0 times 12/27
+* across 12 units from vdd, so vref2 sits a fixed drop below vdd.
+XRd1   vdd      vdrop1   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd2   vdrop1   vdrop2   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd3   vdrop2   vdrop3   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd4   vdrop3   vdrop4   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd5   vdrop4   vdrop5   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd6   vdrop5   vdrop6   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd7   vdrop6   vdrop7   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd8   vdrop7   vdrop8   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd9   vdrop8   vdrop9   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd10  vdrop9   vdrop10  vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd11  vdrop10  vdrop11  vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRd12  vdrop11  vref2    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XMd3   vsense   dgate    vref2    vdd  sky130_fd_pr__pfet_01v8_lvt  W=8     L=1    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ lvt for headroom below vref2, L=1 for output resistance
+XRa1   vsense   vset1    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa2   vset1    vset2    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa3   vset2    vset3    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa4   vset3    vset4    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa5   vset4    vset5    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa6   vset5    vset6    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa7   vset6    vset7    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa8   vset7    vset8    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa9   vset8    vset9    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa10  vset9    vset10   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa11  vset10   vset11   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa12  vset11   vset12   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa13  vset12   vset13   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa14  vset13   vset14   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa15  vset14   vset15   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa16  vset15   vset16   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa17  vset16   vset17   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa18  vset17   vset18   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa19  vset18   vset19   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa20  vset19   vset20   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa21  vset20   vset21   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa22  vset21   vset22   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa23  vset22   vset23   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa24  vset23   vset24   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa25  vset24   vset25   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa26  vset25   vset26   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa27  vset26   vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
-* level1 overrides with tap2
-XMt2n  tap01    level1_b vsel     vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt2p  tap01    level1   vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
-XMt3n  tap2     level1   vsel     vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
-XMt3p  tap2     level1_b vsel     vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+* amplifier
+XMa1   dmirror  vsense   dtail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMa2   dgate    vref0    dtail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMa1
+XMa3   dmirror  dmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMa4   dgate    dmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMa3
+XMa5   dtail    vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
+XCa    dgate    vdd           sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF, dominant pole
+XMa6   dgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
 
 * ------------------------------------------------------------------------------
-* Preset buffer
+* Level buffers and span resistor
 * ------------------------------------------------------------------------------
 
-* The ladder alone would leave about 36 kOhm behind vpreset, and C1 charges
-* through it, so a two-stage buffer drives the pin (about 40 Ohm at 100 kHz).
-
-* input stage
-XMp1   pdiode   vpreset  ptail    vss  sky130_fd_pr__nfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
-XMp2   pgate    vsel     ptail    vss  sky130_fd_pr__nfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp1
-XMp3   pdiode   pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
-XMp4   pgate    pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp3
-XMp5   ptail    vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
-
-* output stage
-XMp6   vpreset  pgate    vdd      vdd  sky130_fd_pr__pfet_01v8  W=16    L=0.5  nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ sources the C1 charging current
-XMp7   vpreset  vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ four bias units, about 28 uA
-
-* compensation
-XRpz   pgate    pzero    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0  $ moves the zero into the left half-plane
-XCpc   pzero    vpreset       sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF
-
-* power-down
-XMp8   pgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
-XMp9   vpreset  enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
-
-* ------------------------------------------------------------------------------
-* Pump reference
-* ------------------------------------------------------------------------------
-
-* Iref is vladder over Rref, and Rref is built of the loop filter's resistor
-* unit, so Iref times the filter's R is a fixed fraction of vdd (0.022).
-
-* input stage
-XMr1   rdiode   vladder  rtail    vdd  sky130_fd_pr__pfet_01v8  W=16    L=4    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ large for offset, PMOS for a 0.2 V input
-XMr2   rgate    vr       rtail    vdd  sky130_fd_pr__pfet_01v8  W=16    L=4    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ matches XMr1
-XMr3   rdiode   rdiode   vss      vss  sky130_fd_pr__nfet_01v8  W=8     L=4    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ large for offset
-XMr4   rgate    rdiode   vss      vss  sky130_fd_pr__nfet_01v8  W=8     L=4    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ matches XMr3
-XMr5   rtail    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8  W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ one bias unit
-
-* follower
-XMr6   iref     rgate    vr       vss  sky130_fd_pr__nfet_01v8  W=10    L=1    nf=2   ad=1.45    as=2.9     pd=10.58  ps=21.16  $ weak inversion at 5 uA, saves headroom
-XCrc   rgate    vss           sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF, dominant pole
-
-* power-down
-XMr7   rgate    enable_b vss      vss  sky130_fd_pr__nfet_01v8  W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
-
-* Rref, 20 units
-XRr1   vr       ref1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+* The span resistor runs from tap2, held at vref2, to tap0, held at vref0, and
+* its midpoint is level 1. It is 44 units of the loop filter's resistor,
+* so Iref times the filter's R is the span times 4/44.
+XRr1   tap2     ref1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr2   ref1     ref2     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr3   ref2     ref3     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr4   ref3     ref4     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -206,7 +162,101 @@ XRr16  ref15    ref16    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr17  ref16    ref17    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr18  ref17    ref18    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr19  ref18    ref19    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr20  ref19    vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr20  ref19    ref20    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr21  ref20    ref21    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr22  ref21    tap1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr23  tap1     ref23    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr24  ref23    ref24    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr25  ref24    ref25    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr26  ref25    ref26    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr27  ref26    ref27    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr28  ref27    ref28    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr29  ref28    ref29    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr30  ref29    ref30    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr31  ref30    ref31    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr32  ref31    ref32    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr33  ref32    ref33    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr34  ref33    ref34    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr35  ref34    ref35    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr36  ref35    ref36    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr37  ref36    ref37    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr38  ref37    ref38    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr39  ref38    ref39    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr40  ref39    ref40    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr41  ref40    ref41    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr42  ref41    ref42    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr43  ref42    ref43    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr44  ref43    tap0     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+
+* tap2 follower
+* A PMOS source follower holds tap2, because a current source at each end of
+* the span resistor leaves their common level to the two loops alone, and
+* that pair of integrators rings. XMh8 carries what XMh6 gives less the span
+* current.
+XMh1   hmirror  vref2    htail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMh2   hgate    tap2     htail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMh1
+XMh3   hmirror  hmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ lvt keeps the pair saturated at a 1.5 V input
+XMh4   hgate    hmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMh3
+XMh5   htail    vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
+XMh6   tap2     vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ two core currents, above the largest span current
+XMh8   vss      hgate    tap2     vdd  sky130_fd_pr__pfet_01v8_lvt  W=64    L=0.5  nf=16  ad=9.28    as=10.44   pd=68.64  ps=77.22  $ lvt and wide, so its gate sits above the amplifier's tail at sf -40 C
+XCh    hgate    vss           sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF, dominant pole
+XMh7   hgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+
+* tap0 sink
+XMz1   zmirror  tap0     ztail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMz2   zgate    vref0    ztail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMz1
+XMz3   zmirror  zmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMz4   zgate    zmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMz3
+XMz5   ztail    vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
+XMz6   tap0     zgate    vss      vss  sky130_fd_pr__nfet_01v8      W=8     L=4    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ sinks the span current, long to match XMz8
+XCz    zgate    vss           sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF, dominant pole
+XMz7   zgate    enable_b vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+
+* pump reference, a copy of the span current
+XMz8   iref     zgate    vss      vss  sky130_fd_pr__nfet_01v8      W=8     L=4    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ matches XMz6
+
+* ------------------------------------------------------------------------------
+* Level select
+* ------------------------------------------------------------------------------
+
+* level0 picks tap0 or tap1
+XMt0n  tap0     level0_b tap01    vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt0p  tap0     level0   tap01    vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+XMt1n  tap1     level0   tap01    vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt1p  tap1     level0_b tap01    vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+
+* level1 overrides with tap2
+XMt2n  tap01    level1_b vsel     vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt2p  tap01    level1   vsel     vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+XMt3n  tap2     level1   vsel     vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ minimum, no static current
+XMt3p  tap2     level1_b vsel     vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ minimum, no static current
+
+* ------------------------------------------------------------------------------
+* Preset buffer
+* ------------------------------------------------------------------------------
+
+* C1 charges from vpreset, so a two-stage buffer drives the pin (about 40 Ohm
+* at 100 kHz).
+
+* input stage
+XMp1   pdiode   vpreset  ptail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMp2   pgate    vsel     ptail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp1
+XMp3   pdiode   pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
+XMp4   pgate    pdiode   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMp3
+XMp5   ptail    vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
+
+* output stage
+XMp6   vpreset  pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=16    L=0.5  nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ sources the C1 charging current
+XMp7   vpreset  vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ four bias units, about 28 uA
+
+* compensation
+XRpz   pgate    pzero    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0  $ moves the zero into the left half-plane
+XCpc   pzero    vpreset       sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF
+
+* power-down
+XMp8   pgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
+XMp9   vpreset  enable_b vss      vss  sky130_fd_pr__nfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -214,16 +264,27 @@ XRr20  ref19    vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
 Cw_bsrc    bsrc     vss  1f
 Cw_start   start    vss  0.5f
-Cw_ladder  ladder   vss  2f
-Cw_vladder vladder  vss  2f
+Cw_vref0   vref0    vss  2f
+Cw_vmult   vmult    vss  1f
+Cw_vgate   vgate    vss  0.5f
+Cw_vref2   vref2    vss  2f
+Cw_vsense  vsense   vss  2f
+Cw_dgate   dgate    vss  1f
+Cw_dmirror dmirror  vss  0.5f
+Cw_dtail   dtail    vss  0.5f
+Cw_tap2    tap2     vss  2f
+Cw_tap1    tap1     vss  2f
+Cw_tap0    tap0     vss  2f
+Cw_hgate   hgate    vss  1f
+Cw_hmirror hmirror  vss  0.5f
+Cw_htail   htail    vss  0.5f
+Cw_zgate   zgate    vss  1f
+Cw_zmirror zmirror  vss  0.5f
+Cw_ztail   ztail    vss  0.5f
 Cw_tap01   tap01    vss  1f
 Cw_vsel    vsel     vss  1f
 Cw_pdiode  pdiode   vss  0.5f
 Cw_pgate   pgate    vss  1f
 Cw_ptail   ptail    vss  0.5f
-Cw_rdiode  rdiode   vss  0.5f
-Cw_rgate   rgate    vss  1f
-Cw_rtail   rtail    vss  0.5f
-Cw_vr      vr       vss  2f
 
 .ends bias

@@ -9,9 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * Each cascode gate sits one resistor drop beyond its mirror gate, Iref through
-* about 24 kOhm on the PMOS side and 48 kOhm on the NMOS side. Iref comes from a
-* res_high_po reference, so the drops track vdd. The PMOS drop is kept small
-* because it lowers the iref pin (0.57 V at tt), where the bias block sinks Iref.
+* about 24 kOhm on the PMOS side and 48 kOhm on the NMOS side. Iref is the level
+* span across res_high_po units, so the drops follow the span. The PMOS drop is
+* kept small because it lowers the iref pin (0.63 V at tt), where the bias
+* block sinks Iref.
 
 * PMOS reference, eight units
 XMpsr  psr    vss     vdd     vdd  sky130_fd_pr__pfet_01v8     W=4.00   L=0.15          ad=1.160   as=1.160   pd=8.58   ps=8.58  $ always on, copies the bit switches

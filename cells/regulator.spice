@@ -9,15 +9,15 @@
 * ------------------------------------------------------------------------------
 
 * input pair
-XMa1   mirror   vreg     tail     vss  sky130_fd_pr__nfet_01v8  W=40    L=0.5  nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9   $ gm near 1.1 mS keeps its noise small
-XMa2   gate     vctrl    tail     vss  sky130_fd_pr__nfet_01v8  W=40    L=0.5  nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9   $ matches XMa1
+XMa1   mirror   vreg     tail     vss  sky130_fd_pr__nfet_01v8      W=40    L=0.5  nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9   $ gm near 1.1 mS keeps its noise small
+XMa2   gate     vctrl    tail     vss  sky130_fd_pr__nfet_01v8      W=40    L=0.5  nf=8   ad=5.8     as=7.25    pd=42.32  ps=52.9   $ matches XMa1
 
 * mirror load
-XMa3   mirror   mirror   vdd      vdd  sky130_fd_pr__pfet_01v8  W=14    L=0.18 nf=2   ad=2.03    as=4.06    pd=14.58  ps=29.16  $ pass device L, sets its gate bias
-XMa4   gate     mirror   vdd      vdd  sky130_fd_pr__pfet_01v8  W=14    L=0.18 nf=2   ad=2.03    as=4.06    pd=14.58  ps=29.16  $ matches XMa3
+XMa3   mirror   mirror   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=14    L=0.35 nf=2   ad=2.03    as=4.06    pd=14.58  ps=29.16  $ pass device type and L, sets its gate bias
+XMa4   gate     mirror   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=14    L=0.35 nf=2   ad=2.03    as=4.06    pd=14.58  ps=29.16  $ matches XMa3
 
 * tail
-XMa5   tail     vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=64    L=2    nf=16  ad=9.28    as=10.44   pd=68.64  ps=77.22  $ 16 bias units, about 115 uA
+XMa5   tail     vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=64    L=2    nf=16  ad=9.28    as=10.44   pd=68.64  ps=77.22  $ 16 bias units, about 115 uA
 
 * ------------------------------------------------------------------------------
 * Pass device
@@ -25,19 +25,21 @@ XMa5   tail     vbn      vss      vss  sky130_fd_pr__nfet_01v8  W=64    L=2    n
 
 * The mirror load sets the pass gate at the diode voltage of XMa3, so the two
 * share L to hold the systematic offset to a few mV over the window.
-XMp1   vreg     gate     vdd      vdd  sky130_fd_pr__pfet_01v8  W=820   L=0.18 nf=164 ad=118.9   as=121.28  pd=867.56 ps=884.9  $ saturated at 1.25 V out, ss -40 C, 1.71 V
+XMp1   vreg     gate     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=820   L=0.35 nf=164 ad=118.9   as=121.28  pd=867.56 ps=884.9  $ lvt, so the gate stays above the input pair's tail at vdd - 0.37 V out, sf -40 C
 
 * power-down
-XMp2   gate     enable   vdd      vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ only holds the gate high
+XMp2   gate     enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.15 nf=1   ad=0.58    as=0.58    pd=4.58   ps=4.58   $ only holds the gate high
 
 * ------------------------------------------------------------------------------
 * Compensation and decoupling
 * ------------------------------------------------------------------------------
 
 * The pass gate carries the dominant pole. The vreg pole has to stay above the
-* 50 MHz crossover, which caps the decoupling on vreg at a few pF.
-XMc1   vdd      gate     vdd      vdd  sky130_fd_pr__pfet_01v8  W=400   L=4    nf=80  ad=58      as=59.45   pd=423.2  ps=433.78 $ about 13 pF, gate follows vdd
-XMc2   vss      vreg     vss      vss  sky130_fd_pr__nfet_01v8  W=60    L=4    nf=12  ad=8.7     as=10.15   pd=63.48  ps=74.06  $ about 2 pF beside the ring
+* 50 MHz crossover, which caps the decoupling on vreg at a few pF. The gate
+* capacitor is a MIM capacitor, because a PMOS with only the lvt pass gate's
+* 0.6 V across it is not inverted.
+XCc1   gate     vdd           sky130_fd_pr__cap_mim_m3_1  W=40    L=40     $ about 3.2 pF, gate follows vdd
+XMc2   vss      vreg     vss      vss  sky130_fd_pr__nfet_01v8      W=60    L=4    nf=12  ad=8.7     as=10.15   pd=63.48  ps=74.06  $ about 2 pF beside the ring
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -887,7 +887,6 @@ same run at the bias cell's levels, steps vdd by 90 mV at each and reports the
 worst. On the present ring, with the drawn ring extracted, it reads the
 following.
 
-======== ====================== ====================== ======================
 Corner   N = 8                  N = 10                 N = 16
 ======== ====================== ====================== ======================
 tt       band 6, −0.516 %       band 4, −0.587 %       band 0, +0.008 %
@@ -987,3 +986,84 @@ keeps source-switched fingers. With the wider switches and the MIM band units
 the search picked code 5 at fs against c0's null at 3.25. XMvp went from 8.2
 to 7.5 µm, and the p2 and p3 dummies with it, which brings the searched code
 to 6, 10 and 4 at tt, sf and fs (nulls 5.95, 10.20 and 3.25).
+=======
+15. Control window and preset levels
+====================================
+
+15.1 PMOS thresholds near 1 V
+-----------------------------
+
+The first cut of the level references used the kit's standard PMOS for the
+devices that work near vdd. At L = 0.5 to 2 µm their threshold is about
+1.0 V at tt, so a PMOS sourcing a few µA from a node 0.42 V below vdd needed
+its gate within 0.1 V of ground, and the amplifiers that drive such gates
+saturated. The level-2 current source, the tap-2 follower, every amplifier
+load of the bias cell and the preset buffer's output device are now
+pfet_01v8_lvt, which also keeps the NMOS input pairs out of triode at a
+1.5 V input.
+
+15.2 Two loops on one resistor
+------------------------------
+
+The span resistor first had a PMOS current source at tap 2 and an NMOS sink at
+tap 0, each in its own amplifier loop. Nothing then set the common level of
+the two ends, so the two integrators rang, with tap 2 swinging from 1.02 to
+1.65 V at tt. Tap 2 is now held by a PMOS source follower, which gives it a
+resistive output, and only the sink at tap 0 carries the span current that
+the pump reference copies.
+
+15.3 Level-0 reference against the skewed corners
+-------------------------------------------------
+
+Level 0 is 1.2 times the VGS of a replica of the regulator's input pair plus a
+core current through 12 resistor units, and moves by 10 to 35 mV from −40
+to 125 °C at each corner. The replica follows the NMOS threshold, so level 0 is
+0.90 to 0.92 V at sf and 0.98 to 1.00 V at fs, while ff_cold needs it below
+about 0.965 V for band 7 to accept N = 8. Level 0 is therefore judged against
+the window that the regulator and the pump actually give at each corner
+(the regulator's tail leaves saturation near 0.80 V at sf), not against the
+0.90 V that the slow cold crossing sets.
+
+15.4 Window copies in a DC sweep
+--------------------------------
+
+A DC sweep of vctrl with the pump copies holding up and dn needed gmin
+stepping at every point and did not finish in 5 minutes. The pump copies are
+ramped in a transient over 12 µs instead, and the regulator's rejection is
+taken from a second regulator whose bias and supply sit 10 mV higher. A ramp
+over 3 µs put the rejection edge 42 mV lower than the slow ramp, because the
+two regulators' lag no longer matched to 0.1 mV.
+
+15.5 Pass device at the top of the wider window
+-----------------------------------------------
+
+With the diode stand-in at sf, −40 °C and 1.71 V, the standard pass device
+needed 1.12 V of gate drive, so the OTA output met its tail and the rejection
+fell below 40 dB at 1.21 V, against 1.34 V at the top of the window. The pass
+device and the OTA's mirror are now pfet_01v8_lvt at L = 0.35 µm, and the
+rejection edge moved to 1.39 V there. The gate capacitance moved from a PMOS
+to a MIM capacitor, because a PMOS with only 0.6 V across it is not
+inverted. At 12.8 pF the regulator's bandwidth fell to 17.5 MHz at ss_hot,
+because the old PMOS had given far less than its nominal 13 pF at its 1.0 V
+bias, and 3.2 pF restored 66 to 95 MHz there with 67 to 72° of margin.
+
+15.6 Tap-2 follower out of range at the cold corners
+----------------------------------------------------
+
+The first tap-2 follower (W = 8 µm, three core currents) needed its gate
+0.79 V below tap 2 at ss, −40 °C and 1.71 V, which put the amplifier's output
+within 35 mV of its tail, so the output device left saturation and level 2
+sat 36 mV above its reference (a drop of 0.382 V instead of 0.418 V). At sf
+the error was 30 mV. The follower is now 64 µm wide and carries two core
+currents, and the error is 4 to 9 mV at every corner and temperature end.
+
+15.7 Window bottom read from the rejection at fs
+------------------------------------------------
+
+The window first ended at both sides where any of the three tests failed. At
+fs the regulator's DC rejection is only 37 to 41 dB over the lower half of the
+window, so the window's bottom read 0.99 to 1.00 V and level 0 sat 12 mV below
+it, although the input pair's tail was still saturated down to 0.86 V. The
+rejection now bounds only the top, where the pass device leaves saturation,
+and the tail's headroom bounds the bottom. Level 0 then sits 117 mV inside at
+fs.
