@@ -111,11 +111,10 @@ proc place {generator parameters x y} {
 # Static and local nets run on m2 tracks in a channel below the row, fed from
 # m3 spines at the left edge. The ring nodes stay out of the channels.
 set track_pitch 0.5
-set stub_pitch  0.7
+set stub_pitch  0.65
 set spine_pitch 0.7
 
-set spines {vreg band0 band1 band2 trim0_b trim1_b trim2_b trim3_b \
-            band0_b band1_b band2_b}
+set spines {vreg trim0_b trim1_b trim2_b trim3_b band0_on band1_on band2_on}
 set spine_x [dict create]
 set index 0
 foreach net $spines {
@@ -124,16 +123,20 @@ foreach net $spines {
 }
 set row_left [expr {0.6 + [llength $spines] * $spine_pitch + 0.8}]
 
-set shared {cap0 cap1 cap2 finger0 finger1 finger2 finger3 band0_b band1_b band2_b \
-            band0 band1 band2 trim0_b trim1_b trim2_b trim3_b}
+# The finger nets are local to their row.
+set shared {finger3 finger2 finger1 finger0 trim0_b trim1_b trim2_b trim3_b \
+            band0_on band1_on band2_on}
 
 # rows from the bottom: name {height tracks}
+# The restore tracks sit between static ones, away from each other and the copy.
+set stage_height 5.6
 set rows [list \
-    stage2 [list 10.0 $shared] \
-    stage3 [list 10.0 [list {*}$shared copy2 restore2 restore3]] \
-    stage1 [list 10.0 [list {*}$shared copy3]] \
-    decode [list 0.42 {trim0_b trim1_b trim2_b trim3_b band0_b band1_b band2_b \
-                       band0 band1 band2 trim0 trim1 trim2 trim3}]]
+    stage2 [list $stage_height $shared] \
+    stage3 [list $stage_height [list {*}[lrange $shared 0 end-2] \
+                                   restore2 band1_on restore3 band2_on copy2]] \
+    stage1 [list $stage_height [list {*}$shared copy3]] \
+    decode [list 0.42 {trim0_b trim1_b trim2_b trim3_b band0_on band1_on band2_on \
+                       band0_b band1_b band2_b band0 band1 band2 trim0 trim1 trim2 trim3}]]
 
 set top 0.0
 foreach {row spec} $rows {
@@ -162,9 +165,21 @@ proc reach {row net x} {
 # Transistors
 # ------------------------------------------------------------------------------
 
+# Below 0.26 um the generator would contact the gates of a multi-finger
+# device alternately at the bottom and the top. Such devices are drawn with
+# the finger pitch stretched to 0.54 um instead, which leaves room for every
+# gate contact on one side.
+proc stretched {l nf} {
+    return [expr {$nf > 1 && $l < 0.26}]
+}
+
 proc stripe_pitch {l nf} {
-    set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
-    return [expr {2.0 * ($he + 0.145)}]
+    if {[stretched $l $nf]} {
+        set he 0.125
+    } else {
+        set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
+    }
+    return [expr {ceil(200.0 * ($he + 0.145) - 1e-6) / 100.0}]
 }
 
 proc slot_width {l nf stubs} {
@@ -203,6 +218,7 @@ proc mos {row generator w l nf drain gate source {offsets {}} {extra {}}} {
     # With its gate contacted below only, the generator centres the whole
     # device, so its diffusion sits above the cell origin.
     set lift [expr {$p ? 0.18 : 0.155}]
+    if {[stretched $l $nf]} { lappend extra min_effl 0.25 min_allc 0 }
     place $generator [list w $w l $l nf $nf guard 0 topc 0 botc 1 {*}$extra] \
         $centre [expr {$base + $w / 2.0 - $lift}]
 
@@ -263,26 +279,27 @@ proc mos {row generator w l nf drain gate source {offsets {}} {extra {}}} {
 proc well {row} {
     global cursor well_x
     set left [dict get $cursor $row]
-    dict set well_x $row [expr {$left + 0.5}]
-    dict set cursor $row [expr {$left + 1.3}]
+    dict set well_x $row [expr {$left + 0.1}]
+    dict set cursor $row [expr {$left + 0.5}]
 }
 
 # ------------------------------------------------------------------------------
 # Trim and band decode
 # ------------------------------------------------------------------------------
 
-foreach bit {0 1 2 3} {
-    mos decode sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 trim${bit}_b trim$bit vreg
-}
-foreach bit {0 1 2} {
-    mos decode sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 band${bit}_b band$bit vreg
+# Each bit is inverted onto vreg, and the band bits once more for the band
+# switches.
+set decode_p sky130_fd_pr__pfet_01v8_lvt
+set decode_n sky130_fd_pr__nfet_01v8
+set inversions {trim0 trim0_b  trim1 trim1_b  trim2 trim2_b  trim3 trim3_b \
+                band0 band0_b  band1 band1_b  band2 band2_b \
+                band0_b band0_on  band1_b band1_on  band2_b band2_on}
+foreach {bit inverted} $inversions {
+    mos decode $decode_p 0.42 0.35 1 $inverted $bit vreg
 }
 well decode
-foreach bit {0 1 2 3} {
-    mos decode sky130_fd_pr__nfet_01v8 0.42 0.15 1 trim${bit}_b trim$bit vss
-}
-foreach bit {0 1 2} {
-    mos decode sky130_fd_pr__nfet_01v8 0.42 0.15 1 band${bit}_b band$bit vss
+foreach {bit inverted} $inversions {
+    mos decode $decode_n 0.42 0.15 1 $inverted $bit vss
 }
 
 # ------------------------------------------------------------------------------
@@ -290,70 +307,117 @@ foreach bit {0 1 2} {
 # ------------------------------------------------------------------------------
 
 # A stage's output is one m2 bus low across its drains and its input one m1
-# strap along its gates, so neither enters the channel. Trim switches and band
-# capacitors come first, off the nodes. The dummy loads of p2 and p3 sit in the
-# stage their node drives, and stage 2 keeps the same gap so that the inverter
-# NMOS of all three stages line up for the jogs.
+# strap along its gates, so neither enters the channel. The trim switches
+# come first, off the nodes, with the largest beside its finger. The bus ends
+# at the stage's bank of band capacitors, whose top plates it reaches on m4,
+# and each band's switch stands beside its own plates. The dummy loads of p2
+# and p3 sit in the stage their node drives, and stage 2 keeps the same gap so
+# that the inverter NMOS of all three stages line up for the jogs.
 #
-# On the node devices the drain contacts carry m1 only up to the bus and the
-# source contacts only down from their straps, which keeps the node's m1 away
-# from its neighbours. The rest of each stripe conducts in li, so the drains
-# see some series resistance that a capacitance-only extraction leaves out.
+# The node sits on the inner, shared stripes of every device on it. Its
+# contacts carry m1 only up to the bus and the other terminal's only down from
+# its strap, which keeps the node's m1 away from its neighbours. The rest of
+# each stripe conducts in li, so the node sees some series resistance that a
+# capacitance-only extraction leaves out.
 set bus_height 0.55
 set nmos sky130_fd_pr__nfet_01v8_lvt
 set pmos sky130_fd_pr__pfet_01v8_lvt
+
+# device sizes: width of one finger, length, fingers (capacitors: units)
+set sizes [dict create \
+    switch      {5.0  0.35 {8 16 32 64}} \
+    finger      {{2.5 5.0 5.0 5.0} 0.35 {2 2 4 8}} \
+    inverter_p  {5.5  0.35 4} \
+    copy_p      {3.75 0.35 2} \
+    inverter_n  {3.0  0.2  4} \
+    copy_n      {1.2  0.2  1} \
+    band_n      {{2.0 4.0 4.0} 0.15 {1 1 2}} \
+    band_c      {5.0  5.0  {1 2 4}}]
+
+# band capacitor units share their bottom plate within a band
+set unit_pitch  6.86
+
 foreach {stage in out copy} {1 p3 p1 3  2 p1 p2 {}  3 p2 p3 2} {
     set row stage$stage
     set base [dict get $row_base $row]
 
-    # trim switches and band capacitors
-    foreach {bit switches} {0 2  1 4  2 8  3 16} {
-        mos $row $pmos 10.0 0.35 $switches finger$bit trim${bit}_b vreg
-    }
-    foreach {bit width fingers} {0 4.0 1  1 8.0 1  2 8.0 2} {
-        mos $row $pmos $width 2.2 $fingers vreg cap$bit vreg
+    # trim switches
+    lassign [dict get $sizes switch] width length counts
+    foreach bit {0 1 2 3} fingers $counts {
+        mos $row $pmos $width $length $fingers vreg trim${bit}_b finger$bit
     }
 
-    # band transmission gates, trim fingers, inverter
-    set switch_straps [list drain $bus_height source 1.45]
-    set switch_cover {viadrn +45 viasrc -45}
-    set first [lindex [mos $row $pmos 2.0 0.35 1 $out band0_b cap0 \
-                           $switch_straps $switch_cover] 0]
-    foreach {bit fingers} {1 2  2 4} {
-        mos $row $pmos 2.0 0.35 $fingers $out band${bit}_b cap$bit $switch_straps $switch_cover
+    # trim fingers, largest first
+    lassign [dict get $sizes finger] widths length counts
+    set first {}
+    foreach bit {3 2 1 0} {
+        set width [lindex $widths $bit]
+        set height [expr {min(3.5, $width - 0.55)}]
+        set cover [format {viasrc +%d viadrn -36} [expr {int(ceil(80.0 / $width))}]]
+        set edges [mos $row $pmos $width $length [lindex $counts $bit] finger$bit $in $out \
+                       [list source $bus_height drain $height] $cover]
+        if {$first eq ""} { set first [lindex $edges 0] }
     }
-    set finger_straps [list drain $bus_height source 3.5]
-    set finger_cover {viadrn +18 viasrc -36}
-    set gates [lindex [mos $row $pmos 5.0 0.35 1 $out $in finger0 \
-                           $finger_straps $finger_cover] 0]
-    foreach {bit fingers} {1 2  2 4  3 8} {
-        mos $row $pmos 5.0 0.35 $fingers $out $in finger$bit $finger_straps $finger_cover
-    }
-    mos $row $pmos 5.5 0.35 4 $out $in vreg [list drain $bus_height] {viadrn +16 viasrc -50}
+
+    # inverter PMOS, detector copy
+    lassign [dict get $sizes inverter_p] width length fingers
+    mos $row $pmos $width $length $fingers vreg $in $out [list source $bus_height] \
+        {viasrc +16 viadrn -50}
+    lassign [dict get $sizes copy_p] width length fingers
     if {$copy ne ""} {
-        mos $row $pmos 8.2 0.35 1 copy$copy $in vreg
+        mos $row $pmos $width $length $fingers vreg $in copy$copy
     } else {
-        dict set cursor $row [expr {[dict get $cursor $row] + [slot_width 0.35 1 1]}]
+        dict set cursor $row [expr {[dict get $cursor $row] + [slot_width $length $fingers 1]}]
     }
     well $row
 
-    # inverter NMOS as three parallel units, band switches as 2 um units
-    set inverter {}
-    foreach unit {0 1 2} {
-        lappend inverter [mos $row $nmos 4.0 0.2 1 $out $in vss [list drain $bus_height] \
-                           {viadrn +22 viasrc -50}]
-    }
-    dict set inverter_units $row $inverter
-    set gates_end [lindex $inverter end 1]
+    # inverter NMOS, copy
+    lassign [dict get $sizes inverter_n] width length fingers
+    set inverter [mos $row $nmos $width $length $fingers vss $in $out [list source $bus_height] \
+                      {viasrc +25 viadrn -50}]
+    dict set inverter_slot $row $inverter
+    set gates_end [lindex $inverter 1]
+    lassign [dict get $sizes copy_n] width length fingers
     if {$copy ne ""} {
-        set gates_end [lindex [mos $row $nmos 1.2 0.2 1 copy$copy $in vss {drain 1.06}] 1]
+        set gates_end [lindex [mos $row $nmos $width $length $fingers copy$copy $in vss \
+                                   [list drain [expr {$width - 0.14}]]] 1]
     }
-    foreach {bit units} {0 1  1 2  2 4} {
+
+    # band capacitor bank, each band's switch NMOS after its units, top
+    # plates joined above the bank on m4
+    # A switch stands 0.17 um of m3 clear of its band's plate, which it feeds
+    # on m2, and the next band's plates keep their MIM layer 1.34 um from the
+    # switch's stub. The m4 bar runs between the plates' contacts and the
+    # supply rail, clear of both.
+    set riser [expr {[dict get $cursor $row] + 0.4}]
+    via2 $riser [expr {$base + $bus_height}]
+    via3 $riser [expr {$base + $bus_height}]
+    centred m3 $riser [expr {$base + $bus_height}] 0.5 0.5
+    lassign [dict get $sizes band_c] plate_w plate_l counts
+    lassign [dict get $sizes band_n] widths length fingers
+    set bank_y [expr {$base + 2.7}]
+    set bar_y [expr {$bank_y + 3.09}]
+    set x [expr {$riser + 1.6 + 3.43}]
+    foreach bit {0 1 2} units $counts {
         for {set unit 0} {$unit < $units} {incr unit} {
-            set last [lindex [mos $row $nmos 2.0 0.15 1 $out band$bit cap$bit \
-                                  $switch_straps $switch_cover] 1]
+            place sky130_fd_pr__cap_mim_m3_1 [list w $plate_w l $plate_l] $x $bank_y
+            vwire m4 [expr {$x - 0.7}] [expr {$bank_y + 2.0}] [expr {$bar_y + 0.15}] 0.5
+            set last_x $x
+            set x [expr {$x + $unit_pitch}]
         }
+        dict set cursor $row [expr {$last_x + 3.6}]
+        set edges [mos $row $nmos [lindex $widths $bit] $length [lindex $fingers $bit] \
+                       vss band${bit}_on cap$bit]
+        set strap_y [expr {$base + [lindex $widths $bit] / 2.0}]
+        hwire m2 [expr {$last_x + 2.11}] [expr {[lindex $edges 0] + 0.3}] $strap_y 0.32
+        via2 [expr {$last_x + 2.3}] $strap_y
+        set x [expr {[lindex $edges 0] + 5.2}]
     }
+    hwire m4 [expr {$riser - 0.17}] [expr {$last_x - 0.45}] $bar_y 0.3
+    vwire m4 $riser [expr {$base + $bus_height - 0.17}] [expr {$bar_y + 0.15}] 0.34
+    dict set bank_bar $out [list [expr {$last_x - 0.45}] $bar_y]
+
+    # restore loads
     if {$stage == 3} {
         foreach copy {2 3} {
             mos $row sky130_fd_pr__nfet_01v8 0.84 1.0 1 vss restore$copy vss
@@ -361,8 +425,8 @@ foreach {stage in out copy} {1 p3 p1 3  2 p1 p2 {}  3 p2 p3 2} {
     }
 
     # input strap and output bus
-    hwire m1 [expr {$gates + 0.1}] [expr {$gates_end - 0.1}] [expr {$base - 0.34}] 0.28
-    dict set bus $out [list [expr {$first + 0.1}] [expr {$last - 0.1}] [expr {$base + $bus_height}]]
+    hwire m1 [expr {$first + 0.1}] [expr {$gates_end - 0.1}] [expr {$base - 0.34}] 0.28
+    dict set bus $out [list [expr {$first + 0.1}] [expr {$riser + 0.19}] [expr {$base + $bus_height}]]
     dict set strap $in [expr {$base - 0.365}]
 }
 
@@ -370,15 +434,16 @@ foreach {stage in out copy} {1 p3 p1 3  2 p1 p2 {}  3 p2 p3 2} {
 # Ring node jogs
 # ------------------------------------------------------------------------------
 
-# Each node drops from its bus to the next stage's gate strap on m3 through
-# the middle of one inverter NMOS unit, which has no stubs.
+# Each node drops from its bus to the next stage's gate strap on m3 over the
+# inverter NMOS of stage 2, which has no stubs. p2 and p3 share a column,
+# because their jogs meet only at stage 3, and p1 runs in its own column as
+# far from it as the neighbouring stubs allow.
 set right 0.0
 foreach {row spec} $rows {
     set right [expr {max($right, [dict get $cursor $row])}]
 }
-foreach {net unit} {p1 0  p2 1  p3 2} {
-    lassign [lindex [dict get $inverter_units stage2] $unit] left edge
-    set x [expr {($left + $edge) / 2.0}]
+lassign [dict get $inverter_slot stage2] left edge
+foreach {net x} [list p1 [expr {$left + 0.45}] p2 [expr {$edge - 0.45}] p3 [expr {$edge - 0.45}]] {
     set bus_y [lindex [dict get $bus $net] 2]
     set strap_y [dict get $strap $net]
     via2 $x $bus_y
@@ -410,8 +475,9 @@ proc resistor {x ring_y length upper} {
     return $bottom
 }
 
-# The p2 and p3 filter resistors stand on their node's bus, which runs on to
-# the coupling capacitor's top plate.
+# The p2 and p3 filter resistors stand at their node's bus height. The node
+# reaches them and the coupling capacitor's top plate on m4 from the bar of
+# its band capacitors, above the bank.
 set resistor_pitch 2.2
 set mim_x [expr {$vss_x + 2.0 + $resistor_pitch + 7.8}]
 foreach {net x} [list p3 [expr {$vss_x + 2.0}] \
@@ -424,14 +490,16 @@ foreach {net x} [list p3 [expr {$vss_x + 2.0}] \
     via2 $vss_x $ring_y
 
     set riser [expr {$x + 1.3}]
-    hwire m2 $bus_left [expr {$riser + 0.19}] $bus_y 0.32
+    hwire m2 [expr {$x - 0.19}] [expr {$riser + 0.19}] $bus_y 0.32
     via2 $riser $bus_y
     via3 $riser $bus_y
     centred m3 $riser $bus_y 0.5 0.5
     place sky130_fd_pr__cap_mim_m3_1 {w 6.0 l 6.0} $mim_x $bus_y
     hwire m4 [expr {$riser - 0.17}] [expr {$mim_x - 3.0}] $bus_y 0.5
+    lassign [dict get $bank_bar $net] bar_x bar_y
+    vwire m4 $riser [expr {$bus_y - 0.17}] [expr {$bar_y + 0.15}] 0.34
+    hwire m4 $bar_x [expr {$riser + 0.17}] $bar_y 0.3
     dict set coupling_y $net $bus_y
-    dict set bus $net [list $bus_left $bus_right {}]
 }
 dict for {net span} $bus {
     lassign $span bus_left bus_right bus_y
@@ -451,14 +519,14 @@ foreach {net side} {p2 -1.0  p3 1.0} {
 
 # The other resistors stand low, with their lower ends taken on m3 beside
 # them up to their rows' tracks.
-set low_y 5.5
+set low_y 4.5
 set low_x [expr {$mim_x + 5.5}]
 set x $low_x
 foreach {name length row lower upper} {
-    XRc3  25.0  stage1  copy3     filter_c3
-    XRc2  25.0  stage3  copy2     filter_c2
     XRr2  50.0  stage3  restore2  vreg
     XRr3  50.0  stage3  restore3  vreg
+    XRc3  25.0  stage1  copy3     filter_c3
+    XRc2  25.0  stage3  copy2     filter_c2
 } {
     set bottom [resistor $x $low_y $length $upper]
     set riser [expr {$x + 1.0}]
@@ -506,6 +574,9 @@ rect m3 [expr {$filter_x + 5.88}] [expr {22.0 - 5.0}] $bar_x [expr {58.0 + 5.0}]
 # Taps, wells and tracks
 # ------------------------------------------------------------------------------
 
+# The strip is also its row's supply rail. It is widened upward on m1 and
+# doubled on m2 up to the next row's lowest track, because the ring devices
+# stand up to 100 um from the rail's feed.
 proc tap {kind x0 x1 y} {
     set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -513,7 +584,15 @@ proc tap {kind x0 x1 y} {
     rect $contact [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
     rect li [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect m1 [expr {$x0 + 0.14}] [expr {$y - 0.145}] [expr {$x1 - 0.14}] [expr {$y + 0.145}]
+    rail $x0 $x1 $y
+}
+
+proc rail {x0 x1 y} {
+    rect m1 [expr {$x0 + 0.14}] [expr {$y - 0.145}] [expr {$x1 - 0.14}] [expr {$y + 0.9}]
+    rect m2 [expr {$x0 + 0.14}] [expr {$y - 0.2}] [expr {$x1 - 0.14}] [expr {$y + 0.6}]
+    for {set x [expr {$x0 + 0.5}]} {$x < $x1 - 0.4} {set x [expr {$x + 2.0}]} {
+        centred via1 $x [expr {$y + 0.3}] 0.26 0.26
+    }
 }
 
 set vreg_x [dict get $spine_x vreg]
@@ -523,14 +602,12 @@ foreach {row spec} $rows {
     set split [dict get $well_x $row]
 
     # well strip to the vreg spine, substrate strip to the vss spine
-    tap n $row_left [expr {$split - 0.4}] $y
-    hwire m1 $vreg_x [expr {$row_left + 0.2}] $y 0.29
-    via1 $vreg_x $y
+    tap n $row_left [expr {$split - 0.2}] $y
+    rail [expr {$vreg_x - 0.4}] [expr {$row_left + 0.4}] $y
     via2 $vreg_x $y
     rect nwell [expr {$row_left - 0.4}] [expr {$base - 0.7}] $split [expr {$y + 0.4}]
     tap p [expr {$split + 0.5}] [expr {$right + 0.1}] $y
-    hwire m1 [expr {$right - 0.2}] $vss_x $y 0.29
-    via1 $vss_x $y
+    rail [expr {$right - 0.4}] [expr {$vss_x + 0.4}] $y
     via2 $vss_x $y
 
     # tracks, from the spine or the first stub to the last stub
@@ -564,8 +641,9 @@ foreach {row spec} $rows {
     }
 }
 
-# vreg reaches the bias resistors' upper ends over the top of the block
-set lid_y [expr {[dict get $tap_y decode] + 1.5}]
+# vreg reaches the bias resistors' upper ends over the top of the block,
+# above the highest filter capacitor run
+set lid_y [expr {max([dict get $tap_y decode] + 1.5, 58.0 + 1.0)}]
 dict set spine_low  vreg [dict get $tap_y stage2]
 dict set spine_high vreg $lid_y
 foreach net $spines {
@@ -586,17 +664,14 @@ vwire m3 $vss_x [expr {$low_y - 0.17}] [expr {[dict get $tap_y decode] + 0.17}] 
 # Ports and output
 # ------------------------------------------------------------------------------
 
-foreach net {band0 band1 band2} {
-    pin $net m3 [dict get $spine_x $net] [dict get $spine_low $net]
+foreach net {band0 band1 band2 trim0 trim1 trim2 trim3} {
+    set xs [dict get $track_reach decode $net]
+    pin $net m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [dict get $track_y decode $net]
 }
 pin vreg m3 $vreg_x [dict get $spine_low vreg]
 pin vss m3 $vss_x $low_y
 foreach net {p1 p2 p3} {
     pin $net m3 [dict get $jog_x $net] [dict get $jog_low $net]
-}
-foreach bit {0 1 2 3} {
-    set xs [dict get $track_reach decode trim$bit]
-    pin trim$bit m2 [tcl::mathfunc::min {*}$xs] [dict get $track_y decode trim$bit]
 }
 
 load ring

@@ -63,6 +63,12 @@ def test_other_lines_kept_in_order():
     assert "C0 p1 vss 3.1f" in text and text.rstrip().endswith(".ends")
 
 
+def test_capacitor_units_kept_apart():
+    lines = ["X7 p1 cap_a sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n",
+             "X8 p1 cap_a sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n"]
+    assert merge_units.merge(lines) == lines
+
+
 @pytest.mark.parametrize("line", [
     "X0 p2 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 M=2\n",
     "X0 p2 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=four l=0.2\n",
