@@ -805,6 +805,89 @@ to 2.5 codes above c0's null at tt and fs on both rings, and only the
 comparator's offset in each swap state brought the schematic's search back
 within one code. No change has been tried on the drawn ring yet.
 
+11.9 Gate contacts below 0.26 µm
+--------------------------------
+
+Below 0.26 µm the kit's generator contacts the gates of a multi-finger
+device alternately at the bottom and the top, so the band NMOS (L = 0.15 µm)
+and the inverter NMOS (L = 0.2 µm) had been drawn as units of one finger,
+which lengthened every node's bus. ring.tcl now gives such devices a
+stretched effective length (min_effl 0.25 µm and min_allc 0), which spreads
+the fingers to a 0.54 µm pitch with every gate contact on one side. The gate
+length is unchanged, and DRC is clean in both decks.
+
+11.10 Ring node on the outer stripes
+------------------------------------
+
+The first drawing for gate-switched fingers, a ring that was tried and not
+kept, put each ring node on the drain stripes, which the generator places at
+both ends of a device, so the node carried unshared diffusion on every
+device. The extracted ring reached 1074.2 MHz at ss_hot and 125 °C against
+1213.0 MHz for its schematic (0.886). With the node on the inner, shared
+stripes of every device, even finger counts on the node devices and the
+inverter NMOS as one four-finger device it reached 1143.8 MHz (0.943). The
+kept ring follows the same rule.
+
+11.11 Band capacitor bottom plates
+----------------------------------
+
+Each band unit is a MIM capacitor whose top plate is the ring node. In band 0
+the bottom plate floats behind its open NMOS switch, so the plate's
+capacitance to the substrate (about 15 fF a stage with its wiring) loads the
+node through the MIM capacitor, and the schematic has no such term. It costs
+4.5 % at ss_hot and 125 °C on the extracted ring (1113.1 MHz without it,
+1063.1 MHz with it). The coupling of each node to its own bottom plates
+(23 fF) lies in parallel with the MIM capacitors and costs nothing there.
+The first bank took every bottom plate from switches at the row's end on
+metal-2 lines under the other bands' plates, and the node's bus ran on over
+the switches. It gave 1064.2 MHz against the schematic's 1195.0 MHz. Each
+band's switch now stands beside its own plates and the bus ends at the
+bank, which gives 1079.2 MHz (0.903). p2 and p3 reach their dummy loads on
+metal 4 from the bank instead of on a metal-2 bus under it, which had moved
+an earlier drawing from 1057.8 to 1061.6 MHz.
+
+11.12 Contacts of the trim switches
+-----------------------------------
+
+Contacting the trim switches on metal 1 only where the strap and the tap
+need it cut the active finger's source net from 63.9 to 40.7 fF of wiring,
+but slowed the ring from 1064.2 to 1058.4 MHz at ss_hot and 125 °C, because
+that capacitance to vreg supplies the finger's current during an edge. The
+switches keep full contacts.
+
+11.13 Coupling between dynamic nets
+-----------------------------------
+
+The restore tracks of p2 and p3 first ran side by side next to the copy
+track at the foot of stage 3's channel, and their mutual coupling (3.9 and
+3.2 fF) cost 1.4 %. They now sit between static tracks (996.8 to 1004.4 MHz
+at ss_hot and 125 °C on the gate-switched ring). The p2 and p3 jogs now share
+a column, because they meet only at stage 3, and p1 runs 1.9 µm from it
+instead of 0.7 µm, which cut the p1 to p2 coupling from 4.7 to 3.6 fF.
+
+11.14 vreg lid over a filter run
+--------------------------------
+
+The shorter rows brought the vreg lid down to 54.1 µm, across the metal-4
+run from the p3 filter resistor to its capacitor at 58 µm, and LVS found
+filter_d3 on vreg. The lid now runs at least 1 µm above the highest filter
+run.
+
+11.15 Wire resistance and the supply rails
+------------------------------------------
+
+With wire resistance extracted as well (Magic's extresist, outside the
+sign-off), the kept floorplan ran at 740.6 MHz at ss_hot and 125 °C against
+1079.2 MHz with capacitance only. Holding vreg and vss stiff inside the
+netlist gave 853.3 MHz, so the rows' supply rails took 13 %. Each rail was the
+0.29 µm metal-1 strip of its tap, fed from one end, and the longer rows left
+the inverters up to 100 µm from the feed. The rails are now widened upward on
+metal 1 and doubled on metal 2, which raised the ring with resistance to
+788.7 MHz and cost 0.4 % with capacitance only (1074.9 MHz). Moving the
+bank's metal-4 bar off the vss rail then gave 1075.7 MHz with capacitance
+only and 790.5 MHz with resistance. The rest of the loss lies in the node's li stripes and the
+gate poly, which the capacitance-only sign-off does not see.
+
 12. Controller hardening
 ========================
 
