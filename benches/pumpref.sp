@@ -174,9 +174,9 @@ meas tran dn_top   avg i(vsense) from=1098n to=1148n
 meas tran i_ref    avg i(viref)  from=450n  to=500n
 meas tran r_filter avg v(rtop)   from=1098n to=1148n
 
-* Iref is the span across 44 units and Icp at code 16 is 2 Iref, so Icp
-* times the filter's four units is 8/44 of the span that the gain count sees.
-let nominal_mv = 1e3 * $span * 8 / 44
+* Iref is the span across 24 units and Icp at code 16 is 2 Iref, so Icp
+* times the filter's four units is 8/24 of the span that the gain count sees.
+let nominal_mv = 1e3 * $span * 8 / 24
 
 * Icp times R, the one further from nominal
 let up_r_mv = 1e8 * up_mid * r_filter

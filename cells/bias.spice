@@ -48,9 +48,9 @@ XMd2   vbp      enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=2     L=0.
 * ------------------------------------------------------------------------------
 
 * vref0 is 1.2 times the VGS of a replica of the regulator's input pair at
-* the pair's current density, plus one core current through 12 resistor
+* the pair's current density, plus one core current through 10 resistor
 * units. The resistor term grows with temperature as the VGS falls, so vref0
-* stays near 0.95 V from -40 to 125 C.
+* stays near 0.93 V from -40 to 125 C, low enough for band 7 at ff and 125 C.
 XMv1   vref0    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=8     L=2    nf=2   ad=1.16    as=2.32    pd=8.58   ps=17.16  $ one core current
 XRv1   vref0    vtop1    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRv2   vtop1    vtop2    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -61,9 +61,7 @@ XRv6   vtop5    vtop6    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRv7   vtop6    vtop7    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRv8   vtop7    vtop8    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRv9   vtop8    vtop9    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRv10  vtop9    vtop10   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRv11  vtop10   vtop11   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRv12  vtop11   vmult    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRv10  vtop9    vmult    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XMv2   vmult    vgate    vss      vss  sky130_fd_pr__nfet_01v8      W=5     L=0.5  nf=1   ad=1.45    as=1.45    pd=10.58  ps=10.58  $ regulator input pair at 1/8
 
 * VGS multiplier
@@ -84,7 +82,7 @@ XRy10  vmy9     vss      vss  sky130_fd_pr__res_high_po  W=0.35  L=25
 * Level-2 reference
 * ------------------------------------------------------------------------------
 
-* vref0 across 27 units sets a current that drops vref0 times 12/27
+* vref0 across 26 units sets a current that drops vref0 times 12/26
 * across 12 units from vdd, so vref2 sits a fixed drop below vdd.
 XRd1   vdd      vdrop1   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRd2   vdrop1   vdrop2   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -124,8 +122,7 @@ XRa22  vset21   vset22   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRa23  vset22   vset23   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRa24  vset23   vset24   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRa25  vset24   vset25   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRa26  vset25   vset26   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRa27  vset26   vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa26  vset25   vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
 * amplifier
 XMa1   dmirror  vsense   dtail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
@@ -141,8 +138,9 @@ XMa6   dgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=1     L=0.
 * ------------------------------------------------------------------------------
 
 * The span resistor runs from tap2, held at vref2, to tap0, held at vref0, and
-* its midpoint is level 1. It is 44 units of the loop filter's resistor,
-* so Iref times the filter's R is the span times 4/44.
+* its midpoint is level 1. It is 24 units of the loop filter's resistor,
+* so Iref times the filter's R is the span times 4/24, which keeps the
+* span over R times Iu near the 50 that K of the icp rule assumes.
 XRr1   tap2     ref1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr2   ref1     ref2     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr3   ref2     ref3     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -154,8 +152,8 @@ XRr8   ref7     ref8     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr9   ref8     ref9     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr10  ref9     ref10    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr11  ref10    ref11    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr12  ref11    ref12    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr13  ref12    ref13    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr12  ref11    tap1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr13  tap1     ref13    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr14  ref13    ref14    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr15  ref14    ref15    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr16  ref15    ref16    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -164,29 +162,9 @@ XRr18  ref17    ref18    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr19  ref18    ref19    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr20  ref19    ref20    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRr21  ref20    ref21    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr22  ref21    tap1     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr23  tap1     ref23    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr24  ref23    ref24    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr25  ref24    ref25    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr26  ref25    ref26    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr27  ref26    ref27    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr28  ref27    ref28    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr29  ref28    ref29    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr30  ref29    ref30    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr31  ref30    ref31    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr32  ref31    ref32    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr33  ref32    ref33    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr34  ref33    ref34    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr35  ref34    ref35    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr36  ref35    ref36    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr37  ref36    ref37    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr38  ref37    ref38    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr39  ref38    ref39    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr40  ref39    ref40    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr41  ref40    ref41    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr42  ref41    ref42    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr43  ref42    ref43    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRr44  ref43    tap0     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr22  ref21    ref22    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr23  ref22    ref23    vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRr24  ref23    tap0     vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
 * tap2 follower
 * A PMOS source follower holds tap2, because a current source at each end of
@@ -198,7 +176,7 @@ XMh2   hgate    tap2     htail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1 
 XMh3   hmirror  hmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ lvt keeps the pair saturated at a 1.5 V input
 XMh4   hgate    hmirror  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ matches XMh3
 XMh5   htail    vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ one bias unit
-XMh6   tap2     vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=16    L=2    nf=4   ad=2.32    as=3.48    pd=17.16  ps=25.74  $ two core currents, above the largest span current
+XMh6   tap2     vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      W=24    L=2    nf=6   ad=3.48    as=4.64    pd=25.74  ps=34.32  $ three core currents, above the largest span current
 XMh8   vss      hgate    tap2     vdd  sky130_fd_pr__pfet_01v8_lvt  W=64    L=0.5  nf=16  ad=9.28    as=10.44   pd=68.64  ps=77.22  $ lvt and wide, so its gate sits above the amplifier's tail at sf -40 C
 XCh    hgate    vss           sky130_fd_pr__cap_mim_m3_1  W=20    L=20     $ 0.8 pF, dominant pole
 XMh7   hgate    enable   vdd      vdd  sky130_fd_pr__pfet_01v8      W=1     L=0.15 nf=1   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ switch

@@ -16,7 +16,7 @@
 * The null moves about one code for each 0.7 um of XMvp and also with the
 * load on copy, so both are set by simulation and must not be changed alone.
 XMvn    copy      in        vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1.20  L=0.20  ad=0.348  as=0.348  pd=2.98  ps=2.98   $ ring NMOS at 1/10
-XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=7.50  L=0.35  ad=2.175  as=2.175  pd=15.58 ps=15.58  $ searched code within a code of c0's null, tt sf fs
+XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.20  L=0.35  ad=2.378  as=2.378  pd=16.98 ps=16.98  $ 7.5 um tracked fs better but failed the comparator at ss_hot
 
 * ------------------------------------------------------------------------------
 * Input swap

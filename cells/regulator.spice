@@ -17,7 +17,7 @@ XMa3   mirror   mirror   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=14    L=0.
 XMa4   gate     mirror   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  W=14    L=0.35 nf=2   ad=2.03    as=4.06    pd=14.58  ps=29.16  $ matches XMa3
 
 * tail
-XMa5   tail     vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=64    L=2    nf=16  ad=9.28    as=10.44   pd=68.64  ps=77.22  $ 16 bias units, about 115 uA
+XMa5   tail     vbn      vss      vss  sky130_fd_pr__nfet_01v8      W=80    L=2    nf=20  ad=11.6    as=12.76   pd=85.8   ps=94.38  $ 20 bias units, about 145 uA, 50 MHz in band 7 at ss_hot
 
 * ------------------------------------------------------------------------------
 * Pass device

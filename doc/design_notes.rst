@@ -1150,3 +1150,51 @@ it, although the input pair's tail was still saturated down to 0.86 V. The
 rejection now bounds only the top, where the pass device leaves saturation,
 and the tail's headroom bounds the bottom. Level 0 then sits 117 mV inside at
 fs.
+
+16. Integration of the new window and ring
+==========================================
+
+16.1 Loop bandwidth halved by the wider span
+--------------------------------------------
+
+The first sign-off run with the new bias cell gave bw_min_mhz of 1.10 to
+1.22 MHz at every corner, and the loop bench failed to settle at ss_hot. K of
+the icp rule assumes a span over R times Iu of 50 (0.25 V over 8 kΩ times
+0.625 µA). The span grew to about 0.44 V while Icp times R stayed near
+4.9 mV a code, so the gain count rose by 1.76 and icp fell by as much. The
+span resistor went from 44 to 24 units, which raises iref by 1.83 and brings
+the ratio back to about 49. The tap-2 follower's current source went from two
+to three core currents to stay above the larger span current. The model bench
+then gave 2.22 to 2.67 MHz at ss_hot, and the loop bench settled there with
+model_agreement at 15.5 %.
+
+16.2 Band 7 above 500 MHz at ff and 125 °C
+------------------------------------------
+
+Level 0 rises with temperature, to 0.973 V at ff_cold's supply and 125 °C,
+where band 7 of the redrawn ring ran at 521 MHz. The level-0 reference lost
+two of its twelve resistor units, about 35 mV, and the level-2 reference's
+sense resistor went from 27 to 26 units, so that the drop below vdd stays
+near 0.42 V. Band 7 then runs at 494.5 MHz there, which meets range_low with
+only 1.1 % to spare. The level-0 margin inside the measured window fell to
+61.6 mV at tt and 57.5 mV at sf.
+
+16.3 Regulator bandwidth in band 7 at the window's bottom
+---------------------------------------------------------
+
+With the redrawn ring, the regulator's bandwidth in band 7 at 0.90 V and
+ss_hot fell to 48.6 MHz, because the slow band draws little current and the
+pass device's transconductance falls with it. The OTA's tail went from 16 to
+20 bias units, which gives 67.9 MHz there. The phase margin at ff_cold is
+62.6° and the rejection at ss_hot 41.3 dB, both closer to their limits than
+before.
+
+16.4 Copy PMOS and the comparator at ss_hot
+-------------------------------------------
+
+A copy PMOS of 7.5 µm (8.2 µm before) brought the searched code at fs within
+one code of c0's null on the schematic, but the comparator bench then gave 8
+wrong decisions at ss_hot, all with swap high and the input 3 mV below its
+copy at the low common mode. At 8.2 µm the same bench gives none, so 8.2 µm
+was kept and the fs tracking stays open. The ring's p2 and p3 dummies were
+drawn at 7.5 µm and are left so, 0.7 µm below the detector's copy device.

@@ -275,3 +275,108 @@ now.
        its bench's run on a machine twice as slow.
      - The README gives each bench's core-minutes and the CI time of a
        clean-clone run.
+
+4. Review of the drawn ring and the controller
+==============================================
+
+The drawn ring, the controller, the flow, the DVFS run and the datasheet
+were read again as a design review, with a clean-clone sign-off run, short
+runs of the extracted ring alone, a synthesis of the controller by module,
+a power run of the routed controller in LOCKED, and short single-device runs
+of the noise model. The table below lists the cases and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - The preset levels were taps of a ladder from vdd, so level 2 was
+       1.14 V at 1.71 V, where band 0 of the drawn ring reached 825 MHz at
+       125 °C, and level 0 was 1.00 V at 1.89 V, where band 7 ran at
+       537 MHz.
+     - Level 0 comes from a replica of the regulator's input pair, level 2
+       lies a fixed drop below vdd, and level 1 is the midpoint of the span
+       resistor. iref is the span across filter-resistor units. The pump and
+       regulator cover 0.90 V to vdd − 0.37 V.
+     - Bench pumpref, rows preset_drop, preset_level0_margin and
+       preset_level2_margin at every corner with the supply at 1.71 V, the
+       corner's own and 1.89 V. Bench osc, rows range_low, range_high and
+       band_overlap at the levels the bias cell gives. Rows pump_matching
+       and regulator_* over the wider window.
+   * - V2
+     - high
+     - Each ring node carried 75 µm of finger gate and drain whatever the
+       trim code.
+     - Not reached as stated. Gate-switched and hybrid fingers were slower
+       at the reset code or broke the detector's slope (design notes,
+       section 14). The finger switches are eight times their finger, and
+       each band unit is a MIM capacitor switched to ground, which took the
+       drawn ring's worst point from 825 to 1077 MHz.
+     - Row ring_top_band of signoff/ring.toml at all ten points. make
+       trim-sweep and the duty bench for the searched code against c0's
+       null.
+   * - V3
+     - medium
+     - pn_gain_db compared the trim and fallback codes at one vreg, so it
+       measured their frequency offset.
+     - None yet. Each code is to run at its own 1 GHz operating point.
+     - Open in signoff/pending.
+   * - V4
+     - medium
+     - The ISF's known answers only print, outside the sign-off, on the
+       schematic ring.
+     - None yet. Known answers with tolerances on the extracted ring inside
+       the sign-off.
+     - Open in signoff/pending.
+   * - V5
+     - medium
+     - Node symmetry cannot null a device's own flicker upconversion.
+     - Reported with both estimates side by side. Three attempts on
+       trim_noise_gain are not yet recorded.
+     - Bench model, stretch row trim_noise_gain. Open in signoff/pending.
+   * - V6
+     - high
+     - The routed controller takes 2.26 mW in LOCKED against 0.3 mW.
+     - None yet. Clock gating of the search blocks, shared counters and
+       narrower widths.
+     - Open in signoff/pending (controller_power, controller_area).
+   * - V7
+     - medium
+     - Analog controls are decoded from the state register and can glitch.
+     - None yet. Every analog control from its own flip-flop.
+     - Open in signoff/pending.
+   * - V8
+     - low
+     - fb is constrained at 1.3 GHz divided by 8, below what the ring can
+       reach.
+     - None yet.
+     - Open in signoff/pending.
+   * - V9
+     - medium
+     - A fault reruns the whole model bench at five corners.
+     - Not reached. Both halves of the model bench print model figures, and
+       a figure names the bench that prints it, so the bench cannot be split
+       without new figure names in the limits.
+     - The README's core-minutes table. Open in signoff/pending
+       (signoff_budget).
+   * - V10
+     - high
+     - The supply bench measured only band 0, while at the bands of the low
+       ratios the band switches' gates at vdd carried the supply into the
+       ring's load.
+     - Band units are switched to ground by NMOS gates driven from vreg.
+     - Bench supply, row supply_shift, at the band and vctrl that the rules
+       give for N = 8, 10 and 16, the worst of the three.
+   * - V11
+     - high
+     - The lock rows judge a settling run whose PFD and pump are
+       behavioural and offset-free.
+     - None yet. The settling run is to keep the transistor PFD, pump,
+       bias and filter.
+     - Open in signoff/pending.
