@@ -30,24 +30,23 @@ worst over the corners of the clean-clone CI run of this revision
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Figure                                    | Value                         | Run and source                         |
 +===========================================+===============================+========================================+
-| Range reached at every corner             | 470.9 to 913.4 MHz            | osc bench, extracted ring (range_high  |
-|                                           |                               | open)                                  |
+| Range reached at every corner             | 494.1 to 1131 MHz             | osc bench, extracted ring              |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Jitter at 1 GHz, trim on and fallback     | 9.014 and 9.027 ps rms (sf)   | model bench, estimate, extracted ring  |
+| Jitter at 1 GHz, trim on and fallback     | 8.190 and 8.189 ps rms (sf)   | model bench, estimate, extracted ring  |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Closed-loop bandwidth, least phase margin | 2.169 to 2.471 MHz, 65.63°    | model bench, model, extracted ring     |
+| Closed-loop bandwidth, least phase margin | 2.220 to 2.905 MHz, 65.01°    | model bench, model, extracted ring     |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Reference spur                            | −71.57 dBc (tt sample 2)      | spur bench, schematic blocks,          |
+| Reference spur                            | −66.13 dBc (tt sample 6)      | spur bench, schematic blocks,          |
 |                                           |                               | extracted ring                         |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Power at 1 GHz, locked                    | 2.973 mW (tt)                 | loop bench, transistor run, extracted  |
+| Power at 1 GHz, locked                    | 3.439 mW (tt)                 | loop bench, transistor run, extracted  |
 |                                           |                               | ring                                   |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Relock to 0.1 %, N = 12 to 14             | 2.17 µs (tt), none at ss_hot  | model bench, behavioural loop          |
+| Relock to 0.1 %, N = 12 to 14             | 2.605 µs (ss_hot)             | model bench, behavioural loop          |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Calibration from enable, N = 16           | 9,620 ref cycles (154 µs)     | logic bench, RTL                       |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Drawn ring area                           | 9,537.5 µm² (128.3 × 74.4 µm) | drawn ring (make layout)               |
+| Drawn ring area                           | 13,123 µm² (209.9 × 62.5 µm)  | drawn ring (make layout)               |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 
 2. Block diagram
@@ -55,7 +54,7 @@ worst over the corners of the clean-clone CI run of this revision
 
 The signal path and the controller's connections are shown below. The
 controller's enable also reaches the regulator, and level reaches the bias
-cell's preset ladder.
+cell's preset level select.
 
 ::
 
@@ -125,8 +124,8 @@ for reset, which must come from the tile's reset.
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
 | duty_out       | out       | duty_clk     | vdd    | duty                 | Decision, held for a clock cycle       |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
-| vctrl          | analog    | analog       | analog |                      | Window 0.90 to 1.25 V, not to be       |
-|                |           |              |        |                      | loaded                                 |
+| vctrl          | analog    | analog       | analog |                      | Window 0.90 V to vdd − 0.37 V, not to  |
+|                |           |              |        |                      | be loaded                              |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
 | vreg           | out       | analog       | vreg   |                      | Ring supply, follows vctrl             |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
@@ -202,15 +201,32 @@ The operating conditions are listed below.
 +------------------------+------------------------------+----------------------------------------------+
 | Output frequency       | 500, 625, 750, 875, 1000 MHz | N × fref                                     |
 +------------------------+------------------------------+----------------------------------------------+
-| Control window vctrl   | 0.90 to 1.25 V               |                                              |
+| Control window vctrl   | 0.90 V to vdd − 0.37 V       | 1.34 V at 1.71 V, 1.52 V at 1.89 V           |
 +------------------------+------------------------------+----------------------------------------------+
-| Preset levels at 1.8 V | 0.95, 1.075, 1.20 V          | From a ladder on vdd, so they scale with vdd |
+| Preset levels at tt    | 0.918, 1.150, 1.383 V        | Level 2 a fixed drop below vdd, level 0 not  |
+|                        |                              | scaled with vdd                              |
 +------------------------+------------------------------+----------------------------------------------+
 
-Levels 0 and 2 lie 50 mV inside the control window at 1.8 V. The ladder gives
-0.9492, 1.0742 and 1.1992 V at tt, 0.9019 to 1.1394 V at 1.71 V and 0.9966 to
-1.2590 V at 1.89 V (bias cell, schematic, printed by the pumpref and model
-benches and recorded in the design notes, section 3.9).
+The levels that the bias cell gives at each corner's own supply are listed
+below (pumpref bench in the CI run of this revision, schematic). The margins
+are the distances of levels 0 and 2 inside the window that the pump and the
+regulator give at that corner, the least over 1.71 V, the corner's own supply
+and 1.89 V (rows preset_level0_margin and preset_level2_margin, at least
+30 mV), and the drop is vdd less level 2 (row preset_drop, at most 0.45 V).
+
++---------+---------+---------+---------+----------+---------------------+---------------------+
+| Corner  | Level 0 | Level 1 | Level 2 | Drop (V) | Level-0 margin (mV) | Level-2 margin (mV) |
++=========+=========+=========+=========+==========+=====================+=====================+
+| tt      | 0.918   | 1.150   | 1.383   | 0.419    | 61.6                | 85.7                |
++---------+---------+---------+---------+----------+---------------------+---------------------+
+| ss_hot  | 0.923   | 1.107   | 1.291   | 0.423    | 54.4                | 78.8                |
++---------+---------+---------+---------+----------+---------------------+---------------------+
+| ff_cold | 0.920   | 1.196   | 1.471   | 0.419    | 72.7                | 96.3                |
++---------+---------+---------+---------+----------+---------------------+---------------------+
+| sf      | 0.878   | 1.140   | 1.403   | 0.399    | 57.5                | 66.0                |
++---------+---------+---------+---------+----------+---------------------+---------------------+
+| fs      | 0.958   | 1.161   | 1.364   | 0.438    | 78.0                | 72.3                |
++---------+---------+---------+---------+----------+---------------------+---------------------+
 
 The sign-off judges five corners, tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V,
 125 °C, passives high), ff_cold (ff, 1.89 V, −40 °C, passives low), and the
@@ -219,12 +235,10 @@ rows run at tt, ss_hot and ff_cold only, and the rows with 10 mismatch samples
 (duty and spur) at tt only. The oscillator rows and ring_top_band run at −40
 and 125 °C at every corner, and the logic rows have no corner.
 
-The blocks' shortest benches were also run outside the sign-off (`make
-crossings`, schematic ring) at ss −40 °C 1.71 V, ff 125 °C 1.71 V, and ss and
-ff with the passives at the opposite extreme. pumpref, regulator, divider and
-supply met their rows at all four, the comparator failed at ss −40 °C
-(section 11), and the oscillator bench and the model's bandwidth were not run
-there.
+The blocks' shortest benches were last run outside the sign-off (`make
+crossings`) at ss −40 °C 1.71 V, ff 125 °C 1.71 V, and ss and ff with the
+passives at the opposite extreme on the first drawn ring with the old bias
+cell, and not on this revision's ring, bias cell and regulator (section 11).
 
 6. Sequences
 ============
@@ -266,7 +280,7 @@ fallback mode the calibration runs BIAS, BAND, CHECK, ACQUIRE and LOCKED.
 In the logic bench a calibration at N = 16 takes 9,620 ref cycles (154 µs),
 and 6,045 cycles (96.7 µs) in fallback. In the behavioural loop with the
 controller, in fallback at N = 12, enable to lock takes 100.8 µs at tt, and
-96.7 to 100.8 µs at the other corners where a band is accepted (model bench).
+82.9 to 100.8 µs over the five corners (model bench).
 On the whole umaring on transistors at tt, with the controller in manual mode
 at the preset codes, locked rose at ref cycle 1,299 after reset release
 (20.78 µs), the earliest that BIAS and four lock windows allow (make
@@ -306,15 +320,15 @@ frequency within 0.1 % of its target.
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
 | Corner  | Up, lock (µs) | Up, 0.1 % (µs) | Down, lock (µs) | Down, 0.1 % (µs) | Band held, up / down             |
 +=========+===============+================+=================+==================+==================================+
-| tt      | 16.76         | 2.51           | 16.76           | 2.60             | yes / yes (band 2, icp 14 to 16) |
+| tt      | 16.76         | 2.43           | 16.76           | 2.55             | yes / yes (band 4, icp 9 to 11)  |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| ss_hot  | none          | none           | none            | none             | no step, CAL_FAIL at N = 12      |
+| ss_hot  | 16.76         | 2.93           | 16.76           | 3.08             | yes / yes (band 1, icp 11 to 13) |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| ff_cold | 16.76         | 2.05           | 16.76           | 2.13             | yes / yes (band 6, icp 16 to 19) |
+| ff_cold | 16.76         | 2.00           | 16.76           | 2.06             | yes / yes (band 7, icp 8 to 9)   |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| sf      | 16.76         | 2.49           | 16.76           | 2.62             | yes / yes (band 3, icp 15 to 18) |
+| sf      | 16.76         | 2.43           | 16.76           | 2.51             | yes / yes (band 4, icp 8 to 9)   |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| fs      | 16.76         | 2.48           | 16.76           | 2.57             | yes / yes (band 1, icp 14 to 16) |
+| fs      | 16.76         | 2.46           | 16.76           | 2.57             | yes / yes (band 4, icp 11 to 13) |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
 
 The specification's relock row is judged by the model bench without the
@@ -335,108 +349,96 @@ Every open row stands in the pending list.
 
 The rows of the specification's limits files are listed below.
 
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| Row                 | Limit       | Worst (corner)             | Bench, run       | Source            | Status     |
-+=====================+=============+============================+==================+===================+============+
-| lock_typical        | ≤ 150 ps    | 1.25 ps (tt)               | loop, settling   | model             | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| lock_corners        | ≤ 150 ps    | 1.25 ps (tt, ss_hot,       | loop, settling   | model             | met        |
-|                     |             | ff_cold)                   |                  |                   |            |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| power               | ≤ 14 mW     | 2.973 mW (tt)              | loop, transistor | transistors       | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| model_agreement     | ≤ 20 %      | 22.89 % (ss_hot)           | loop, both       | model,            | open       |
-|                     |             |                            |                  | transistors       |            |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| logic_bench         | ≤ 0         | 0                          | logic            | RTL               | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| logic_cases         | ≥ 8         | 24                         | logic            | RTL               | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| logic_reset         | ≤ 0         | 0                          | logic, reset     | RTL               | met        |
-|                     |             |                            | test             |                   |            |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| flow_setup          | ≥ 0 ns      | 0.285 ns (slow view)       | flow             | routed controller | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| flow_hold           | ≥ 0 ns      | 0.099 ns (fast view)       | flow             | routed controller | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| flow_routing        | ≤ 0         | 0                          | flow             | routed controller | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| trim_accuracy       | ≤ 1.5 %     | 1.147 % (tt sample 6)      | duty             | transistors       | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| trim_reach          | ≤ 0         | 0 (every sample)           | duty             | transistors       | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| jitter_trim         | ≤ 12 ps rms | 9.014 ps (sf)              | model            | estimate          | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| jitter_fallback     | ≤ 16 ps rms | 9.027 ps (sf)              | model            | estimate          | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| bandwidth_low       | ≥ 1.5 MHz   | 2.169 MHz (ff_cold)        | model            | model             | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| bandwidth_high      | ≤ 4 MHz     | 2.471 MHz (ss_hot)         | model            | model             | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| phase_margin        | ≥ 50°       | 65.63° (ss_hot)            | model            | model             | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| relock              | ≤ 10 µs     | 2.17 µs (tt), none at      | model            | model             | open       |
-|                     |             | ss_hot                     |                  |                   |            |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| jitter_trim_stretch | ≤ 10 ps rms | 9.014 ps (sf)              | model            | estimate          | stretch,   |
-|                     |             |                            |                  |                   | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| trim_noise_gain     | ≥ 5 dB      | −0.79 dB (sf)              | model            | estimate          | stretch,   |
-|                     |             |                            |                  |                   | missed     |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| range_low           | ≤ 500 MHz   | 470.9 MHz (ff_cold, −40    | osc              | transistors       | met        |
-|                     |             | °C)                        |                  |                   |            |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| range_high          | ≥ 1000 MHz  | 913.4 MHz (ss_hot, 125 °C) | osc              | transistors       | open       |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| band_overlap        | ≥ 10 %      | 32.94 % (ff_cold, 125 °C)  | osc              | transistors       | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| supply_shift        | ≤ 0.5 %     | 0.2672 % (ff_cold)         | supply           | transistors       | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| reference_spur      | ≤ −32 dBc   | −71.57 dBc (tt sample 2)   | spur             | transistors       | met        |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
-| ring_top_band       | ≥ 1021 MHz  | 825.3 MHz (ss_hot, 125 °C) | ring (ring.toml) | drawn ring        | open       |
-+---------------------+-------------+----------------------------+------------------+-------------------+------------+
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| Row                 | Limit       | Worst (corner)              | Bench, run        | Source             | Status          |
++=====================+=============+=============================+===================+====================+=================+
+| lock_typical        | ≤ 150 ps    | 1.25 ps                     | loop, settling    | model              | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| lock_corners        | ≤ 150 ps    | 1.25 ps (tt)                | loop, settling    | model              | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| power               | ≤ 14 mW     | 3.439 mW                    | loop, transistor  | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| model_agreement     | ≤ 20 %      | 15.12 % (ss_hot)            | loop, both        | model, transistors | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| logic_bench         | ≤ 0         | 0                           | logic             | RTL                | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| logic_cases         | ≥ 8         | 24                          | logic             | RTL                | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| logic_reset         | ≤ 0         | 0                           | logic, reset test | RTL                | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| flow_setup          | ≥ 0 ns      | 0.285 ns                    | flow              | routed controller  | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| flow_hold           | ≥ 0 ns      | 0.099 ns                    | flow              | routed controller  | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| flow_routing        | ≤ 0         | 0                           | flow              | routed controller  | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| trim_accuracy       | ≤ 1.5 %     | 1.025 % (tt sample 9)       | duty              | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| trim_reach          | ≤ 0         | 0 (tt sample 9)             | duty              | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| jitter_trim         | ≤ 12 ps rms | 8.19 ps (sf)                | model             | estimate           | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| jitter_fallback     | ≤ 16 ps rms | 8.189 ps (sf)               | model             | estimate           | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| bandwidth_low       | ≥ 1.5 MHz   | 2.22 MHz (ss_hot)           | model             | model              | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| bandwidth_high      | ≤ 4 MHz     | 2.905 MHz (sf)              | model             | model              | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| phase_margin        | ≥ 50°       | 65.01° (ss_hot)             | model             | model              | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| relock              | ≤ 10 µs     | 2.605 µs (ss_hot)           | model             | model              | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| jitter_trim_stretch | ≤ 10 ps rms | 8.19 ps (sf)                | model             | estimate           | stretch, met    |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| trim_noise_gain     | ≥ 5 dB      | −0.21 dB (sf)               | model             | estimate           | stretch, missed |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| range_low           | ≤ 500 MHz   | 494.1 MHz (ff_cold, 125 °C) | osc               | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| range_high          | ≥ 1000 MHz  | 1131 MHz (ss_hot, 125 °C)   | osc               | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| band_overlap        | ≥ 10 %      | 49.8 % (fs, 125 °C)         | osc               | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| supply_shift        | ≤ 0.5 %     | 0.14 % (fs)                 | supply            | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| reference_spur      | ≤ −32 dBc   | −66.13 dBc (tt sample 6)    | spur              | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| ring_top_band       | ≥ 1021 MHz  | 1076 MHz (ss_hot, 125 °C)   | ring (ring.toml)  | drawn ring         | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 
 The rows that the project adds for the design review's findings are listed
 below, from the same run.
 
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| Row                  | Limit    | Worst (corner)          | Bench, run       | Source      | Status |
-+======================+==========+=========================+==================+=============+========+
-| loop_count           | ≤ 0      | 0 (tt, ss_hot, ff_cold) | loop, transistor | transistors | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| loop_correction      | ≥ 1      | 1 (tt, ss_hot, ff_cold) | loop, transistor | transistors | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| ratio_coverage       | ≤ 0      | 3 (ss_hot)              | model            | model       | open   |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| comparator_decisions | ≤ 0      | 0 (tt, ss_hot, ff_cold) | comparator       | schematic   | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| divider_count        | ≤ 0      | 0 (tt, ss_hot, ff_cold) | divider          | transistors | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| regulator_bandwidth  | ≥ 50 MHz | 62.19 MHz (ss_hot)      | regulator        | transistors | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| regulator_margin     | ≥ 60°    | 64.22° (ff_cold)        | regulator        | transistors | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| regulator_rejection  | ≥ 40 dB  | 47.87 dB (ff_cold)      | regulator        | transistors | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| pump_reference       | ≤ 5 %    | 0.6544 % (tt)           | pumpref          | schematic   | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| pump_matching        | ≤ 5 %    | 0.7989 % (ss_hot)       | pumpref          | schematic   | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
-| pfd_pulse            | ≥ 250 ps | 418.2 ps (ff_cold)      | pumpref          | schematic   | met    |
-+----------------------+----------+-------------------------+------------------+-------------+--------+
++----------------------+----------+--------------------+------------------+-------------+--------+
+| Row                  | Limit    | Worst (corner)     | Bench, run       | Source      | Status |
++======================+==========+====================+==================+=============+========+
+| loop_count           | ≤ 0      | 0 (tt)             | loop, transistor | transistors | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| loop_correction      | ≥ 1      | 1 (ff_cold)        | loop, transistor | transistors | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| ratio_coverage       | ≤ 0      | 0 (tt)             | model            | model       | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| comparator_decisions | ≤ 0      | 0 (tt)             | comparator       | schematic   | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| divider_count        | ≤ 0      | 0 (tt)             | divider          | transistors | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| regulator_bandwidth  | ≥ 50 MHz | 67.86 MHz (ss_hot) | regulator        | transistors | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| regulator_margin     | ≥ 60°    | 62.59° (ff_cold)   | regulator        | transistors | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| regulator_rejection  | ≥ 40 dB  | 41.29 dB (ss_hot)  | regulator        | transistors | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| pump_reference       | ≤ 5 %    | 2.169 % (ff_cold)  | pumpref          | schematic   | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| pump_matching        | ≤ 5 %    | 2.59 % (ss_hot)    | pumpref          | schematic   | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
+| pfd_pulse            | ≥ 250 ps | 413.7 ps (ff_cold) | pumpref          | schematic   | met    |
++----------------------+----------+--------------------+------------------+-------------+--------+
 
-The open analog rows share one cause, the ring's speed. The extracted ring
-keeps 0.87 to 0.91 of the schematic's speed, so at ss_hot band 0 reaches only
-846.9 MHz at the level-2 preset and no band is accepted at N = 12, 14 or 16.
-The loop there locks on band 0 with cal_fail set, at vctrl 1.281 V, above the
-window, and its two runs differ by 22.89 % on the step times, against 6.84 %
-at tt and 11.84 % at ff_cold in single-corner runs of the loop bench. At
-ff_cold N = 8 has no band, because band 7 runs at 537.5 MHz at the level-0
-preset. The ring alone misses ring_top_band at 4 of its 10 points (tt 125 °C
-1006.6 MHz, ss_hot −40 °C 1004.5 MHz, ss_hot 125 °C 825.3 MHz, fs 125 °C
-907.8 MHz).
+Every row of both configurations is met in this run, and both end SIGNOFF
+PASS. The stretch row trim_noise_gain is missed (section 9). range_low has
+the least margin, 494.1 MHz at ff_cold and 125 °C against 500 MHz, and the
+regulator's rejection (41.29 dB at ss_hot) and margin (62.59° at ff_cold) lie
+within 3 units of their limits.
 
 8. Power and area
 =================
@@ -444,7 +446,7 @@ preset. The ring alone misses ring_top_band at 4 of its 10 points (tt 125 °C
 8.1 Power
 ---------
 
-Only the total power of the locked loop is measured, 2.973 mW at tt and 1 GHz
+Only the total power of the locked loop is measured, 3.439 mW at tt and 1 GHz
 (loop bench, transistor run, schematic blocks and extracted ring). It is the
 mean current from vdd between the first and last ref edges of the run, times
 vdd, so it also holds the two kit inverters that drive ref in the bench. It
@@ -462,7 +464,7 @@ the measured figures.
 +===============+==========+===========+==========+==================+============+==========+===============+=======+
 | Budget (mW)   | 1.5      | 0.6       | 0.2      | 1.8              | 0.2        | 0.05     | 0.3           | 4.7   |
 +---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
-| Measured (mW) | in total | in total  | in total | in total         | in total   | off      | 4.04, flow    | 2.973 |
+| Measured (mW) | in total | in total  | in total | in total         | in total   | off      | 4.04, flow    | 3.439 |
 |               |          |           |          |                  |            |          | estimate      |       |
 +---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
 
@@ -471,41 +473,42 @@ the measured figures.
 
 The ring's area is that of its layout (`make layout`). The other analog
 blocks are not drawn, so their area is estimated as the sum of W × L of their
-MOS devices, resistors and MIM capacitors, times 8.1, the drawn ring's own
-ratio of layout to device area (9,537.5 µm² over 1,181 µm²). The loop
+MOS devices, resistors and MIM capacitors, times 7.2, the drawn ring's own
+ratio of layout to device area (13,123 µm² over 1,822 µm²). The loop
 filter's C1 and C2 are counted at their plate area, because the architecture
-places C1 over other blocks where it can. The factor comes from a ring drawn
-in single-finger units with long node buses, so it likely overstates blocks
-of a few wide devices, such as the regulator's pass device and MOS
-capacitors, and the device area is a lower bound. The area by block is listed
+places C1 over other blocks where it can. The factor comes from a ring whose
+switches and band capacitors are drawn in banks beside each stage, so it
+likely overstates blocks of a few wide devices, such as the regulator's pass
+device, and the device area is a lower bound. The area by block is listed
 below against the architecture's budget. The total device area leaves out the
 controller.
 
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | Block (cells)                         | Device area (µm²) | Area (µm²) | Basis                     | Budget (µm²) |
 +=======================================+===================+============+===========================+==============+
-| Ring (ring)                           | 1,181             | 9,537.5    | drawn                     | 2,500        |
+| Ring (ring)                           | 1,822             | 13,123     | drawn                     | 2,500        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| Regulator and decoupling (regulator)  | 2,161             | 17,500     | estimate                  | 3,000        |
+| Regulator and decoupling (regulator)  | 2,337             | 16,800     | estimate                  | 3,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| Bias and pump reference (bias)        | 2,272             | 18,400     | estimate                  | 1,200        |
+| Bias and pump reference (bias)        | 2,973             | 21,400     | estimate                  | 1,200        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| level_restore, divide_by_two, counter | 87                | 710        | estimate                  | 1,200        |
+| level_restore, divide_by_two, counter | 68                | 490        | estimate                  | 1,200        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| pfd, charge_pump, loop_filter         | 44,544            | 52,700     | estimate                  | 45,000       |
+| pfd, charge_pump, loop_filter         | 44,535            | 51,300     | estimate                  | 45,000       |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| duty_detector                         | 339               | 2,740      | estimate                  | 1,000        |
+| duty_detector                         | 339               | 2,440      | estimate                  | 1,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | Controller, synthesis at tt           |                   | 25,371     | Yosys cell area           | 8,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | Controller, flow                      |                   | 33,871     | OpenROAD, cells with taps | 8,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| Total with the synthesis figure       | 50,584            | 127,000    | estimate                  | 62,000       |
+| Total with the synthesis figure       | 52,074            | 131,000    | estimate                  | 62,000       |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 
 By this estimate the IP is about twice its area budget. The controller, the
-bias cell's 98 resistor units and two 0.8 pF capacitors, and the regulator's
-13 pF of pass-gate compensation are the largest overruns, and the
+bias cell's resistor strings and 0.8 pF capacitors, the ring's finger
+switches (600 µm of PMOS a stage) and MIM band banks, and the regulator's
+pass device and 3.2 pF of gate compensation are the largest overruns, and the
 controller's stands in the pending list (controller_area).
 
 9. Trim, c0 and noise
@@ -525,31 +528,30 @@ sensitivities and device noise.
 | Corner  | Code | c0 of p1        | L(100 kHz), c0 and    | L(100 kHz), effective  | pn_gain (dB) | Jitter (ps rms) |
 |         |      |                 | Γrms (dBc/Hz)         | (dBc/Hz)               |              |                 |
 +=========+======+=================+=======================+========================+==============+=================+
-| tt      | 6    | −0.013 / −0.078 | −81.5 / −81.2         | −74.2 / −73.7          | 0.53         | 8.53 / 8.53     |
+| tt      | 5    | +0.015 / −0.124 | −82.1 / −81.0         | −74.4 / −73.3          | 1.05         | 7.96 / 7.97     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ss_hot  | 3    | −0.002 / −0.160 | −81.8 / −80.4         | −74.0 / −72.6          | 1.37         | 6.55 / 6.69     |
+| ss_hot  | 4    | +0.025 / −0.153 | −81.4 / −80.3         | −74.3 / −73.2          | 1.17         | 7.79 / 7.79     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ff_cold | 7    | +0.012 / −0.022 | −84.2 / −84.0         | −74.8 / −74.3          | 0.44         | 6.89 / 6.89     |
+| ff_cold | 4    | −0.014 / −0.227 | −85.4 / −81.3         | −75.2 / −73.5          | 1.62         | 6.10 / 6.12     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| sf      | 12   | −0.016 / +0.115 | −81.3 / −80.5         | −73.0 / −73.8          | −0.79        | 9.01 / 9.03     |
+| sf      | 9    | −0.000 / +0.018 | −82.0 / −82.0         | −73.2 / −73.4          | −0.21        | 8.19 / 8.19     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| fs      | 3    | +0.009 / −0.165 | −82.8 / −80.5         | −76.1 / −73.9          | 2.25         | 7.89 / 7.92     |
+| fs      | 3    | −0.032 / −0.255 | −82.4 / −79.3         | −75.5 / −73.4          | 2.10         | 7.64 / 7.67     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
 
-The trim brings c0 of p1 within 0.016 of zero at every corner, from as much
-as 0.165 at the reset code, but it does not null flicker upconversion. The
+The trim brings c0 of p1 within 0.033 of zero at every corner, from as much
+as 0.255 at the reset code, but it does not null flicker upconversion. The
 NMOS devices' flicker noise dominates, and their own effective DC term stays
 near −0.3 whatever the PMOS trim does, because an NMOS conducts only while its
-node falls. The effective form lies 7 to 9 dB above the other, the trim moves
-it by 2.3 dB at most and the wrong way at sf, and the loop jitter is the same
-both ways within 0.14 ps.
+node falls. The effective form lies 7 to 10 dB above the other, the trim
+moves it by 2.1 dB at most and the wrong way at sf, and the loop jitter is the
+same both ways within 0.03 ps.
 
 The trim sweep (`make trim-sweep`) places c0's null by DC injection beside the
-duty bench's searched code. It ran on the schematic ring with the regulator's
-first pass device, before the ring was drawn, and put c0's null at codes 6.69
-(tt), 12.47 (sf), 3.59 (fs), 4.44 (ss_hot) and 8.31 (ff_cold). The searched
-code lies within one code of it at tt, sf and fs, and 3.6 and 3.3 codes from
-it at ss_hot and ff_cold.
+duty bench's searched code, on the extracted redrawn ring of this revision. It
+put c0's null at codes 5.59 (tt), 8.20 (sf) and 3.08 (fs), and the searched
+code lies 0.41, 0.20 and 1.92 codes from it there (trim_tracking). It was not
+run at ss_hot and ff_cold on this ring.
 
 9.2 Jitter and phase noise by source
 ------------------------------------
@@ -563,24 +565,24 @@ the worse of its two forms.
 +--------------------------+-----------------+------------------------------------+
 | Source                   | Jitter (ps rms) | Budget, trim on (ps rms)           |
 +==========================+=================+====================================+
-| ring                     | 2.21            | 5.5                                |
+| ring                     | 1.92            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| regulator                | 6.49            | 5.5                                |
+| regulator                | 5.81            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| resistor                 | 4.28            | 4.5                                |
+| resistor                 | 4.04            | 4.5                                |
 +--------------------------+-----------------+------------------------------------+
-| pump                     | 3.80            | 3, with PFD, divider and reference |
+| pump                     | 3.23            | 3, with PFD, divider and reference |
 +--------------------------+-----------------+------------------------------------+
-| bias                     | 1.23            | 2                                  |
+| bias                     | 1.67            | 2                                  |
 +--------------------------+-----------------+------------------------------------+
-| divider, assumed floor   | 0.20            | in the pump's line                 |
+| divider, assumed floor   | 0.22            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| reference, assumed floor | 0.20            | in the pump's line                 |
+| reference, assumed floor | 0.22            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| total                    | 9.01            | 9.7                                |
+| total                    | 8.19            | 9.7                                |
 +--------------------------+-----------------+------------------------------------+
 
-In fallback the total at sf is 9.027 ps. Its breakdown by source is given
+In fallback the total at sf is 8.189 ps. Its breakdown by source is given
 only as the right half of the phase-noise plot (section 10). The regulator is
 above its budget, and the ring is well inside its own.
 
@@ -592,7 +594,15 @@ The plots are placed below with their runs.
 .. figure:: plots/tuning_tt.png
 
    Every band at the measured preset levels, trim 8, tt (loop bench, CI run,
-   extracted ring). The plot's title still reads schematic.
+   schematic blocks and extracted ring).
+
+.. figure:: plots/tuning_ss_hot.png
+
+   The same at ss_hot, where level 2 is 1.291 V.
+
+.. figure:: plots/tuning_ff_cold.png
+
+   The same at ff_cold, where band 7 must stay below 490 MHz at level 0.
 
 .. figure:: plots/lock_tt.png
 
@@ -624,11 +634,14 @@ a second DC state with dn set, which the transistor run clears with initial
 conditions (the design notes, sections 1.8 and 5.4).
 
 **charge_pump.** Current steering into vctrl or a dump node held at vctrl by
-a unity-gain buffer, with a 5-bit code of 0.625 µA units. Icp·R lies 0.6544 %
-from nominal at tt and up and down match within 0.7989 % (pumpref bench,
-schematic), and it leaves −0.30 to −0.48 fC a cycle on vctrl (the design
-notes, section 4.4). It is the third jitter source (3.80 ps at sf), a figure
-that rests on an assumed conducting time of 1 ns a cycle.
+a unity-gain buffer, with a 5-bit code of units of iref/8, 1.12 µA at tt
+(0.75 to 1.58 µA from ss_hot to ff_cold), because iref is the level span over
+24 units of the filter's resistor. Icp·R lies 2.17 % from a third of the span
+at worst and up and down match within 2.59 % over the wider window (pumpref
+bench, schematic, ss_hot), and it leaves −0.30 to −0.48 fC a cycle on vctrl
+at the old unit current (the design notes, section 4.4). It is the third
+jitter source (3.23 ps at sf), a figure that rests on an assumed conducting
+time of 1 ns a cycle.
 
 **loop_filter.** Four res_high_po units in series with C1 (four plates of
 21.2 pF), and C2 (2.1 pF) across both, which the behavioural loop's fit at tt
@@ -637,28 +650,37 @@ reads as 8.48 kΩ, 85.1 pF and 2.10 pF (the model README, section 5). A native
 (ss_hot) from vpreset after 96 cycles against 2 mV, and the transistor run
 from power-up that would judge this (design review R9) is not built.
 
-**bias.** A beta multiplier of 7 µA at tt (5 to 12 µA over corners), a
-72-unit res_high_po ladder from vdd buffered onto vpreset, and the pump
-reference, a ladder voltage across 20 units of the filter's resistor, so Icp·R
-follows vdd alone. Because the ladder follows vdd, level 2 reaches 1.2590 V at
-1.89 V, above the window, and level 0 sits 2 mV above its floor at 1.71 V. A
-bandgap would mend it but is not a block of this design (preset_window).
+**bias.** A beta multiplier of 7 µA at tt (5 to 12 µA over corners) and
+three references that do not scale with vdd. Level 0 is 1.2 times the VGS of
+a replica of the regulator's input pair plus one core current through ten
+resistor units, level 2 lies vref0 × 12/26 below vdd (a drop of 0.40 to
+0.42 V), and level 1 is the midpoint of a 24-unit span resistor of the
+filter's resistor unit held between them. iref is a copy of the span current,
+so Icp·R follows the span that the gain count sees. Level 0 moves with
+process (0.878 V at sf, 0.918 V at tt) and rises by about 30 mV from −40 to
+125 °C at ff, which leaves band 7 at ff and 125 °C only 1.1 % under 500 MHz.
+The cell holds about 100 resistor units and three 0.8 pF capacitors, the
+largest block of the estimate after the filter.
 
-**regulator.** A five-transistor OTA with an NMOS pair drives a PMOS pass
-device of 820 µm by 0.18 µm, with the dominant pole on the pass gate (about
-13 pF) and about 2 pF on vreg. It meets its rows (section 7), but it is the
-largest jitter source (6.49 ps at sf), above its 5.5 ps budget,
-and the loop bench's settling run still takes its pole from a diode stand-in
-(loop_regulator_pole).
+**regulator.** A five-transistor OTA with an NMOS pair and a 145 µA tail
+drives an lvt PMOS pass device of 820 µm by 0.35 µm, with the dominant pole
+on the pass gate (a 3.2 pF MIM capacitor) and about 2 pF on vreg. It covers
+vctrl from 0.90 V to vdd − 0.37 V and meets its rows (section 7), but its
+rejection (41.3 dB at ss_hot) and margin (62.6° at ff_cold) sit close to
+their limits, it is the largest jitter source, and the loop bench's settling
+run still takes its pole from a diode stand-in (loop_regulator_pole).
 
 **ring.** Three lvt inverter stages on vreg with a 22 µm base pull-up, trim
-fingers of 5 µm units behind switches four times their width, and band
-capacitors of 1, 2 and 4 units behind transmission gates on every node. The drawn ring is DRC clean,
-matches 89 devices and 12 ports in LVS, and carries 39, 43 and 44 fF of wiring
-on p1, p2 and p3. The fingers' gates load every node, so the extracted ring
-reaches only 913.4 MHz at ss_hot and 125 °C, and with wire resistance extracted
-as well the ring alone falls to 679.9 MHz there. Four ring attempts and four
-floorplans are recorded (range_high, ring_top_band).
+fingers of 5 µm units behind switches eight times their width, and band units
+of 1, 2 and 4 MIM capacitors of 5 × 5 µm from each node to a net that an lvt
+NMOS ties to ground, gated from a second inverter on vreg. The band switches
+therefore no longer carry vdd into the ring's load. The drawn ring is DRC
+clean, matches 98 devices and 12 ports in LVS, measures 209.9 × 62.5 µm, and
+its band 0 reaches 1075.7 to 1077 MHz at ss_hot and 125 °C at vdd − 0.45 V,
+about 0.90 of its schematic. The idle fingers still load every node, because
+gate-switched fingers were slower at the reset code (review_idle_fingers).
+With wire resistance extracted as well, the ring alone falls to 790.5 MHz
+there, a check outside the sign-off.
 
 **level_restore.** An AC-coupled, self-biased inverter (72 fF MIM capacitor,
 50 kΩ res_high_po bias) and two inverters restore the ring's swing to 1.8 V,
@@ -681,12 +703,13 @@ such code, and the counter's reset is not driven by the controller.
 
 **duty_detector.** An inverted copy of p1 from a scaled ring stage, an input
 swap ahead of 25 kΩ averaging filters, a PMOS lvt preamplifier and a
-StrongARM latch, settling in 4 reference cycles. The duty bench leaves at most
-1.147 % of error with no trim_fail in 10 samples at tt. Its null lies 3.6 and 3.3 codes from c0's
-null at ss_hot and ff_cold, and at ss −40 °C and 1.71 V it gives 15 wrong
-decisions, all with swap high, from more than 3 mV of systematic offset that
-the swap switches' rectification likely causes (trim_tracking_ss_ff,
-crossing_comparator_ss_cold).
+StrongARM latch, settling in 4 reference cycles. On the redrawn ring the
+searched code lies 0.41 and 0.20 codes from c0's null at tt and sf, but 1.92
+codes at fs, and a smaller copy PMOS that tracks fs better made the
+comparator fail at ss_hot (trim_tracking). At ss −40 °C and 1.71 V it gave 15
+wrong decisions, all with swap high, from more than 3 mV of systematic offset
+that the swap switches' rectification likely causes
+(crossing_comparator_ss_cold).
 
 **controller.** Synthesisable SystemVerilog on ref with a Gray-coded fb
 counter, one shared window counter and serial divider, and the band search,

@@ -3,8 +3,8 @@
 umaring is a per-tile clock PLL for a many-core accelerator, built on SKY130 at
 1.8 V ±5 % from −40 to 125 °C. It multiplies a 62.5 MHz reference by N = 8 to
 16 (even) to give 500 MHz to 1.0 GHz. The oscillator is a three-stage
-single-ended inverter ring on its own regulator, tuned by switched MOS
-capacitor bands. Switchable PMOS fingers in each stage equalise rise and fall,
+single-ended inverter ring on its own regulator, tuned by bands of MIM
+capacitors that NMOS switches tie to ground. Switchable PMOS fingers in each stage equalise rise and fall,
 which drives the DC term c0 of the impulse sensitivity function toward zero
 (ISF symmetry trim). A duty detector compares the mean of p1 with the mean of
 a copy of p1 inverted by a scaled ring stage, and the controller searches the
@@ -47,38 +47,36 @@ The rows of the limits file are listed below.
 |---|---|---|---|---|---|---|
 | lock_typical | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run), fitted to the extracted ring | met |
 | lock_corners | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt, ss_hot, ff_cold) | loop | model (settling run), fitted to the extracted ring | met |
-| power | loop.power_mw | ≤ 14 mW | 2.973 (tt) | loop | transistor run, extracted ring | met |
-| model_agreement | loop.step_error_pct | ≤ 20 % | 22.89 (ss_hot) | loop | model and transistor run, extracted ring | open |
+| power | loop.power_mw | ≤ 14 mW | 3.439 (tt) | loop | transistor run, extracted ring | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 15.12 (ss_hot) | loop | model and transistor run, extracted ring | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | logic | RTL | met |
 | logic_cases | logic.cases | ≥ 8 | 24 | logic | RTL | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 | 0 | logic | RTL | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.285 (slow view) | flow | routed controller | met |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.099 (fast view) | flow | routed controller | met |
 | flow_routing | flow.violations | ≤ 0 | 0 | flow | routed controller | met |
-| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.147 (tt sample 6) | duty | schematic blocks, extracted ring | met |
+| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.025 (tt sample 9) | duty | schematic blocks, extracted ring | met |
 | trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
-| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 9.014 (sf) | model | model estimate, extracted ring | met |
-| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 9.027 (sf) | model | model estimate, extracted ring | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.169 (ff_cold) | model | model, extracted ring | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.471 (ss_hot) | model | model, extracted ring | met |
-| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.63 (ss_hot) | model | model, extracted ring | met |
-| relock | model.relock_us | ≤ 10 us | not measured at ss_hot, 2.17 elsewhere (tt) | model | model, extracted ring | open |
-| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 9.014 (sf) | model | model estimate, extracted ring | stretch, met |
-| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.79 (sf) | model | model estimate, extracted ring | stretch, missed |
-| range_low | osc.fmin_mhz | ≤ 500 MHz | 470.9 (ff_cold temp=-40) | osc | extracted ring | met |
-| range_high | osc.fmax_mhz | ≥ 1000 MHz | 913.4 (ss_hot temp=125) | osc | extracted ring | open |
-| band_overlap | osc.overlap_pct | ≥ 10 % | 32.94 (ff_cold temp=125) | osc | extracted ring | met |
-| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.2672 (ff_cold) | supply | schematic blocks, extracted ring | met |
-| reference_spur | spur.spur_dbc | ≤ -32 dBc | -71.57 (tt sample 2) | spur | schematic blocks, extracted ring | met |
+| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 8.19 (sf) | model | model estimate, extracted ring | met |
+| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 8.189 (sf) | model | model estimate, extracted ring | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.22 (ss_hot) | model | model, extracted ring | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.905 (sf) | model | model, extracted ring | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.01 (ss_hot) | model | model, extracted ring | met |
+| relock | model.relock_us | ≤ 10 us | 2.605 (ss_hot) | model | model, extracted ring | met |
+| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 8.19 (sf) | model | model estimate, extracted ring | stretch, met |
+| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.21 (sf) | model | model estimate, extracted ring | stretch, missed |
+| range_low | osc.fmin_mhz | ≤ 500 MHz | 494.1 (ff_cold temp=125) | osc | extracted ring | met |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1131 (ss_hot temp=125) | osc | extracted ring | met |
+| band_overlap | osc.overlap_pct | ≥ 10 % | 49.8 (fs temp=125) | osc | extracted ring | met |
+| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.14 (fs) | supply | schematic blocks, extracted ring | met |
+| reference_spur | spur.spur_dbc | ≤ -32 dBc | -66.13 (tt sample 6) | spur | schematic blocks, extracted ring | met |
 
-The drawn ring keeps 0.87 to 0.91 of the schematic's speed, so at ss_hot band
-0 reaches only 846.9 MHz at the level-2 preset and no band is accepted at N =
-12, 14 or 16. There the loop locks on band 0 with cal_fail set, at vctrl
-1.281 V, above the 1.25 V top of the control window. The settling run and
-the transistor run still lock and count correctly, but their step times
-differ by 22.89 %, and the model bench gives no relock time, because the
-controller holds no band on a step from N = 12. At ff_cold N = 8 has no
-accepted band, because band 7 runs at 537.5 MHz at the level-0 preset.
+The preset levels no longer scale with vdd. Level 2 lies about 0.42 V below
+vdd (1.291 V at ss_hot), and level 0 comes from a replica of the regulator's
+input pair (0.878 to 0.958 V over the corners). With the redrawn ring, band 0
+reaches 1131 MHz at ss_hot and 125 °C, every ratio has an accepted band at
+every corner, and the loop locks inside the control window. range_low is met
+with the least margin, 494.1 MHz at ff_cold and 125 °C against 500 MHz.
 
 The closed loop is judged by the two runs that the specification allows where
 a whole transistor lock passes 30 minutes a corner. The settling run is the
@@ -104,52 +102,59 @@ below with the same run.
 | flow_gate_cases | flow.gate_cases | ≥ 24 | 24 | flow | routed controller, kit cell models | met |
 | loop_count | loop.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | loop_correction | loop.correction_sign | ≥ 1 | 1 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
-| ratio_coverage | model.unaccepted_ratios | ≤ 0 | 3 (ss_hot) | model | model, extracted ring | open |
+| ratio_coverage | model.unaccepted_ratios | ≤ 0 | 0 (every corner) | model | model, extracted ring | met |
 | comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt, ss_hot, ff_cold) | comparator | schematic | met |
 | divider_count | divider.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | divider | schematic blocks, extracted ring | met |
-| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 62.19 (ss_hot) | regulator | schematic blocks, extracted ring | met |
-| regulator_margin | regulator.pm_deg | ≥ 60 deg | 64.22 (ff_cold) | regulator | schematic blocks, extracted ring | met |
-| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 47.87 (ff_cold) | regulator | schematic blocks, extracted ring | met |
-| pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 0.6544 (tt) | pumpref | schematic | met |
-| pump_matching | pumpref.mismatch_pct | ≤ 5 % | 0.7989 (ss_hot) | pumpref | schematic | met |
-| pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 418.2 (ff_cold) | pumpref | schematic | met |
+| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 67.86 (ss_hot) | regulator | schematic blocks, extracted ring | met |
+| regulator_margin | regulator.pm_deg | ≥ 60 deg | 62.59 (ff_cold) | regulator | schematic blocks, extracted ring | met |
+| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 41.29 (ss_hot) | regulator | schematic blocks, extracted ring | met |
+| pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 2.169 (ff_cold) | pumpref | schematic | met |
+| pump_matching | pumpref.mismatch_pct | ≤ 5 % | 2.59 (ss_hot) | pumpref | schematic | met |
+| pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 413.7 (ff_cold) | pumpref | schematic | met |
+| preset_drop | pumpref.preset_drop_v | ≤ 0.45 V | 0.4378 (fs) | pumpref | schematic | met |
+| preset_level0_margin | pumpref.level0_margin_mv | ≥ 30 mV | 54.36 (ss_hot) | pumpref | schematic | met |
+| preset_level2_margin | pumpref.level2_margin_mv | ≥ 30 mV | 65.98 (sf) | pumpref | schematic | met |
 
 The three faults of signoff/umaring.toml were caught in the same run, each a
-deliberate test-bug patch in tests/faults/ applied to a copy. With half the
-units of the pump reference resistor in the bias cell (pump_reference_resistor),
-model.bw_max_mhz read 5.36 to 5.68 MHz at the five corners against 4 MHz. With
-one pump reference mirror unit drawn at half width (pump_reference_unit),
-pumpref.mismatch_pct read 6.55 to 6.99 % against 5 %. With the lock window of
+deliberate test-bug patch in tests/faults/ applied to a copy. With the bias
+cell's pump reference device drawn at twice its width (pump_reference_copy),
+model.bw_max_mhz read 5.22 to 5.81 MHz at the five corners against 4 MHz.
+With one pump reference mirror unit drawn at half width (pump_reference_unit),
+pumpref.mismatch_pct read 6.44 to 7.33 % against 5 %. With the lock window of
 the controller's lock detector widened from ±1 to ±2 counts
 (logic_lock_window), the logic bench gave one failure. The fault of
-signoff/ring.toml (finger_bridge) was caught by LVS in the same run.
+signoff/ring.toml (finger_bridge) was caught by LVS in the same run. Both
+configurations ended SIGNOFF PASS.
 
 ### 2.3 Trim and c0
 
 The recorded trim sweep (`make trim-sweep`) places c0's null by DC injection
 into p1 (±4 µA, Δω = c0·I/(2·qmax), with qmax from an assumed 100 fF node, so
 c0 places the null rather than giving its size), beside the null of the
-detector's waveform quantity and the code that the duty bench's search picks.
-It ran on the schematic ring with the regulator's first pass device, before
-the ring was drawn, and was not run again on the extracted ring.
+detector's waveform quantity. It ran on the extracted redrawn ring of this
+revision at tt, sf and fs. The searched code beside it comes from the duty
+bench without mismatch at the same corner (`signoff sim signoff/umaring.toml
+duty --corner C --samples 0`), on the same ring.
 
 | Corner | Band, vctrl | c0 at codes 0 / 8 / 15 | c0 null | Detector quantity null | Searched code |
 |---|---|---|---|---|---|
-| tt | 0, 1.050 V | +0.135 / −0.011 / −0.053 | 6.69 | 8.02 | 6 |
-| sf | 1, 1.086 V | +0.234 / +0.041 / −0.012 | 12.47 | 13.27 | 12 |
-| fs | 0, 1.114 V | +0.055 / −0.040 / −0.076 | 3.59 | 5.85 | 4 |
-| ss_hot | 0, 1.192 V | +0.080 / −0.032 / −0.063 | 4.44 | 8.68 | 8 |
-| ff_cold | 3, 1.107 V | +0.107 / +0.002 / −0.037 | 8.31 | 8.27 | 5 |
+| tt | 1, 1.131 V | +0.118 / −0.025 / −0.064 | 5.59 | 6.50 | 6 |
+| sf | 2, 1.199 V | +0.152 / +0.001 / −0.038 | 8.20 | 9.28 | 8 |
+| fs | 1, 1.181 V | +0.060 / −0.047 / −0.077 | 3.08 | 4.69 | 5 |
 
-The searched code lies within one code of c0's null at tt, sf and fs (0.69,
-0.47 and 0.41 codes), and 3.6 and 3.3 codes from it at ss_hot and ff_cold.
+The searched code lies within one code of c0's null at tt and sf (0.41 and
+0.20 codes) and 1.92 codes from it at fs, which stands in signoff/pending
+(trim_tracking). A copy PMOS of 7.5 µm in the detector brought fs to code 4
+on the schematic, but made the comparator bench fail at ss_hot, so the
+detector keeps 8.2 µm. The sweep was not run at ss_hot and ff_cold on this
+ring.
 
 The sign-off runs the duty bench's rows with their 10 mismatch samples at tt
-only, as it does every row with samples. The bench was also run once at each
-other corner with `signoff sim signoff/umaring.toml duty --corner C` on this
-ring with the regulator's first pass device (540 µm). No search ended in
-trim_fail, and duty.error_pct was 0.439 % at tt, 0.211 % at sf, 0.388 % at fs,
-0.078 % at ss_hot and 0.754 % at ff_cold, against 1.5 %.
+only, as it does every row with samples. The bench was also run once without
+mismatch at the other corners with `signoff sim signoff/umaring.toml duty
+--corner C --samples 0` on this revision. No search ended in trim_fail, and
+duty.error_pct was 0.401 % at tt, 0.638 % at sf, 0.138 % at fs, 0.002 % at
+ss_hot and 1.095 % at ff_cold, against 1.5 %.
 
 The ISF's known answers (`make isf-known`, model README section 8.4) were run
 at tt on the first-cut ring and on the second-cut ring during its design, not
@@ -166,20 +171,21 @@ below is that of the drawn ring.
 
 | Corner | Trim code | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
 |---|---|---|---|---|---|---|
-| tt | 6 | -0.013 / -0.078 | -81.5 / -81.2 | -74.2 / -73.7 | 0.53 | 8.53 / 8.53 |
-| ss_hot | 3 | -0.002 / -0.160 | -81.8 / -80.4 | -74.0 / -72.6 | 1.37 | 6.55 / 6.69 |
-| ff_cold | 7 | +0.012 / -0.022 | -84.2 / -84.0 | -74.8 / -74.3 | 0.44 | 6.89 / 6.89 |
-| sf | 12 | -0.016 / +0.115 | -81.3 / -80.5 | -73.0 / -73.8 | -0.79 | 9.01 / 9.03 |
-| fs | 3 | +0.009 / -0.165 | -82.8 / -80.5 | -76.1 / -73.9 | 2.25 | 7.89 / 7.92 |
+| tt | 5 | +0.015 / −0.124 | −82.1 / −81.0 | −74.4 / −73.3 | 1.05 | 7.96 / 7.97 |
+| ss_hot | 4 | +0.025 / −0.153 | −81.4 / −80.3 | −74.3 / −73.2 | 1.17 | 7.79 / 7.79 |
+| ff_cold | 4 | −0.014 / −0.227 | −85.4 / −81.3 | −75.2 / −73.5 | 1.62 | 6.10 / 6.12 |
+| sf | 9 | −0.000 / +0.018 | −82.0 / −82.0 | −73.2 / −73.4 | −0.21 | 8.19 / 8.19 |
+| fs | 3 | −0.032 / −0.255 | −82.4 / −79.3 | −75.5 / −73.4 | 2.10 | 7.64 / 7.67 |
 
 The model shows that a null of the node's c0 is not a null of flicker
 upconversion. The estimate from each device's effective ISF, Γ(x)·α(x), lies
-about 7 to 9 dB above the estimate from c0 and Γrms, and the trim moves it by
-2.3 dB at most, and the wrong way at sf. The NMOS devices' flicker noise
+about 7 to 10 dB above the estimate from c0 and Γrms, and the trim moves it by
+2.1 dB at most, and the wrong way at sf, where the reset code already sits
+near c0's null. The NMOS devices' flicker noise
 dominates, and their own effective DC term stays near −0.3 whatever the PMOS
 trim does, because an NMOS conducts only while its node falls. The stretch row
 trim_noise_gain is missed, and the loop jitter is the same with the trim on
-and in fallback to within 0.14 ps.
+and in fallback to within 0.03 ps.
 
 The jitter of each source at the worst corner (sf, trim on) is listed
 below. Sources add as powers, and the ring enters in the worse of its two
@@ -187,24 +193,25 @@ forms.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring | 2.21 |
-| regulator | 6.49 |
-| resistor | 4.28 |
-| pump | 3.80 |
-| bias | 1.23 |
-| divider | 0.20 |
-| reference | 0.20 |
-| total | 9.01 |
+| ring | 1.92 |
+| regulator | 5.81 |
+| resistor | 4.04 |
+| pump | 3.23 |
+| bias | 1.67 |
+| divider | 0.22 |
+| reference | 0.22 |
+| total | 8.19 |
 
 ### 2.4 Runs outside the sign-off
 
 `make crossings` runs each block's shortest bench at ss −40 °C and 1.71 V, ff
 125 °C and 1.71 V, and ss and ff with the passives at the opposite extreme.
-It was last run on the schematic ring, not on the drawn one. pumpref, regulator, divider and supply met their rows at all four crossings,
-after the regulator's pass device was widened for the ss −40 °C crossing
-(37.6 dB of rejection before, 46.7 dB after). The comparator gave 15 wrong
-decisions at ss −40 °C and none at the other three. The oscillator bench and
-the model's bandwidth were not run at the crossings. Both open items are in
+It was last run on the first drawn ring with the old bias cell, and not on
+this revision's ring, bias cell and regulator. Then pumpref, regulator,
+divider and supply met their rows at all four crossings, the comparator gave
+15 wrong decisions at ss −40 °C and none at the other three, and the
+oscillator and model benches missed range_high, relock and ratio_coverage at
+the slow crossings for the old ring's speed. Both open items are in
 signoff/pending.
 
 The whole transistor lock (`make fullloop`) was run only as a short check
@@ -213,11 +220,11 @@ end, and not on the drawn ring.
 The first loop's run at tt locked to 13.4 ps on the first-cut blocks.
 
 The release run of the drawn ring (`signoff run signoff/ring.toml
---release`, on the same ring and bench as the CI run) ended SIGNOFF FAIL, because ring_top_band is open and a
-release admits nothing open. The release run of signoff/umaring.toml was not
-made, because it reruns the whole sign-off, and with model_agreement, relock,
-range_high and ratio_coverage open in the CI run it cannot pass. umaring is
-therefore not released.
+--release`, on the same ring and bench as the CI run) ended SIGNOFF PASS. The
+release run of signoff/umaring.toml was not made, because it reruns the whole
+sign-off, and signoff/pending still holds the project's own open items
+(trim_tracking, controller_area, controller_power, signoff_budget and the
+review findings not yet built), so umaring is not released.
 
 ### 2.5 Plots
 
@@ -226,7 +233,7 @@ The plots in doc/plots are listed below.
 | Plot | Run | Source |
 |---|---|---|
 | lock_tt.png | loop bench at tt in the CI run: vctrl and t_fb − t_ref of the settling run | model, fitted to the extracted ring |
-| tuning_tt.png | loop bench at tt in the CI run: every band at the measured preset levels | extracted ring |
+| tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | loop bench at tt, ss_hot and ff_cold in the CI run: every band at the measured preset levels | extracted ring |
 | phase_noise.png | model bench at the worst jitter corner (sf) in the CI run: phase noise by source, trim on and fallback | model estimate, extracted ring |
 | ring_layout.png | `make layout-plot`, from the GDS that `make layout` builds | drawn ring |
 | behavioural_lock.png | `make behavioural`, N = 16: vctrl and t_fb − t_ref | model |
@@ -343,20 +350,18 @@ is measured. The figures of the CI run of this revision are listed below.
 
 | Corner | Enable to lock (µs) | Up, lock (µs) | Up, 0.1 % (µs) | Down, lock (µs) | Down, 0.1 % (µs) | Band and icp |
 |---|---|---|---|---|---|---|
-| tt | 100.8 | 16.76 | 2.51 | 16.76 | 2.60 | band 2 held, icp 14 to 16 and back |
-| ss_hot | none, CAL_FAIL at 80.4 µs | none | none | none | none | no band accepted at N = 12 |
-| ff_cold | 96.7 | 16.76 | 2.05 | 16.76 | 2.13 | band 6 held, icp 16 to 19 and back |
-| sf | 96.7 | 16.76 | 2.49 | 16.76 | 2.62 | band 3 held, icp 15 to 18 and back |
-| fs | 100.8 | 16.76 | 2.48 | 16.76 | 2.57 | band 1 held, icp 14 to 16 and back |
+| tt | 100.8 | 16.76 | 2.43 | 16.76 | 2.55 | band 4 held, icp 9 to 11 and back |
+| ss_hot | 100.8 | 16.76 | 2.93 | 16.76 | 3.08 | band 1 held, icp 11 to 13 and back |
+| ff_cold | 82.9 | 16.76 | 2.00 | 16.76 | 2.06 | band 7 held, icp 8 to 9 and back |
+| sf | 100.8 | 16.76 | 2.43 | 16.76 | 2.51 | band 4 held, icp 8 to 9 and back |
+| fs | 100.8 | 16.76 | 2.46 | 16.76 | 2.57 | band 4 held, icp 11 to 13 and back |
 
 Each run takes 20 to 35 s of the model bench at its corner.
 
 Lock follows the frequency by about 14 µs, because the lock detector needs
 four whole windows of 256 ref cycles after its restart (1,024 cycles,
-16.4 µs). The band is held on both steps, and icp is scaled by 14/12 and
-back. At ss_hot no band is accepted at N = 12, so the controller ends in
-CAL_FAIL and gives no step, which is the cause of the open rows relock and
-ratio_coverage.
+16.4 µs). The band is held on both steps at every corner, and icp is scaled
+by 14/12 and back.
 
 `make cosim-loop` runs the whole umaring on transistors at CORNER with the
 controller through d_cosim in manual mode at the preset codes, so that its
@@ -377,71 +382,76 @@ notes, section 12.6), and the figures above come from its event record.
 layout/ring.tcl draws the ring in Magic from the kit's device generators,
 with every port labelled on metal in the top cell, and `make layout` builds the
 GDS and the netlist that the benches simulate. Each stage is one row, with the
-trim switches and MOS capacitors at one end and the devices on the ring node
-in one cluster at the other. Each ring node is one metal-2 bus along the
-drains and one metal-1 strap along the next stage's gates, so p1, p2 and p3
-carry 39, 43 and 44 fF of wiring (`signoff extract signoff/ring.toml`). The ring is 9,537.5 µm² (128.3 × 74.4 µm).
-The plot doc/plots/ring_layout.png is drawn from the built GDS by
-layout/plot_layout.py.
+devices on its ring node at one end and its own bank of band capacitors and
+their switches beside them. Each ring node sits on the inner, shared stripes
+of every device on it. Short NMOS devices are drawn with several fingers at a
+stretched pitch, so that every gate contact lies on one side. The supply rails
+are wide on metal 1 and doubled on metal 2. p1, p2 and p3 carry 55.0, 61.5 and
+61.9 fF of wiring (`signoff extract signoff/ring.toml`), of which 22.8 to
+26.9 fF couples a node to its own capacitor plates and costs nothing in band
+0. The ring is 13,123 µm² (209.9 × 62.5 µm). The plot
+doc/plots/ring_layout.png is drawn from the built GDS by layout/plot_layout.py.
 
-The devices are drawn in units of one finger, so Magic's netlist holds 242 MOS
-instances for the schematic's 89. layout/extract.tcl extracts the flat ring
-with capacitance only, and layout/merge_units.py merges the parallel units,
-adding their widths, fingers, areas and perimeters. The merged netlist is the
-one that signoff simulates in both configurations (key extracted), and it
-gives the same frequency as Magic's own netlist within 0.4 %.
+layout/extract.tcl extracts the flat ring with capacitance only, and
+layout/merge_units.py merges the parallel units, adding their widths, fingers,
+areas and perimeters. The merged netlist is the one that signoff simulates in
+both configurations (key extracted).
 
-signoff/ring.toml judges the drawn ring alone. DRC is clean in the kit's
-KLayout deck and in Magic's full rules, and LVS matches 89 devices and 12
-ports. In the CI run, row ring_top_band (band 0, code 8, level-2 preset) is
-missed at 4 of the 10 corner and temperature points, at worst 825.3 MHz at
-ss_hot and 125 °C against 1021 MHz. The extracted ring runs at 0.87 to 0.91 of the bare
-schematic, and the bare schematic itself reaches only 921.4 MHz there. The
-fault finger_bridge, a patch to ring.tcl that leaves every trim finger open,
-is caught by LVS.
+signoff/ring.toml judges the drawn ring alone. In the CI run DRC is clean in
+the kit's KLayout deck and in Magic's full rules, LVS matches 98 devices and
+12 ports, and row ring_top_band (band 0, code 8, vreg at vdd − 0.45 V) is met
+at all ten corner and temperature points, at worst 1075.7 MHz at ss_hot and
+125 °C against 1021 MHz (5.4 % to spare). The extracted ring runs at 0.87 to
+0.92 of its schematic. The fault finger_bridge, a patch to ring.tcl that puts
+every trim switch on a net of its own, so that every finger's source is open,
+is caught by LVS. signoff/ring.toml ends SIGNOFF PASS.
+
+Wire resistance was extracted once, outside the sign-off, with Magic's
+extresist in a scratch copy. The ring alone then runs at 790.5 MHz at ss_hot
+and 125 °C against 1075.7 MHz with capacitance only. Widening the supply rails
+raised it from 740.6 MHz, and the rest of the loss lies in the nodes' local
+interconnect stripes and gate poly.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 58 minutes on this machine (8 cores at
-about 2.4 GHz), with an empty HOME, from the clone to the last line. One
-more core ran the controller's transistor lock (`make cosim-loop`) for the
-whole time, so the run times below are somewhat long. The benches summed the
-core-minutes in the following table, taken as the wall time of each run
+The CI run of this revision took 52.7 minutes on this machine (8 cores at
+about 2.4 GHz), with an empty HOME, from the clone to the last line: about a
+minute for the build and tests, 0.4 minutes for signoff/ring.toml, 24.0
+minutes for the spec stage of signoff/umaring.toml and 27.4 for its fault
+stage. For part of the run three more single-core jobs (two duty runs and the
+ring's release run) ran at the lowest priority beside it. The benches summed
+the core-minutes in the following table, taken as the wall time of each run
 folder. The architecture's budget is 400 core-minutes on a machine about
 twice as slow, which is about 200 here.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 3 | 10.9 | 3.7 | 25 |
-| divider | 3 | 8.2 | 2.8 | 15 |
-| duty | 10 | 25.0 | 3.7 | 25 |
-| flow | 1 | 16.9 | 16.9 | 95 |
+| comparator | 3 | 9.9 | 3.3 | 25 |
+| divider | 3 | 5.1 | 1.7 | 15 |
+| duty | 10 | 21.4 | 2.9 | 25 |
+| flow | 1 | 15.5 | 15.5 | 95 |
 | logic | 1 | 0.2 | 0.2 | 3 |
-| loop | 3 | 23.3 | 8.0 | 50 |
-| model | 5 | 59.7 | 13.1 | 70 |
-| osc | 10 | 28.0 | 3.0 | 25 |
-| pumpref | 3 | 1.5 | 0.5 | 5 |
-| regulator | 3 | 3.6 | 1.3 | 10 |
-| spur | 10 | 8.4 | 0.9 | 8 |
-| supply | 5 | 5.3 | 1.2 | 10 |
-| fault pump_reference_resistor (model) | 5 | 52.9 | 11.7 | 70 |
-| fault pump_reference_unit (pumpref) | 3 | 1.4 | 0.6 | 5 |
+| loop | 3 | 20.6 | 7.4 | 50 |
+| model | 5 | 50.2 | 11.6 | 70 |
+| osc | 10 | 23.7 | 2.6 | 25 |
+| pumpref | 5 | 11.6 | 2.7 | 21 |
+| regulator | 3 | 3.3 | 1.2 | 10 |
+| spur | 10 | 8.3 | 0.9 | 8 |
+| supply | 5 | 16.1 | 3.5 | 25 |
+| fault pump_reference_copy (model) | 5 | 45.6 | 10.1 | 70 |
+| fault pump_reference_unit (pumpref) | 3 | 5.8 | 2.4 | 21 |
 | fault logic_lock_window (logic) | 1 | 0.2 | 0.2 | 3 |
-| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 1.8 | 0.3 | 10 |
-| Total | | 247.3 | | |
+| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 1.5 | 0.2 | 10 |
+| Total | | 239.0 | | |
 
-The spec stage took 24.5 minutes and the fault stage 32. signoff gives each
-of the three faults an equal share of the 8 cores, so the model's fault
-reran its five corners two at a time, in three rounds of about 11 minutes.
-Beside the last run, the flow bench (16.9 core-minutes), the DVFS run in the
-model bench (about half a minute a corner, twice over with the fault) and the
-ISF transients, which now run one after another, added to the cost. The
-whole run comes to about 495 core-minutes on the slower machine, above the
-budget, and on such a machine the CI would take about two hours. Both open
-items stand in signoff/pending.
-
-Each bench's time-out is at least five times its longest run here, so a
-machine twice as slow still stays under it.
+The supply bench now tunes the ring at the rules' bands at every corner and
+the pumpref bench runs at five corners with the preset rows, which together
+added about 21 core-minutes. The model's fault still reruns the whole model
+bench at five corners on a share of the cores, and the whole run comes to
+about 480 core-minutes on the slower machine, above the budget. That item
+stands in signoff/pending (signoff_budget). Each bench's time-out is at least
+six times its longest run here, so a machine twice as slow still stays under
+three times its run.
 
 ## 6. Tools
 
