@@ -646,8 +646,9 @@ time of 1 ns a cycle.
 **loop_filter.** Four res_high_po units in series with C1 (four plates of
 21.2 pF), and C2 (2.1 pF) across both, which the behavioural loop's fit at tt
 reads as 8.48 kΩ, 85.1 pF and 2.10 pF (the model README, section 5). A native
-3.3 V NMOS ties vctrl to vpreset. It leaves vctrl 3.3 mV (tt) to 6.5 mV
-(ss_hot) from vpreset after 96 cycles against 2 mV, and the transistor run
+3.3 V NMOS ties vctrl to vpreset. With the old levels it left vctrl 3.3 mV
+(tt) to 6.5 mV (ss_hot) from vpreset after 96 cycles against 2 mV, a figure
+not measured again at the new level 2, and the transistor run
 from power-up that would judge this (design review R9) is not built.
 
 **bias.** A beta multiplier of 7 µA at tt (5 to 12 µA over corners) and
