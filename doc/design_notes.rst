@@ -1047,7 +1047,7 @@ the wider switches also speed up the low codes there.
 The band switches' NMOS gates took the band bits at 1.8 V, so the supply
 reached the ring's load past the regulator (review V10). Gating the same
 node-side transmission gate from vreg left a dead zone at 0.95 V and −40 °C,
-where Vtn + |Vtp| of the lvt devices reaches vreg: band 7 ran at 1136 MHz
+where Vtn + \|Vtp\| of the lvt devices reaches vreg: band 7 ran at 1136 MHz
 against 1057 MHz for band 0 at ff. Each band unit is now a 5 × 5 µm MIM
 capacitor from the ring node to a node that one lvt NMOS switches to ground,
 with its gate from a second inverter on vreg. The switch's source sits at
