@@ -46,7 +46,7 @@ def sources(prefix, value, width, vdd):
 def references(corner):
     """vpreset at the three levels, and the unit pump current up and down."""
     vdd = corner["vdd"]
-    vmid = 1.075 * vdd / 1.8
+    vmid = sum(control_window(vdd)) / 2
     body = f"""
 Vdd       vdd      0  {vdd}
 Venable   enable   0  {vdd}

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
-from benches.blocks import control_window                  # noqa: E402
+from benches.blocks import control_window, references      # noqa: E402
 from model import rules                                    # noqa: E402
 
 FREF          = 62.5e6       # Hz
@@ -21,7 +21,6 @@ RATIO         = 16
 TARGET        = RATIO * FREF
 GAIN_GUESS    = 2.5          # Kvco over f, per volt, to place the two gain points
 GAIN_STEP     = 0.025        # V either side of the 1 GHz estimate
-DELTA_LEVELS  = 0.25         # V, level 2 less level 0 at vdd = 1.8 V
 COUNT_CYCLES  = 1024
 TRIM_RESET    = 8
 BANDS         = 8
@@ -107,9 +106,9 @@ def spur_dbc(kvco, amplitude, fref=FREF):
     return 20 * math.log10(kvco * amplitude / (2 * fref))
 
 
-def pump_code(kvco, vdd, ratio=RATIO, fref=FREF):
-    """icp that the controller sets from the gain count of this Kvco."""
-    delta = kvco * DELTA_LEVELS * (vdd / 1.8) * COUNT_CYCLES / (ratio * fref)
+def pump_code(kvco, span, ratio=RATIO, fref=FREF):
+    """icp that the controller sets from the gain count of this Kvco over the level span."""
+    delta = kvco * span * COUNT_CYCLES / (ratio * fref)
     return rules.icp_from_gain(int(round(delta)), rules.K_ICP)
 
 
@@ -333,8 +332,10 @@ wrdata spur.dat v(vctrl)
 def main():
     try:
         corner = spice.environment()
+        levels, _, _ = references(corner)
+        span = levels[2] - levels[0]
         band, kvco, locked = oscillator_gain(corner)
-        icp = pump_code(kvco, corner["vdd"])
+        icp = pump_code(kvco, span)
         ripple = settled_ripple(corner, kvco, locked, icp)
         spur = spur_dbc(kvco, ripple)
     except (spice.SimulationError, SpurError, rules.RuleError) as error:
@@ -343,6 +344,7 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_lock = {locked:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"level_span_v = {span:.4f}")
     print(f"icp_code = {icp}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")

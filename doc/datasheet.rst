@@ -440,6 +440,11 @@ the least margin, 494.1 MHz at ff_cold and 125 °C against 500 MHz, and the
 regulator's rejection (41.29 dB at ss_hot) and margin (62.59° at ff_cold) lie
 within 3 units of their limits.
 
+The reference_spur figure comes from the CI run, in which the spur bench still
+set icp from the old 0.25 V level span (icp 17 at tt). With the bench reading
+the bias cell's span (0.465 V, icp 10), a later run at tt with its 10 samples
+gave −71.97 dBc at worst (sample 7).
+
 8. Power and area
 =================
 

@@ -1198,3 +1198,14 @@ wrong decisions at ss_hot, all with swap high and the input 3 mV below its
 copy at the low common mode. At 8.2 µm the same bench gives none, so 8.2 µm
 was kept and the fs tracking stays open. The ring's p2 and p3 dummies were
 drawn at 7.5 µm and are left so, 0.7 µm below the detector's copy device.
+
+16.5 Spur bench at the old span
+-------------------------------
+
+The spur bench set icp from the gain count with a fixed level span of 0.25 V
+scaled by vdd, the old ladder's, so with the new bias cell it ran the pump at
+icp 17 at tt where the rules give 9 or 10 (model bench). It now reads the
+levels from the bias cell and takes their span (0.465 V at tt), which gives
+icp 10 and −75.1 dBc without mismatch at tt. The pump's unit current in the
+block measurements is likewise read at the middle of the new window instead
+of 1.075 V scaled by vdd.

@@ -86,10 +86,11 @@ def test_spur_formula_rejects_nonpositive(kvco, ripple):
 
 
 def test_pump_code_follows_gain_rule():
-    # delta_count = Kvco * 0.25 V * 1024 / (16 * 62.5 MHz) at 1.8 V
-    assert spur.pump_code(2.5e9, 1.8) == round(7978 / 640)
-    assert spur.pump_code(1.5e9, 1.8) == round(7978 / 384)
-    assert spur.pump_code(2.5e9, 1.71) == round(7978 / 608)
+    # delta_count = Kvco * span * 1024 / (16 * 62.5 MHz)
+    assert spur.pump_code(2.5e9, 0.25) == round(7978 / 640)
+    assert spur.pump_code(1.5e9, 0.25) == round(7978 / 384)
+    assert spur.pump_code(2.5e9, 0.44) == round(7978 / 1126)
+    assert spur.pump_code(2.5e9, 0.22) == round(7978 / 563)
 
 
 # ------------------------------------------------------------------------------

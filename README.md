@@ -78,6 +78,12 @@ reaches 1131 MHz at ss_hot and 125 °C, every ratio has an accepted band at
 every corner, and the loop locks inside the control window. range_low is met
 with the least margin, 494.1 MHz at ff_cold and 125 °C against 500 MHz.
 
+The reference_spur figure comes from the CI run, in which the spur bench
+still set icp from the old 0.25 V level span (icp 17 at tt). With the bench
+reading the bias cell's span (0.465 V, icp 10), a later single run at tt with
+its 10 samples (`signoff sim signoff/umaring.toml spur --corner tt`) gave
+−71.97 dBc at worst (sample 7, design notes 16.5).
+
 The closed loop is judged by the two runs that the specification allows where
 a whole transistor lock passes 30 minutes a corner. The settling run is the
 behavioural loop fitted at the corner (OpenVAF oscillator and XSPICE dividers,
