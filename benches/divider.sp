@@ -23,9 +23,9 @@ Vctrl    vctrl    0        {vdd}
 * Ring at its top frequency
 * ------------------------------------------------------------------------------
 
-* band 0, trim at its reset code 8
+* band 0 and trim code 15, every finger on: the fastest the ring can run
 Vband    band     0        0
-Vtrim    trim     0        0
+Vtrim    trim     0        {vdd}
 Vtrim3   trim3    0        {vdd}
 
 Xbias     enable level level iref vbn vbp vpreset vdd 0  bias

@@ -1014,7 +1014,7 @@ lasts 463 ns at 40 ps, 50 steps a period. At tt, ff_cold and ss_hot the two
 halves of the first window differ by at most 0.02 % and those of the second
 by at most 0.003 %. At 20 ps the N = 8 run at tt gave 495.48 instead of
 495.16 MHz before the step and −0.523 instead of −0.516 %.
-=======
+
 14. Ring speed and supply domain
 ================================
 
@@ -1069,7 +1069,7 @@ keeps source-switched fingers. With the wider switches and the MIM band units
 the search picked code 5 at fs against c0's null at 3.25. XMvp went from 8.2
 to 7.5 µm, and the p2 and p3 dummies with it, which brings the searched code
 to 6, 10 and 4 at tt, sf and fs (nulls 5.95, 10.20 and 3.25).
-=======
+
 15. Control window and preset levels
 ====================================
 
