@@ -81,7 +81,7 @@ cover is not built is listed in signoff/pending.
    * - R8
      - medium
      - The divide-by-two was rated below the ring's calibration frequency.
-     - The divider chain counts exactly up to the fastest band at 1.25 V.
+     - The divider chain counts exactly up to the ring's top frequency.
      - Bench divider, row divider_count at tt, ss_hot and ff_cold, from the
        ring at its top frequency (T7).
    * - R9
@@ -208,12 +208,13 @@ now.
      - high
      - Band 0 reached about 1140 MHz at ss_hot at level 2, with no margin
        for the 0.45 to 0.8 of its speed that a drawn ring keeps.
-     - Not reached. Four attempts are recorded in the design notes and
-       signoff/pending, and the speed-for-trim trade is open.
+     - Reached on the drawing through the wider window and the lighter
+       ring nodes of V1, V2 and V10. The schematic's 1.3 times margin is
+       not, and stands in signoff/pending (ring_speed_margin).
      - Bench osc prints band0_level2_mhz at every corner and both
        temperature ends. signoff/ring.toml judges the drawn ring alone
-       (row ring_top_band, bench ring), which keeps 0.87 to 0.91 of the
-       schematic's speed and misses at 4 of 10 points, and every bench of
+       (row ring_top_band, bench ring), which passes at all ten points with
+       5.4 % to spare at ss_hot and 125 °C, and every bench of
        signoff/umaring.toml simulates the extracted ring.
    * - T4
      - medium
@@ -237,18 +238,17 @@ now.
      - medium
      - Ratiometric preset levels put level 2 at 1.26 V at 1.89 V and
        level 0 at 0.9025 V at 1.71 V.
-     - None yet. A ladder from vdd cannot keep both ends 50 mV inside the
-       window and give the ring 1.14 V at 1.71 V, and a bandgap is not a
-       block of this design.
-     - Benches pumpref and model print the three levels at every corner.
-       Open in signoff/pending.
+     - Levels from device references that follow each end of the window
+       (V1), in place of the ladder from vdd.
+     - Bench pumpref, rows preset_drop, preset_level0_margin and
+       preset_level2_margin at every corner and three supplies (V1).
    * - T7
      - medium
      - Above the window the ring can outrun the 1.5 GHz that the divider was
        checked at, and a miscounting divider drives the loop further up.
-     - The divider chain is checked from the real ring at band 0 with vctrl
-       at vdd, the highest frequency the loop can reach (2614 MHz at
-       ff_cold).
+     - The divider chain is checked from the real ring at band 0, trim
+       code 15 and vctrl at vdd, the highest frequency the loop can reach
+       (3107 MHz at ff_cold on the extracted redrawn ring).
      - Bench divider, row divider_count at tt, ss_hot and ff_cold, and at
        the four crossings (make crossings).
    * - T8
