@@ -15,6 +15,7 @@ TMAX        = 10e-12                                       # at least 75 points 
 LEVEL_CODES = ((0, 0), (1, 0), (0, 1))                     # (level0, level1) for levels 0, 1, 2
 SETTLE      = 10e-9
 STOP        = 45e-9                                        # eight cycles or more down to 230 MHz
+LONG_STOP   = 100e-9                                       # the same down to 90 MHz, for bands short of edges
 MIN_EDGES   = 8
 REGULATOR_SWEEP = (1e5, 1e9, 40)                           # Hz, AC sweep, points a decade
 REGULATOR_PROBE = 2e6                                      # Hz, regulator phase taken here
@@ -142,8 +143,19 @@ def tuning(corner, levels):
     runs = [(band, level, STOP) for band in range(8) for level in range(3)]
     spice.run(corner, "tuning", tuning_deck(corner, levels, runs))
     curves = np.zeros((8, 3))
+    short = []
     for band in range(8):
         for level in range(3):
+            data = measure.read_wrdata(corner["dir"] / point_file(band, level))
+            try:
+                curves[band, level] = frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
+            except measure.MeasureError:
+                short.append((band, level))
+
+    # slow bands at the cold slow crossings, run again for longer
+    if short:
+        spice.run(corner, "tuning_long", tuning_deck(corner, levels, [(band, level, LONG_STOP) for band, level in short]))
+        for band, level in short:
             data = measure.read_wrdata(corner["dir"] / point_file(band, level))
             curves[band, level] = frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
     return curves

@@ -82,8 +82,9 @@ XRy10  vmy9     vss      vss  sky130_fd_pr__res_high_po  W=0.35  L=25
 * Level-2 reference
 * ------------------------------------------------------------------------------
 
-* vref0 across 26 units sets a current that drops vref0 times 12/26
-* across 12 units from vdd, so vref2 sits a fixed drop below vdd.
+* vref0 across 27 units sets a current that drops vref0 times 12/27
+* across 12 units from vdd, so vref2 sits a fixed drop below vdd. With 26
+* units the drop reached 0.455 V at ss, 125 C and low resistors.
 XRd1   vdd      vdrop1   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRd2   vdrop1   vdrop2   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRd3   vdrop2   vdrop3   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
@@ -122,7 +123,8 @@ XRa22  vset21   vset22   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRa23  vset22   vset23   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRa24  vset23   vset24   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 XRa25  vset24   vset25   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
-XRa26  vset25   vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa26  vset25   vset26   vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
+XRa27  vset26   vss      vss  sky130_fd_pr__res_high_po  W=1.41  L=8.0
 
 * amplifier
 XMa1   dmirror  vsense   dtail    vss  sky130_fd_pr__nfet_01v8      W=4     L=1    nf=1   ad=1.16    as=1.16    pd=8.58   ps=8.58   $ L=1 for offset
