@@ -16,7 +16,7 @@
 * The null moves about one code for each 0.7 um of XMvp and also with the
 * load on copy, so both are set by simulation and must not be changed alone.
 XMvn    copy      in        vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1.20  L=0.20  ad=0.348  as=0.348  pd=2.98  ps=2.98   $ ring NMOS at 1/10
-XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.20  L=0.35  ad=2.378  as=2.378  pd=16.98 ps=16.98  $ 7.5 um tracked fs better but failed the comparator at ss_hot
+XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.20  L=0.35  ad=2.378  as=2.378  pd=16.98 ps=16.98  $ 7.5 um moved the searched code at sf two codes below c0's null
 
 * ------------------------------------------------------------------------------
 * Input swap
@@ -28,14 +28,14 @@ XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.20  L
 
 * swap low
 XMs1n   in        swap_b    front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs1p   in        swap      front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs1p   in        swap_true front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 XMs2n   copy      swap_b    front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs2p   copy      swap      front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs2p   copy      swap_true front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 
 * swap high
-XMs3n   copy      swap      front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs3n   copy      swap_true front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 XMs3p   copy      swap_b    front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs4n   in        swap      front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs4n   in        swap_true front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 XMs4p   in        swap_b    front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 
 * ------------------------------------------------------------------------------
@@ -129,11 +129,22 @@ XMg2    clock_b   enable    vdd       vdd  sky130_fd_pr__pfet_01v8     W=0.84  L
 XMg3    clock_b   clk       gate      vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ series pair
 XMg4    gate      enable    vss       vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ series pair
 
-* enable and swap inverters
+* enable inverter
 XMe1    enable_b  enable    vdd       vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ minimum
 XMe2    enable_b  enable    vss       vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ minimum
-XMw1    swap_b    swap      vdd       vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ minimum
-XMw2    swap_b    swap      vss       vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ minimum
+
+* swap drivers
+* Both gate nets of the switches come from equal inverters inside the block.
+* With swap taken straight from the controller and swap_b from a minimum
+* inverter, the edges of in and copy kicked the weaker net through the
+* switches' gates, and the rectification that followed differed by 3 mV
+* between the swap states at ss_hot, which the swap cannot cancel.
+XMw1    swap_b    swap      vdd       vdd  sky130_fd_pr__pfet_01v8     W=4.20  L=0.15  ad=1.218  as=1.218  pd=8.98  ps=8.98   $ equal to XMw5, stiff against the switches' kick
+XMw2    swap_b    swap      vss       vss  sky130_fd_pr__nfet_01v8     W=2.10  L=0.15  ad=0.609  as=0.609  pd=4.78  ps=4.78   $ equal to XMw6, stiff against the switches' kick
+XMw3    swap_lag  swap      vdd       vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26   $ minimum
+XMw4    swap_lag  swap      vss       vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ minimum
+XMw5    swap_true swap_lag  vdd       vdd  sky130_fd_pr__pfet_01v8     W=4.20  L=0.15  ad=1.218  as=1.218  pd=8.98  ps=8.98   $ equal to XMw1
+XMw6    swap_true swap_lag  vss       vss  sky130_fd_pr__nfet_01v8     W=2.10  L=0.15  ad=0.609  as=0.609  pd=4.78  ps=4.78   $ equal to XMw2
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -163,5 +174,7 @@ Cw_clock_b   clock_b   vss  1f
 Cw_out       out       vss  2f    $ to the controller
 Cw_enable_b  enable_b  vss  1f
 Cw_swap_b    swap_b    vss  1f
+Cw_swap_true swap_true vss  1f
+Cw_swap_lag  swap_lag  vss  0.5f
 
 .ends duty_detector

@@ -1209,3 +1209,45 @@ levels from the bias cell and takes their span (0.465 V at tt), which gives
 icp 10 and −75.1 dBc without mismatch at tt. The pump's unit current in the
 block measurements is likewise read at the middle of the new window instead
 of 1.075 V scaled by vdd.
+
+16.6 Swap drivers of the detector and the tracking at sf
+--------------------------------------------------------
+
+The wrong decisions of note 16.4 come from the swap switches' gate nets, not
+from the comparator. With the clock stopped at ss_hot and a 0.45 V common
+mode (schematic detector, copy PMOS of 7.5 µm), the filtered difference at
+swap high should be the negative of that at swap low, but the two summed to
+−3.05 mV (−2.76 mV at 8.2 µm), and the same sum was already present at
+front_p and front_n. The switches take swap straight from the controller's
+inverter and swap_b from a minimum inverter in the block, so the edges of in
+and copy kick the weaker net through the switches' gates, and the resulting
+rectification differs between the swap states. The bench sets the swap-low
+difference to 3 mV, so at swap high the comparator saw 0.36 mV at 8.2 µm and
+about 0 at 7.5 µm. Wider swap_b devices alone reversed the sum to +1.94 mV.
+Equal inverters inside the block for both nets (4.2/2.1 µm, with a minimum
+inverter ahead of the true side) brought the sum to +0.02 mV, and with the
+7.5 µm copy the comparator bench then gave no wrong decision at tt, ss_hot
+and ff_cold.
+
+The equal drivers also move the searched code, and the tracking was lost at
+sf instead. The duty bench on the extracted ring without mismatch gave the
+following codes, against c0's nulls of 5.59, 8.20 and 3.08.
+
+============================  =====  =====  =====
+Detector                      tt     sf     fs
+============================  =====  =====  =====
+8.2 µm, former swap drivers   6      8      5
+7.5 µm, equal swap drivers    5      6      4
+8.2 µm, equal swap drivers    5      7      5
+============================  =====  =====  =====
+
+With the equal drivers the decisions change sign at a balance of about
+49.2 % at tt, 48.5 % at sf and 49.6 % at fs (7.5 µm), so the detector's own
+null and its decision point differ by a different amount at each skewed
+corner. From 7.5 to 8.2 µm both sf and fs move up by one code, while sf
+needs two codes more than at 7.5 µm and fs none, so no copy width brings both
+within one code. The detector keeps the equal swap drivers, because the
+former ones left a systematic offset that the swap cannot cancel (0.36 mV of
+margin at ss_hot, and 15 wrong decisions at the ss, −40 °C crossing), and the
+8.2 µm copy, with which tt, sf and fs end 0.59, 1.20 and 1.92 codes from c0's
+null. trim_tracking stays open at sf and fs.

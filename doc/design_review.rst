@@ -75,9 +75,10 @@ cover is not built is listed in signoff/pending.
      - An NMOS comparator pair starves at the detector's 0.45 to 0.63 V
        common mode.
      - PMOS input pair biased from vbp.
-     - Bench comparator, row comparator_decisions at every corner. At the
-       ss −40 °C crossing it gives 15 wrong decisions, listed in
-       signoff/pending.
+     - Bench comparator, row comparator_decisions at tt, ss_hot and
+       ff_cold, and at the four crossings (make crossings). With equal swap
+       drivers it gives no wrong decision at the ss −40 °C crossing, where
+       the former drivers gave 15.
    * - R8
      - medium
      - The divide-by-two was rated below the ring's calibration frequency.
