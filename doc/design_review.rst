@@ -202,9 +202,10 @@ now.
        to pull-down ratio.
      - make trim-sweep (c0 by DC injection and the detector's null against
        code at tt, sf and fs) and make c0-sweep (c0 from the ISF). The model
-       bench prints c0 at its null code and at the reset code. The searched
-       code lies 3.3 to 3.6 codes from c0's null at ss_hot and ff_cold,
-       listed in signoff/pending.
+       bench prints c0 at its null code and at the reset code. On the
+       redrawn ring the searched code lies 0.59, 1.20 and 1.92 codes from
+       c0's null at tt, sf and fs, listed in signoff/pending
+       (trim_tracking).
    * - T3
      - high
      - Band 0 reached about 1140 MHz at ss_hot at level 2, with no margin
