@@ -220,6 +220,9 @@ foreach case 1 2 3 4
 * windows that start at each of them fall in time order and a sample comes
 * every sixth of a period. The baseline is the mean of the windows in the
 * 6 ns before the step at 25 ns, and the final value that of the last 6 ns.
+* A ring slower than 200 MHz (band 7 at 0.90 V, ss and -40 C) fits no whole
+* period into 6 ns at some phases, so the baseline then opens to 1.25 periods,
+* which always holds one of the windows that start every sixth of a period.
   let charge_total = integ(v(vreg_ring))
   let ring_half = $start/2
   set ring_half = "$&ring_half"
@@ -267,7 +270,8 @@ foreach case 1 2 3 4
   let middle = (edges[6,$&top] + edges[0,$&last_start])/2
   let windows = length(level)
 
-  let before = (middle + span/2 lt 25e-9)*(middle - span/2 gt 19e-9)
+  let lead = max(6e-9, 1.25*cycle)
+  let before = (middle + span/2 lt 25e-9)*(middle - span/2 gt 25e-9 - lead)
   let after = middle - span/2 gt 25.1e-9
   let settled = middle - span/2 gt middle[windows - 1] - 6e-9
   let initial = mean(level*before)/mean(before)

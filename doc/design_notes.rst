@@ -1251,3 +1251,114 @@ former ones left a systematic offset that the swap cannot cancel (0.36 mV of
 margin at ss_hot, and 15 wrong decisions at the ss, −40 °C crossing), and the
 8.2 µm copy, with which tt, sf and fs end 0.59, 1.20 and 1.92 codes from c0's
 null. trim_tracking stays open at sf and fs.
+
+16.7 Regulator rejection at ff and 125 °C
+-----------------------------------------
+
+The crossing at ff, 125 °C and 1.71 V with the low passives gave 29.8 dB of
+DC rejection at the window's bottom (33.3 dB in the middle, 32.4 dB at the
+top), with vreg 76 mV above vctrl. At L = 0.35 µm the lvt pass device's
+threshold falls to about 0.03 V there, so it carries 0.79 mA with only
+0.106 V on its gate and the OTA's output sits that close to vdd. XMa4 then has
+0.105 V across it against 0.50 V on its gate, and its gm/gds of 0.4 leaves
+the OTA a gain of 1.8. The pass device's own gm/gds is 13.8, and the two
+account for the 29.8 dB. At ss_passives_low the low resistors raise the tail
+from 149 to 229 µA, which lifts the mirror's gate drive, leaves XMa4 0.27 V
+and gave 39.4 dB. The same stand-in at tt and 125 °C reads 34.9 dB and at fs
+and 125 °C 25.7 dB, corners that no rejection row covers.
+
+A mirror four times wider (W = 56 µm) at the same length brought its current
+density near the pass device's, but left XMa4 only 0.093 V at the bottom,
+because below about 4 kT/q (0.14 V at 125 °C) no PMOS load stays saturated.
+It gave 29.3 dB at ff_hot_low and cut the OTA's gain at the top of the window
+at every other corner (40.2 dB at tt). The pass device and the mirror now
+share L = 0.5 µm, which lifts the threshold at ff and 125 °C to 0.10 V, the
+gate drive at the bottom to 0.23 V and the pass device's gm/gds to 23.8. The
+stand-in then reads 43.8, 49.6 and 43.1 dB at ff_hot_low. At 0.7 µm the
+gate met the input pair's tail at sf, −40 °C and the window's top (37.8 dB),
+and a pass device at 0.5 µm with the mirror left at 0.35 µm gave 39.2 dB
+there and 40.8 dB at the top at ff_hot_low.
+
+The longer pass gate adds about 1 pF beside the MIM capacitor, and the higher
+loop gain raised the crossover at ss_passives_low, where the margin fell from
+61.6 to 59.3° with the 3.2 pF capacitor. The table below gives the two
+figures that bound the capacitor, the margin at ss_passives_low and the
+bandwidth at ss_cold, in band 7 at 0.90 V.
+
+===========  =========  ==========================  ====================
+MIM (µm)     Value      Margin at ss_passives_low   Bandwidth at ss_cold
+===========  =========  ==========================  ====================
+40 by 40     3.2 pF     59.3°                       no value
+42 by 42     3.5 pF     60.7°                       50.5 MHz
+43 by 43     3.7 pF     61.4°                       49.2 MHz
+45 by 45     4.1 pF     62.4°                       not run
+===========  =========  ==========================  ====================
+
+At 45 µm the bandwidth at ss_hot fell to 48.9 MHz. The capacitor is 42 by
+42 µm, so both crossings keep their limits but with less room than before
+(61.6° and 55.7 MHz). In band 7 at 0.90 V and ss_cold the ring runs at
+174 MHz, and the bench's 6 ns baseline before the step holds a whole period
+only when an edge falls between 19.0 and 19.3 ns. With the new regulator the
+ring's phase moved, so the bench gives no value there, and the ss_cold
+figures in this note come from its deck with the baseline opened to 18 ns,
+which gives the old regulator's 55.7 MHz unchanged.
+
+The regulator bench gives the following figures with the ring on the
+schematic. The crossings were run with --samples 0, and the ss_cold
+bandwidth and margin come from the deck with the opened baseline.
+
+==================  ==========  ======  =========  ================
+Corner              Bandwidth   Margin  Rejection  Rejection before
+==================  ==========  ======  =========  ================
+tt                  77.3 MHz    65.2°   50.0 dB    43.0 dB
+ss_hot              63.4 MHz    68.4°   53.1 dB    41.3 dB
+ff_cold             118.8 MHz   63.1°   47.8 dB    42.3 dB
+ff_hot_low          98.3 MHz    68.1°   43.1 dB    29.8 dB
+ss_passives_low     90.9 MHz    60.7°   50.5 dB    39.4 dB
+ss_cold             50.5 MHz    66.6°   50.3 dB    45.1 dB
+ff_passives_high    63.8 MHz    68.1°   46.9 dB    42.0 dB
+==================  ==========  ======  =========  ================
+
+The pump reference bench reads the window's top from the same rejection, and
+the level-2 margin at ff_hot_low went from −381.9 to 37.4 mV. The smaller
+offset lets the input pair's tail sit 21 mV lower at 0.90 V and ff_hot_low,
+so the window's bottom rose and the level-0 margins fell, at ff_hot_low from
+95.7 to 58.7 mV and at ss_passives_low from 55.1 to 44.4 mV. The pump rows
+below were read with the 43 µm capacitor, which only the slow ramp of the
+window copies sees.
+
+==================  =============  ==============  ==============
+Corner              pump_matching  Level-0 margin  Level-2 margin
+==================  =============  ==============  ==============
+tt                  0.85 %         57.6 mV         118.0 mV
+ss_hot              2.59 %         45.1 mV         121.8 mV
+ff_cold             0.66 %         65.9 mV         128.6 mV
+sf                  0.49 %         53.4 mV         76.7 mV
+fs                  1.09 %         68.0 mV         136.8 mV
+ff_hot_low          3.06 %         58.7 mV         37.4 mV
+ss_passives_low     1.96 %         44.4 mV         175.1 mV
+==================  =============  ==============  ==============
+
+16.8 Level-2 drop at ss, 125 °C and low resistors
+-------------------------------------------------
+
+The first run of make crossings on the redrawn ring and the new bias cell
+gave a level-2 drop of 0.455 V at ss, 125 °C, 1.71 V and low resistors
+(pumpref bench), against 0.45 V. The low resistors raise the core current,
+so the resistor term of vref0 and with it the drop rise. The sense string
+of the level-2 reference went back from 26 to 27 units, which lowers the
+drop by 3.7 %, to 0.438 V there and 0.385 to 0.422 V at the five corners.
+Level 2 rises by about 16 mV, and the level-2 margin at sf fell from 66.0
+to 51.6 mV with the former regulator.
+
+16.9 Slow rings in the tuning and regulator benches
+---------------------------------------------------
+
+Band 7 at level 0 runs near 200 MHz at ss, −40 °C and 1.71 V, so the
+model bench's 45 ns tuning runs held only seven rising edges after the 10 ns
+settling time, and the model bench gave no figure at that crossing. A point
+short of edges is now run again for 100 ns, which costs nothing at the five
+corners. The regulator bench averaged its baseline over the whole ring
+periods that fit into the 6 ns before the step, and at 174 MHz a period fits
+only for some phases of the ring, which the new regulator moved. The
+baseline now opens to 1.25 periods for a ring slower than 200 MHz.
