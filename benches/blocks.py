@@ -17,6 +17,7 @@ SETTLE      = 10e-9
 STOP        = 45e-9                                        # eight cycles or more down to 230 MHz
 LONG_STOP   = 100e-9                                       # the same down to 90 MHz, for bands short of edges
 MIN_EDGES   = 8
+SETTLED     = 0.01                                         # period within 1 % of the last ones
 REGULATOR_SWEEP = (1e5, 1e9, 40)                           # Hz, AC sweep, points a decade
 REGULATOR_PROBE = 2e6                                      # Hz, regulator phase taken here
 WINDOW_LOW      = 0.90                                     # V, regulator input pair at ss cold
@@ -100,6 +101,26 @@ def frequency(time, wave, level, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(time, wave, level, start):
+    """Mean frequency over the whole periods after start, from the first that
+    lies within SETTLED of the last three periods' median.
+
+    At the window's bottom at ff and -40 C the regulator takes 20 ns or more
+    to bring vreg up from the deck's start, so periods after start can still
+    be settling.
+    """
+    edges = measure.crossings(time, wave, level)
+    edges = edges[edges >= start]
+    if edges.size >= 4:
+        periods = np.diff(edges)
+        unsettled = np.nonzero(np.abs(periods / np.median(periods[-3:]) - 1) > SETTLED)[0]
+        if unsettled.size:
+            edges = edges[unsettled[-1] + 1:]
+    if edges.size < MIN_EDGES:
+        raise measure.MeasureError(f"{edges.size} settled rising edges after {start * 1e9:g} ns, {MIN_EDGES} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def point_file(band, level):
     return f"tuning_b{band}_l{level}.dat"
 
@@ -148,16 +169,16 @@ def tuning(corner, levels):
         for level in range(3):
             data = measure.read_wrdata(corner["dir"] / point_file(band, level))
             try:
-                curves[band, level] = frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
+                curves[band, level] = settled_frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
             except measure.MeasureError:
                 short.append((band, level))
 
-    # slow bands at the cold slow crossings, run again for longer
+    # slow or slowly settling points at the crossings, run again for longer
     if short:
         spice.run(corner, "tuning_long", tuning_deck(corner, levels, [(band, level, LONG_STOP) for band, level in short]))
         for band, level in short:
             data = measure.read_wrdata(corner["dir"] / point_file(band, level))
-            curves[band, level] = frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
+            curves[band, level] = settled_frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
     return curves
 
 

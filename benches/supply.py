@@ -12,9 +12,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                                  # noqa: E402
-from benches.blocks import MIN_EDGES, SETTLE, STOP, bits, references       # noqa: E402
-from benches.blocks import point_file, tuning_deck                         # noqa: E402
-from benches.blocks import frequency as clock_frequency                    # noqa: E402
+from benches.blocks import LONG_STOP, MIN_EDGES, SETTLE, STOP, bits, references  # noqa: E402
+from benches.blocks import point_file, settled_frequency, tuning_deck      # noqa: E402
 from model import corner, measure, rules                                   # noqa: E402
 
 RATIOS      = (8, 10, 16)
@@ -229,21 +228,22 @@ class Tuner:
         found, short = {}, []
         for band, level, stop in runs:
             data = measure.read_wrdata(self.site["dir"] / point_file(band, level))
-            edges = measure.crossings(data["time"], data["v(clk_out)"], self.site["vdd"] / 2)
-            if np.count_nonzero(edges >= SETTLE) < MIN_EDGES and stop < STOP:
-                short.append((band, level, STOP))
-                continue
-            found[(band, level)] = clock_frequency(data["time"], data["v(clk_out)"],
-                                                   self.site["vdd"] / 2, SETTLE)
+            try:
+                found[(band, level)] = settled_frequency(data["time"], data["v(clk_out)"],
+                                                         self.site["vdd"] / 2, SETTLE)
+            except measure.MeasureError:
+                if stop >= LONG_STOP:
+                    raise
+                short.append((band, level, STOP if stop < STOP else LONG_STOP))
         return found, short
 
     def __call__(self, estimates):
         # A point slower than its estimate allows for is run again over the
-        # model bench's full tuning run.
+        # model bench's full tuning run, and then over its long run.
         found, short = self.run([(band, level, probe_stop(value))
                                  for (band, level), value in estimates.items()])
-        if short:
-            again, _ = self.run(short)
+        while short:
+            again, short = self.run(short)
             found.update(again)
         return found
 

@@ -709,13 +709,12 @@ such code, and the counter's reset is not driven by the controller.
 
 **duty_detector.** An inverted copy of p1 from a scaled ring stage, an input
 swap ahead of 25 kΩ averaging filters, a PMOS lvt preamplifier and a
-StrongARM latch, settling in 4 reference cycles. On the redrawn ring the
-searched code lies 0.41 and 0.20 codes from c0's null at tt and sf, but 1.92
-codes at fs, and a smaller copy PMOS that tracks fs better made the
-comparator fail at ss_hot (trim_tracking). At ss −40 °C and 1.71 V it gave 15
-wrong decisions, all with swap high, from more than 3 mV of systematic offset
-that the swap switches' rectification likely causes
-(crossing_comparator_ss_cold).
+StrongARM latch, settling in 4 reference cycles. Both gate nets of the swap
+switches come from equal inverters inside the block, so the switches'
+rectification is the same in both swap states and the swap cancels it. On the
+redrawn ring the searched code lies 0.59, 1.20 and 1.92 codes from c0's null
+at tt, sf and fs (duty bench without mismatch, extracted ring), against one
+code (trim_tracking in signoff/pending).
 
 **controller.** Synthesisable SystemVerilog on ref with a Gray-coded fb
 counter, one shared window counter and serial divider, and the band search,

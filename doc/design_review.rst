@@ -362,11 +362,12 @@ of the noise model. The table below lists the cases and what covers each.
    * - V9
      - medium
      - A fault reruns the whole model bench at five corners.
-     - Not reached. Both halves of the model bench print model figures, and
-       a figure names the bench that prints it, so the bench cannot be split
-       without new figure names in the limits.
-     - The README's core-minutes table. Open in signoff/pending
-       (signoff_budget).
+     - The pump reference fault is aimed at the shortest bench that
+       catches it (row pump_reference, bench pumpref), so no fault reruns
+       the model bench. The model bench is not split, because both halves
+       print model figures and a figure names the bench that prints it.
+     - The README's core-minutes table and the CI time of the clean-clone
+       run.
    * - V10
      - high
      - The supply bench measured only band 0, while at the bands of the low

@@ -92,6 +92,29 @@ def test_frequency_counts_whole_periods():
         blocks.frequency(time, VDD * (np.sin(2 * np.pi * 100e6 * time) > 0), VDD / 2, 10e-9)
 
 
+def test_settled_frequency_skips_the_start():
+    from benches import blocks
+    time = np.arange(0, 100e-9, 2e-12)
+
+    # 300 MHz from 25 ns, a third slower before it
+    hertz = np.where(time < 25e-9, 200e6, 300e6)
+    phase = np.cumsum(hertz) * 2e-12
+    wave = VDD * (np.sin(2 * np.pi * phase) > 0)
+    assert blocks.settled_frequency(time, wave, VDD / 2, 10e-9) == pytest.approx(300e6, rel=2e-3)
+    assert blocks.frequency(time, wave, VDD / 2, 10e-9) < 290e6
+
+    # steady at 300 MHz, the same as every edge after start
+    steady = VDD * (np.sin(2 * np.pi * 300e6 * time) > 0)
+    assert blocks.settled_frequency(time, steady, VDD / 2, 10e-9) == pytest.approx(300e6, rel=2e-3)
+
+    # still settling at the end, 100 to 300 MHz, so few periods lie within 1 %
+    drifting = VDD * (np.sin(2 * np.pi * (100e6 * time + 1e15 * time ** 2)) > 0)
+    with pytest.raises(measure.MeasureError):
+        blocks.settled_frequency(time, drifting, VDD / 2, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.settled_frequency(time, np.zeros_like(time), VDD / 2, 10e-9)
+
+
 def test_last_step_failure_only_at_the_end():
     from benches import spice
     case = pathlib.Path(__file__).parent / "cases/loop_final_step.log"
