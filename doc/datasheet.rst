@@ -30,19 +30,19 @@ worst over the corners of the clean-clone CI run of this revision
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Figure                                    | Value                         | Run and source                         |
 +===========================================+===============================+========================================+
-| Range reached at every corner             | 494.1 to 1131 MHz             | osc bench, extracted ring              |
+| Range reached at every corner             | 458.1 to 1149 MHz             | osc bench, extracted ring              |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Jitter at 1 GHz, trim on and fallback     | 8.190 and 8.189 ps rms (sf)   | model bench, estimate, extracted ring  |
+| Jitter at 1 GHz, trim on and fallback     | 8.447 and 8.445 ps rms (sf)   | model bench, estimate, extracted ring  |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Closed-loop bandwidth, least phase margin | 2.220 to 2.905 MHz, 65.01°    | model bench, model, extracted ring     |
+| Closed-loop bandwidth, least phase margin | 2.264 to 2.941 MHz, 64.51°    | model bench, model, extracted ring     |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Reference spur                            | −66.13 dBc (tt sample 6)      | spur bench, schematic blocks,          |
+| Reference spur                            | −69.16 dBc (tt sample 5)      | spur bench, schematic blocks,          |
 |                                           |                               | extracted ring                         |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Power at 1 GHz, locked                    | 3.439 mW (tt)                 | loop bench, transistor run, extracted  |
+| Power at 1 GHz, locked                    | 3.959 mW (tt)                 | loop bench, transistor run, extracted  |
 |                                           |                               | ring                                   |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Relock to 0.1 %, N = 12 to 14             | 2.605 µs (ss_hot)             | model bench, behavioural loop          |
+| Relock to 0.1 %, N = 12 to 14             | 2.556 µs (ss_hot)             | model bench, behavioural loop          |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Calibration from enable, N = 16           | 9,620 ref cycles (154 µs)     | logic bench, RTL                       |
 +-------------------------------------------+-------------------------------+----------------------------------------+
@@ -356,9 +356,9 @@ The rows of the specification's limits files are listed below.
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | lock_corners        | ≤ 150 ps    | 1.25 ps (tt)                | loop, settling    | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| power               | ≤ 14 mW     | 3.439 mW                    | loop, transistor  | transistors        | met             |
+| power               | ≤ 14 mW     | 3.959 mW                    | loop, transistor  | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| model_agreement     | ≤ 20 %      | 15.12 % (ss_hot)            | loop, both        | model, transistors | met             |
+| model_agreement     | ≤ 20 %      | 15.76 % (ss_hot)            | loop, both        | model, transistors | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | logic_bench         | ≤ 0         | 0                           | logic             | RTL                | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
@@ -372,35 +372,35 @@ The rows of the specification's limits files are listed below.
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | flow_routing        | ≤ 0         | 0                           | flow              | routed controller  | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| trim_accuracy       | ≤ 1.5 %     | 1.025 % (tt sample 9)       | duty              | transistors        | met             |
+| trim_accuracy       | ≤ 1.5 %     | 1.203 % (tt sample 1)       | duty              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | trim_reach          | ≤ 0         | 0 (tt sample 9)             | duty              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_trim         | ≤ 12 ps rms | 8.19 ps (sf)                | model             | estimate           | met             |
+| jitter_trim         | ≤ 12 ps rms | 8.447 ps (sf)               | model             | estimate           | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_fallback     | ≤ 16 ps rms | 8.189 ps (sf)               | model             | estimate           | met             |
+| jitter_fallback     | ≤ 16 ps rms | 8.445 ps (sf)               | model             | estimate           | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| bandwidth_low       | ≥ 1.5 MHz   | 2.22 MHz (ss_hot)           | model             | model              | met             |
+| bandwidth_low       | ≥ 1.5 MHz   | 2.264 MHz (tt)              | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| bandwidth_high      | ≤ 4 MHz     | 2.905 MHz (sf)              | model             | model              | met             |
+| bandwidth_high      | ≤ 4 MHz     | 2.941 MHz (sf)              | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| phase_margin        | ≥ 50°       | 65.01° (ss_hot)             | model             | model              | met             |
+| phase_margin        | ≥ 50°       | 64.51° (ss_hot)             | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| relock              | ≤ 10 µs     | 2.605 µs (ss_hot)           | model             | model              | met             |
+| relock              | ≤ 10 µs     | 2.556 µs (ss_hot)           | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_trim_stretch | ≤ 10 ps rms | 8.19 ps (sf)                | model             | estimate           | stretch, met    |
+| jitter_trim_stretch | ≤ 10 ps rms | 8.447 ps (sf)               | model             | estimate           | stretch, met    |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| trim_noise_gain     | ≥ 5 dB      | −0.21 dB (sf)               | model             | estimate           | stretch, missed |
+| trim_noise_gain     | ≥ 5 dB      | −0.32 dB (sf)               | model             | estimate           | stretch, missed |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| range_low           | ≤ 500 MHz   | 494.1 MHz (ff_cold, 125 °C) | osc               | transistors        | met             |
+| range_low           | ≤ 500 MHz   | 458.1 MHz (ff_cold, 125 °C) | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| range_high          | ≥ 1000 MHz  | 1131 MHz (ss_hot, 125 °C)   | osc               | transistors        | met             |
+| range_high          | ≥ 1000 MHz  | 1149 MHz (ss_hot, 125 °C)   | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| band_overlap        | ≥ 10 %      | 49.8 % (fs, 125 °C)         | osc               | transistors        | met             |
+| band_overlap        | ≥ 10 %      | 65.93 % (fs, 125 °C)        | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| supply_shift        | ≤ 0.5 %     | 0.14 % (fs)                 | supply            | transistors        | met             |
+| supply_shift        | ≤ 0.5 %     | 0.0317 % (fs)               | supply            | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| reference_spur      | ≤ −32 dBc   | −66.13 dBc (tt sample 6)    | spur              | transistors        | met             |
+| reference_spur      | ≤ −32 dBc   | −69.16 dBc (tt sample 5)    | spur              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | ring_top_band       | ≥ 1021 MHz  | 1076 MHz (ss_hot, 125 °C)   | ring (ring.toml)  | drawn ring         | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
@@ -421,29 +421,22 @@ below, from the same run.
 +----------------------+----------+--------------------+------------------+-------------+--------+
 | divider_count        | ≤ 0      | 0 (tt)             | divider          | transistors | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
-| regulator_bandwidth  | ≥ 50 MHz | 67.86 MHz (ss_hot) | regulator        | transistors | met    |
+| regulator_bandwidth  | ≥ 50 MHz | 63.39 MHz (ss_hot) | regulator        | transistors | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
-| regulator_margin     | ≥ 60°    | 62.59° (ff_cold)   | regulator        | transistors | met    |
+| regulator_margin     | ≥ 60°    | 63.07° (ff_cold)   | regulator        | transistors | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
-| regulator_rejection  | ≥ 40 dB  | 41.29 dB (ss_hot)  | regulator        | transistors | met    |
+| regulator_rejection  | ≥ 40 dB  | 47.78 dB (ff_cold) | regulator        | transistors | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
-| pump_reference       | ≤ 5 %    | 2.169 % (ff_cold)  | pumpref          | schematic   | met    |
+| pump_reference       | ≤ 5 %    | 2.24 % (ff_cold)   | pumpref          | schematic   | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
-| pump_matching        | ≤ 5 %    | 2.59 % (ss_hot)    | pumpref          | schematic   | met    |
+| pump_matching        | ≤ 5 %    | 2.58 % (ss_hot)    | pumpref          | schematic   | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
 | pfd_pulse            | ≥ 250 ps | 413.7 ps (ff_cold) | pumpref          | schematic   | met    |
 +----------------------+----------+--------------------+------------------+-------------+--------+
 
 Every row of both configurations is met in this run, and both end SIGNOFF
-PASS. The stretch row trim_noise_gain is missed (section 9). range_low has
-the least margin, 494.1 MHz at ff_cold and 125 °C against 500 MHz, and the
-regulator's rejection (41.29 dB at ss_hot) and margin (62.59° at ff_cold) lie
-within 3 units of their limits.
-
-The reference_spur figure comes from the CI run, in which the spur bench still
-set icp from the old 0.25 V level span (icp 17 at tt). With the bench reading
-the bias cell's span (0.465 V, icp 10), a later run at tt with its 10 samples
-gave −71.97 dBc at worst (sample 7).
+PASS. The stretch row trim_noise_gain is missed (section 9). The regulator's
+margin (63.07° at ff_cold) lies closest to its limit.
 
 8. Power and area
 =================
@@ -451,7 +444,7 @@ gave −71.97 dBc at worst (sample 7).
 8.1 Power
 ---------
 
-Only the total power of the locked loop is measured, 3.439 mW at tt and 1 GHz
+Only the total power of the locked loop is measured, 3.959 mW at tt and 1 GHz
 (loop bench, transistor run, schematic blocks and extracted ring). It is the
 mean current from vdd between the first and last ref edges of the run, times
 vdd, so it also holds the two kit inverters that drive ref in the bench. It
@@ -469,7 +462,7 @@ the measured figures.
 +===============+==========+===========+==========+==================+============+==========+===============+=======+
 | Budget (mW)   | 1.5      | 0.6       | 0.2      | 1.8              | 0.2        | 0.05     | 0.3           | 4.7   |
 +---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
-| Measured (mW) | in total | in total  | in total | in total         | in total   | off      | 4.04, flow    | 3.439 |
+| Measured (mW) | in total | in total  | in total | in total         | in total   | off      | 4.04, flow    | 3.959 |
 |               |          |           |          |                  |            |          | estimate      |       |
 +---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
 
@@ -513,7 +506,7 @@ controller.
 By this estimate the IP is about twice its area budget. The controller, the
 bias cell's resistor strings and 0.8 pF capacitors, the ring's finger
 switches (600 µm of PMOS a stage) and MIM band banks, and the regulator's
-pass device and 3.2 pF of gate compensation are the largest overruns, and the
+pass device and 3.5 pF of gate compensation are the largest overruns, and the
 controller's stands in the pending list (controller_area).
 
 9. Trim, c0 and noise
@@ -533,30 +526,31 @@ sensitivities and device noise.
 | Corner  | Code | c0 of p1        | L(100 kHz), c0 and    | L(100 kHz), effective  | pn_gain (dB) | Jitter (ps rms) |
 |         |      |                 | Γrms (dBc/Hz)         | (dBc/Hz)               |              |                 |
 +=========+======+=================+=======================+========================+==============+=================+
-| tt      | 5    | +0.015 / −0.124 | −82.1 / −81.0         | −74.4 / −73.3          | 1.05         | 7.96 / 7.97     |
+| tt      | 5    | −0.024 / −0.168 | −83.0 / −81.2         | −74.2 / −73.1          | 1.10         | 7.06 / 7.07     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ss_hot  | 4    | +0.025 / −0.153 | −81.4 / −80.3         | −74.3 / −73.2          | 1.17         | 7.79 / 7.79     |
+| ss_hot  | 4    | +0.018 / −0.162 | −81.4 / −80.2         | −74.3 / −73.2          | 1.17         | 7.79 / 7.79     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ff_cold | 4    | −0.014 / −0.227 | −85.4 / −81.3         | −75.2 / −73.5          | 1.62         | 6.10 / 6.12     |
+| ff_cold | 4    | −0.014 / −0.226 | −85.4 / −81.3         | −75.2 / −73.5          | 1.65         | 6.29 / 6.32     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| sf      | 9    | −0.000 / +0.018 | −82.0 / −82.0         | −73.2 / −73.4          | −0.21        | 8.19 / 8.19     |
+| sf      | 9    | −0.012 / +0.036 | −82.0 / −82.0         | −73.1 / −73.4          | −0.32        | 8.45 / 8.45     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| fs      | 3    | −0.032 / −0.255 | −82.4 / −79.3         | −75.5 / −73.4          | 2.10         | 7.64 / 7.67     |
+| fs      | 3    | −0.029 / −0.249 | −82.5 / −79.4         | −75.5 / −73.4          | 2.07         | 7.36 / 7.38     |
 +---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
 
-The trim brings c0 of p1 within 0.033 of zero at every corner, from as much
-as 0.255 at the reset code, but it does not null flicker upconversion. The
+The trim brings c0 of p1 within 0.029 of zero at every corner, from as much
+as 0.249 at the reset code, but it does not null flicker upconversion. The
 NMOS devices' flicker noise dominates, and their own effective DC term stays
 near −0.3 whatever the PMOS trim does, because an NMOS conducts only while its
 node falls. The effective form lies 7 to 10 dB above the other, the trim
 moves it by 2.1 dB at most and the wrong way at sf, and the loop jitter is the
-same both ways within 0.03 ps.
+same both ways within 0.04 ps.
 
 The trim sweep (`make trim-sweep`) places c0's null by DC injection beside the
-duty bench's searched code, on the extracted redrawn ring of this revision. It
-put c0's null at codes 5.59 (tt), 8.20 (sf) and 3.08 (fs), and the searched
-code lies 0.41, 0.20 and 1.92 codes from it there (trim_tracking). It was not
-run at ss_hot and ff_cold on this ring.
+duty bench's searched code, on the extracted redrawn ring. It put c0's null
+at codes 5.59 (tt), 8.20 (sf) and 3.08 (fs), and the searched code of this
+revision (duty bench without mismatch) lies 0.59, 1.20 and 1.92 codes from it
+there, against one code (trim_tracking). It was not run at ss_hot and ff_cold
+on this ring.
 
 9.2 Jitter and phase noise by source
 ------------------------------------
@@ -570,24 +564,24 @@ the worse of its two forms.
 +--------------------------+-----------------+------------------------------------+
 | Source                   | Jitter (ps rms) | Budget, trim on (ps rms)           |
 +==========================+=================+====================================+
-| ring                     | 1.92            | 5.5                                |
+| ring                     | 2.01            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| regulator                | 5.81            | 5.5                                |
+| regulator                | 6.16            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| resistor                 | 4.04            | 4.5                                |
+| resistor                 | 4.24            | 4.5                                |
 +--------------------------+-----------------+------------------------------------+
-| pump                     | 3.23            | 3, with PFD, divider and reference |
+| pump                     | 3.15            | 3, with PFD, divider and reference |
 +--------------------------+-----------------+------------------------------------+
-| bias                     | 1.67            | 2                                  |
+| bias                     | 1.21            | 2                                  |
 +--------------------------+-----------------+------------------------------------+
-| divider, assumed floor   | 0.22            | in the pump's line                 |
+| divider, assumed floor   | 0.21            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| reference, assumed floor | 0.22            | in the pump's line                 |
+| reference, assumed floor | 0.21            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| total                    | 8.19            | 9.7                                |
+| total                    | 8.45            | 9.7                                |
 +--------------------------+-----------------+------------------------------------+
 
-In fallback the total at sf is 8.189 ps. Its breakdown by source is given
+In fallback the total at sf is 8.445 ps. Its breakdown by source is given
 only as the right half of the phase-noise plot (section 10). The regulator is
 above its budget, and the ring is well inside its own.
 
@@ -659,7 +653,7 @@ from power-up that would judge this (design review R9) is not built.
 **bias.** A beta multiplier of 7 µA at tt (5 to 12 µA over corners) and
 three references that do not scale with vdd. Level 0 is 1.2 times the VGS of
 a replica of the regulator's input pair plus one core current through ten
-resistor units, level 2 lies vref0 × 12/26 below vdd (a drop of 0.40 to
+resistor units, level 2 lies vref0 × 12/27 below vdd (a drop of 0.38 to
 0.42 V), and level 1 is the midpoint of a 24-unit span resistor of the
 filter's resistor unit held between them. iref is a copy of the span current,
 so Icp·R follows the span that the gain count sees. Level 0 moves with
@@ -669,12 +663,14 @@ The cell holds about 100 resistor units and three 0.8 pF capacitors, the
 largest block of the estimate after the filter.
 
 **regulator.** A five-transistor OTA with an NMOS pair and a 145 µA tail
-drives an lvt PMOS pass device of 820 µm by 0.35 µm, with the dominant pole
-on the pass gate (a 3.2 pF MIM capacitor) and about 2 pF on vreg. It covers
-vctrl from 0.90 V to vdd − 0.37 V and meets its rows (section 7), but its
-rejection (41.3 dB at ss_hot) and margin (62.6° at ff_cold) sit close to
-their limits, it is the largest jitter source, and the loop bench's settling
-run still takes its pole from a diode stand-in (loop_regulator_pole).
+drives an lvt PMOS pass device of 820 µm by 0.5 µm, with the dominant pole
+on the pass gate (a 3.5 pF MIM capacitor) and about 2 pF on vreg. The mirror
+load shares the pass device's length, so the pass device keeps its gate
+drive, and the OTA its gain, at ff and 125 °C, where at 0.35 µm the rejection
+fell to 29.8 dB. It covers vctrl from 0.90 V to vdd − 0.37 V and meets its
+rows (section 7). Its margin (63.1° at ff_cold) sits close to the limit, it
+is the largest jitter source, and the loop bench's settling run still takes
+its pole from a diode stand-in (loop_regulator_pole).
 
 **ring.** Three lvt inverter stages on vreg with a 22 µm base pull-up, trim
 fingers of 5 µm units behind switches eight times their width, and band units

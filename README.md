@@ -47,42 +47,38 @@ The rows of the limits file are listed below.
 |---|---|---|---|---|---|---|
 | lock_typical | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run), fitted to the extracted ring | met |
 | lock_corners | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt, ss_hot, ff_cold) | loop | model (settling run), fitted to the extracted ring | met |
-| power | loop.power_mw | ≤ 14 mW | 3.439 (tt) | loop | transistor run, extracted ring | met |
-| model_agreement | loop.step_error_pct | ≤ 20 % | 15.12 (ss_hot) | loop | model and transistor run, extracted ring | met |
+| power | loop.power_mw | ≤ 14 mW | 3.959 (tt) | loop | transistor run, extracted ring | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 15.76 (ss_hot) | loop | model and transistor run, extracted ring | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | logic | RTL | met |
 | logic_cases | logic.cases | ≥ 8 | 24 | logic | RTL | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 | 0 | logic | RTL | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.285 (slow view) | flow | routed controller | met |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.099 (fast view) | flow | routed controller | met |
 | flow_routing | flow.violations | ≤ 0 | 0 | flow | routed controller | met |
-| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.025 (tt sample 9) | duty | schematic blocks, extracted ring | met |
+| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.203 (tt sample 1) | duty | schematic blocks, extracted ring | met |
 | trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
-| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 8.19 (sf) | model | model estimate, extracted ring | met |
-| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 8.189 (sf) | model | model estimate, extracted ring | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.22 (ss_hot) | model | model, extracted ring | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.905 (sf) | model | model, extracted ring | met |
-| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.01 (ss_hot) | model | model, extracted ring | met |
-| relock | model.relock_us | ≤ 10 us | 2.605 (ss_hot) | model | model, extracted ring | met |
-| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 8.19 (sf) | model | model estimate, extracted ring | stretch, met |
-| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.21 (sf) | model | model estimate, extracted ring | stretch, missed |
-| range_low | osc.fmin_mhz | ≤ 500 MHz | 494.1 (ff_cold temp=125) | osc | extracted ring | met |
-| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1131 (ss_hot temp=125) | osc | extracted ring | met |
-| band_overlap | osc.overlap_pct | ≥ 10 % | 49.8 (fs temp=125) | osc | extracted ring | met |
-| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.14 (fs) | supply | schematic blocks, extracted ring | met |
-| reference_spur | spur.spur_dbc | ≤ -32 dBc | -66.13 (tt sample 6) | spur | schematic blocks, extracted ring | met |
+| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 8.447 (sf) | model | model estimate, extracted ring | met |
+| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 8.445 (sf) | model | model estimate, extracted ring | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.264 (tt) | model | model, extracted ring | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.941 (sf) | model | model, extracted ring | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 64.51 (ss_hot) | model | model, extracted ring | met |
+| relock | model.relock_us | ≤ 10 us | 2.556 (ss_hot) | model | model, extracted ring | met |
+| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 8.447 (sf) | model | model estimate, extracted ring | stretch, met |
+| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.32 (sf) | model | model estimate, extracted ring | stretch, missed |
+| range_low | osc.fmin_mhz | ≤ 500 MHz | 458.1 (ff_cold temp=125) | osc | extracted ring | met |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1149 (ss_hot temp=125) | osc | extracted ring | met |
+| band_overlap | osc.overlap_pct | ≥ 10 % | 65.93 (fs temp=125) | osc | extracted ring | met |
+| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.0317 (fs) | supply | schematic blocks, extracted ring | met |
+| reference_spur | spur.spur_dbc | ≤ -32 dBc | -69.16 (tt sample 5) | spur | schematic blocks, extracted ring | met |
 
 The preset levels no longer scale with vdd. Level 2 lies about 0.42 V below
-vdd (1.291 V at ss_hot), and level 0 comes from a replica of the regulator's
+vdd (1.306 V at ss_hot), and level 0 comes from a replica of the regulator's
 input pair (0.878 to 0.958 V over the corners). With the redrawn ring, band 0
-reaches 1131 MHz at ss_hot and 125 °C, every ratio has an accepted band at
-every corner, and the loop locks inside the control window. range_low is met
-with the least margin, 494.1 MHz at ff_cold and 125 °C against 500 MHz.
-
-The reference_spur figure comes from the CI run, in which the spur bench
-still set icp from the old 0.25 V level span (icp 17 at tt). With the bench
-reading the bias cell's span (0.465 V, icp 10), a later single run at tt with
-its 10 samples (`signoff sim signoff/umaring.toml spur --corner tt`) gave
-−71.97 dBc at worst (sample 7, design notes 16.5).
+reaches 1149 MHz at ss_hot and 125 °C, every ratio has an accepted band at
+every corner, and the loop locks inside the control window. The thinnest
+margins are the regulator's phase margin (63.07° at ff_cold against 60°) and
+the level-0 preset's height above the window's bottom (45.2 mV at ss_hot
+against 30 mV).
 
 The closed loop is judged by the two runs that the specification allows where
 a whole transistor lock passes 30 minutes a corner. The settling run is the
@@ -111,22 +107,26 @@ below with the same run.
 | ratio_coverage | model.unaccepted_ratios | ≤ 0 | 0 (every corner) | model | model, extracted ring | met |
 | comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt, ss_hot, ff_cold) | comparator | schematic | met |
 | divider_count | divider.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | divider | schematic blocks, extracted ring | met |
-| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 67.86 (ss_hot) | regulator | schematic blocks, extracted ring | met |
-| regulator_margin | regulator.pm_deg | ≥ 60 deg | 62.59 (ff_cold) | regulator | schematic blocks, extracted ring | met |
-| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 41.29 (ss_hot) | regulator | schematic blocks, extracted ring | met |
-| pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 2.169 (ff_cold) | pumpref | schematic | met |
-| pump_matching | pumpref.mismatch_pct | ≤ 5 % | 2.59 (ss_hot) | pumpref | schematic | met |
+| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 63.39 (ss_hot) | regulator | schematic blocks, extracted ring | met |
+| regulator_margin | regulator.pm_deg | ≥ 60 deg | 63.07 (ff_cold) | regulator | schematic blocks, extracted ring | met |
+| regulator_rejection | regulator.psrr_db | ≥ 40 dB | 47.78 (ff_cold) | regulator | schematic blocks, extracted ring | met |
+| pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 2.24 (ff_cold) | pumpref | schematic | met |
+| pump_matching | pumpref.mismatch_pct | ≤ 5 % | 2.58 (ss_hot) | pumpref | schematic | met |
 | pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 413.7 (ff_cold) | pumpref | schematic | met |
-| preset_drop | pumpref.preset_drop_v | ≤ 0.45 V | 0.4378 (fs) | pumpref | schematic | met |
-| preset_level0_margin | pumpref.level0_margin_mv | ≥ 30 mV | 54.36 (ss_hot) | pumpref | schematic | met |
-| preset_level2_margin | pumpref.level2_margin_mv | ≥ 30 mV | 65.98 (sf) | pumpref | schematic | met |
+| preset_drop | pumpref.preset_drop_v | ≤ 0.45 V | 0.4219 (fs) | pumpref | schematic | met |
+| preset_level0_margin | pumpref.level0_margin_mv | ≥ 30 mV | 45.18 (ss_hot) | pumpref | schematic | met |
+| preset_level2_margin | pumpref.level2_margin_mv | ≥ 30 mV | 62.36 (sf) | pumpref | schematic | met |
 
 The three faults of signoff/umaring.toml were caught in the same run, each a
 deliberate test-bug patch in tests/faults/ applied to a copy. With the bias
 cell's pump reference device drawn at twice its width (pump_reference_copy),
-model.bw_max_mhz read 5.22 to 5.81 MHz at the five corners against 4 MHz.
-With one pump reference mirror unit drawn at half width (pump_reference_unit),
-pumpref.mismatch_pct read 6.44 to 7.33 % against 5 %. With the lock window of
+pumpref.icpr_error_pct read 59.9 to 93.9 % at tt, ss_hot and ff_cold against
+5 %. The fault is aimed at the shortest bench that catches it. In the CI run
+of the previous revision it was aimed at bandwidth_high instead, and the
+model bench read 5.22 to 5.81 MHz at the five corners against 4 MHz, which
+cost 45.6 core-minutes. With one pump reference mirror unit drawn at half
+width (pump_reference_unit), pumpref.mismatch_pct read 6.41 to 7.37 %
+against 5 %. With the lock window of
 the controller's lock detector widened from ±1 to ±2 counts
 (logic_lock_window), the logic bench gave one failure. The fault of
 signoff/ring.toml (finger_bridge) was caught by LVS in the same run. Both
@@ -144,23 +144,25 @@ duty --corner C --samples 0`), on the same ring.
 
 | Corner | Band, vctrl | c0 at codes 0 / 8 / 15 | c0 null | Detector quantity null | Searched code |
 |---|---|---|---|---|---|
-| tt | 1, 1.131 V | +0.118 / −0.025 / −0.064 | 5.59 | 6.50 | 6 |
-| sf | 2, 1.199 V | +0.152 / +0.001 / −0.038 | 8.20 | 9.28 | 8 |
+| tt | 1, 1.131 V | +0.118 / −0.025 / −0.064 | 5.59 | 6.50 | 5 |
+| sf | 2, 1.199 V | +0.152 / +0.001 / −0.038 | 8.20 | 9.28 | 7 |
 | fs | 1, 1.181 V | +0.060 / −0.047 / −0.077 | 3.08 | 4.69 | 5 |
 
-The searched code lies within one code of c0's null at tt and sf (0.41 and
-0.20 codes) and 1.92 codes from it at fs, which stands in signoff/pending
-(trim_tracking). A copy PMOS of 7.5 µm in the detector brought fs to code 4
-on the schematic, but made the comparator bench fail at ss_hot, so the
-detector keeps 8.2 µm. The sweep was not run at ss_hot and ff_cold on this
-ring.
+The sweep ran before the detector's swap drivers were made equal and before
+the regulator's pass device went to L = 0.5 µm. Neither changes the ring or
+the copy stage's load on p1, so c0's null was not measured again. The
+searched codes come from the duty bench of this revision. The searched code
+lies 0.59 codes from c0's null at tt, but 1.20 codes at sf and 1.92 codes at
+fs, which stands in signoff/pending (trim_tracking) with its three recorded
+attempts (design notes 14.3, 16.4 and 16.6). The sweep was not run at ss_hot
+and ff_cold on this ring.
 
 The sign-off runs the duty bench's rows with their 10 mismatch samples at tt
 only, as it does every row with samples. The bench was also run once without
-mismatch at the other corners with `signoff sim signoff/umaring.toml duty
+mismatch at every corner with `signoff sim signoff/umaring.toml duty
 --corner C --samples 0` on this revision. No search ended in trim_fail, and
-duty.error_pct was 0.401 % at tt, 0.638 % at sf, 0.138 % at fs, 0.002 % at
-ss_hot and 1.095 % at ff_cold, against 1.5 %.
+duty.error_pct was 0.834 % at tt, 1.023 % at sf, 0.116 % at fs, 0.021 % at
+ss_hot and 1.113 % at ff_cold, against 1.5 %.
 
 The ISF's known answers (`make isf-known`, model README section 8.4) were run
 at tt on the first-cut ring and on the second-cut ring during its design, not
@@ -177,11 +179,11 @@ below is that of the drawn ring.
 
 | Corner | Trim code | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
 |---|---|---|---|---|---|---|
-| tt | 5 | +0.015 / −0.124 | −82.1 / −81.0 | −74.4 / −73.3 | 1.05 | 7.96 / 7.97 |
-| ss_hot | 4 | +0.025 / −0.153 | −81.4 / −80.3 | −74.3 / −73.2 | 1.17 | 7.79 / 7.79 |
-| ff_cold | 4 | −0.014 / −0.227 | −85.4 / −81.3 | −75.2 / −73.5 | 1.62 | 6.10 / 6.12 |
-| sf | 9 | −0.000 / +0.018 | −82.0 / −82.0 | −73.2 / −73.4 | −0.21 | 8.19 / 8.19 |
-| fs | 3 | −0.032 / −0.255 | −82.4 / −79.3 | −75.5 / −73.4 | 2.10 | 7.64 / 7.67 |
+| tt | 5 | −0.024 / −0.168 | −83.0 / −81.2 | −74.2 / −73.1 | 1.10 | 7.06 / 7.07 |
+| ss_hot | 4 | +0.018 / −0.162 | −81.4 / −80.2 | −74.3 / −73.2 | 1.17 | 7.79 / 7.79 |
+| ff_cold | 4 | −0.014 / −0.226 | −85.4 / −81.3 | −75.2 / −73.5 | 1.65 | 6.29 / 6.32 |
+| sf | 9 | −0.012 / +0.036 | −82.0 / −82.0 | −73.1 / −73.4 | −0.32 | 8.45 / 8.45 |
+| fs | 3 | −0.029 / −0.249 | −82.5 / −79.4 | −75.5 / −73.4 | 2.07 | 7.36 / 7.38 |
 
 The model shows that a null of the node's c0 is not a null of flicker
 upconversion. The estimate from each device's effective ISF, Γ(x)·α(x), lies
@@ -191,7 +193,7 @@ near c0's null. The NMOS devices' flicker noise
 dominates, and their own effective DC term stays near −0.3 whatever the PMOS
 trim does, because an NMOS conducts only while its node falls. The stretch row
 trim_noise_gain is missed, and the loop jitter is the same with the trim on
-and in fallback to within 0.03 ps.
+and in fallback to within 0.04 ps.
 
 The jitter of each source at the worst corner (sf, trim on) is listed
 below. Sources add as powers, and the ring enters in the worse of its two
@@ -199,14 +201,14 @@ forms.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring | 1.92 |
-| regulator | 5.81 |
-| resistor | 4.04 |
-| pump | 3.23 |
-| bias | 1.67 |
-| divider | 0.22 |
-| reference | 0.22 |
-| total | 8.19 |
+| ring | 2.01 |
+| regulator | 6.16 |
+| resistor | 4.24 |
+| pump | 3.15 |
+| bias | 1.21 |
+| divider | 0.21 |
+| reference | 0.21 |
+| total | 8.45 |
 
 ### 2.4 Runs outside the sign-off
 
@@ -229,7 +231,7 @@ The release run of the drawn ring (`signoff run signoff/ring.toml
 --release`, on the same ring and bench as the CI run) ended SIGNOFF PASS. The
 release run of signoff/umaring.toml was not made, because it reruns the whole
 sign-off, and signoff/pending still holds the project's own open items
-(trim_tracking, controller_area, controller_power, signoff_budget and the
+(trim_tracking, controller_area, controller_power and the
 review findings not yet built), so umaring is not released.
 
 ### 2.5 Plots
@@ -420,44 +422,41 @@ interconnect stripes and gate poly.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 52.7 minutes on this machine (8 cores at
+The CI run of this revision took 28.1 minutes on this machine (8 cores at
 about 2.4 GHz), with an empty HOME, from the clone to the last line: about a
-minute for the build and tests, 0.4 minutes for signoff/ring.toml, 24.0
-minutes for the spec stage of signoff/umaring.toml and 27.4 for its fault
-stage. For part of the run three more single-core jobs (two duty runs and the
-ring's release run) ran at the lowest priority beside it. The benches summed
-the core-minutes in the following table, taken as the wall time of each run
-folder. The architecture's budget is 400 core-minutes on a machine about
-twice as slow, which is about 200 here.
+minute for the build and tests, 0.4 minutes for signoff/ring.toml, 22.8
+minutes for the spec stage of signoff/umaring.toml and 4.0 for its fault
+stage. Nothing else ran beside it. The benches summed the core-minutes in the
+following table, taken as the wall time of each run folder. The
+architecture's budget is 400 core-minutes on a machine about twice as slow,
+which is about 200 here.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 3 | 9.9 | 3.3 | 25 |
-| divider | 3 | 5.1 | 1.7 | 15 |
-| duty | 10 | 21.4 | 2.9 | 25 |
-| flow | 1 | 15.5 | 15.5 | 95 |
+| comparator | 3 | 10.1 | 3.4 | 25 |
+| divider | 3 | 4.8 | 1.6 | 15 |
+| duty | 10 | 22.1 | 2.4 | 25 |
+| flow | 1 | 13.7 | 13.7 | 95 |
 | logic | 1 | 0.2 | 0.2 | 3 |
-| loop | 3 | 20.6 | 7.4 | 50 |
-| model | 5 | 50.2 | 11.6 | 70 |
-| osc | 10 | 23.7 | 2.6 | 25 |
-| pumpref | 5 | 11.6 | 2.7 | 21 |
-| regulator | 3 | 3.3 | 1.2 | 10 |
-| spur | 10 | 8.3 | 0.9 | 8 |
-| supply | 5 | 16.1 | 3.5 | 25 |
-| fault pump_reference_copy (model) | 5 | 45.6 | 10.1 | 70 |
-| fault pump_reference_unit (pumpref) | 3 | 5.8 | 2.4 | 21 |
+| loop | 3 | 18.3 | 6.4 | 50 |
+| model | 5 | 46.2 | 10.1 | 70 |
+| osc | 10 | 21.2 | 2.4 | 25 |
+| pumpref | 5 | 10.4 | 2.6 | 21 |
+| regulator | 3 | 3.0 | 1.1 | 10 |
+| spur | 10 | 8.1 | 0.8 | 8 |
+| supply | 5 | 17.1 | 4.8 | 30 |
+| fault pump_reference_copy (pumpref) | 3 | 5.8 | 2.3 | 21 |
+| fault pump_reference_unit (pumpref) | 3 | 5.6 | 2.2 | 21 |
 | fault logic_lock_window (logic) | 1 | 0.2 | 0.2 | 3 |
 | ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 1.5 | 0.2 | 10 |
-| Total | | 239.0 | | |
+| Total | | 188.3 | | |
 
-The supply bench now tunes the ring at the rules' bands at every corner and
-the pumpref bench runs at five corners with the preset rows, which together
-added about 21 core-minutes. The model's fault still reruns the whole model
-bench at five corners on a share of the cores, and the whole run comes to
-about 480 core-minutes on the slower machine, above the budget. That item
-stands in signoff/pending (signoff_budget). Each bench's time-out is at least
-six times its longest run here, so a machine twice as slow still stays under
-three times its run.
+The pump reference fault now reruns the pumpref bench at three corners
+instead of the model bench at five, which took the fault stage from 27.4 to
+4.0 minutes. The whole run comes to about 377 core-minutes on the slower
+machine, inside the budget. Each bench's time-out is at least six times its
+longest run here (the supply bench's went from 25 to 30 minutes after this
+run), so a machine twice as slow still stays under three times its run.
 
 ## 6. Tools
 
