@@ -235,10 +235,12 @@ rows run at tt, ss_hot and ff_cold only, and the rows with 10 mismatch samples
 (duty and spur) at tt only. The oscillator rows and ring_top_band run at −40
 and 125 °C at every corner, and the logic rows have no corner.
 
-The blocks' shortest benches were last run outside the sign-off (`make
-crossings`) at ss −40 °C 1.71 V, ff 125 °C 1.71 V, and ss and ff with the
-passives at the opposite extreme on the first drawn ring with the old bias
-cell, and not on this revision's ring, bias cell and regulator (section 11).
+The blocks' shortest benches and the model bench were also run outside the
+sign-off (`make crossings`, without mismatch) at ss −40 °C 1.71 V, ff 125 °C
+1.71 V, and ss and ff with the passives at the opposite extreme, on this
+revision. Every row was met there except the level-2 preset's depth below
+the window's top at ff, 125 °C and low passives (22.04 mV against 30 mV) and
+the two stretch rows (section 11).
 
 6. Sequences
 ============

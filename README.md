@@ -212,15 +212,19 @@ forms.
 
 ### 2.4 Runs outside the sign-off
 
-`make crossings` runs each block's shortest bench at ss −40 °C and 1.71 V, ff
-125 °C and 1.71 V, and ss and ff with the passives at the opposite extreme.
-It was last run on the first drawn ring with the old bias cell, and not on
-this revision's ring, bias cell and regulator. Then pumpref, regulator,
-divider and supply met their rows at all four crossings, the comparator gave
-15 wrong decisions at ss −40 °C and none at the other three, and the
-oscillator and model benches missed range_high, relock and ratio_coverage at
-the slow crossings for the old ring's speed. Both open items are in
-signoff/pending.
+`make crossings` runs each block's shortest bench and the model bench at
+ss −40 °C and 1.71 V, ff 125 °C and 1.71 V, and ss and ff with the passives at
+the opposite extreme. Its commands (`signoff sim` on build/crossings with
+`--samples 0`) were run on this revision, four at a time. Every row was met at
+all four crossings but one: the level-2 preset lies 22.04 mV below the
+window's top at ff, 125 °C and 1.71 V with low passives, against 30 mV
+(pumpref bench). The stretch rows jitter_trim_stretch (10.20 ps at ss
+−40 °C) and trim_noise_gain are missed there as at the corners. The first
+run of the crossings on this ring found the regulator's rejection at 29.8 dB
+at ff and 125 °C, a level-2 drop of 0.455 V at ss, 125 °C and low resistors,
+15 wrong comparator decisions at ss −40 °C, and tuning runs too short for the
+slowest bands, which design notes 16.6 to 16.9 record with their fixes. The
+open item is in signoff/pending (crossing_level2_ff_hot).
 
 The whole transistor lock (`make fullloop`) was run only as a short check
 (0.55 µs at tt with a shortened lock phase) on the schematic ring, not to its
