@@ -1301,7 +1301,9 @@ At 45 µm the bandwidth at ss_hot fell to 48.9 MHz. The capacitor is 42 by
 only when an edge falls between 19.0 and 19.3 ns. With the new regulator the
 ring's phase moved, so the bench gives no value there, and the ss_cold
 figures in this note come from its deck with the baseline opened to 18 ns,
-which gives the old regulator's 55.7 MHz unchanged.
+which gives the old regulator's 55.7 MHz unchanged. With the bench's own
+baseline opened for slow rings (note 16.9), the regulator bench gives
+50.44 MHz and 66.5° there with the 42 µm capacitor.
 
 The regulator bench gives the following figures with the ring on the
 schematic. The crossings were run with --samples 0, and the ss_cold
