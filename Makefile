@@ -115,7 +115,7 @@ trim-sweep: deps layout
 	done; \
 	exit $$status
 
-# c0 from the ISF against trim code, and the ISF's known answers at tt
+# c0 from the ISF against trim code
 c0-sweep: deps
 	@status=0; \
 	for corner in $(SWEEP_CORNERS); do \
@@ -123,8 +123,9 @@ c0-sweep: deps
 	done; \
 	exit $$status
 
-isf-known: deps
-	$(PYTHON) model/c0_sweep.py known $(BUILD)/isf_known/tt --corner tt
+# The ISF's known answers on the drawn ring at tt, the sign-off's own bench
+isf-known: deps layout
+	$(SIGNOFF) sim $(CONFIG) isf --corner tt --samples 0 -j 1 --out $(BUILD)/bench/isf_tt
 
 # Each block's shortest bench, and the model, at the crossings of the ranges
 CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high

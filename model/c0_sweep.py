@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# c0_sweep.py    c0 against trim code, and the ISF known answers
+# c0_sweep.py    c0 of the ring alone against trim code
 # ==============================================================================
 
 import argparse
@@ -20,8 +20,6 @@ CODES       = (0, 15)
 TARGET      = 1e9            # Hz, N = 16
 VREG_RANGE  = (0.90, 1.30)   # V, search window for the target
 VREG_STEPS  = 6
-OFFSETS     = (20e6, 50e6)   # Hz, sideband known answer
-SINE        = 1e-6           # A, sideband known answer
 
 
 # ------------------------------------------------------------------------------
@@ -103,34 +101,6 @@ def sweep(site, band, vreg, codes, method, search):
     return dict(c0=seen, null_code=code, crossed=crossed)
 
 
-def known_answers(site, band, vreg, code):
-    started = clock.time()
-    result = isf.extract(site, band, vreg, code)
-    print(f"isf_seconds = {result.seconds:.1f}")
-    print(f"f0_hz = {result.f0:.6e}")
-    found = dict(f0=result.f0, nodes={})
-    for name, node in result.nodes.items():
-        print(f"{name}: c0 = {node.c0:.5f}  c1 = {node.c1:.5f}  gamma_rms = {node.gamma_rms:.5f}  "
-              f"cnode = {node.cnode * 1e15:.2f} fF")
-        found["nodes"][name] = dict(c0=node.c0, c1=node.c1, gamma_rms=node.gamma_rms, cnode=node.cnode)
-
-    p1 = result.nodes["p1"]
-    dc = isf.dc_shift_c0(site, band, vreg, code, "p1")
-    print(f"dc_c0_p1 = {dc:.5f}  against isf_c0_p1 = {p1.c0:.5f}")
-    found["dc_c0_p1"] = dc
-
-    found["sidebands"] = []
-    for offset in OFFSETS:
-        lower, upper, carrier, actual = isf.injection_sidebands(site, band, vreg, code, offset, SINE)
-        expected = isf.predicted_sideband(p1.c1, SINE, p1.qmax, actual)
-        print(f"sideband {actual / 1e6:.3f} MHz: lower {20 * math.log10(lower):.2f} dBc, "
-              f"upper {20 * math.log10(upper):.2f} dBc, expected {20 * math.log10(expected):.2f} dBc")
-        found["sidebands"].append(dict(offset=actual, carrier=carrier, lower=lower, upper=upper,
-                                       expected=expected))
-    print(f"known_answer_seconds = {clock.time() - started:.1f}")
-    return found
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -142,7 +112,7 @@ def codes_from(text):
 
 def main():
     parser = argparse.ArgumentParser(description="c0 against trim code of the ring alone")
-    parser.add_argument("mode", choices=("sweep", "known"))
+    parser.add_argument("mode", choices=("sweep",))
     parser.add_argument("out", help="run folder")
     parser.add_argument("--site", default=None, help="folder with header.spice and cells.spice")
     parser.add_argument("--corner", default="tt")
@@ -153,7 +123,6 @@ def main():
     parser.add_argument("--codes", default="0-15")
     parser.add_argument("--method", choices=("dc", "isf"), default="dc")
     parser.add_argument("--search", action="store_true", help="bisect on the sign of c0")
-    parser.add_argument("--code", type=int, default=TRIM_RESET, help="code of the known answers")
     args = parser.parse_args()
 
     site = site_from(args.site, args.out, args.corner, args.temp, args.vdd)
@@ -163,10 +132,7 @@ def main():
         print(f"vreg = {vreg:.4f} V for {f0 / 1e6:.2f} MHz at code {TRIM_RESET}")
     print(f"corner = {args.corner}")
     print(f"band = {args.band}")
-    if args.mode == "sweep":
-        found = sweep(site, args.band, vreg, codes_from(args.codes), args.method, args.search)
-    else:
-        found = known_answers(site, args.band, vreg, args.code)
+    found = sweep(site, args.band, vreg, codes_from(args.codes), args.method, args.search)
     found.update(corner=args.corner, band=args.band, vreg=vreg, method=args.method)
     with open(site["dir"] / f"c0_{args.mode}_{args.corner}.json", "w") as handle:
         json.dump(found, handle, indent=1, default=float)

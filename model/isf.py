@@ -27,6 +27,8 @@ BIAS_POINTS    = 16              # frozen points of one cycle
 F_GUESS        = 1e9             # Hz, sets the pre-run's step before f0 is known
 DC_CURRENT     = 2e-6            # A, DC injection of the c0 cross-check
 DC_PERIODS     = 30              # periods measured under DC injection
+SCHEMATIC      = spice.ROOT / "cells" / "ring.spice"
+RAILS          = ("vreg", "vss", "0")
 
 
 class IsfError(ValueError):
@@ -59,6 +61,7 @@ class IsfResult:
     bias: np.ndarray             # rows of (x, v(p1), v(p2), v(p3)) over one cycle
     seconds: float
     runs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
 
 
 # ------------------------------------------------------------------------------
@@ -262,6 +265,27 @@ def kick_advances(reference, kicked, kick_times, period):
     return after - before, before
 
 
+def node_gamma(reference, kicked, kick_times, kick_fraction=KICK_FRACTION, instants=INSTANTS):
+    """Gamma of one node from the edges of the unkicked and the kicked run.
+
+    Returns Gamma on instants uniform phases, and the phase where each kick
+    landed with the Gamma found there. x = 0 at the rising p1 crossing.
+    """
+    if ("p1", "rise") not in reference:
+        raise IsfError("the reference run has no rising p1 edges")
+    ref_rises = reference[("p1", "rise")]
+    f_ref = frequency(ref_rises)
+    advance, before = kick_advances(reference, kicked, kick_times, 1 / f_ref)
+    gamma = gamma_from_shift(advance, f_ref, kick_fraction)
+
+    # phase of each kick against the kicked run's own preceding p1 rise
+    previous = np.searchsorted(ref_rises, kick_times) - 1
+    if np.any(previous < 0):
+        raise IsfError("a kick comes before the first rising p1 edge")
+    landed = 2 * math.pi * f_ref * (np.asarray(kick_times) - (ref_rises[previous] - before))
+    return resample(landed, gamma, instants), np.mod(landed, 2 * math.pi), gamma
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -297,16 +321,15 @@ def _elements(netlist, cell="ring"):
     return elements
 
 
-def mirrored_loads(netlist, source="p2", target="p1"):
-    """The ring's dummy loads on source, copied onto target at the top level.
+def _schematic_dummies(elements, source):
+    """Dummy loads on source in a netlist without parasitics.
 
     The dummies are the elements reached from source through nodes of their
     own, leaving out every element that touches another ring node, a band or
     trim line, or a node of such an element. The ring node's own wire
     estimate is left out, since the target has one of its own.
     """
-    elements = _elements(netlist)
-    rails = {"vreg", "vss", "0"}
+    rails = set(RAILS)
     control = re.compile(r"^(band|trim)\d(_b)?$")
 
     # stage elements and their internal nodes
@@ -334,21 +357,131 @@ def mirrored_loads(netlist, source="p2", target="p1"):
             dummies.append((name, nodes, rest))
             own |= set(nodes) - rails
             changed = True
+    return dummies
+
+
+def _signature(rest):
+    """(model, W, L) of a device line's model and parameters, with W taken from a res_*_0pNN name."""
+    model = rest[0].lower()
+    values = {}
+    for item in rest[1:]:
+        key, _, value = item.partition("=")
+        if value:
+            try:
+                values[key.lower()] = round(float(value), 4)
+            except ValueError:
+                pass
+    width = re.match(r"^(.*)_(\d+)p(\d+)$", model)
+    if width and "res_" in model:
+        model = width[1]
+        values.setdefault("w", round(float(f"{width[2]}.{width[3]}"), 4))
+    return model, values.get("w"), values.get("l")
+
+
+def _orders(count, model):
+    """Terminal orders under which two devices of one model are the same connection."""
+    if "fet" in model and count == 4:
+        return [(0, 1, 2, 3), (2, 1, 0, 3)]
+    if count >= 2:
+        swapped = (1, 0) + tuple(range(2, count))
+        return [tuple(range(count)), swapped]
+    return [tuple(range(count))]
+
+
+def _match(wanted, candidates, mapping, used):
+    """Candidates that connect like wanted under mapping, each with the nodes it would add."""
+    name, nodes, rest = wanted
+    signature = _signature(rest)
+    taken = set(mapping.values())
+    found = []
+    for other, other_nodes, other_rest in candidates:
+        if other in used or len(other_nodes) != len(nodes) or _signature(other_rest) != signature:
+            continue
+        for order in _orders(len(nodes), signature[0]):
+            added = {}
+            for position, node in enumerate(nodes):
+                actual = other_nodes[order[position]]
+                if node in mapping:
+                    if mapping[node] != actual:
+                        break
+                elif actual in taken or actual in NODES or actual in RAILS or added.get(node, actual) != actual:
+                    break
+                else:
+                    added[node] = actual
+            else:
+                found.append((other, added))
+                break
+    return found
+
+
+def mirrored_loads(netlist, source="p2", target="p1", schematic=SCHEMATIC):
+    """The ring's dummy loads on source, copied from netlist onto target at the top level.
+
+    The dummies are picked by the schematic's instances and found in netlist
+    by model, size and connection, each from a node already matched, so that
+    a coupling capacitor in the extracted ring cannot hide one. Every
+    parasitic capacitor on a dummy's own node goes with it. Its far end
+    moves round the ring with the copy when it is a ring node, and goes to
+    ground when it is a node inside a stage.
+    """
+    wanted = [entry for entry in _schematic_dummies(_elements(schematic), source) if entry[0][0] in "xX"]
+    if not wanted:
+        raise IsfError(f"{schematic}: no dummy load on {source}")
+    elements = _elements(netlist)
+    devices = [entry for entry in elements if entry[0][0] in "xX"]
+    capacitors = [entry for entry in elements if entry[0][0] in "cC"]
+
+    # devices, each matched from a node already known
+    mapping = {node: node for node in RAILS}
+    mapping[source] = source
+    used = {}
+    waiting = list(wanted)
+    while waiting:
+        progress = False
+        for entry in list(waiting):
+            if not set(entry[1]) - set(RAILS) & set(mapping):
+                continue
+            found = _match(entry, devices, mapping, used)
+            if len(found) > 1:
+                continue
+            if not found:
+                raise IsfError(f"{netlist}: no device connects like {entry[0]} of the schematic")
+            other, added = found[0]
+            used[other] = entry[0]
+            mapping.update(added)
+            waiting.remove(entry)
+            progress = True
+        if not progress:
+            raise IsfError(f"{netlist}: {', '.join(entry[0] for entry in waiting)} cannot be told apart")
+
+    # copies, with every parasitic capacitor on the dummies' own nodes
+    inner = set(mapping.values()) - set(RAILS) - {source}
+    shift = NODES.index(target) - NODES.index(source)
+    rotate = {node: NODES[(index + shift) % len(NODES)] for index, node in enumerate(NODES)}
+
+    def renamed(node):
+        if node in inner:
+            return f"{node}_{target}"
+        if node in rotate:
+            return rotate[node]
+        return "vreg" if node == "vreg" else "0"
 
     lines = []
-    for name, nodes, rest in dummies:
-        renamed = [target if node == source else "0" if node in ("vss", "0") else node if node == "vreg"
-                   else f"{node}_{target}" for node in nodes]
-        lines.append("  ".join([f"{name}_{target}"] + renamed + rest + [f"$ as {name}"]))
+    for name, nodes, rest in devices + capacitors:
+        if name in used or (name[0] in "cC" and set(nodes) & inner):
+            label = used.get(name, "parasitic")
+            lines.append("  ".join([f"{name}_{target}"] + [renamed(node) for node in nodes] + rest
+                                   + [f"$ as {name} ({label})"]))
     return lines
 
 
-def ring_body(band, vreg, code, vdd, netlist):
+def ring_body(band, vreg, code, vdd, netlist, cell="ring", ports=()):
     """The ring on a stiff vreg, with copies on p1 of the dummy loads that p2 carries."""
     lines = [f"Vreg      vreg      0  {vreg:.6g}"]
     lines += [f"Vband{k}    band{k}    0  {vdd * ((band >> k) & 1):g}" for k in range(3)]
     lines += [f"Vtrim{k}    trim{k}    0  {vdd * ((code >> k) & 1):g}" for k in range(4)]
-    lines.append("Xring     vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring")
+    lines.append("Xring     vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0 "
+                 + "".join(f"{port} " for port in ports) + f" {cell}")
     lines.append("* p1 loads, copied from the dummies on p2")
     lines += mirrored_loads(netlist)
     return "\n".join(lines)
@@ -492,31 +625,39 @@ def extract(site, band, vreg, code, nodes=NODES, instants=INSTANTS, steps=STEPS,
 
     level = vreg / 2
     reference = all_edges(runs["ref"], level)
-    ref_rises = reference[("p1", "rise")]
-    f_ref = frequency(ref_rises)
+    f_ref = frequency(reference[("p1", "rise")])
     results = {}
     for node in nodes:
-        kicked = all_edges(runs[node], level)
-        advance, before = kick_advances(reference, kicked, kick_times, 1 / f_ref)
-        gamma = gamma_from_shift(advance, f_ref, kick_fraction)
-        # phase of each kick against the kicked run's own preceding p1 rise
-        previous = np.searchsorted(ref_rises, kick_times) - 1
-        landed = 2 * math.pi * f_ref * (kick_times - (ref_rises[previous] - before))
-        uniform = resample(landed, gamma, instants)
+        uniform, landed, gamma = node_gamma(reference, all_edges(runs[node], level), kick_times,
+                                            kick_fraction, instants)
         c0, c1, rms = coefficients(uniform)
-        results[node] = NodeIsf(node, c0, c1, rms, uniform, cnode[node], cnode[node] * vreg,
-                                np.mod(landed, 2 * math.pi), gamma)
+        results[node] = NodeIsf(node, c0, c1, rms, uniform, cnode[node], cnode[node] * vreg, landed, gamma)
 
     settings = dict(reltol=reltol, vntol=VNTOL, abstol=ABSTOL, steps=steps, tmax=tmax,
                     spacing=spacing, warmup=warmup, instants=instants, kick_fraction=kick_fraction,
                     kick_width=width, method="trap")
     return IsfResult(results, f_ref, band, vreg, code, site["corner"], site["temp"], settings, bias,
-                     clock.time() - started, runs=sorted(jobs))
+                     clock.time() - started, runs=sorted(jobs), capacitance=cnode)
 
 
 # ------------------------------------------------------------------------------
 # DC cross-check
 # ------------------------------------------------------------------------------
+
+def dc_shift(site, band, vreg, code, f0, node="p1", current=DC_CURRENT, steps=STEPS, reltol=RELTOL,
+             name="isf_dc", periods=DC_PERIODS):
+    """Frequencies of the ring under +current and -current of DC into node."""
+    label = f"{name}_c{code}_{node}"
+    period = 1 / f0
+    stop = (WARMUP + periods) * period
+    start = (WARMUP - 1) * period
+    found = []
+    for sign, tag in ((1, "plus"), (-1, "minus")):
+        body = ring_body(band, vreg, code, site["vdd"], site["netlist"]) + f"\nIdc  0  {node}  {sign * current:.6e}"
+        waves = _transient(site, f"{label}_{tag}", body, stop, start, period / steps, reltol)
+        found.append(frequency(edges(waves["time"], waves["v(p1)"], vreg / 2, "rise")))
+    return tuple(found)
+
 
 def dc_shift_c0(site, band, vreg, code, node="p1", current=DC_CURRENT, steps=STEPS, reltol=RELTOL,
                 name="isf_dc", periods=DC_PERIODS):
@@ -525,15 +666,129 @@ def dc_shift_c0(site, band, vreg, code, node="p1", current=DC_CURRENT, steps=STE
     waves, f0, _ = prerun(site, band, vreg, code, f"{label}_pre", 16, reltol, steps)
     bias = bias_points(waves, f0, vreg / 2)
     cnode = node_capacitance(site, band, vreg, code, bias, f0, f"{label}_cnode")[node]
+    f_plus, f_minus = dc_shift(site, band, vreg, code, f0, node, current, steps, reltol, name, periods)
+    return c0_from_shift(f_plus, f_minus, current, cnode * vreg)
+
+
+def predicted_dc_shift(c0, current, qmax):
+    """f(+current) - f(-current) in Hz, from delta_omega = c0 * I / (2 * qmax) for each sign."""
+    return c0 * current / (qmax * 2 * math.pi)
+
+
+# ------------------------------------------------------------------------------
+# Gate offset known answer
+# ------------------------------------------------------------------------------
+
+def stage_device(netlist, node, kind="nfet"):
+    """(instance, model) of the stage device of one kind whose drain is node.
+
+    Its gate is the ring node before node and its source the rail, so a
+    dummy load or trim finger on node is never taken.
+    """
+    rail = "vss" if kind == "nfet" else "vreg"
+    gate = NODES[NODES.index(node) - 1]
+    found = []
+    for name, nodes, rest in _elements(netlist):
+        if name[0] not in "xX" or len(nodes) != 4 or kind not in rest[0].lower():
+            continue
+        if nodes[1] == gate and {nodes[0], nodes[2]} == {node, rail}:
+            found.append((name.lower(), rest[0].lower()))
+    if len(found) != 1:
+        raise IsfError(f"{netlist}: {len(found)} {kind} devices drive {node} from {gate}, one expected")
+    return found[0]
+
+
+def offset_cell(netlist, instance, cell="ring", renamed="ring_offset", port="gate_offset"):
+    """The ring subcircuit again as renamed, with the gate of instance brought out on port."""
+    if not os.path.isfile(netlist):
+        raise IsfError(f"{netlist}: no such file")
+    with open(netlist) as handle:
+        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", handle.read())
+    if not found:
+        raise IsfError(f"{netlist}: no {cell} subcircuit")
+    lines = found[0].splitlines()
+    header = lines[0].split()
+    if header[1].lower() != cell or any(line.lstrip().startswith("+") for line in lines[1:]):
+        raise IsfError(f"{netlist}: the {cell} subcircuit header or a device line is continued")
+    changed = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            fields[2] = port
+            lines[index] = " ".join(fields)
+            changed += 1
+    if changed != 1:
+        raise IsfError(f"{netlist}: {changed} lines of {instance}, one expected")
+    lines[0] = " ".join([".subckt", renamed] + header[2:] + [port])
+    lines[-1] = f".ends {renamed}"
+    return "\n".join(lines)
+
+
+def gate_offset_shift(site, band, vreg, code, f0, instance, offset, steps=STEPS, reltol=RELTOL,
+                      name="isf_gate", periods=DC_PERIODS):
+    """Frequencies of the ring under +offset and -offset in series with one device's gate."""
+    gate = None
+    for entry_name, nodes, _ in _elements(site["netlist"]):
+        if entry_name.lower() == instance:
+            gate = nodes[1]
+    if gate is None:
+        raise IsfError(f"{site['netlist']}: no device {instance}")
+    cell = offset_cell(site["netlist"], instance)
     period = 1 / f0
     stop = (WARMUP + periods) * period
     start = (WARMUP - 1) * period
-    found = {}
+    found = []
     for sign, tag in ((1, "plus"), (-1, "minus")):
-        body = ring_body(band, vreg, code, site["vdd"], site["netlist"]) + f"\nIdc  0  {node}  {sign * current:.6e}"
-        waves = _transient(site, f"{label}_{tag}", body, stop, start, period / steps, reltol)
-        found[tag] = frequency(edges(waves["time"], waves["v(p1)"], vreg / 2, "rise"))
-    return c0_from_shift(found["plus"], found["minus"], current, cnode * vreg)
+        body = (cell + "\n" + ring_body(band, vreg, code, site["vdd"], site["netlist"], "ring_offset", ("gate",))
+                + f"\nVoffset  gate  {gate}  dc {sign * offset:.6e}")
+        waves = _transient(site, f"{name}_c{code}_{instance}_{tag}", body, stop, start, period / steps, reltol)
+        found.append(frequency(edges(waves["time"], waves["v(p1)"], vreg / 2, "rise")))
+    return tuple(found)
+
+
+def device_gm(site, band, vreg, code, bias, instance, model, name="isf_gm"):
+    """gm of one ring device at each frozen bias point."""
+    body = frozen_body(band, vreg, code, site["vdd"], site["netlist"])
+    vector = f"@m.xring.{instance}.m{model}[gm]"
+    lines = []
+    for _, *levels in bias:
+        lines += [f"alter Vhold_{node} dc = {level:.6f}" for node, level in zip(NODES, levels)]
+        lines += ["op", f"print {vector}"]
+    deck = f"""{body}
+.control
+set num_threads=1
+{chr(10).join(lines)}
+.endc"""
+    text = spice.run(site, f"{name}_c{code}_{instance}", deck)
+    found = re.findall(rf"(?im)^\s*{re.escape(vector)}\s*=\s*({spice.NUMBER})", text)
+    if len(found) != len(bias):
+        raise IsfError(f"{name}: {len(found)} gm values of {instance} printed, {len(bias)} expected")
+    gm = np.array([float(value) for value in found])
+    if np.any(gm < 0) or not np.any(gm > 0):
+        raise IsfError(f"{name}: gm of {instance} is negative or zero all cycle")
+    return gm
+
+
+def effective_gm(gamma, phases, gm):
+    """Mean over the cycle of Gamma(x) * gm(x), with gm at bias-point phases carried onto Gamma's grid."""
+    gamma = _finite(gamma, "gamma")
+    phases = _finite(phases, "phases")
+    gm = _finite(gm, "gm")
+    if phases.size != gm.size or phases.size < 8 or gamma.size < 8:
+        raise IsfError(f"{gamma.size} Gamma, {phases.size} phases and {gm.size} gm values, at least 8 of each")
+    wrapped = np.mod(phases, 2 * math.pi)
+    order = np.argsort(wrapped)
+    grid = 2 * math.pi * np.arange(gamma.size) / gamma.size
+    return float(np.mean(gamma * np.interp(grid, wrapped[order], gm[order], period=2 * math.pi)))
+
+
+def predicted_gate_shift(gamma_gm, offset, qmax):
+    """f(+offset) - f(-offset) in Hz for a source in series with an NMOS gate.
+
+    The offset adds gm * offset to the drain current, which flows out of the
+    node, so the injected current is -gm(x) * offset.
+    """
+    return -2 * offset * gamma_gm / (qmax * 2 * math.pi)
 
 
 # ------------------------------------------------------------------------------
@@ -590,10 +845,14 @@ def predicted_sideband(c1, current, qmax, offset):
 
 
 def injection_sidebands(site, band, vreg, code, offset, current, node="p1", observe="p1",
-                        periods=6, steps=200, reltol=2e-4, name="isf_sideband"):
-    """Sidebands on observe for a sine of current at f0 + offset into node."""
+                        periods=6, steps=STEPS, reltol=RELTOL, name="isf_sideband", f0=None):
+    """Sidebands on observe for a sine of current at f0 + offset into node.
+
+    f0 comes from a pre-run when it is not given.
+    """
     label = f"{name}_c{code}_{node}_{offset / 1e6:g}mhz".replace(".", "p")
-    _, f0, _ = prerun(site, band, vreg, code, f"{label}_pre", WARMUP + 8, reltol, steps)
+    if f0 is None:
+        _, f0, _ = prerun(site, band, vreg, code, f"{label}_pre", WARMUP + 8, reltol, steps)
     start = WARMUP / f0
     stop = start + (periods + 0.5) / offset
     body = (ring_body(band, vreg, code, site["vdd"], site["netlist"])

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_isf.py    tests of the ISF coefficients, edges and known answers
+# test_isf.py    tests of the ISF extraction and its known answers
 # ==============================================================================
 
 import math
@@ -30,11 +30,10 @@ def test_coefficients_of_a_fourier_series(c0, c1, c2):
     assert found == pytest.approx((c0, c1, rms), abs=1e-12)
 
 
-def test_c0_is_twice_the_mean_and_keeps_its_sign():
-    positive = isf.coefficients(_series(0.3, 1.0))[0]
-    negative = isf.coefficients(_series(-0.3, 1.0))[0]
-    assert positive == pytest.approx(0.3) and negative == pytest.approx(-0.3)
-    assert positive == pytest.approx(2 * np.mean(_series(0.3, 1.0)))
+def test_c0_keeps_its_sign():
+    # Gamma = 0.15 + cos(x), so that c0 / 2 is 0.15
+    assert isf.coefficients(0.15 + np.cos(X))[0] == pytest.approx(0.3, abs=1e-12)
+    assert isf.coefficients(-0.15 + np.cos(X))[0] == pytest.approx(-0.3, abs=1e-12)
 
 
 def test_c1_does_not_depend_on_its_phase():
@@ -56,12 +55,6 @@ def test_resample_recovers_a_series_from_drifted_phases():
     assert np.max(abs(found - (0.2 + np.cos(X)))) < 5e-3
     with pytest.raises(isf.IsfError):
         isf.resample(np.zeros(10), np.ones(10))
-
-
-def test_gamma_sign_and_scale():
-    # an edge 80 fs early at 1 GHz after a 0.1 % kick
-    assert isf.gamma_from_shift(80e-15, 1e9) == pytest.approx(2 * math.pi * 80e-6 / 1e-3)
-    assert isf.gamma_from_shift(-80e-15, 1e9) < 0
 
 
 # ------------------------------------------------------------------------------
@@ -114,6 +107,68 @@ def test_kick_advances_rejects_close_kicks_and_short_runs():
         isf.kick_advances(reference, short, [3.2e-9, 5.4e-9], period)
 
 
+def _gamma_known(x):
+    return 0.2 + 1.3 * np.cos(x - 0.9) + 0.4 * np.cos(2 * x + 0.5)
+
+
+# edge classes of a three-stage ring, as fractions of a period after the rising p1 edge
+CLASSES = {("p1", "rise"): 0, ("p3", "fall"): 1 / 6, ("p2", "rise"): 2 / 6,
+           ("p1", "fall"): 3 / 6, ("p3", "rise"): 4 / 6, ("p2", "fall"): 5 / 6}
+
+
+def _kicked_ring(gamma, kick_fraction=1e-3, f0=1e9, instants=50, spacing=2, origin=10.3e-9):
+    """Edges of a ring whose phase jumps by Gamma(x) * kick_fraction at each kick."""
+    period = 1 / f0
+    kick_times = origin + period * (spacing * np.arange(instants) + np.arange(instants) / instants)
+    cycles = int((kick_times[-1] - origin) / period) + 18
+    jumps = []
+    phase = 0.0
+    for at in kick_times:
+        x = 2 * math.pi * f0 * at + phase
+        phase += gamma(np.mod(x, 2 * math.pi)) * kick_fraction
+        jumps.append(phase)
+    jumps = np.array(jumps)
+    reference, kicked = {}, {}
+    for key, fraction in CLASSES.items():
+        times = (np.arange(4, cycles + 4) + fraction) * period
+        reached = np.searchsorted(kick_times, times) - 1
+        advance = np.where(reached >= 0, jumps[np.maximum(reached, 0)], 0.0) / (2 * math.pi * f0)
+        reference[key] = times
+        kicked[key] = times - advance
+    return reference, kicked, kick_times
+
+
+def test_known_kicks_give_a_known_gamma():
+    reference, kicked, kick_times = _kicked_ring(_gamma_known)
+    uniform, landed, gamma = isf.node_gamma(reference, kicked, kick_times)
+    assert gamma == pytest.approx(_gamma_known(landed), abs=2e-4)
+    assert uniform == pytest.approx(_gamma_known(X), abs=1e-2)
+    c0, c1, _ = isf.coefficients(uniform)
+    assert c0 == pytest.approx(0.4, abs=5e-3)
+    assert c1 == pytest.approx(1.3, abs=5e-3)
+
+
+def test_gamma_phase_starts_at_the_rising_p1_edge():
+    # with rise and fall of p1 exchanged, x = 0 moves by half a period
+    reference, kicked, kick_times = _kicked_ring(_gamma_known)
+    swap = {("p1", "rise"): ("p1", "fall"), ("p1", "fall"): ("p1", "rise")}
+    reference = {swap.get(key, key): value for key, value in reference.items()}
+    kicked = {swap.get(key, key): value for key, value in kicked.items()}
+    uniform, _, _ = isf.node_gamma(reference, kicked, kick_times)
+    assert uniform == pytest.approx(_gamma_known(X + math.pi), abs=1e-2)
+
+
+def test_node_gamma_needs_both_runs_whole():
+    reference, kicked, kick_times = _kicked_ring(_gamma_known)
+    with pytest.raises(isf.IsfError):
+        isf.node_gamma({key: value for key, value in reference.items() if key != ("p1", "rise")},
+                       kicked, kick_times)
+    with pytest.raises(isf.IsfError):
+        isf.node_gamma(reference, {key: value[:20] for key, value in kicked.items()}, kick_times)
+    with pytest.raises(isf.IsfError):
+        isf.node_gamma(reference, kicked, kick_times - 20e-9)
+
+
 # ------------------------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------------------------
@@ -135,19 +190,8 @@ def test_read_waves_rejects_bad_files(name):
 
 
 # ------------------------------------------------------------------------------
-# DC shift and sidebands
+# Sidebands
 # ------------------------------------------------------------------------------
-
-def test_c0_from_dc_shift():
-    c0, current, qmax = 0.37, 2e-6, 150e-15
-    delta = c0 * current / (2 * qmax) / (2 * math.pi)
-    assert isf.c0_from_shift(1e9 + delta, 1e9 - delta, current, qmax) == pytest.approx(c0)
-    assert isf.c0_from_shift(1e9 - delta, 1e9 + delta, current, qmax) == pytest.approx(-c0)
-    with pytest.raises(isf.IsfError):
-        isf.c0_from_shift(1e9, 1e9, 0.0, qmax)
-    with pytest.raises(isf.IsfError):
-        isf.c0_from_shift(float("nan"), 1e9, current, qmax)
-
 
 def _carrier(time, f0, phase):
     return 0.5 + 0.5 * np.tanh(4 * np.sin(2 * math.pi * f0 * time + phase))
@@ -182,9 +226,103 @@ def test_sidebands_need_enough_offset_periods():
         isf.sidebands(time, np.sin(2 * math.pi * 1e9 * time), 20e6, f0=1e9)
 
 
-def test_predicted_sideband():
-    assert isf.predicted_sideband(1.4, 1e-6, 150e-15, 20e6) == pytest.approx(
-        1.4e-6 / (4 * 150e-15 * 2 * math.pi * 20e6))
+def _injected_phase(gamma, current, qmax, f0, offset, stop, steps=100):
+    """Phase of an oscillator with dphi/dt = Gamma(phase) * i(t) / qmax, by fourth-order Runge-Kutta."""
+    dt = 1 / (f0 * steps)
+    time = np.arange(0, stop, dt)
+    omega, injected = 2 * math.pi * f0, 2 * math.pi * (f0 + offset)
+
+    def rate(t, phase):
+        return gamma(np.mod(omega * t + phase, 2 * math.pi)) * current * math.cos(injected * t) / qmax
+
+    phase = np.zeros_like(time)
+    for k in range(time.size - 1):
+        t, p = time[k], phase[k]
+        k1 = rate(t, p)
+        k2 = rate(t + dt / 2, p + dt / 2 * k1)
+        k3 = rate(t + dt / 2, p + dt / 2 * k2)
+        k4 = rate(t + dt, p + dt * k3)
+        phase[k + 1] = p + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return time, phase
+
+
+@pytest.mark.parametrize("offset", [20e6, 50e6])
+def test_injected_sine_gives_the_predicted_sideband(offset):
+    # Gamma = c0/2 + c1 cos(x + 0.6) + 0.3 cos(2x), c1 = 1.5, with 1 uA into 400 fC
+    f0, current, qmax = 1e9, 1e-6, 400e-15
+
+    def gamma(x):
+        return 0.15 + 1.5 * np.cos(x + 0.6) + 0.3 * np.cos(2 * x)
+
+    time, phase = _injected_phase(gamma, current, qmax, f0, offset, 4.5 / offset)
+    lower, upper, _ = isf.sidebands(time, _carrier(time, f0, phase), offset, f0=f0)
+    expected = 20 * math.log10(isf.predicted_sideband(1.5, current, qmax, offset))
+    assert 20 * math.log10(lower) == pytest.approx(expected, abs=0.1)
+    assert 20 * math.log10(upper) == pytest.approx(expected, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# DC shift and gate offset
+# ------------------------------------------------------------------------------
+
+def _frequency_under(rate, f0=1e9, points=20000):
+    """Exact frequency of dphi/dt = 2 pi f0 + rate(phase), from the time one cycle takes."""
+    x = 2 * math.pi * (np.arange(points) + 0.5) / points
+    return 1 / np.mean(2 * math.pi / (2 * math.pi * f0 + rate(x)))
+
+
+@pytest.mark.parametrize("c0", [0.5, -0.25])
+def test_dc_shift_gives_c0(c0):
+    current, qmax = 10e-6, 370e-15
+
+    def gamma(x):
+        return c0 / 2 + 1.4 * np.cos(x - 0.3) + 0.3 * np.cos(2 * x)
+
+    f_plus = _frequency_under(lambda x: gamma(x) * current / qmax)
+    f_minus = _frequency_under(lambda x: -gamma(x) * current / qmax)
+    assert isf.c0_from_shift(f_plus, f_minus, current, qmax) == pytest.approx(c0, rel=1e-3)
+    assert isf.predicted_dc_shift(c0, current, qmax) == pytest.approx(f_plus - f_minus, rel=1e-3)
+
+
+def test_c0_from_shift_rejects_bad_input():
+    with pytest.raises(isf.IsfError):
+        isf.c0_from_shift(1e9, 1e9, 0.0, 150e-15)
+    with pytest.raises(isf.IsfError):
+        isf.c0_from_shift(float("nan"), 1e9, 2e-6, 150e-15)
+    with pytest.raises(isf.IsfError):
+        isf.c0_from_shift("1e9", 1e9, 2e-6, 150e-15)
+
+
+def _gm_pulse(x):
+    # an NMOS conducting for about a third of the cycle, 4 mS at its peak
+    return 4e-3 * np.clip(np.cos(x - 2.0), 0, None) ** 2
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_offset_gives_the_shift_of_gamma_times_gm(sign):
+    offset, qmax = 5e-3, 420e-15
+
+    def gamma(x):
+        return sign * (0.1 + 1.5 * np.cos(x - 2.3))
+
+    # The offset adds gm * offset to the drain current, which leaves the node.
+    f_plus = _frequency_under(lambda x: -gamma(x) * _gm_pulse(x) * offset / qmax)
+    f_minus = _frequency_under(lambda x: gamma(x) * _gm_pulse(x) * offset / qmax)
+    bias = 2 * math.pi * np.arange(16) / 16
+    gamma_gm = isf.effective_gm(gamma(X), bias, _gm_pulse(bias))
+    assert isf.predicted_gate_shift(gamma_gm, offset, qmax) == pytest.approx(f_plus - f_minus, rel=0.03)
+
+
+def test_effective_gm_rejects_bad_input():
+    bias = 2 * math.pi * np.arange(16) / 16
+    with pytest.raises(isf.IsfError):
+        isf.effective_gm(np.cos(X), bias[:10], _gm_pulse(bias))
+    with pytest.raises(isf.IsfError):
+        isf.effective_gm(np.cos(X), bias, np.where(bias > 3, np.nan, 1e-3))
+
+
+def _site(tmp_path, netlist):
+    return dict(dir=tmp_path, vdd=1.8, corner="tt", temp=27.0, netlist=str(netlist), header="header.spice")
 
 
 @pytest.mark.parametrize("c0", [0.37, -0.21])
@@ -204,24 +342,124 @@ def test_dc_shift_c0_takes_positive_current_into_the_node(monkeypatch, tmp_path,
     monkeypatch.setattr(isf, "prerun", lambda *args, **kwargs: (wave(1e9, 20e-9, 0.0), 1e9, None))
     monkeypatch.setattr(isf, "node_capacitance", lambda *args, **kwargs: dict.fromkeys(isf.NODES, qmax_node / vreg))
     monkeypatch.setattr(isf, "_transient", transient)
-    site = dict(dir=tmp_path, vdd=1.8, corner="tt", temp=27.0,
-                netlist=os.path.join(CASES, "isf_ring_dummies.spice"))
+    site = _site(tmp_path, isf.SCHEMATIC)
     assert isf.dc_shift_c0(site, 0, vreg, 8) == pytest.approx(c0, rel=1e-4)
+
+
+def test_gate_offset_runs_put_the_source_in_the_gate(monkeypatch, tmp_path):
+    seen = {}
+
+    def transient(site, name, body, stop, start, tmax, reltol):
+        seen[name] = body
+        time = np.arange(0, stop, 1e-11)
+        shift = 1e6 if name.endswith("plus") else -1e6
+        return {"time": time, **{f"v({node})": 0.5 + 0.5 * np.sin(2 * math.pi * (1e9 + shift) * time - k)
+                                  for k, node in enumerate(isf.NODES)}}
+
+    monkeypatch.setattr(isf, "_transient", transient)
+    site = _site(tmp_path, os.path.join(CASES, "isf_ring_extracted.spice"))
+    f_plus, f_minus = isf.gate_offset_shift(site, 0, 1.0, 8, 1e9, "x6", 5e-3, periods=20)
+    assert f_plus - f_minus == pytest.approx(2e6, rel=1e-6)
+    plus = seen["isf_gate_c8_x6_plus"]
+    assert "Voffset  gate  p3  dc 5.000000e-03" in plus
+    assert "X6 p1 gate_offset vss vss" in plus
+    assert "p1 p2 p3 0 gate  ring_offset" in plus
+    assert "Voffset  gate  p3  dc -5.000000e-03" in seen["isf_gate_c8_x6_minus"]
+
+
+# ------------------------------------------------------------------------------
+# Devices and gm
+# ------------------------------------------------------------------------------
+
+def test_stage_device_takes_the_inverter_not_a_dummy_or_finger():
+    extracted = os.path.join(CASES, "isf_ring_extracted.spice")
+    assert isf.stage_device(extracted, "p1") == ("x6", "sky130_fd_pr__nfet_01v8_lvt")
+    assert isf.stage_device(extracted, "p2") == ("x12", "sky130_fd_pr__nfet_01v8_lvt")
+    assert isf.stage_device(extracted, "p1", "pfet") == ("x7", "sky130_fd_pr__pfet_01v8_lvt")
+    assert isf.stage_device(isf.SCHEMATIC, "p3") == ("xmn3", "sky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_offset_cell_brings_out_one_gate():
+    cell = isf.offset_cell(os.path.join(CASES, "isf_ring_extracted.spice"), "x6")
+    lines = cell.splitlines()
+    assert lines[0].split()[1] == "ring_offset" and lines[0].split()[-1] == "gate_offset"
+    assert lines[-1] == ".ends ring_offset"
+    assert [line for line in lines if "gate_offset" in line] == [lines[0], "X6 p1 gate_offset vss vss "
+                                                               "sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 nf=4"]
+    with pytest.raises(isf.IsfError):
+        isf.offset_cell(os.path.join(CASES, "isf_ring_extracted.spice"), "x99")
+    with pytest.raises(isf.IsfError):
+        isf.offset_cell(os.path.join(CASES, "isf_waves_good.txt"), "x6")
+
+
+def _gm_output(values):
+    return "\n".join(f"@m.xring.x6.msky130_fd_pr__nfet_01v8_lvt[gm] = {value:.6e}" for value in values)
+
+
+@pytest.mark.parametrize("values, good", [(np.linspace(0, 4e-3, 16), True), (np.linspace(0, 4e-3, 15), False),
+                                          (np.linspace(-1e-3, 4e-3, 16), False), (np.zeros(16), False)])
+def test_device_gm_reads_one_value_a_bias_point(monkeypatch, tmp_path, values, good):
+    monkeypatch.setattr(isf.spice, "run", lambda *args, **kwargs: _gm_output(values))
+    site = _site(tmp_path, os.path.join(CASES, "isf_ring_extracted.spice"))
+    bias = np.column_stack([2 * math.pi * np.arange(16) / 16] + [np.full(16, 0.5)] * 3)
+    monkeypatch.setattr(isf, "mirrored_loads", lambda *args, **kwargs: [])
+    if good:
+        assert isf.device_gm(site, 0, 1.0, 8, bias, "x6", "sky130_fd_pr__nfet_01v8_lvt") == pytest.approx(values)
+    else:
+        with pytest.raises(isf.IsfError):
+            isf.device_gm(site, 0, 1.0, 8, bias, "x6", "sky130_fd_pr__nfet_01v8_lvt")
 
 
 # ------------------------------------------------------------------------------
 # p1 loads
 # ------------------------------------------------------------------------------
 
-def test_mirrored_loads_copy_only_the_dummies_of_p2():
-    lines = isf.mirrored_loads(os.path.join(CASES, "isf_ring_dummies.spice"))
+SCHEMATIC_CASE = os.path.join(CASES, "isf_ring_schematic.spice")
+
+
+def _loads(name, **kwargs):
+    lines = isf.mirrored_loads(os.path.join(CASES, name), schematic=SCHEMATIC_CASE, **kwargs)
+    return {line.split()[0]: line.split("$")[0].split()[1:] for line in lines}
+
+
+def test_mirrored_loads_find_the_dummies_behind_coupling():
+    # the copy stage's output couples to p1 and p3, which hid it from a walk by connectivity
+    loads = _loads("isf_ring_extracted.spice")
+    devices = sorted(name for name in loads if name.startswith("X"))
+    assert devices == sorted(f"X{k}_p1" for k in range(24, 33))
+    assert loads["X29_p1"][:4] == ["a_310_20#_p1", "p1", "0", "0"]
+    assert loads["X25_p1"][:4] == ["vreg", "p1", "a_310_20#_p1", "vreg"]
+    assert loads["X28_p1"][:3] == ["vreg", "a_300_20#_p1", "0"]
+
+
+def test_mirrored_loads_carry_the_parasitics_round_the_ring():
+    loads = _loads("isf_ring_extracted.spice")
+    capacitors = {name: nodes for name, nodes in loads.items() if name.startswith("C")}
+    assert sorted(capacitors) == [f"C{k}_p1" for k in range(1, 7)]
+    assert capacitors["C1_p1"] == ["a_310_20#_p1", "p3", "0.37f"]
+    assert capacitors["C2_p1"] == ["p2", "a_310_20#_p1", "0.56f"]
+    assert capacitors["C3_p1"] == ["a_310_20#_p1", "p1", "1.34f"]
+    assert capacitors["C5_p1"] == ["a_310_20#_p1", "0", "0.02f"]
+    assert capacitors["C6_p1"] == ["a_310_20#_p1", "vreg", "1.41f"]
+
+
+def test_mirrored_loads_from_p3():
+    loads = _loads("isf_ring_extracted.spice", source="p3")
+    assert sorted(name for name in loads if name.startswith("X")) == sorted(f"X{k}_p1" for k in
+                                                                            (4, 5, 33, 34, 35, 36, 37, 38, 39))
+    assert loads["C7_p1"] == ["a_410_20#_p1", "p3", "0.8f"]
+
+
+def test_mirrored_loads_of_the_schematic_are_its_own_dummies():
+    lines = isf.mirrored_loads(SCHEMATIC_CASE, schematic=SCHEMATIC_CASE)
     names = [line.split()[0] for line in lines]
-    assert names == ["XCr2_p1", "XRr2_p1", "XMdn2_p1", "XRc2_p1", "XCc2_p1", "Cw_copy2_p1"]
-    assert lines[2].split()[1:5] == ["copy2_p1", "p1", "0", "0"]
-    assert lines[1].split()[1:4] == ["restore2_p1", "vreg", "0"]
+    assert names == [f"{name}_p1" for name in ("XCr2", "XMr2", "XRr2", "XMdn2", "XMdp2", "XRc2", "XCc2",
+                                                "XRd2", "XCd2")]
+    assert lines[3].split()[1:5] == ["copy2_p1", "p1", "0", "0"]
 
 
-@pytest.mark.parametrize("name", ["isf_no_such_cell.spice", "isf_waves_good.txt"])
-def test_mirrored_loads_need_a_ring(name):
+@pytest.mark.parametrize("name", ["isf_ring_extracted_short.spice", "isf_ring_extracted_twice.spice",
+                                  "isf_no_such_cell.spice", "isf_waves_good.txt"])
+def test_mirrored_loads_need_each_dummy_once(name):
     with pytest.raises(isf.IsfError):
-        isf.mirrored_loads(os.path.join(CASES, name))
+        _loads(name)
