@@ -29,7 +29,8 @@ DC_CODE           = 15
 DC_CURRENT        = 10e-6        # A
 
 
-def show(name, value, digits=4):
+def show(figures, name, value, digits=4):
+    figures[name] = value
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
@@ -43,53 +44,75 @@ def decibels(ratio):
 # Known answers
 # ------------------------------------------------------------------------------
 
-def sideband_answer(site, vreg, result):
+def sideband_answer(site, band, vreg, result, figures):
     node = result.nodes["p1"]
     worst = 0.0
     for offset in OFFSETS:
-        lower, upper, _, actual = isf.injection_sidebands(site, BAND, vreg, CODE, offset, SINE,
+        lower, upper, _, actual = isf.injection_sidebands(site, band, vreg, result.code, offset, SINE,
                                                           periods=SIDEBAND_PERIODS, f0=result.f0)
         expected = decibels(isf.predicted_sideband(node.c1, SINE, node.qmax, actual))
-        tag = f"{offset / 1e6:.0f}mhz"
-        show(f"sideband_{tag}_offset_mhz", actual / 1e6, 3)
-        show(f"sideband_{tag}_lower_dbc", decibels(lower), 2)
-        show(f"sideband_{tag}_upper_dbc", decibels(upper), 2)
-        show(f"sideband_{tag}_predicted_dbc", expected, 2)
+        tag = f"sideband_{offset / 1e6:.0f}mhz"
+        show(figures, f"{tag}_offset_mhz", actual / 1e6, 3)
+        show(figures, f"{tag}_lower_dbc", decibels(lower), 2)
+        show(figures, f"{tag}_upper_dbc", decibels(upper), 2)
+        show(figures, f"{tag}_predicted_dbc", expected, 2)
         worst = max(worst, abs(decibels(lower) - expected), abs(decibels(upper) - expected))
-    show("sideband_error_db", worst, 3)
+    show(figures, "sideband_error_db", worst, 3)
 
 
-def dc_answer(site, vreg):
-    result = isf.extract(site, BAND, vreg, DC_CODE, nodes=("p1",))
-    node = result.nodes["p1"]
-    show("dc_f0_mhz", result.f0 / 1e6, 2)
-    show("dc_c0_p1", node.c0)
-    show("dc_qmax_fc", node.qmax * 1e15, 2)
-
-    f_plus, f_minus = isf.dc_shift(site, BAND, vreg, DC_CODE, result.f0, "p1", DC_CURRENT)
-    measured = f_plus - f_minus
-    predicted = isf.predicted_dc_shift(node.c0, DC_CURRENT, node.qmax)
-    show("dc_shift_khz", measured / 1e3, 2)
-    show("dc_shift_predicted_khz", predicted / 1e3, 2)
-    show("dc_c0_measured_p1", isf.c0_from_shift(f_plus, f_minus, DC_CURRENT, node.qmax))
-    show("dc_shift_error_pct", 100 * abs(measured / predicted - 1), 2)
-
-
-def gate_answer(site, vreg, result):
+def gate_answer(site, band, vreg, result, figures):
     node = result.nodes["p1"]
     instance, model = isf.stage_device(site["netlist"], "p1")
-    gm = isf.device_gm(site, BAND, vreg, CODE, result.bias, instance, model)
+    gm = isf.device_gm(site, band, vreg, result.code, result.bias, instance, model)
     gamma_gm = isf.effective_gm(node.gamma, result.bias[:, 0], gm)
     predicted = isf.predicted_gate_shift(gamma_gm, GATE_OFFSET, node.qmax)
 
-    f_plus, f_minus = isf.gate_offset_shift(site, BAND, vreg, CODE, result.f0, instance, GATE_OFFSET)
+    f_plus, f_minus = isf.gate_offset_shift(site, band, vreg, result.code, result.f0, instance, GATE_OFFSET)
     measured = f_plus - f_minus
     print(f"gate offset on {instance} ({model}), drain p1")
-    show("gate_gm_peak_ms", float(max(gm)) * 1e3, 3)
-    show("gate_gamma_gm_ms", gamma_gm * 1e3)
-    show("gate_shift_mhz", measured / 1e6)
-    show("gate_shift_predicted_mhz", predicted / 1e6)
-    show("gate_offset_error_pct", 100 * abs(measured / predicted - 1), 2)
+    show(figures, "gate_gm_peak_ms", float(max(gm)) * 1e3, 3)
+    show(figures, "gate_gamma_gm_ms", gamma_gm * 1e3)
+    show(figures, "gate_shift_mhz", measured / 1e6)
+    show(figures, "gate_shift_predicted_mhz", predicted / 1e6)
+    show(figures, "gate_offset_error_pct", 100 * abs(measured / predicted - 1), 2)
+
+
+def dc_answer(site, band, vreg, figures):
+    result = isf.extract(site, band, vreg, DC_CODE, nodes=("p1",))
+    node = result.nodes["p1"]
+    show(figures, "dc_f0_mhz", result.f0 / 1e6, 2)
+    show(figures, "dc_c0_p1", node.c0)
+    show(figures, "dc_qmax_fc", node.qmax * 1e15, 2)
+
+    f_plus, f_minus = isf.dc_shift(site, band, vreg, DC_CODE, result.f0, "p1", DC_CURRENT)
+    measured = f_plus - f_minus
+    predicted = isf.predicted_dc_shift(node.c0, DC_CURRENT, node.qmax)
+    show(figures, "dc_shift_khz", measured / 1e3, 2)
+    show(figures, "dc_shift_predicted_khz", predicted / 1e3, 2)
+    show(figures, "dc_c0_measured_p1", isf.c0_from_shift(f_plus, f_minus, DC_CURRENT, node.qmax))
+    show(figures, "dc_shift_error_pct", 100 * abs(measured / predicted - 1), 2)
+
+
+def answers(site, band=BAND, vreg=None, code=CODE):
+    """Every known answer at one corner, printed as found and returned by name."""
+    figures = {}
+    if vreg is None:
+        vreg, _ = c0_sweep.vreg_for(site, band, CODE)
+    show(figures, "vreg_v", vreg)
+
+    result = isf.extract(site, band, vreg, code, nodes=("p1",))
+    node = result.nodes["p1"]
+    show(figures, "f0_mhz", result.f0 / 1e6, 2)
+    for name in isf.NODES:
+        show(figures, f"cnode_{name}_ff", result.capacitance[name] * 1e15, 2)
+    show(figures, "c0_p1", node.c0)
+    show(figures, "c1_p1", node.c1)
+    show(figures, "gamma_rms_p1", node.gamma_rms)
+
+    sideband_answer(site, band, vreg, result, figures)
+    gate_answer(site, band, vreg, result, figures)
+    dc_answer(site, band, vreg, figures)
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -98,24 +121,8 @@ def gate_answer(site, vreg, result):
 
 def main():
     started = clock.time()
-    site = spice.environment()
-
-    vreg, _ = c0_sweep.vreg_for(site, BAND, CODE)
-    show("vreg_v", vreg)
-
-    result = isf.extract(site, BAND, vreg, CODE, nodes=("p1",))
-    node = result.nodes["p1"]
-    show("f0_mhz", result.f0 / 1e6, 2)
-    for name in isf.NODES:
-        show(f"cnode_{name}_ff", result.capacitance[name] * 1e15, 2)
-    show("c0_p1", node.c0)
-    show("c1_p1", node.c1)
-    show("gamma_rms_p1", node.gamma_rms)
-
-    sideband_answer(site, vreg, result)
-    gate_answer(site, vreg, result)
-    dc_answer(site, vreg)
-    show("bench_seconds", clock.time() - started, 1)
+    answers(spice.environment())
+    print(f"bench_seconds = {clock.time() - started:.1f}")
     return 0
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# c0_sweep.py    c0 of the ring alone against trim code
+# c0_sweep.py    c0 against trim code, and the ISF known answers
 # ==============================================================================
 
 import argparse
@@ -112,7 +112,7 @@ def codes_from(text):
 
 def main():
     parser = argparse.ArgumentParser(description="c0 against trim code of the ring alone")
-    parser.add_argument("mode", choices=("sweep",))
+    parser.add_argument("mode", choices=("sweep", "known"))
     parser.add_argument("out", help="run folder")
     parser.add_argument("--site", default=None, help="folder with header.spice and cells.spice")
     parser.add_argument("--corner", default="tt")
@@ -123,6 +123,7 @@ def main():
     parser.add_argument("--codes", default="0-15")
     parser.add_argument("--method", choices=("dc", "isf"), default="dc")
     parser.add_argument("--search", action="store_true", help="bisect on the sign of c0")
+    parser.add_argument("--code", type=int, default=TRIM_RESET, help="code of the sideband and gate answers")
     args = parser.parse_args()
 
     site = site_from(args.site, args.out, args.corner, args.temp, args.vdd)
@@ -132,7 +133,12 @@ def main():
         print(f"vreg = {vreg:.4f} V for {f0 / 1e6:.2f} MHz at code {TRIM_RESET}")
     print(f"corner = {args.corner}")
     print(f"band = {args.band}")
-    found = sweep(site, args.band, vreg, codes_from(args.codes), args.method, args.search)
+    if args.mode == "sweep":
+        found = sweep(site, args.band, vreg, codes_from(args.codes), args.method, args.search)
+    else:
+        # imported here, because the bench imports this module for vreg_for
+        from benches import isf_known
+        found = isf_known.answers(site, args.band, vreg, args.code)
     found.update(corner=args.corner, band=args.band, vreg=vreg, method=args.method)
     with open(site["dir"] / f"c0_{args.mode}_{args.corner}.json", "w") as handle:
         json.dump(found, handle, indent=1, default=float)
