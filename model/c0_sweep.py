@@ -15,11 +15,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import corner, isf                                   # noqa: E402
 
-TRIM_RESET  = 8
-CODES       = (0, 15)
-TARGET      = 1e9            # Hz, N = 16
-VREG_RANGE  = (0.90, 1.30)   # V, search window for the target
-VREG_STEPS  = 6
+TRIM_RESET    = 8
+CODES         = (0, 15)
+TARGET        = 1e9            # Hz, N = 16
+VREG_RANGE    = (0.90, 1.30)   # V, search window for the target
+VREG_STEPS    = 6
+KIT_SETTINGS  = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                 "set ngbehavior=hsa")
 
 
 # ------------------------------------------------------------------------------
@@ -49,6 +51,10 @@ def site_from(folder, out, corner_name, temp, vdd):
             raise SystemExit(f"error: {path}: no such file")
     out = pathlib.Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+
+    # Without ngbehavior=hsa the kit's models run the ring about 3.5 % fast,
+    # so the run folder gets the settings that signoff gives its own runs.
+    (out / ".spiceinit").write_text("\n".join(KIT_SETTINGS) + "\n")
     return dict(header=str(pathlib.Path(header).resolve()), netlist=str(pathlib.Path(netlist).resolve()),
                 dir=out, vdd=vdd, corner=corner_name, temp=temp)
 
