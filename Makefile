@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 PYTHON   ?= python3
 BUILD    := build
 
-BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic flow
+BENCHES  := osc supply regulator spur pumpref divider duty comparator model isf loop logic flow
 
 .PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 

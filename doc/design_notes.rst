@@ -1364,3 +1364,36 @@ corners. The regulator bench averaged its baseline over the whole ring
 periods that fit into the 6 ns before the step, and at 174 MHz a period fits
 only for some phases of the ring, which the new regulator moved. The
 baseline now opens to 1.25 periods for a ring slower than 200 MHz.
+
+
+17. Benches that see the circuit
+================================
+
+17.1 p1 loaded unlike p2 and p3 in the ISF run
+----------------------------------------------
+
+The ISF run copied p2's dummy loads onto p1 by walking the extracted netlist
+from p2 and stopping at any node that touched another ring node. In the
+drawing the detector copy stage's output couples to p1 (0.37 fF) and p3
+(0.56 fF), so the walk took it for a stage node and copied only p2's own
+wiring (17.5 fF) and none of the nine dummy devices. At tt, band 0, code 8
+and 1.077 V on the extracted ring, p1 carried 380.6 fF against 395.4 and
+393.5 fF. The dummies are now taken from the schematic's instances on p2 and
+found in the extracted netlist by model, size and connection, and each copy
+carries the parasitic capacitors of its own nodes. p1 now carries 391.4 fF
+against 395.1 and 393.7 fF (isf bench, extracted ring, tt). The remaining
+3.7 fF is p1's shorter wire inside the drawn ring.
+
+17.2 DC-shift answer away from the null
+---------------------------------------
+
+At the reset code, c0 of p1 is −0.095 from the ISF and −0.105 from a ±10 µA
+DC shift (extracted ring, tt). The two differ by only 0.010 against a Γrms of
+1.28, yet read 10 to 11 % apart, because c0 lies near its null there. The DC
+answer of the isf bench is therefore judged at code 15, where c0 is −0.249
+and the two agree within 1.9 %. The gate-offset answer of the effective form
+reads 5.3 % (6.99 MHz measured against 7.38 MHz from Γ·gm for ±5 mV on the
+NMOS that drives p1). The residual is the same at ±2 mV and moves by 0.2 %
+with 50 bias points in place of 16, so it is systematic. The quasi-static gm
+term leaves out the change of the device's gate and drain charges with the
+offset, which was not separated.

@@ -333,9 +333,14 @@ of the noise model. The table below lists the cases and what covers each.
      - medium
      - The ISF's known answers only print, outside the sign-off, on the
        schematic ring.
-     - None yet. Known answers with tolerances on the extracted ring inside
-       the sign-off.
-     - Open in signoff/pending.
+     - Known answers with tolerances on the extracted ring inside the
+       sign-off, a gate-offset answer for the effective form, and p1's
+       dummy loads picked by the schematic's instances (design notes, 17.1).
+     - Bench isf at tt (band 0, code 8, 1002.2 MHz), rows isf_sideband
+       (0.26 dB against 1 dB), isf_dc_shift (1.9 % at code 15 against 10 %)
+       and isf_gate_offset (5.3 % against 10 %), with node loads of 391.4,
+       395.1 and 393.7 fF. Fault isf_c0_half (c0 taken at half its size)
+       makes isf_dc_shift read 96.2 %.
    * - V5
      - medium
      - Node symmetry cannot null a device's own flicker upconversion.

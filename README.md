@@ -164,12 +164,19 @@ mismatch at every corner with `signoff sim signoff/umaring.toml duty
 duty.error_pct was 0.834 % at tt, 1.023 % at sf, 0.116 % at fs, 0.021 % at
 ss_hot and 1.113 % at ff_cold, against 1.5 %.
 
-The ISF's known answers (`make isf-known`, model README section 8.4) were run
-at tt on the first-cut ring and on the second-cut ring during its design, not
-on this revision's final ring. A small sinusoidal current into p1 at offsets
-of about 20 and 50 MHz from f0 gave sidebands within 0.1 to 0.6 dB of
-c1·I/(4·qmax·Δω), and c0 from the ISF agreed with c0 from the frequency shift
-under a DC current within 0.006 (for example −0.055 against −0.049).
+The ISF's known answers run inside the sign-off, in the isf bench at tt on the
+extracted ring (band 0, code 8, 1002.2 MHz), as three project rows. A 1 µA
+sine into p1 at about 20 and 50 MHz from f0 gives sidebands within 0.26 dB of
+c1·I/(4·qmax·Δω) (row isf_sideband, limit 1 dB). ±10 µA of DC into p1 at
+code 15, where c0 is −0.249, moves the frequency by 1047 kHz against 1068 kHz
+from c0·I/(2·qmax) (isf_dc_shift, 1.9 % against 10 %). ±5 mV in series with
+the gate of the NMOS that drives p1 moves it by 6.99 MHz against 7.38 MHz from
+that device's Γ·gm over the cycle, the known answer of the effective form
+(isf_gate_offset, 5.3 % against 10 %). These figures come from
+`signoff sim signoff/umaring.toml isf --corner tt` on this revision, and the
+fault isf_c0_half, which takes c0 at half its size, makes isf_dc_shift read
+96.2 %. In the ISF runs p1 carries the same dummy loads as p2 and p3, picked
+by the schematic's instances (391.4, 395.1 and 393.7 fF).
 
 The model bench gives the free-running ring's phase noise at 100 kHz in both
 forms, at the code of c0's null (trim) and at the reset code (fallback), in
@@ -493,7 +500,7 @@ sign-off are listed below.
 | `make cosim-loop` | The whole transistor loop locked by the RTL controller through d_cosim at CORNER, about 100 minutes or more |
 | `make trim-sweep` | c0 by DC injection and the detector's null against trim code at tt, sf and fs, on the drawn ring |
 | `make c0-sweep` | c0 from the ISF against trim code at tt, sf and fs |
-| `make isf-known` | The ISF's known answers at tt (injected sidebands, DC shift) |
+| `make isf-known` | The isf bench alone at tt (injected sidebands, DC shift, gate offset) |
 | `make crossings` | Each block's shortest bench and the model at the four crossings |
 | `make behavioural` | The behavioural loop at N = 16 and 8, and its plots |
 

@@ -23,7 +23,7 @@ The model package holds the loop equations, the controller's band and pump-code 
 | device_noise.py | .noise of every ring device at frozen bias points, γ, flicker fit, α(x) |
 | ring_noise.py | Free-running phase noise of the ring in both forms, by source and device |
 | loop_noise.py | Noise sources through the loop to the output, integrated jitter |
-| c0_sweep.py | c0 against trim code and the ISF's known answers, outside the sign-off |
+| c0_sweep.py | c0 against trim code, and the isf bench's known answers on any run folder |
 | plot_noise.py | Phase noise by source at the worst corner |
 
 ## 2. Loop equations
@@ -217,6 +217,8 @@ The redesigned ring of section 8.5 gives the results in the following table, at 
 With c0 near zero the c0_rms form is set by white noise down to 100 kHz, about 6 dB below the effective form. The effective form changes by less than 0.1 dB at the null code once the change of f0 with the code is allowed for (L scales with f0², so the fs null at 793 MHz reads 2.0 dB low and the sf null at 1097 MHz 0.8 dB high). The trim therefore nulls the quantity it was designed for, but by the cyclostationary estimate the NMOS flicker noise is upconverted through the NMOS devices' own effective ISF, which the PMOS trim does not null. The trimmed node capacitance is about twice that of the committed ring (300 to 420 fF against 146 to 171 fF), which raises vreg for 1 GHz by 19 to 91 mV.
 
 ### 8.4 Known answers
+
+The known answers now run inside the sign-off, in the isf bench (benches/isf_known.py) at tt on the extracted ring, with the kit's simulator settings and three project rows: the sidebands within 1 dB of c1·I/(4·qmax·Δω), the DC shift within 10 % of c0·I/(2·qmax) at code 15, and a ±5 mV source in series with the NMOS that drives p1 within 10 % of that device's Γ·gm. The README gives the figures of the last run. The tables below are the earlier runs of the same checks, printed without limits, on rings that have since been redrawn.
 
 Two checks tie the ISF to the ring's response, on the committed ring at tt, band 0, vreg = 0.9683 V and code 8, where the ISF of p1 gives c0 = 0.404, c1 = 1.394 and qmax = 155.2 fC. A DC current of ±2 µA into p1 shifts the frequency by Δω = c0·I/(2·qmax), and a sine of 1 µA at f0 + Δf into p1 gives sidebands of c1·I/(4·qmax·Δω) on p1. The sidebands are read by a Blackman-Harris window over six periods of Δf, which keeps the carrier's leakage below −92 dB. The results are given in the following table.
 
