@@ -27,6 +27,10 @@ STANDIN = """XMpump    iref     iref     vdd  vdd  sky130_fd_pr__pfet_01v8  W=4 
 XMload    vreg     vreg     0    0    sky130_fd_pr__nfet_01v8  W=24  L=0.5  nf=4  ad=3.48  as=4.35  pd=14   ps=17.5  $ about 1 mA, the ring's current
 XCring    vreg     0        sky130_fd_pr__cap_mim_m3_1  W=22  L=22  $ about 1 pF, the ring's supply capacitance"""
 
+# The duty detector hangs on p1 in the top cell, idle once the trim is chosen.
+DETECTOR = """Vidle      idle     0  0
+Xdetector  p1 vreg idle idle idle duty_out vbp vdd 0  duty_detector"""
+
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -141,6 +145,7 @@ Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
 Xregulator vctrl vreg enable vbn vdd 0  regulator
 Xring      vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring
 Xrestore   p1 clk_out vreg vdd 0  level_restore
+{DETECTOR}
 Xhalf      clk_out reset half half_b vdd 0  divide_by_two
 Rpump      iref vdd 150k
 .ic v(p1)=0 v(p2)={levels[1]}

@@ -19,6 +19,10 @@ class CornerError(ValueError):
     pass
 
 
+class NotReached(CornerError):
+    """The blocks at this corner give no band where a figure needs one."""
+
+
 @dataclass(frozen=True)
 class Parts:
     """Block figures measured at one corner."""
@@ -292,12 +296,18 @@ def pole_from_lag(response, probe):
 # Trim code at the null of c0
 # ------------------------------------------------------------------------------
 
-def null_code(c0_at, low=0, high=15):
-    """Code of least |c0| next to its sign change, by bisection on the sign.
+def null_code(c0_at, low=0, high=15, base_units=None):
+    """Code of least |c0| next to its sign change.
 
-    c0_at(code) gives c0 at one code and is called once a code. Without a sign
-    change over the range the end of least |c0| is taken. Returns the code,
-    whether a sign change was found, and every value seen.
+    c0_at(code) gives c0 at one code and is called once a code. Without
+    base_units the search bisects on the sign. With it, c0 is taken as a
+    straight line in 1/(code + base_units), the reciprocal of the stage's
+    pull-up width in trim units, and each probe is the code nearest that
+    line's zero across the bracket. An end kept twice in a row has its value
+    halved in the line (the Illinois rule), so a c0 of another shape still
+    ends in a few steps. Without a sign change over the range the end of
+    least |c0| is taken. Returns the code, whether a sign change was found,
+    and every value seen.
     """
     seen = {}
 
@@ -312,16 +322,32 @@ def null_code(c0_at, low=0, high=15):
     def least(codes):
         return min(codes, key=lambda code: (abs(value(code)), code))
 
+    def scale(code):
+        return -1 / (code + base_units)
+
+    if base_units is not None and not base_units > -low:
+        raise CornerError(f"base_units {base_units!r} leaves a code of no width")
     if value(low) == 0:
         return low, True, seen
     if value(high) == 0 or math.copysign(1, value(low)) == math.copysign(1, value(high)):
         return least((low, high)), value(high) == 0, seen
+
+    weight = {"low": 1.0, "high": 1.0}
+    kept = None
     while high - low > 1:
-        middle = (low + high) // 2
+        if base_units is None:
+            middle = (low + high) // 2
+        else:
+            y_low, y_high = weight["low"] * value(low), weight["high"] * value(high)
+            zero = scale(low) - y_low * (scale(high) - scale(low)) / (y_high - y_low)
+            middle = min(range(low + 1, high), key=lambda code: (abs(scale(code) - zero), code))
         if value(middle) == 0:
             return middle, True, seen
         if math.copysign(1, value(middle)) == math.copysign(1, value(low)):
-            low = middle
+            low, moved, still = middle, "low", "high"
         else:
-            high = middle
+            high, moved, still = middle, "high", "low"
+        weight[moved] = 1.0
+        weight[still] = weight[still] / 2 if kept == still else 1.0
+        kept = still
     return least((low, high)), True, seen

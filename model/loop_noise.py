@@ -14,7 +14,6 @@ F_OUT              = 1e9                # Hz, N = 16
 BAND               = (10e3, 31.25e6)    # Hz, jitter integration
 REFERENCE_FLOOR    = -150.0             # dBc/Hz at fref, crystal oscillator
 DIVIDER_FLOOR      = -150.0             # dBc/Hz at fref, PFD and divider, assumed
-PFD_PULSE          = 1e-9               # s, pump conducting time a cycle, assumed
 POINTS_PER_DECADE  = 40
 FORMS              = ("c0_rms", "effective")
 
@@ -141,8 +140,13 @@ def resistor_at_output(loop, frequency, temperature_c):
                    np.full(np.shape(frequency), density))
 
 
-def pump_at_output(loop, frequency, current_density, pulse=PFD_PULSE):
-    """Pump noise current (A/sqrt(Hz), both sides on) reaching vctrl for pulse/Tref of each cycle."""
+def pump_at_output(loop, frequency, current_density, pulse):
+    """Pump noise current (A/sqrt(Hz), both sides on) reaching vctrl for pulse/Tref of each cycle.
+
+    pulse is the PFD's measured up and dn width with ref and fb aligned.
+    """
+    if isinstance(pulse, bool) or not isinstance(pulse, (int, float, np.floating)) or not math.isfinite(pulse):
+        raise NoiseError(f"PFD pulse is not a finite number: {pulse!r}")
     duty = pulse * loop.fref
     if not 0 < duty <= 1:
         raise NoiseError(f"pump conducts {duty:g} of the reference period")

@@ -24,6 +24,8 @@ class Spectra:
     total: dict                                  # form -> L(f) in dBc/Hz
     by_device: dict = field(default_factory=dict)  # form -> device -> L(f) in dBc/Hz
     corner_hz: dict = field(default_factory=dict)  # form -> 1/f^3 corner, Hz
+    flicker_by_device: dict = field(default_factory=dict)  # form -> device -> flicker L(f) in dBc/Hz
+    effective_dc: dict = field(default_factory=dict)       # device -> 2 mean(Gamma alpha_flicker)
     note: str = NOTE
 
 
@@ -93,6 +95,8 @@ def free_running(isf_result, devices, offsets):
 
     power = {form: {source: np.zeros_like(offsets) for source in SOURCES} for form in FORMS}
     by_device = {form: {} for form in FORMS}
+    flicker_by_device = {form: {} for form in FORMS}
+    effective_dc = {}
     for device in devices:
         if device.node not in isf_result.nodes:
             raise RingNoiseError(f"{device.name} drives {device.node}, which has no ISF")
@@ -110,6 +114,7 @@ def free_running(isf_result, devices, offsets):
         alpha_flicker = periodic(device.phases, device.alpha_flicker(), count)
         rms_effective = float(np.sqrt(np.mean((node.gamma * alpha_white) ** 2)))
         c0_effective = 2 * float(np.mean(node.gamma * alpha_flicker))
+        effective_dc[device.name] = c0_effective
         effective = {"thermal": white_term(white, rms_effective, node.qmax, offsets),
                      "flicker": flicker_term(flicker, c0_effective, node.qmax, offsets)}
 
@@ -117,12 +122,31 @@ def free_running(isf_result, devices, offsets):
             for source in SOURCES:
                 power[form][source] = power[form][source] + terms[source]
             by_device[form][device.name] = _dbc(np.maximum(terms["thermal"] + terms["flicker"], 1e-300))
+            flicker_by_device[form][device.name] = _dbc(np.maximum(terms["flicker"], 1e-300))
 
     by_source = {form: {source: _dbc(np.maximum(power[form][source], 1e-300)) for source in SOURCES}
                  for form in FORMS}
     total = {form: _dbc(power[form]["thermal"] + power[form]["flicker"]) for form in FORMS}
     corners = {form: _crossing(offsets, power[form]["thermal"], power[form]["flicker"]) for form in FORMS}
-    return Spectra(offsets, by_source, total, by_device, corners)
+    return Spectra(offsets, by_source, total, by_device, corners, flicker_by_device=flicker_by_device,
+                   effective_dc=effective_dc)
+
+
+def flicker_shares(spectra, form, offset):
+    """Each device's flicker term at one offset as a share of the form's total there."""
+    offsets = np.asarray(spectra.offsets, dtype=float)
+    if form not in spectra.total:
+        raise RingNoiseError(f"no spectrum of the form {form!r}")
+    if not offsets.min() <= offset <= offsets.max():
+        raise RingNoiseError(f"{offset:g} Hz lies outside the spectrum")
+
+    def at(spectrum):
+        order = np.argsort(offsets)
+        return float(np.interp(math.log(offset), np.log(offsets[order]), np.asarray(spectrum)[order]))
+
+    total = 10 ** (at(spectra.total[form]) / 10)
+    return {name: 10 ** (at(spectrum) / 10) / total
+            for name, spectrum in spectra.flicker_by_device[form].items()}
 
 
 def _crossing(offsets, white, flicker):

@@ -153,6 +153,25 @@ def test_pump_duty_scales_power():
         loop_noise.pump_at_output(equations, grid, density, pulse=2 / 62.5e6)
 
 
+def test_pump_noise_by_hand_at_the_measured_pulse():
+    # 1 pA/sqrt(Hz) for 578 ps of 16 ns, inside the bandwidth 2 pi N / Icp rad an ampere:
+    # (2 pi 16 / 8 uA)^2 * 1e-24 * 0.036125 / 2 gives -115.45 dBc/Hz at 1 kHz
+    equations = loop.Loop()
+    grid = np.array([1e3, 1e4])
+    found = loop_noise.pump_at_output(equations, grid, np.full(2, 1e-12), 578e-12)
+    assert found[0] == pytest.approx(-115.45, abs=0.02)
+
+
+@pytest.mark.parametrize("pulse", [float("nan"), 0.0, -1e-9, "1 ns", True])
+def test_pump_pulse_must_be_measured(pulse):
+    equations = loop.Loop()
+    grid = loop_noise.offsets()
+    with pytest.raises(TypeError):
+        loop_noise.pump_at_output(equations, grid, np.full(grid.shape, 1e-12))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.pump_at_output(equations, grid, np.full(grid.shape, 1e-12), pulse)
+
+
 # ------------------------------------------------------------------------------
 # Worst form and budget
 # ------------------------------------------------------------------------------

@@ -339,7 +339,7 @@ def test_relock_deck_carries_step(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_relock_step_from_band_accepted_at_twelve():
-    from benches import model as bench
+    from benches import model_loop as bench
 
     parts = _parts()
     band, icp_old, icp_new, step = bench.relock_step(parts, None)
@@ -353,14 +353,14 @@ def test_relock_step_from_band_accepted_at_twelve():
 
 
 def test_relock_step_without_accepted_band_fails():
-    from benches import model as bench
+    from benches import model_loop as bench
 
     with pytest.raises(bench.NotReached):
         bench.relock_step(_parts(curves=_curves(f0=3e9)), None)
 
 
 def test_group_without_band_leaves_others_and_exit(capsys):
-    from benches import model as bench
+    from benches import model_loop as bench
 
     def unreached():
         raise bench.NotReached("no band is accepted at N = 12")
@@ -375,7 +375,7 @@ def test_group_without_band_leaves_others_and_exit(capsys):
 
 
 def test_group_error_makes_exit_non_zero(capsys):
-    from benches import model as bench
+    from benches import model_loop as bench
 
     def broken():
         raise measure.MeasureError("no edge")
@@ -507,3 +507,162 @@ def test_null_code_garbled_value_fails():
         corner.null_code(lambda code: float("nan"))
     with pytest.raises(corner.CornerError):
         corner.null_code(lambda code: "0.1")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("null", [4.6, 9.2, 12.4])
+def test_null_code_on_pull_up_scale(sign, null):
+    # c0 straight in the reciprocal of the pull-up width finds the null in four calls
+    base = 22 / 5
+    at, calls = _counted(lambda code: sign * (1 / (code + base) - 1 / (null + base)))
+    code, crossed, _ = corner.null_code(at, base_units=base)
+    assert (code, crossed) == (round(null), True)
+    assert len(calls) == len(set(calls)) <= 4
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_null_code_on_pull_up_scale_survives_another_shape(sign):
+    # a step far from the assumed shape still ends at the crossing within the bisection's count
+    at, calls = _counted(lambda code: sign * (0.5 if code < 13 else -0.01))
+    code, crossed, _ = corner.null_code(at, base_units=22 / 5)
+    assert (code, crossed) == (13, True)
+    assert len(calls) <= 8
+    with pytest.raises(corner.CornerError):
+        corner.null_code(at, base_units=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Detector load in the tuning curves
+# ------------------------------------------------------------------------------
+
+def test_tuning_deck_loads_p1_with_the_idle_detector():
+    from benches import blocks
+
+    text = blocks.tuning_deck({"vdd": 1.8}, LEVELS, [(0, 1, 30e-9)])
+    lines = [line.split() for line in text.splitlines()]
+    detector = [line for line in lines if line and line[0].lower() == "xdetector"]
+    assert detector == [["Xdetector", "p1", "vreg", "idle", "idle", "idle", "duty_out", "vbp",
+                         "vdd", "0", "duty_detector"]]
+    assert ["Vidle", "idle", "0", "0"] in lines
+
+
+# ------------------------------------------------------------------------------
+# Each code at its own operating point
+# ------------------------------------------------------------------------------
+
+def _ring(frequency_of):
+    """A stand-in for isf.prerun whose ring runs at frequency_of(vreg, code)."""
+    calls = []
+
+    def prerun(site, band, vreg, code, name, periods, reltol=None, steps=None):
+        calls.append((code, vreg))
+        return None, frequency_of(vreg, code), None
+    return prerun, calls
+
+
+def test_secant_step_known_answer():
+    from benches import model_noise as bench
+
+    # 0.45 + 0.75 (1000/900)^(1/1.25) = 1.26596 V
+    assert bench.secant_vreg(1.2, 900e6, 1.25) == pytest.approx(1.26596, abs=1e-5)
+    assert bench.secant_vreg(1.2, 1.1e9, 1.25) < 1.2
+    with pytest.raises(corner.CornerError):
+        bench.secant_vreg(1.2, 900e6, -1.25)
+    # (0.8 / 0.6)^1.5 = 1.5396
+    assert bench.exponent_between((1.05, 1e9), (1.25, 1.5396e9)) == pytest.approx(1.5, abs=1e-4)
+    assert bench.exponent_between((1.05, 1e9), (1.25, 0.9e9)) is None
+
+
+def test_own_points_reach_the_target_for_every_code(monkeypatch):
+    from benches import model_noise as bench
+    from model import isf
+
+    # stronger pull-up at higher codes, a curved law in vreg
+    def frequency_of(vreg, code):
+        return 1e9 * (1 + 0.3 * (1 / 4.4 - 1 / (code + 4.4)) * 4.4) * ((vreg - 0.45) / 0.75) ** 1.3
+
+    prerun, calls = _ring(frequency_of)
+    monkeypatch.setattr(isf, "prerun", prerun)
+    points = bench.OwnPoints({"vdd": 1.8}, 2, 1.2)
+    for code in (8, 0, 15, 5, 6):
+        vreg, frequency = points(code)
+        assert abs(frequency / 1e9 - 1) <= bench.SEARCH_TOLERANCE
+        assert frequency_of(vreg, code) == pytest.approx(frequency)
+    assert points.runs == len(calls) <= 16
+    assert points(0) == points.found[0] and points.runs == len(calls)
+
+
+def test_own_points_run_a_slow_ring_longer(monkeypatch):
+    from benches import model_noise as bench
+    from model import isf
+
+    periods_seen = []
+
+    def prerun(site, band, vreg, code, name, periods, reltol=None, steps=None):
+        periods_seen.append(periods)
+        frequency = 1e9 * ((vreg - 0.45) / 0.75) ** 1.25
+        if frequency < 0.8e9 and periods == bench.SEARCH_PERIODS:
+            raise isf.IsfError("too few rising p1 edges")
+        return {"time": None}, frequency, None
+
+    monkeypatch.setattr(isf, "prerun", prerun)
+    points = bench.OwnPoints({"vdd": 1.8}, 0, 0.95)
+    vreg, frequency = points(8)
+    assert vreg == pytest.approx(1.2, abs=0.005)
+    assert periods_seen[:2] == [bench.SEARCH_PERIODS, 3 * bench.SEARCH_PERIODS]
+    assert points.runs == len(periods_seen)
+
+    # a ring that does not start even in the longer run is an error
+    def dead(site, band, vreg, code, name, periods, reltol=None, steps=None):
+        raise isf.IsfError("the ring does not start")
+
+    monkeypatch.setattr(isf, "prerun", dead)
+    with pytest.raises(isf.IsfError):
+        bench.OwnPoints({"vdd": 1.8}, 0, 1.2)(8)
+
+
+def test_own_points_out_of_reach(monkeypatch):
+    from benches import model_noise as bench
+    from model import isf
+
+    # 1 GHz needs 2.5 V, so the code stays at the top of the window and is marked short
+    prerun, _ = _ring(lambda vreg, code: 1e9 * (vreg / 2.5) ** 1.3)
+    monkeypatch.setattr(isf, "prerun", prerun)
+    points = bench.OwnPoints({"vdd": 1.8}, 0, 1.2)
+    vreg, frequency = points(8)
+    assert vreg == 1.8 and points.short == {8}
+    assert frequency == pytest.approx(1e9 * (1.8 / 2.5) ** 1.3)
+    with pytest.raises(corner.CornerError):
+        bench.on_target(frequency, "ring")
+
+
+@pytest.mark.parametrize("frequency, inside", [(1.004e9, True), (0.996e9, True),
+                                               (1.006e9, False), (0.994e9, False)])
+def test_on_target_both_sides(frequency, inside):
+    from benches import model_noise as bench
+
+    if inside:
+        bench.on_target(frequency, "ring")
+    else:
+        with pytest.raises(corner.CornerError):
+            bench.on_target(frequency, "ring")
+
+
+# ------------------------------------------------------------------------------
+# PFD pulse
+# ------------------------------------------------------------------------------
+
+def test_pulse_widths_known_answer():
+    from benches import model_noise as bench
+
+    time = np.linspace(0, 20e-9, 20001)
+    wave = np.where((time % 8e-9 >= 2e-9) & (time % 8e-9 < 2.55e-9), 1.8, 0.0)
+    widths = bench.pulse_widths(time, wave, 0.9, 5e-9)
+    assert widths == pytest.approx([0.55e-9, 0.55e-9], abs=2e-12)
+    # a pulse still high at the end of the record is not counted
+    cut = time < 18.3e-9
+    assert bench.pulse_widths(time[cut], wave[cut], 0.9, 5e-9).size == 1
+    with pytest.raises(measure.MeasureError):
+        bench.pulse_widths(time, wave, 0.9, 19e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.pulse_widths(time, wave[:-1], 0.9, 0.0)
