@@ -23,7 +23,6 @@ NOISE_SWEEP       = (1e3, 1e8, 10)       # Hz, .noise sweep, points a decade
 SPOT              = 100e3                # Hz, free-running phase noise
 TRIM_CODES        = (0, 15)
 TRIM_PERIODS      = 15                   # periods under DC injection, enough for the sign of c0
-TRIM_WARMUP       = 6                    # periods before them, the ring starts within three
 PULL_UP_BASE      = 22 / 5               # base PMOS width in trim finger units
 ISF_STEPS         = 200                  # points a ring period
 ISF_KICKS         = 32                   # kicks a node, 50 moved pn at 100 kHz by under 0.05 dB
@@ -313,14 +312,14 @@ def dc_shift_c0(site, band, vreg, code, waves, f0, node="p1", current=isf.DC_CUR
     """c0 of one node from the frequency under +current and -current of DC.
 
     The method of isf.dc_shift_c0, with the bias points taken from the vreg
-    search's last run in place of a pre-run of its own, and a shorter warm-up.
+    search's last run in place of a pre-run of its own.
     """
     label = f"own_dc_c{code}_{node}"
     bias = isf.bias_points(waves, f0, vreg / 2)
     cnode = isf.node_capacitance(site, band, vreg, code, bias, f0, f"{label}_cnode")[node]
     period = 1 / f0
-    stop = (TRIM_WARMUP + periods) * period
-    start = (TRIM_WARMUP - 1) * period
+    stop = (isf.WARMUP + periods) * period
+    start = (isf.WARMUP - 1) * period
     tmax = period / ISF_STEPS
     found = {}
     for sign, tag in ((1, "plus"), (-1, "minus")):
@@ -350,7 +349,7 @@ def trim_code(site, band, points):
         vreg, f0 = points(code)
         return dc_shift_c0(site, band, vreg, code, points.waves[code], f0)
 
-    return corner.null_code(c0_at, *TRIM_CODES, base_units=PULL_UP_BASE)
+    return corner.null_code(c0_at, *TRIM_CODES, base_units=PULL_UP_BASE, first=TRIM_RESET)
 
 
 def ring_at_code(site, band, vreg, code, grid):

@@ -296,7 +296,7 @@ def pole_from_lag(response, probe):
 # Trim code at the null of c0
 # ------------------------------------------------------------------------------
 
-def null_code(c0_at, low=0, high=15, base_units=None):
+def null_code(c0_at, low=0, high=15, base_units=None, first=None):
     """Code of least |c0| next to its sign change.
 
     c0_at(code) gives c0 at one code and is called once a code. Without
@@ -306,8 +306,10 @@ def null_code(c0_at, low=0, high=15, base_units=None):
     line's zero across the bracket. An end kept twice in a row has its value
     halved in the line (the Illinois rule), so a c0 of another shape still
     ends in a few steps. Without a sign change over the range the end of
-    least |c0| is taken. Returns the code, whether a sign change was found,
-    and every value seen.
+    least |c0| is taken. With first, that code is measured before the ends,
+    and the end on the side where a falling c0 would cross is measured next,
+    so the other end is needed only when c0 does not fall. Returns the code,
+    whether a sign change was found, and every value seen.
     """
     seen = {}
 
@@ -327,6 +329,19 @@ def null_code(c0_at, low=0, high=15, base_units=None):
 
     if base_units is not None and not base_units > -low:
         raise CornerError(f"base_units {base_units!r} leaves a code of no width")
+    if first is not None:
+        if not low < first < high:
+            raise CornerError(f"first code {first!r} lies outside {low} to {high}")
+        if value(first) == 0:
+            return first, True, seen
+        ends = (high, low) if value(first) > 0 else (low, high)
+        crossing = next((end for end in ends if value(end) == 0
+                         or math.copysign(1, value(end)) != math.copysign(1, value(first))), None)
+        if crossing is None:
+            return least((low, first, high)), False, seen
+        if value(crossing) == 0:
+            return crossing, True, seen
+        low, high = min(first, crossing), max(first, crossing)
     if value(low) == 0:
         return low, True, seen
     if value(high) == 0 or math.copysign(1, value(low)) == math.copysign(1, value(high)):

@@ -666,3 +666,27 @@ def test_pulse_widths_known_answer():
         bench.pulse_widths(time, wave, 0.9, 19e-9)
     with pytest.raises(measure.MeasureError):
         bench.pulse_widths(time, wave[:-1], 0.9, 0.0)
+
+
+@pytest.mark.parametrize("null", [3.6, 11.3])
+def test_null_code_from_the_reset_code(null):
+    base = 22 / 5
+
+    # a falling c0 needs only the end on its own side of code 8
+    at, calls = _counted(lambda code: 1 / (code + base) - 1 / (null + base))
+    assert corner.null_code(at, base_units=base, first=8)[:2] == (round(null), True)
+    assert calls[0] == 8 and (0 in calls) != (15 in calls)
+
+    # a rising one costs the other end as well and still finds the null
+    at, calls = _counted(lambda code: 1 / (null + base) - 1 / (code + base))
+    assert corner.null_code(at, base_units=base, first=8)[:2] == (round(null), True)
+    assert 0 in calls and 15 in calls
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_null_code_from_the_reset_code_without_crossing(sign):
+    at, calls = _counted(lambda code: sign * (0.05 + 0.01 * (code - 8) ** 2))
+    assert corner.null_code(at, base_units=22 / 5, first=8)[:2] == (8, False)
+    assert sorted(calls) == [0, 8, 15]
+    with pytest.raises(corner.CornerError):
+        corner.null_code(at, first=15)
