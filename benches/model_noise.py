@@ -425,9 +425,11 @@ def noise_figures(site, parts, point):
     for source in SOURCES:
         show(f"jitter_{source}_ps", results["trim"][1]["jitter_by_source"][source] * 1e12, 3)
 
-    spot = {name: max(loop_noise.spot(grid, ring[form], SPOT) for form in loop_noise.FORMS)
-            for name, (ring, _) in results.items()}
-    show("pn_gain_db", spot["fallback"] - spot["trim"], 2)
+    spots = {name: {form: loop_noise.spot(grid, ring[form], SPOT) for form in loop_noise.FORMS}
+             for name, (ring, _) in results.items()}
+    for form in loop_noise.FORMS:
+        show(f"pn_gain_{form.replace('_', '')}_db", spots["fallback"][form] - spots["trim"][form], 2)
+    show("pn_gain_db", max(spots["fallback"].values()) - max(spots["trim"].values()), 2)
 
     arrays = {"offsets": grid, "corner": site["corner"], "trim_code": code}
     for name, (_, budget) in results.items():
