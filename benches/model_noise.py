@@ -40,7 +40,6 @@ PFD_DELAY         = 2e-9                 # s
 PFD_PAIRS         = 3                    # aligned ref and fb edges, the first one dropped
 PFD_TMAX          = 10e-12               # s
 SOURCES           = ("ring", "regulator", "resistor", "pump", "bias", "divider", "reference")
-PFD_CELL          = pathlib.Path(__file__).resolve().parent.parent / "cells" / "pfd.spice"
 
 
 # ------------------------------------------------------------------------------
@@ -62,14 +61,13 @@ def pulse_widths(time, wave, level, start):
     return np.array(widths)
 
 
-def pfd_deck(site, vctrl, icp, pfd_cell):
+def pfd_deck(site, vctrl, icp):
     """Transistor PFD driving the pump, with ref and fb from one edge through kit inverters."""
     vdd = site["vdd"]
     stop = PFD_DELAY + PFD_PAIRS * PFD_PERIOD
     high = PFD_PERIOD / 2
     clock = f"pulse(0 {vdd} {PFD_DELAY:g} 100p 100p {high:g} {PFD_PERIOD:g})"
-    include = f'.include "{pfd_cell}"\n' if pfd_cell else ""
-    return stop, f"""{include}{spice.kit_cell('sky130_fd_sc_hd__inv_2')}
+    return stop, f"""{spice.kit_cell('sky130_fd_sc_hd__inv_2')}
 Vdd       vdd      0  {vdd}
 Venable   enable   0  {vdd}
 Vlevel0   level0   0  0
@@ -100,13 +98,10 @@ wrdata pfd_pulse.dat v(up) v(dn)
 def pfd_pulse(site, vctrl, icp):
     """Mean up and dn width with ref and fb aligned, the pump's conducting time a cycle."""
     netlist = pathlib.Path(site["netlist"]).read_text()
-    pfd_cell = None
     if not re.search(r"(?im)^\.subckt\s+pfd\s", netlist):
-        # The bench's cell list leaves the PFD out, so its schematic is read
-        # from the project, as signoff would give it without a layout.
-        pfd_cell = PFD_CELL
-        print(f"note: pfd from {PFD_CELL.name}, not from the bench's netlist")
-    stop, body = pfd_deck(site, vctrl, icp, pfd_cell)
+        raise spice.SimulationError("the bench's netlist holds no pfd subcircuit, so the "
+                                    "pump's conducting time cannot be measured")
+    stop, body = pfd_deck(site, vctrl, icp)
     spice.run(site, "pfd_pulse", body, stop=stop)
     data = measure.read_wrdata(site["dir"] / "pfd_pulse.dat")
     start = PFD_DELAY + PFD_PERIOD / 2
