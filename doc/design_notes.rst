@@ -1397,3 +1397,35 @@ NMOS that drives p1). The residual is the same at ±2 mV and moves by 0.2 %
 with 50 bias points in place of 16, so it is systematic. The quasi-static gm
 term leaves out the change of the device's gate and drain charges with the
 offset, which was not separated.
+
+17.3 Trim gain compared at one vreg
+-----------------------------------
+
+The model bench extracted the trim and reset codes at the vreg that gave
+1 GHz at code 8, so the trimmed ring ran at 775 to 1067 MHz and pn_gain_db
+equalled 20·log10(f_fallback/f_trim) within 0.2 dB at every corner. Each code
+now runs at its own vreg, found by a secant search on the ring alone to
+within 0.4 % of 1 GHz, and the noise figures fail if either ring lies more
+than 0.5 % off. The c0 null search takes c0 of each probed code at its own
+vreg too, starting at the reset code, and needs four codes in place of six.
+The pump's conducting time is the PFD pulse measured on the transistor PFD
+(441 to 770 ps over the corners) in place of an assumed 1 ns, and the tuning
+curves carry the idle duty detector on p1 as the top cell does. With the
+frequency offset gone, pn_gain_db reads −0.23 to 0.26 dB over the five
+corners (model bench, `signoff sim ... model --corner C` on each corner,
+extracted ring). The ISF takes 32 kicks a node in place of 50, which moved
+L(100 kHz) by under 0.05 dB at tt and saved about a minute a corner.
+
+17.4 Trim code above the level-2 preset
+---------------------------------------
+
+At its own 1 GHz point the ring at c0's null code needs more vreg than the
+level-2 preset gives at two corners: 1.411 V at fs (band 1, code 1) against
+1.380 V, and 1.317 V at ss_hot (band 0, code 3) against 1.306 V (ring alone,
+model bench). The product's level_restore and detector on p1 add load. The
+band accepted at code 8 therefore cannot hold 1 GHz at those codes, and the
+second CHECK after TRIM, which the controller already runs, would not accept
+it. The duty detector's searched code at fs (5, duty bench without mismatch)
+lies closer to the reset code and needs less vreg. What the
+controller does after a refused second CHECK at these corners was not run,
+so the case stands in the pending list (trim_band_headroom).

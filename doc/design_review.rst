@@ -327,8 +327,12 @@ of the noise model. The table below lists the cases and what covers each.
      - medium
      - pn_gain_db compared the trim and fallback codes at one vreg, so it
        measured their frequency offset.
-     - None yet. Each code is to run at its own 1 GHz operating point.
-     - Open in signoff/pending.
+     - Each code runs at its own 1 GHz operating point, for the c0 null
+       search, the ISF, the device noise and the jitter, with f0 printed
+       beside each figure (design notes, 17.3).
+     - Bench model at every corner. f0 of the trim and reset codes lies
+       within 0.4 % of 1 GHz (996.4 to 1003.4 MHz), and the bench fails
+       beyond 0.5 %.
    * - V4
      - medium
      - The ISF's known answers only print, outside the sign-off, on the
@@ -345,8 +349,12 @@ of the noise model. The table below lists the cases and what covers each.
      - medium
      - Node symmetry cannot null a device's own flicker upconversion.
      - Reported with both estimates side by side. Three attempts on
-       trim_noise_gain are not yet recorded.
-     - Bench model, stretch row trim_noise_gain. Open in signoff/pending.
+       trim_noise_gain are recorded (design notes, 17.5), and the row stays
+       missed.
+     - Bench model, per-device table at every corner. Each base NMOS has an
+       effective DC term of −0.67 at sf and −0.74 to −0.83 at ss_hot, and
+       carries 29 to 31 % of the ring's phase noise at 100 kHz at both codes.
+       Stretch row trim_noise_gain, in signoff/pending.
    * - V6
      - high
      - The routed controller takes 2.26 mW in LOCKED against 0.3 mW.
@@ -367,10 +375,11 @@ of the noise model. The table below lists the cases and what covers each.
    * - V9
      - medium
      - A fault reruns the whole model bench at five corners.
-     - The pump reference fault is aimed at the shortest bench that
-       catches it (row pump_reference, bench pumpref), so no fault reruns
-       the model bench. The model bench is not split, because both halves
-       print model figures and a figure names the bench that prints it.
+     - The faults are aimed at the shortest bench that catches each, so no
+       fault reruns the model bench. The model bench is split into its loop
+       half and its noise half, two files behind one runner. The sign-off
+       keeps one bench, because both halves print model figures and a
+       figure names the bench that prints it.
      - The README's core-minutes table and the CI time of the clean-clone
        run.
    * - V10
