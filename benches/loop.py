@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py    settling run and transistor run of the umaring loop
+# loop.py    settling, model and transistor runs of the umaring loop
 # ==============================================================================
 
 import math
@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import settling_mixed as mixed               # noqa: E402
 from benches import spice                                  # noqa: E402
 from benches.blocks import standin_pole                     # noqa: E402
 from benches.loop_umaring import (FREF, RATIO, closed_loop, controller_codes,  # noqa: E402
@@ -34,9 +35,9 @@ AFTER_MIN     = 10
 AFTER_MAX     = 20
 AFTER_MARGIN  = 1.4          # on the model's 10 % time
 
-SETTLING_RUN   = ("settling run: behavioural oscillator and dividers fitted to this corner's "
+MODEL_RUN      = ("model run: behavioural oscillator and dividers fitted to this corner's "
                   "block benches and open-loop probes, PFD and pump behavioural, "
-                  "filter of kit devices (model)")
+                  "filter of kit devices, started in lock (model)")
 TRANSISTOR_RUN = ("transistor run: whole umaring on transistors started in lock, "
                   "ref stepped after the first cycles (schematic blocks, extracted ring)")
 
@@ -121,7 +122,7 @@ def start_in_lock(site, codes):
 
 
 def transistor_figures(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
-    """Count, correction sign, power and step times of a run started in lock."""
+    """Count, correction sign, power, mean error and step times of a run started in lock."""
     time = data["time"]
     ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
@@ -139,6 +140,7 @@ def transistor_figures(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
     power = -vdd * np.trapezoid(data["i(vdd)"][window], time[window]) / (ref_edges[-1] - ref_edges[0])
     return {
         "initial_error_ps":  errors[0] * 1e12,
+        "mean_error_ps":     float(np.mean(errors[times < t_step])) * 1e12,
         "fb_periods":        fb_edges.size - 1,
         "count_errors":      measure.count_errors(clock_edges, fb_edges, RATIO),
         "correction_sign":   measure.correction_sign(time, data["v(vctrl)"], t_step, half,
@@ -205,24 +207,36 @@ def main():
     show("kvco_probe_ghz_per_v", kvco * 1e-9)
 
     # Settling run
-    settings = settling.fitted_settings(start.vctrl, kvco, i_unit, codes.icp, f_reg, site["header"])
-    model = settling.run(settings, os.path.join(site["dir"], "settling"))
-    np.savez_compressed(site["dir"] / "loop.npz", ref_edges=model.ref_edges, fb_edges=model.fb_edges,
-                        vctrl_time=model.trace["time"], vctrl=model.trace["vctrl"],
+    oscillator = mixed.fitted_oscillator(start, f_reg)
+    lock = mixed.run(site, codes, oscillator, start.delay)
+    np.savez_compressed(site["dir"] / "loop.npz", ref_edges=lock.ref_edges, fb_edges=lock.fb_edges,
+                        vctrl_time=lock.trace["time"], vctrl=lock.trace["vctrl"],
                         levels=codes.levels, curves=codes.curves, band=codes.band,
-                        corner=site["corner"], run="settling run, behavioural oscillator and dividers (model)")
-    print(SETTLING_RUN)
-    show("lock_error_ps", model.lock_error * 1e12)
-    if model.lock_time is None:
-        print(f"note: the settling run is still beyond {settling.LOCK_LIMIT * 1e12:.0f} ps "
-              "at the step", file=sys.stderr)
+                        corner=site["corner"], run="settling run, schematic pump and filter (model oscillator)")
+    print(mixed.RUN)
+    show("vctrl_fit_v", oscillator.vlock)
+    show("settling_initial_error_ps", lock.errors[0] * 1e12, 1)
+    show("lock_error_ps", lock.lock_error * 1e12, 2)
+    show("mean_error_ps", lock.mean_error * 1e12, 2)
+    show("vctrl_settled_v", lock.vctrl_end)
+    if lock.lock_time is None:
+        print(f"note: the settling run is still beyond {mixed.LOCK_LIMIT * 1e12:.0f} ps "
+              "at its last ref edge", file=sys.stderr)
     else:
-        show("lock_time_us", model.lock_time * 1e6)
-        print(f"lock_cycles = {model.lock_cycles}")
-    print(f"settling_cycles = {settling.LOCK_CYCLES}")
+        show("lock_time_us", lock.lock_time * 1e6)
+        print(f"lock_cycles = {lock.lock_cycles}")
+    print(f"settling_cycles = {mixed.LOCK_CYCLES}")
+    show("settling_cpu_s", lock.cpu_seconds, 1)
+
+    # Model run
+    settings = settling.fitted_settings(start.vctrl, kvco, i_unit, codes.icp, f_reg, site["header"],
+                                        lock_cycles=settling.LOCKED_CYCLES, preset_step=0.0)
+    model = settling.run(settings, os.path.join(site["dir"], "model"), fb_late=0.0)
+    print(MODEL_RUN)
+    print(f"model_cycles = {settling.LOCKED_CYCLES + settling.AFTER_CYCLES}")
     show("model_cpu_s", model.cpu_seconds, 1)
     if model.step_times is None:
-        raise measure.MeasureError("the settling run gives no step times")
+        raise measure.MeasureError("the model run gives no step times")
     show("model_step_t50_ns", model.step_times[0] * 1e9)
     show("model_step_t10_ns", model.step_times[1] * 1e9)
 
@@ -233,6 +247,7 @@ def main():
     show("vctrl_start_v", found["vstart_v"])
     show("start_error_ppm", found["start_error_ppm"], 1)
     show("initial_error_ps", found["initial_error_ps"])
+    show("transistor_mean_error_ps", found["mean_error_ps"], 2)
     print(f"fb_periods = {found['fb_periods']}")
     print(f"count_errors = {found['count_errors']}")
     print(f"correction_sign = {found['correction_sign']}")
@@ -240,7 +255,7 @@ def main():
     show("transistor_step_t50_ns", found["step_times"][0] * 1e9)
     show("transistor_step_t10_ns", found["step_times"][1] * 1e9)
 
-    print("model agreement: settling run against transistor run, same corner and step")
+    print("model agreement: model run against transistor run, same corner and step")
     show("step_error_pct", measure.step_error_pct(found["step_times"], model.step_times), 2)
 
 
@@ -248,6 +263,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, rules.RuleError, settling.SettlingError,
-            behavioural.RunError, OSError) as error:
+            behavioural.RunError, mixed.MixedError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# settling.py    behavioural settling run fitted to one corner
+# settling.py    behavioural loop run fitted to one corner
 # ==============================================================================
 
 import os
@@ -10,15 +10,16 @@ import numpy as np
 from model import measure, rules
 from model import run_behavioural as behavioural
 
-RATIO        = 16
-PRESET_STEP  = 0.050       # V, vctrl starts this far above its lock value
-FB_LATE      = 1.0e-9      # s, first fb edge after its ref edge
-STEP         = 0.5e-9      # s, ref delay after the lock phase
-LOCK_CYCLES  = 480         # ref cycles before the step
-AFTER_CYCLES = 64          # ref cycles after it
-PROBE_STOP   = 100e-9      # s, ref held low while the first fb edge is found
-STEPS        = 400         # time steps a ring cycle, which set the slicer's edge resolution
-LOCK_LIMIT   = 150e-12     # s, lock time counts from the last error beyond this
+RATIO         = 16
+PRESET_STEP   = 0.050       # V, vctrl starts this far above its lock value
+FB_LATE       = 1.0e-9      # s, first fb edge after its ref edge
+STEP          = 0.5e-9      # s, ref delay after the lock phase
+LOCK_CYCLES   = 480         # ref cycles before the step, from the preset
+LOCKED_CYCLES = 64          # the same, started in lock
+AFTER_CYCLES  = 64          # ref cycles after the step
+PROBE_STOP    = 100e-9      # s, ref held low while the first fb edge is found
+STEPS         = 400         # time steps a ring cycle, which set the slicer's edge resolution
+LOCK_LIMIT    = 150e-12     # s, lock time counts from the last error beyond this
 
 
 class SettlingError(RuntimeError):

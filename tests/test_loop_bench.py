@@ -140,14 +140,14 @@ def test_reference_wave_centres_each_ramp():
     assert np.all(rising[:, 1] == 0) and np.all(pairs[2::4, 1] == VDD)
 
 
-def locked_waves(cycles=18, step_cycle=4, tau=60e-9, sign=-1, skip=None, current=-3e-3):
-    """ref stepping 0.5 ns late at step_cycle, fb following it, 16 clock edges an fb period."""
+def locked_waves(cycles=18, step_cycle=4, tau=60e-9, sign=-1, skip=None, current=-3e-3, offset=0.0):
+    """ref stepping 0.5 ns late at step_cycle, fb following it offset late, 16 clock edges an fb period."""
     time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)
     plain = PERIOD * (np.arange(cycles) + 0.25)
     ref_edges = plain + np.where(np.arange(cycles) >= step_cycle, loop.STEP, 0)
     since = np.clip(plain - plain[step_cycle], 0, None)
     follow = np.where(np.arange(cycles) >= step_cycle, loop.STEP * (1 - np.exp(-since / tau)), 0)
-    fb_edges = plain + follow
+    fb_edges = plain + follow + offset
     clock_edges = np.concatenate([fb + np.arange(16) * PERIOD / 16 for fb in fb_edges])
     if skip is not None:
         clock_edges = np.delete(clock_edges, skip)
@@ -169,6 +169,15 @@ def test_transistor_figures_of_a_right_loop():
     # remaining share exp(-t/tau) from the first stepped edge, sampled each cycle
     assert found["step_times"][0] == pytest.approx(60e-9 * math.log(2), rel=0.03)
     assert found["step_times"][1] == pytest.approx(60e-9 * math.log(10), rel=0.03)
+
+
+@pytest.mark.parametrize("offset", [35e-12, -35e-12])
+def test_transistor_mean_error_before_the_step(offset):
+    found = loop.transistor_figures(locked_waves(offset=offset), VDD, 18)
+    assert found["mean_error_ps"] == pytest.approx(offset * 1e12, abs=0.5)
+    assert found["initial_error_ps"] == pytest.approx(offset * 1e12, abs=0.5)
+    # the offset is taken out as the baseline, so the step times stay
+    assert found["step_times"][0] == pytest.approx(60e-9 * math.log(2), rel=0.03)
 
 
 def test_transistor_figures_see_a_miscount_and_a_wrong_sign():

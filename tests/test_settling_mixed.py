@@ -1,0 +1,153 @@
+# ==============================================================================
+# test_settling_mixed.py    lock figures of the mixed settling run
+# ==============================================================================
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import settling_mixed as mixed              # noqa: E402
+from benches.loop import Start                           # noqa: E402
+from model import measure                                  # noqa: E402
+
+PERIOD = 16e-9
+CYCLES = 64
+
+
+def edges(errors, start=20e-9):
+    ref = start + PERIOD * np.arange(len(errors))
+    return ref, ref + np.asarray(errors, dtype=float)
+
+
+# ------------------------------------------------------------------------------
+# Known offsets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [40e-12, -40e-12])
+def test_offset_gives_its_signed_mean_and_lock_error(offset):
+    ripple = 5e-12 * (-1) ** np.arange(CYCLES)
+    found = mixed.lock_figures(*edges(offset + ripple))
+    assert found["mean_error"] == pytest.approx(offset, abs=1e-15)
+    assert found["lock_error"] == pytest.approx(abs(offset) + 5e-12, abs=1e-15)
+    assert found["lock_cycles"] == 0 and found["lock_time"] == 0
+
+
+@pytest.mark.parametrize("pair", [(60e-12, -90e-12), (-90e-12, 60e-12)])
+def test_lock_error_takes_the_worst_of_either_order(pair):
+    errors = np.full(CYCLES, 10e-12)
+    errors[-5], errors[-9] = pair
+    found = mixed.lock_figures(*edges(errors))
+    assert found["lock_error"] == pytest.approx(90e-12, abs=1e-15)
+    assert found["mean_error"] == pytest.approx((14 * 10e-12 - 30e-12) / 16, abs=1e-15)
+
+
+def test_only_the_last_sixteen_cycles_count():
+    errors = np.full(CYCLES, 20e-12)
+    errors[-17] = 140e-12
+    found = mixed.lock_figures(*edges(errors))
+    assert found["lock_error"] == pytest.approx(20e-12, abs=1e-15)
+    assert found["mean_error"] == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_lock_time_after_a_late_start():
+    errors = np.where(np.arange(CYCLES) < 30, 400e-12, -25e-12)
+    found = mixed.lock_figures(*edges(errors))
+    assert found["lock_cycles"] == 30
+    assert found["lock_time"] == pytest.approx(30 * PERIOD, rel=1e-9)
+    assert found["mean_error"] == pytest.approx(-25e-12, abs=1e-15)
+
+
+def test_unsettled_run_still_gives_its_lock_error():
+    errors = np.where(np.arange(CYCLES) % 7 == 0, 200e-12, 0.0)
+    found = mixed.lock_figures(*edges(errors))
+    assert found["lock_time"] is None and found["lock_cycles"] is None
+    assert found["lock_error"] == pytest.approx(200e-12, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Garbled or missing edges
+# ------------------------------------------------------------------------------
+
+def test_missing_fb_edge_near_the_end_fails():
+    ref, fb = edges(np.full(CYCLES, 30e-12))
+    with pytest.raises(measure.MeasureError):
+        mixed.lock_figures(ref, np.delete(fb, CYCLES - 6))
+
+
+def test_run_ending_before_the_last_fb_edge_fails():
+    ref, fb = edges(np.full(CYCLES, 30e-12))
+    with pytest.raises(measure.MeasureError):
+        mixed.lock_figures(ref, fb[:-1])
+
+
+def test_doubled_fb_edge_fails():
+    ref, fb = edges(np.full(CYCLES, 30e-12))
+    with pytest.raises(measure.MeasureError):
+        mixed.lock_figures(ref, np.sort(np.append(fb, fb[-4] + 0.4 * PERIOD)))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "empty", "backwards"])
+def test_garbled_edges_fail(garble):
+    ref, fb = edges(np.full(CYCLES, 30e-12))
+    if garble == "nan":
+        fb[10] = math.nan
+    elif garble == "short":
+        ref, fb = ref[:12], fb[:12]
+    elif garble == "empty":
+        fb = np.array([])
+    else:
+        fb = fb[::-1]
+    with pytest.raises(measure.MeasureError):
+        mixed.lock_figures(ref, fb)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error", [-300e-6, 250e-6])
+def test_oscillator_meets_the_target_where_the_probes_put_it(error):
+    start = Start(vctrl=1.2, first_fb=20e-9, delay=60e-12, error=error, kappa=1.7)
+    oscillator = mixed.fitted_oscillator(start, 70e6)
+    # the probe ran at 1.2 V, (1 + error) times the target
+    assert math.exp(1.7 * (1.2 - oscillator.vlock)) == pytest.approx(1 + error, rel=1e-12)
+    assert (oscillator.vlock < 1.2) == (error > 0)
+
+
+@pytest.mark.parametrize("kappa, error, pole", [(0.0, 0.0, 70e6), (-1.0, 0.0, 70e6),
+                                                (1.7, 0.05, 70e6), (1.7, 0.0, 0.0)])
+def test_oscillator_without_a_lock_point_fails(kappa, error, pole):
+    with pytest.raises(mixed.MixedError):
+        mixed.fitted_oscillator(Start(1.2, 20e-9, 60e-12, error, kappa), pole)
+
+
+# ------------------------------------------------------------------------------
+# State carried between the two parts
+# ------------------------------------------------------------------------------
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def last_row(phase=176.7551234567):
+    return {"v(vctrl)": np.array([1.1, 1.2028712345]), "v(xfilter.zero)": np.array([1.1, 1.2038912345]),
+            "v(tune)": np.array([1.1, 1.2027512345]), "v(phase)": np.array([170.0, phase])}
+
+
+def test_carried_state_takes_full_digits_and_wraps_the_phase():
+    lines = mixed.carried_state(CASES / "settling_state_good.ic", last_row()).splitlines()
+    values = {line[len(".ic v("):line.index(")")]: float(line.split("=")[1]) for line in lines}
+    assert len(values) == len(lines) == 31
+    assert values["vctrl"] == pytest.approx(1.2028712345, abs=1e-11)
+    assert values["phase"] == pytest.approx(0.7551234567, abs=1e-9)
+    assert values["vbn"] == pytest.approx(0.72398)
+
+
+@pytest.mark.parametrize("case", ["settling_state_no_phase.ic", "settling_state_missing.ic"])
+def test_carried_state_without_its_nodes_fails(case):
+    with pytest.raises(mixed.MixedError):
+        mixed.carried_state(CASES / case, last_row())
