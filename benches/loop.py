@@ -150,16 +150,22 @@ def transistor_figures(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
     }
 
 
-def transistor_run(site, codes, start, after_cycles):
-    """Whole umaring with ref placed on the first fb edge of the open-loop probe.
+def transistor_run(site, codes, start, after_cycles, offset=0.0):
+    """Whole umaring with ref placed offset ahead of the first fb edge of the open-loop probe.
 
     The pump is on from the start. Enabled just after the first ref edge
     instead, it drove vctrl the wrong way for the rest of the run at ss_hot.
     Up to the first fb edge the run repeats the probe, the PFD being idle.
+
+    offset is the static offset of the settling run. Started with fb on ref
+    instead, the loop drifted toward its offset through the step response
+    (13 ps in the first four cycles at tt), and that drift entered the step
+    times.
     """
     vstart, first_fb, delay, start_error, _ = start
     cycles = STEP_CYCLE + after_cycles
-    edges = [first_fb - delay + k * PERIOD + (STEP if k >= STEP_CYCLE else 0) for k in range(cycles)]
+    edges = [first_fb - offset - delay + k * PERIOD + (STEP if k >= STEP_CYCLE else 0)
+             for k in range(cycles)]
     stop = first_fb + (cycles - 0.5) * PERIOD
     data = closed_loop(site, codes, vstart, edges, stop, "locked",
                        probes=("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)"))
@@ -218,6 +224,7 @@ def main():
     show("settling_initial_error_ps", lock.errors[0] * 1e12, 1)
     show("lock_error_ps", lock.lock_error * 1e12, 2)
     show("mean_error_ps", lock.mean_error * 1e12, 2)
+    show("mean_error_drift_ps", lock.drift * 1e12, 2)
     show("vctrl_settled_v", lock.vctrl_end)
     if lock.lock_time is None:
         print(f"note: the settling run is still beyond {mixed.LOCK_LIMIT * 1e12:.0f} ps "
@@ -242,10 +249,11 @@ def main():
 
     # Transistor run
     after = min(max(math.ceil(AFTER_MARGIN * model.step_times[1] / PERIOD) + 2, AFTER_MIN), AFTER_MAX)
-    found = transistor_run(site, codes, start, after)
+    found = transistor_run(site, codes, start, after, lock.mean_error)
     print(TRANSISTOR_RUN)
     show("vctrl_start_v", found["vstart_v"])
     show("start_error_ppm", found["start_error_ppm"], 1)
+    show("start_offset_ps", lock.mean_error * 1e12, 2)
     show("initial_error_ps", found["initial_error_ps"])
     show("transistor_mean_error_ps", found["mean_error_ps"], 2)
     print(f"fb_periods = {found['fb_periods']}")

@@ -13,15 +13,15 @@ from benches.loop_umaring import FREF, RATIO, pfd_idle, reference_wave
 from model import measure, settling
 
 PERIOD          = 1 / FREF
-ACQUIRE_CYCLES  = 288          # ref edges of the first part, from the preset
-SETTLE_CYCLES   = 128          # ref edges of the second part
+ACQUIRE_CYCLES  = 320          # ref edges of the first part, from the preset
+SETTLE_CYCLES   = 160          # ref edges of the second part
 LOCK_CYCLES     = ACQUIRE_CYCLES + SETTLE_CYCLES
 WINDOW          = 16           # ref cycles of the lock error and the mean error
 LOCK_LIMIT      = settling.LOCK_LIMIT
 PRESET_STEP     = settling.PRESET_STEP
 FB_LATE         = settling.FB_LATE
 TMAX            = 200e-12
-CHGTOL          = 1e-18        # C, second part only
+CHGTOL          = 1e-18        # C, probe and second part
 SPLIT           = 0.75         # of a ref period after the last edge of the first part
 PROBE_STOP      = 40e-9        # s, ref held low while the first fb edge is found
 SHARPNESS       = 20           # slicer gain on sin(2 pi phase)
@@ -50,6 +50,7 @@ class Result:
     errors:      np.ndarray        # fb minus ref, s
     lock_error:  float             # s, largest over the last WINDOW cycles
     mean_error:  float             # s, signed mean over the same cycles
+    drift:       float             # s, mean error less that of the WINDOW cycles before
     lock_time:   float             # s, from the first ref edge, None when never within limit
     lock_cycles: int
     vctrl_end:   float             # V, mean over the last WINDOW cycles
@@ -70,8 +71,8 @@ def lock_figures(ref_edges, fb_edges, cycles=WINDOW, limit=LOCK_LIMIT):
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     times, errors = measure.phase_error(ref_edges, fb_edges)
-    if times.size < cycles + 1:
-        raise measure.MeasureError(f"{times.size} paired ref edges, {cycles + 1} needed")
+    if times.size < 2 * cycles:
+        raise measure.MeasureError(f"{times.size} paired ref edges, {2 * cycles} needed")
     if times[-1] != ref_edges[-1]:
         raise measure.MeasureError("the last ref edge has no fb edge, so the run ended early")
 
@@ -90,6 +91,7 @@ def lock_figures(ref_edges, fb_edges, cycles=WINDOW, limit=LOCK_LIMIT):
     return {
         "lock_error":  float(np.max(np.abs(last))),
         "mean_error":  float(np.mean(last)),
+        "drift":       float(np.mean(last) - np.mean(errors[-2 * cycles:-cycles])),
         "lock_time":   None if locked_at is None else locked_at - times[0],
         "lock_cycles": None if locked_at is None else int(np.searchsorted(times, locked_at)),
         "times":       times,
@@ -241,7 +243,9 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     """Lock from vctrl preset_step above lock with the first fb edge fb_late behind ref.
 
     A short probe with ref held low finds the first fb edge at the PFD, and the
-    first ref edge is placed fb_late ahead of it through the drive delay.
+    first ref edge is placed fb_late ahead of it through the drive delay. The
+    probe needs the tight charge tolerance too, because with the default one
+    its fb edge came 85 ps early at ss_hot.
 
     The run is split in two parts because the static offset balances charges
     of well under 1 fC a cycle, which the default charge tolerance of 10 fC
@@ -253,7 +257,7 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     vdd = site["vdd"]
     vstart = oscillator.vlock + preset_step
     probe = simulate(site, codes, oscillator, [], PROBE_STOP, tmax, f"{name}_probe",
-                     initial_state(vstart, vdd))
+                     initial_state(vstart, vdd), chgtol)
     first = measure.crossings(probe["time"], probe["v(fb)"], vdd / 2)
     if first.size == 0:
         raise MixedError(f"no fb edge within {PROBE_STOP * 1e9:.0f} ns")
@@ -288,5 +292,6 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     window = time >= ref_edges[-WINDOW]
     vctrl_end = np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0])
     return Result(ref_edges, fb_edges, found["times"], found["errors"], found["lock_error"],
-                  found["mean_error"], found["lock_time"], found["lock_cycles"], float(vctrl_end),
+                  found["mean_error"], found["drift"], found["lock_time"], found["lock_cycles"],
+                  float(vctrl_end),
                   {"time": time, "vctrl": vctrl}, probe["cpu"] + first_part["cpu"] + second_part["cpu"])

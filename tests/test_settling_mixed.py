@@ -54,6 +54,15 @@ def test_only_the_last_sixteen_cycles_count():
     assert found["mean_error"] == pytest.approx(20e-12, abs=1e-15)
 
 
+@pytest.mark.parametrize("slope", [0.25e-12, -0.25e-12])
+def test_drift_of_a_settling_tail(slope):
+    errors = 60e-12 + slope * np.arange(CYCLES)
+    found = mixed.lock_figures(*edges(errors))
+    # two windows of sixteen cycles apart
+    assert found["drift"] == pytest.approx(16 * slope, abs=1e-16)
+    assert found["mean_error"] == pytest.approx(60e-12 + slope * (CYCLES - 8.5), abs=1e-16)
+
+
 def test_lock_time_after_a_late_start():
     errors = np.where(np.arange(CYCLES) < 30, 400e-12, -25e-12)
     found = mixed.lock_figures(*edges(errors))
