@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import spice
-from benches.loop_umaring import FREF, RATIO, pfd_idle, reference_wave
+from benches.loop_umaring import FREF, pfd_idle, reference_wave
 from model import measure, settling
 
 PERIOD          = 1 / FREF
@@ -103,7 +103,7 @@ def lock_figures(ref_edges, fb_edges, cycles=WINDOW, limit=LOCK_LIMIT):
 # Deck
 # ------------------------------------------------------------------------------
 
-def fitted_oscillator(start, f_reg, ratio=RATIO, fref=FREF):
+def fitted_oscillator(start, f_reg):
     """Oscillator meeting N*fref where the open-loop probes put the ring there."""
     if not (start.kappa > 0 and f_reg > 0 and abs(start.error) < 0.01):
         raise MixedError(f"no lock point to fit: kappa {start.kappa!r} per V, "
@@ -121,7 +121,7 @@ def carried_state(path, data):
     """.ic lines of every node at the end of a part, for the next part to start from.
 
     wrnodev prints six digits, which leaves the phase, counted in fb cycles
-    since the start, hundreds of ps off. The carried nodes are therefore
+    since the start, up to 8 ps off after 300 cycles. The carried nodes are therefore
     taken from the waveform file's last row, and the phase is wrapped to
     one cycle.
     """
