@@ -1429,3 +1429,36 @@ it. The duty detector's searched code at fs (5, duty bench without mismatch)
 lies closer to the reset code and needs less vreg. What the
 controller does after a refused second CHECK at these corners was not run,
 so the case stands in the pending list (trim_band_headroom).
+
+17.5 Lock error of an offset-free settling run
+----------------------------------------------
+
+The settling run that gave loop.lock_error_ps had a behavioural PFD and a
+pump with one current for up and down. It had no static phase offset, and
+read 1.25 ps at every corner, half its 2.5 ps edge grid. The settling run now
+keeps the schematic pfd, charge_pump, bias, loop_filter and regulator (the
+ring stood in for by 700 Ω and 2 pF on vreg, as in the spur bench), and only
+the oscillator and the divide-by-16 are behavioural, a phase integrator fitted
+to the corner's open-loop probes. It starts 50 mV above lock with fb 1 ns
+late, as before. The loop settles with fb late by 71.8 ps at tt, 78.9 ps at
+ss_hot and 61.5 ps at ff_cold, about 0.8 fC a cycle of net down charge at the
+calibrated icp, and lock_error_ps reads 72.1, 79.1 and 62.0 ps against
+150 ps (loop bench, `signoff sim ... loop --corner C`).
+
+The offset rests on under 1 fC a cycle, below ngspice's default charge
+tolerance of 10 fC, with which the settled offset moved by up to 7 ps with
+TMAX. The run is therefore split in two. The first part (320 cycles, default
+tolerance) acquires lock, and its node voltages are carried into the second
+(160 cycles, CHGTOL = 1e-18), which settles to the offset. Halving TMAX from
+200 to 100 ps moved the mean error at tt by under 0.5 ps.
+
+Started with fb on ref, the whole transistor run drifted toward the loop's
+offset during the step response (13 ps in the four cycles before the step at
+tt), and its step times came out 16 to 26 % short. It now starts with ref
+placed that offset ahead of fb, holds it within 3 to 4.5 ps (74.6, 82.4 and
+57.0 ps before the step), and step_error_pct reads 13.77, 15.01 and 13.44 %.
+The behavioural model run that gives the model's step times now starts in
+lock, 64 cycles ahead of the step, and its step times at tt moved by 0.035 %.
+With one pump reference mirror unit at half width (the pump_reference_unit
+patch on a copy, tt), the lock error rose from 72.1 to 140.4 ps, still under
+the limit, so that fault stays aimed at the pumpref bench.

@@ -349,7 +349,7 @@ of the noise model. The table below lists the cases and what covers each.
      - medium
      - Node symmetry cannot null a device's own flicker upconversion.
      - Reported with both estimates side by side. Three attempts on
-       trim_noise_gain are recorded (design notes, 17.5), and the row stays
+       trim_noise_gain are recorded (design notes, 17.6), and the row stays
        missed.
      - Bench model, per-device table at every corner. Each base NMOS has an
        effective DC term of −0.67 at sf and −0.74 to −0.83 at ss_hot, and
@@ -392,8 +392,14 @@ of the noise model. The table below lists the cases and what covers each.
        give for N = 8, 10 and 16, the worst of the three.
    * - V11
      - high
-     - The lock rows judge a settling run whose PFD and pump are
-       behavioural and offset-free.
-     - None yet. The settling run is to keep the transistor PFD, pump,
-       bias and filter.
-     - Open in signoff/pending.
+     - The lock rows judged a settling run whose PFD and pump were
+       behavioural and offset-free, so they read 1.25 ps at every corner.
+     - The settling run keeps the schematic PFD, pump, bias, filter and
+       regulator around a behavioural oscillator and divide-by-16 (design
+       notes, 17.5). The transistor run starts at the offset that this run
+       settles to.
+     - Bench loop at tt, ss_hot and ff_cold, rows lock_typical and
+       lock_corners from that run (72.09, 79.09 and 61.99 ps, mean fb − ref
+       +71.8, +78.9 and +61.5 ps). The fault pump_reference_unit, applied to
+       a copy outside CI, moves the lock error at tt from 72.09 to 140.35 ps,
+       and stays aimed at the pumpref bench, which catches it.
