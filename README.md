@@ -81,15 +81,19 @@ the level-0 preset's height above the window's bottom (45.2 mV at ss_hot
 against 30 mV).
 
 The closed loop is judged by the two runs that the specification allows where
-a whole transistor lock passes 30 minutes a corner. The settling run is the
-behavioural loop fitted at the corner (OpenVAF oscillator and XSPICE dividers,
-PFD and pump, kit filter), started 50 mV above lock with fb 1 ns late, and it
-gives loop.lock_error_ps. The transistor run is the whole umaring on
-transistors started within 200 ppm of lock. It gives loop.count_errors,
-loop.correction_sign, loop.power_mw and the transistor side of
-loop.step_error_pct. Note that the settling run still takes the regulator pole from
-the regulator loaded by the diode stand-in, while the model bench takes it
-from the regulator loaded by the running ring (design review T4). The jitter and phase-noise figures are estimates from
+a whole transistor lock passes 30 minutes a corner. The settling run keeps
+the schematic PFD, pump, bias, filter and regulator, and only the oscillator
+and the divide-by-16 are behavioural (a phase integrator fitted to the
+corner's open-loop probes). It starts 50 mV above lock with fb 1 ns late and
+gives loop.lock_error_ps, so the pump's static offset shows in it (fb settles
+about 72 ps late at tt). The transistor run is the whole umaring on
+transistors, started within 200 ppm of lock with ref placed that offset ahead
+of fb. It gives loop.count_errors, loop.correction_sign, loop.power_mw and the
+transistor side of loop.step_error_pct, whose model side is the behavioural
+loop (OpenVAF oscillator, XSPICE dividers, PFD and pump, kit filter) started
+in lock. Note that the model side still takes the regulator pole from the
+regulator loaded by the diode stand-in, while the model bench takes it from
+the regulator loaded by the running ring (design review T4). The jitter and phase-noise figures are estimates from
 simulated sensitivities (the ring's ISF by charge kicks) and device noise
 (.noise at frozen bias points), never from a noiseless transient.
 
