@@ -66,8 +66,15 @@ def vreg_for(site, band, code, target=TARGET, window=VREG_RANGE, steps=VREG_STEP
     for vreg in (low, high):
         _, f0, _ = isf.prerun(site, band, vreg, code, f"vreg_{vreg:.4f}".replace(".", "p"), 24)
         points.append((vreg, f0))
+    (_, f_low), (_, f_high) = points
+    if not min(f_low, f_high) <= target <= max(f_low, f_high):
+        raise isf.IsfError(f"code {code} in band {band} runs at {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
+                           f"over vreg {low:.3f} to {high:.3f} V, which does not reach "
+                           f"{target / 1e6:.1f} MHz")
     for _ in range(steps):
         (v1, f1), (v2, f2) = points[-2], points[-1]
+        if f2 == f1:
+            break
         vreg = v2 + (math.log(target) - math.log(f2)) * (v2 - v1) / (math.log(f2) - math.log(f1))
         vreg = min(max(vreg, low), high)
         _, f0, _ = isf.prerun(site, band, vreg, code, f"vreg_{vreg:.4f}".replace(".", "p"), 24)

@@ -463,3 +463,30 @@ def test_mirrored_loads_of_the_schematic_are_its_own_dummies():
 def test_mirrored_loads_need_each_dummy_once(name):
     with pytest.raises(isf.IsfError):
         _loads(name)
+
+
+# ------------------------------------------------------------------------------
+# vreg search
+# ------------------------------------------------------------------------------
+
+def _fake_ring(monkeypatch, frequency_of):
+    from model import c0_sweep
+
+    def prerun(site, band, vreg, code, name, periods):
+        return None, frequency_of(vreg), None
+
+    monkeypatch.setattr(c0_sweep.isf, "prerun", prerun)
+    return c0_sweep
+
+
+def test_vreg_for_finds_the_target_inside_the_window(monkeypatch):
+    c0_sweep = _fake_ring(monkeypatch, lambda vreg: 1e9 * math.exp(3.0 * (vreg - 1.1)))
+    vreg, f0 = c0_sweep.vreg_for({}, 0, 8, target=1e9, window=(0.9, 1.4))
+    assert abs(vreg - 1.1) < 2e-3
+    assert abs(f0 / 1e9 - 1) < 2e-3
+
+
+def test_vreg_for_refuses_a_target_beyond_the_window(monkeypatch):
+    c0_sweep = _fake_ring(monkeypatch, lambda vreg: 0.8e9 * math.exp(0.3 * (vreg - 0.9)))
+    with pytest.raises(isf.IsfError, match="does not reach"):
+        c0_sweep.vreg_for({}, 0, 0, target=1e9, window=(0.9, 1.35))
