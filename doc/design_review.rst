@@ -97,9 +97,11 @@ cover is not built is listed in signoff/pending.
        error.
      - Compare the times to 50 % and 10 % of the step.
      - Bench loop, row model_agreement at tt, ss_hot and ff_cold. The
-       deliberate test-bug patch that scales the model's Icp by 1.3 gives
-       18.7 % at tt, under the 20 % limit, so it is a listed miss in
-       signoff/pending.
+       deliberate test-bug patch that scales the model's Icp by 1.3 gave
+       18.7 % at tt while the transistor run started with fb on ref. Started
+       at the loop's offset (V11), it gives 34.7 % at tt against 20 %, in a
+       run on a patched copy outside CI (signoff/pending says why it is not
+       among the sign-off's faults).
    * - R11
      - medium
      - The CI time budget covered only the lock run.
