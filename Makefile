@@ -11,7 +11,7 @@ BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref divider duty comparator model loop logic flow
 
-.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep noise-gain-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -122,6 +122,12 @@ c0-sweep: deps
 	    $(PYTHON) model/c0_sweep.py sweep $(BUILD)/c0_sweep/$$corner --corner $$corner --method isf || status=1; \
 	done; \
 	exit $$status
+
+# pn_gain with every trim code at its own 1 GHz, drawn ring and longer NMOS copies
+NOISE_JOBS ?= 1
+
+noise-gain-sweep: deps layout
+	$(PYTHON) model/noise_gain_sweep.py $(BUILD)/noise_gain_sweep/$(CORNER) --corner $(CORNER) --jobs $(NOISE_JOBS)
 
 isf-known: deps
 	$(PYTHON) model/c0_sweep.py known $(BUILD)/isf_known/tt --corner tt
