@@ -45,6 +45,10 @@ class SweepError(ValueError):
     pass
 
 
+class Unreached(SweepError):
+    """A code whose ring does not reach the target inside the vreg window."""
+
+
 ERRORS = (SweepError, spice.SimulationError, isf.IsfError, device_noise.DeviceNoiseError,
           ring_noise.RingNoiseError, loop_noise.NoiseError, trim_sweep.SweepError, OSError)
 
@@ -164,11 +168,12 @@ def null_step(c0):
     return min((low, high), key=lambda code: (abs(c0[code]), code)), crossing, None
 
 
-def least_step(pn, last=15):
-    """Code of least pn, and its unseen neighbours to run next."""
+def least_step(pn, last=15, skip=()):
+    """Code of least pn, and its unseen neighbours to run next, leaving out skip."""
     pn = _checked(pn, "pn")
     code = min(pn, key=lambda key: (pn[key], key))
-    wanted = [near for near in (code - 1, code + 1) if 0 <= near <= last and near not in pn]
+    wanted = [near for near in (code - 1, code + 1)
+              if 0 <= near <= last and near not in pn and near not in skip]
     return code, wanted
 
 
@@ -212,7 +217,13 @@ def on_target(f0, name):
 def measure_point(site, ring, code, stages):
     started = clock.time()
     name = f"{ring} {site['corner']} code {code}"
-    vreg, f0_search = c0_sweep.vreg_for(site, BAND, code, window=VREG_WINDOW)
+    # The search divides by zero when two steps stop at the same window edge.
+    try:
+        vreg, f0_search = c0_sweep.vreg_for(site, BAND, code, window=VREG_WINDOW)
+    except ZeroDivisionError:
+        raise Unreached(f"{name}: 1 GHz lies outside vreg {VREG_WINDOW[0]} to {VREG_WINDOW[1]} V") from None
+    if vreg in VREG_WINDOW:
+        raise Unreached(f"{name}: {f0_search / 1e6:.1f} MHz at the window edge {vreg} V")
     on_target(f0_search, name)
     result = isf.extract(site, BAND, vreg, code, steps=isf.STEPS, reltol=isf.RELTOL, workers=1)
     on_target(result.f0, name)
@@ -256,27 +267,37 @@ class Ring:
         self.jobs = jobs
         self.stages = stage_devices(self.netlist.read_text())
         self.points = {}
+        self.unreached = {}
 
     def one(self, code):
         site = trim_sweep.prepare(self.corner, self.out / f"code{code:02d}", ring=str(self.netlist))
-        point = measure_point(site, self.name, code, self.stages)
+        try:
+            point = measure_point(site, self.name, code, self.stages)
+        except Unreached as error:
+            print(f"note: {error}", flush=True)
+            self.unreached[code] = str(error)
+            return None
         with open(site["dir"] / "point.json", "w") as handle:
             json.dump(asdict(point), handle, indent=1, default=float)
         show(point)
         return point
 
     def run(self, codes):
-        codes = sorted(set(codes) - set(self.points))
+        codes = sorted(set(codes) - set(self.points) - set(self.unreached))
         with ThreadPoolExecutor(max_workers=max(1, self.jobs)) as pool:
             for point in pool.map(self.one, codes):
-                self.points[point.code] = point
+                if point is not None:
+                    self.points[point.code] = point
+        if TRIM_RESET in self.unreached:
+            raise SweepError(self.unreached[TRIM_RESET])
 
     def attempts(self, codes):
         """Coarse codes and the reset code, then refined at c0's null and the effective least."""
         self.run(list(codes) + [TRIM_RESET])
         while True:
             null, crossing, middle = null_step({code: point.c0["p1"] for code, point in self.points.items()})
-            least, near = least_step({code: point.pn["effective"] for code, point in self.points.items()})
+            least, near = least_step({code: point.pn["effective"] for code, point in self.points.items()},
+                                     skip=self.unreached)
             wanted = ([middle] if middle is not None else []) + near
             if not wanted:
                 break
@@ -284,7 +305,7 @@ class Ring:
 
         reset = self.points[TRIM_RESET]
         summary = dict(ring=self.name, corner=self.corner, null_code=null, null_crossing=crossing,
-                       least_code=least, reset=asdict(reset))
+                       least_code=least, unreached=sorted(self.unreached), reset=asdict(reset))
         for label, code in (("null", null), ("least", least)):
             point = self.points[code]
             summary[label] = asdict(point)
@@ -342,6 +363,8 @@ def summary_lines(summary):
              f"(f0 {reset['f0'] / 1e6:.2f} MHz, pn c0rms {reset['pn']['c0_rms']:.2f}, "
              f"effective {reset['pn']['effective']:.2f} dBc/Hz)",
              f"  c0 null at code {summary['null_crossing']:.2f}, nearest code {summary['null_code']}"]
+    if summary["unreached"]:
+        lines.append(f"  codes short of 1 GHz inside the vreg window: {summary['unreached']}")
     for label, title in (("null", "trim at c0's null"), ("least", "least effective pn")):
         point, found = summary[label], summary[f"gain_{label}"]
         lines.append(f"  {title}: code {point['code']} (f0 {point['f0'] / 1e6:.2f} MHz, "

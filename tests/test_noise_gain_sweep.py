@@ -131,6 +131,10 @@ def test_least_step_finds_the_least_and_its_neighbours(pn, code, wanted):
     assert noise_gain_sweep.least_step(pn) == (code, wanted)
 
 
+def test_least_step_leaves_out_codes_short_of_the_target():
+    assert noise_gain_sweep.least_step({2: -72.0, 4: -71.0}, skip={1: "short"}) == (2, [3])
+
+
 def test_least_step_rejects_a_missing_value():
     with pytest.raises(SweepError):
         noise_gain_sweep.least_step({0: -70.0, 2: None})
