@@ -30,7 +30,7 @@ BAND           = 0
 TARGET         = 1e9             # Hz, N = 16
 TOLERANCE      = 5e-3            # of TARGET, every code's f0
 SPOT           = 100e3           # Hz
-VREG_WINDOW    = (0.90, 1.35)    # V, every ring stops below about 0.8 V
+VREG_WINDOW    = (0.90, 1.35)    # V, every ring stops below about 0.8 V, top at most vdd - SPEED_DROP
 CODES_DRAWN    = (0, 2, 4, 6, 8, 10, 12, 14, 15)
 CODES_LENGTH   = (0, 4, 8, 12, 15)
 LENGTHS        = (1.0, 1.5, 2.0)
@@ -217,12 +217,14 @@ def on_target(f0, name):
 def measure_point(site, ring, code, stages):
     started = clock.time()
     name = f"{ring} {site['corner']} code {code}"
+    window = (VREG_WINDOW[0], min(VREG_WINDOW[1], round(site["vdd"] - SPEED_DROP, 4)))
+
     # The search divides by zero when two steps stop at the same window edge.
     try:
-        vreg, f0_search = c0_sweep.vreg_for(site, BAND, code, window=VREG_WINDOW)
+        vreg, f0_search = c0_sweep.vreg_for(site, BAND, code, window=window)
     except ZeroDivisionError:
-        raise Unreached(f"{name}: 1 GHz lies outside vreg {VREG_WINDOW[0]} to {VREG_WINDOW[1]} V") from None
-    if vreg in VREG_WINDOW:
+        raise Unreached(f"{name}: 1 GHz lies outside vreg {window[0]} to {window[1]} V") from None
+    if vreg in window:
         raise Unreached(f"{name}: {f0_search / 1e6:.1f} MHz at the window edge {vreg} V")
     on_target(f0_search, name)
     result = isf.extract(site, BAND, vreg, code, steps=isf.STEPS, reltol=isf.RELTOL, workers=1)
