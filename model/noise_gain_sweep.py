@@ -300,10 +300,15 @@ class Ring:
             null, crossing, middle = null_step({code: point.c0["p1"] for code, point in self.points.items()})
             least, near = least_step({code: point.pn["effective"] for code, point in self.points.items()},
                                      skip=self.unreached)
-            wanted = ([middle] if middle is not None else []) + near
+            wanted = [code for code in ([middle] if middle is not None else []) + near
+                      if code not in self.unreached]
             if not wanted:
                 break
             self.run(wanted)
+
+        # a null between codes that cannot reach the target goes to the seen code of least |c0|
+        if null is None:
+            null = min(self.points, key=lambda code: (abs(self.points[code].c0["p1"]), code))
 
         reset = self.points[TRIM_RESET]
         summary = dict(ring=self.name, corner=self.corner, null_code=null, null_crossing=crossing,
