@@ -11,7 +11,7 @@ BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref divider duty comparator model isf loop logic flow
 
-.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep noise-gain-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -126,6 +126,12 @@ c0-sweep: deps
 # The ISF's known answers on the drawn ring at tt, the sign-off's own bench
 isf-known: deps layout
 	$(SIGNOFF) sim $(CONFIG) isf --corner tt --samples 0 -j 1 --out $(BUILD)/bench/isf_tt
+
+# pn_gain with every trim code at its own 1 GHz, drawn ring and longer NMOS copies
+NOISE_JOBS ?= 1
+
+noise-gain-sweep: deps layout
+	$(PYTHON) model/noise_gain_sweep.py $(BUILD)/noise_gain_sweep/$(CORNER) --corner $(CORNER) --jobs $(NOISE_JOBS)
 
 # Each block's shortest bench, and the model, at the crossings of the ranges
 CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high

@@ -59,6 +59,10 @@ def site_from(folder, out, corner_name, temp, vdd):
                 dir=out, vdd=vdd, corner=corner_name, temp=temp)
 
 
+class OutOfReach(isf.IsfError):
+    """The target frequency lies outside the vreg window."""
+
+
 def vreg_for(site, band, code, target=TARGET, window=VREG_RANGE, steps=VREG_STEPS):
     """vreg that puts the ring alone on target, by secant steps on log frequency."""
     low, high = window
@@ -68,7 +72,7 @@ def vreg_for(site, band, code, target=TARGET, window=VREG_RANGE, steps=VREG_STEP
         points.append((vreg, f0))
     (_, f_low), (_, f_high) = points
     if not min(f_low, f_high) <= target <= max(f_low, f_high):
-        raise isf.IsfError(f"code {code} in band {band} runs at {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
+        raise OutOfReach(f"code {code} in band {band} runs at {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
                            f"over vreg {low:.3f} to {high:.3f} V, which does not reach "
                            f"{target / 1e6:.1f} MHz")
     for _ in range(steps):
