@@ -1462,3 +1462,36 @@ lock, 64 cycles ahead of the step, and its step times at tt moved by 0.035 %.
 With one pump reference mirror unit at half width (the pump_reference_unit
 patch on a copy, tt), the lock error rose from 72.1 to 140.4 ps, still under
 the limit, so that fault stays aimed at the pumpref bench.
+
+17.6 Three attempts on the trim's noise gain
+--------------------------------------------
+
+The stretch row trim_noise_gain asks the trim to lower the free-running
+ring's phase noise at 100 kHz by 5 dB. Three attempts were run with `make
+noise-gain-sweep` (model/noise_gain_sweep.py), with every code at its own
+1 GHz point, on the extracted ring at tt, sf, fs and ss_hot and on schematic
+copies of the ring with longer stage NMOS at tt and sf. These runs took the
+ISF's node loads from before note 17.1. The row takes the worse of the two
+estimates, and the effective one sets it throughout. The table below gives
+the trim's gain, reset code less the attempt's code, in dB.
+
+==================================  ==========  ==========  =============
+Attempt                             tt          sf          fs / ss_hot
+==================================  ==========  ==========  =============
+c0's null (code 5, 11, 2, 6)        0.22        −0.09       −0.12 / 0.02
+NMOS at 1.5 × L, its null           0.03        −0.23       not run
+NMOS at 2 × L, its null             0.00        −0.15       not run
+Least effective estimate (code 0)   0.69        0.40        0.04 / 0.02
+==================================  ==========  ==========  =============
+
+The trim brings c0 of p1 to zero, and the estimate from c0 and Γrms follows
+it by up to 3.4 dB, but the effective estimate stays within 0.7 dB of the
+reset code at every code. Each base NMOS keeps an effective DC term of −0.55
+to −0.87 whatever the code, and the three carry about 89 % of the ring's
+phase noise at 100 kHz. A slow threshold shift of one NMOS changes only its
+own stage's fall delay, so its upconversion does not depend on the node's
+symmetry. Longer NMOS lower the effective estimate by 1.4 to 2.7 dB at every
+code alike, and cost 1.6 % (1.5 × L) and 6.6 % (2 × L) of the ring's speed
+at ss_hot, where ring_top_band keeps 5 % to spare. The row therefore stays
+missed. At ss_hot codes 0 to 5 cannot reach 1 GHz below vdd − 0.45 V, which
+is the case of note 17.4.
