@@ -1481,9 +1481,11 @@ Attempt                             tt          sf          fs / ss_hot
 c0's null (code 5, 11, 2, 6)        0.22        −0.09       −0.12 / 0.02
 NMOS at 1.5 × L, its null           0.03        −0.23       not run
 NMOS at 2 × L, its null             0.00        −0.15       not run
-Least effective estimate (code 0)   0.69        0.40        0.04 / 0.02
+Least effective estimate            0.69        0.40        0.04 / 0.02
 ==================================  ==========  ==========  =============
 
+The code of least effective estimate, which is the trim target weighted by
+each device's flicker, is code 0 at tt and sf, 9 at fs and 6 at ss_hot.
 The trim brings c0 of p1 to zero, and the estimate from c0 and Γrms follows
 it by up to 3.4 dB, but the effective estimate stays within 0.7 dB of the
 reset code at every code. Each base NMOS keeps an effective DC term of −0.55
