@@ -32,14 +32,14 @@ worst over the corners of the clean-clone CI run of this revision
 +===========================================+===============================+========================================+
 | Range reached at every corner             | 458.1 to 1149 MHz             | osc bench, extracted ring              |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Jitter at 1 GHz, trim on and fallback     | 8.447 and 8.445 ps rms (sf)   | model bench, estimate, extracted ring  |
+| Jitter at 1 GHz, trim on and fallback     | 7.641 and 7.638 ps rms (sf)   | model bench, estimate, extracted ring  |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Closed-loop bandwidth, least phase margin | 2.264 to 2.941 MHz, 64.51°    | model bench, model, extracted ring     |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Reference spur                            | −69.16 dBc (tt sample 5)      | spur bench, schematic blocks,          |
 |                                           |                               | extracted ring                         |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Power at 1 GHz, locked                    | 3.959 mW (tt)                 | loop bench, transistor run, extracted  |
+| Power at 1 GHz, locked                    | 3.443 mW (tt)                 | loop bench, transistor run, extracted  |
 |                                           |                               | ring                                   |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Relock to 0.1 %, N = 12 to 14             | 2.556 µs (ss_hot)             | model bench, behavioural loop          |
@@ -354,13 +354,13 @@ The rows of the specification's limits files are listed below.
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | Row                 | Limit       | Worst (corner)              | Bench, run        | Source             | Status          |
 +=====================+=============+=============================+===================+====================+=================+
-| lock_typical        | ≤ 150 ps    | 1.25 ps                     | loop, settling    | model              | met             |
+| lock_typical        | ≤ 150 ps    | 58.53 ps                    | loop, settling    | schematic pump     | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| lock_corners        | ≤ 150 ps    | 1.25 ps (tt)                | loop, settling    | model              | met             |
+| lock_corners        | ≤ 150 ps    | 79.11 ps (ss_hot)           | loop, settling    | schematic pump     | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| power               | ≤ 14 mW     | 3.959 mW                    | loop, transistor  | transistors        | met             |
+| power               | ≤ 14 mW     | 3.443 mW                    | loop, transistor  | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| model_agreement     | ≤ 20 %      | 15.76 % (ss_hot)            | loop, both        | model, transistors | met             |
+| model_agreement     | ≤ 20 %      | 15.36 % (tt)                | loop, both        | model, transistors | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | logic_bench         | ≤ 0         | 0                           | logic             | RTL                | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
@@ -378,21 +378,21 @@ The rows of the specification's limits files are listed below.
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | trim_reach          | ≤ 0         | 0 (tt sample 9)             | duty              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_trim         | ≤ 12 ps rms | 8.447 ps (sf)               | model             | estimate           | met             |
+| jitter_trim         | ≤ 12 ps rms | 7.641 ps (sf)               | model             | estimate           | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_fallback     | ≤ 16 ps rms | 8.445 ps (sf)               | model             | estimate           | met             |
+| jitter_fallback     | ≤ 16 ps rms | 7.638 ps (sf)               | model             | estimate           | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| bandwidth_low       | ≥ 1.5 MHz   | 2.264 MHz (tt)              | model             | model              | met             |
+| bandwidth_low       | ≥ 1.5 MHz   | 2.181 MHz (tt)              | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| bandwidth_high      | ≤ 4 MHz     | 2.941 MHz (sf)              | model             | model              | met             |
+| bandwidth_high      | ≤ 4 MHz     | 2.896 MHz (sf)              | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| phase_margin        | ≥ 50°       | 64.51° (ss_hot)             | model             | model              | met             |
+| phase_margin        | ≥ 50°       | 64.83° (ss_hot)             | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| relock              | ≤ 10 µs     | 2.556 µs (ss_hot)           | model             | model              | met             |
+| relock              | ≤ 10 µs     | 2.574 µs (ss_hot)           | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_trim_stretch | ≤ 10 ps rms | 8.447 ps (sf)               | model             | estimate           | stretch, met    |
+| jitter_trim_stretch | ≤ 10 ps rms | 7.641 ps (sf)               | model             | estimate           | stretch, met    |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| trim_noise_gain     | ≥ 5 dB      | −0.32 dB (sf)               | model             | estimate           | stretch, missed |
+| trim_noise_gain     | ≥ 5 dB      | −0.17 dB (fs)               | model             | estimate           | stretch, missed |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | range_low           | ≤ 500 MHz   | 458.1 MHz (ff_cold, 125 °C) | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
@@ -400,7 +400,7 @@ The rows of the specification's limits files are listed below.
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | band_overlap        | ≥ 10 %      | 65.93 % (fs, 125 °C)        | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| supply_shift        | ≤ 0.5 %     | 0.0317 % (fs)               | supply            | transistors        | met             |
+| supply_shift        | ≤ 0.5 %     | 0.0304 % (fs)               | supply            | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | reference_spur      | ≤ −32 dBc   | −69.16 dBc (tt sample 5)    | spur              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
@@ -446,7 +446,7 @@ margin (63.07° at ff_cold) lies closest to its limit.
 8.1 Power
 ---------
 
-Only the total power of the locked loop is measured, 3.959 mW at tt and 1 GHz
+Only the total power of the locked loop is measured, 3.443 mW at tt and 1 GHz
 (loop bench, transistor run, schematic blocks and extracted ring). It is the
 mean current from vdd between the first and last ref edges of the run, times
 vdd, so it also holds the two kit inverters that drive ref in the bench. It
@@ -518,34 +518,36 @@ controller's stands in the pending list (controller_area).
 ----------------------------
 
 The model bench gives c0 of p1 on the drawn ring, extracted, at the code of
-c0's null (trim) and at the reset code (fallback), with the free-running
-ring's phase noise at 100 kHz in two forms, from c0 and Γrms and from each
-device's effective ISF Γ(x)·α(x). These figures from the CI run are listed
-below as trim / fallback. The noise and jitter are estimates from simulated
-sensitivities and device noise.
+c0's null (trim) and at the reset code (fallback), each at its own 1 GHz
+operating point, with the free-running ring's phase noise at 100 kHz in two
+forms, from c0 and Γrms and from each device's effective ISF Γ(x)·α(x).
+These figures from the CI run are listed below as trim / fallback. The noise
+and jitter are estimates from simulated sensitivities and device noise.
 
-+---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| Corner  | Code | c0 of p1        | L(100 kHz), c0 and    | L(100 kHz), effective  | pn_gain (dB) | Jitter (ps rms) |
-|         |      |                 | Γrms (dBc/Hz)         | (dBc/Hz)               |              |                 |
-+=========+======+=================+=======================+========================+==============+=================+
-| tt      | 5    | −0.024 / −0.168 | −83.0 / −81.2         | −74.2 / −73.1          | 1.10         | 7.06 / 7.07     |
-+---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ss_hot  | 4    | +0.018 / −0.162 | −81.4 / −80.2         | −74.3 / −73.2          | 1.17         | 7.79 / 7.79     |
-+---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ff_cold | 4    | −0.014 / −0.226 | −85.4 / −81.3         | −75.2 / −73.5          | 1.65         | 6.29 / 6.32     |
-+---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| sf      | 9    | −0.012 / +0.036 | −82.0 / −82.0         | −73.1 / −73.4          | −0.32        | 8.45 / 8.45     |
-+---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| fs      | 3    | −0.029 / −0.249 | −82.5 / −79.4         | −75.5 / −73.4          | 2.07         | 7.36 / 7.38     |
-+---------+------+-----------------+-----------------------+------------------------+--------------+-----------------+
++---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
+| Corner  | Code | f0 (MHz)        | c0 of p1        | L(100 kHz), c0 and    | L(100 kHz), effective  | pn_gain (dB) | Jitter (ps rms) |
+|         |      |                 |                 | Γrms (dBc/Hz)         | (dBc/Hz)               |              |                 |
++=========+======+=================+=================+=======================+========================+==============+=================+
+| tt      | 5    | 999.6 / 1000.0  | −0.015 / −0.133 | −82.2 / −81.0         | −73.4 / −73.2          | 0.22         | 7.40 / 7.41     |
++---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
+| ss_hot  | 4    | 1000.7 / 997.8  | −0.016 / −0.167 | −81.8 / −80.3         | −73.1 / −73.0          | 0.10         | 7.46 / 7.48     |
++---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
+| ff_cold | 3    | 1002.3 / 999.3  | −0.010 / −0.185 | −84.7 / −81.7         | −73.8 / −73.5          | 0.23         | 6.12 / 6.13     |
++---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
+| sf      | 9    | 996.8 / 1000.2  | −0.005 / +0.039 | −82.0 / −82.0         | −73.2 / −73.3          | −0.08        | 7.64 / 7.64     |
++---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
+| fs      | 1    | 1001.1 / 1000.2 | +0.021 / −0.261 | −82.8 / −79.3         | −73.0 / −73.2          | −0.17        | 6.92 / 6.96     |
++---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
 
-The trim brings c0 of p1 within 0.029 of zero at every corner, from as much
-as 0.249 at the reset code, but it does not null flicker upconversion. The
-NMOS devices' flicker noise dominates, and their own effective DC term stays
-near −0.3 whatever the PMOS trim does, because an NMOS conducts only while its
-node falls. The effective form lies 7 to 10 dB above the other, the trim
-moves it by 2.1 dB at most and the wrong way at sf, and the loop jitter is the
-same both ways within 0.04 ps.
+Node symmetry cannot null a device's own flicker upconversion. The trim
+brings c0 of p1 within 0.021 of zero at every corner, from as much as 0.261
+at the reset code, and the estimate from c0 and Γrms follows it by up to
+3.4 dB. Each base NMOS, though, conducts only while its node falls, keeps an
+effective DC term of −0.67 to −0.87 whatever the PMOS trim does, and carries
+29 to 31 % of the ring's phase noise at 100 kHz. The effective estimate lies
+7 to 11 dB above the other and the trim moves it by 0.23 dB at most, so the
+stretch row trim_noise_gain is missed after three recorded attempts, and the
+loop jitter is the same both ways within 0.04 ps.
 
 The trim sweep (`make trim-sweep`) places c0's null by DC injection beside the
 duty bench's searched code, on the extracted redrawn ring. It put c0's null
@@ -566,24 +568,24 @@ the worse of its two forms.
 +--------------------------+-----------------+------------------------------------+
 | Source                   | Jitter (ps rms) | Budget, trim on (ps rms)           |
 +==========================+=================+====================================+
-| ring                     | 2.01            | 5.5                                |
+| ring                     | 1.92            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| regulator                | 6.16            | 5.5                                |
+| regulator                | 5.61            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| resistor                 | 4.24            | 4.5                                |
+| resistor                 | 3.95            | 4.5                                |
 +--------------------------+-----------------+------------------------------------+
-| pump                     | 3.15            | 3, with PFD, divider and reference |
+| pump                     | 2.52            | 3, with PFD, divider and reference |
 +--------------------------+-----------------+------------------------------------+
-| bias                     | 1.21            | 2                                  |
+| bias                     | 1.09            | 2                                  |
 +--------------------------+-----------------+------------------------------------+
-| divider, assumed floor   | 0.21            | in the pump's line                 |
+| divider, assumed floor   | 0.22            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| reference, assumed floor | 0.21            | in the pump's line                 |
+| reference, assumed floor | 0.22            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| total                    | 8.45            | 9.7                                |
+| total                    | 7.64            | 9.7                                |
 +--------------------------+-----------------+------------------------------------+
 
-In fallback the total at sf is 8.445 ps. Its breakdown by source is given
+In fallback the total at sf is 7.638 ps. Its breakdown by source is given
 only as the right half of the phase-noise plot (section 10). The regulator is
 above its budget, and the ring is well inside its own.
 

@@ -45,10 +45,10 @@ The rows of the limits file are listed below.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt) | loop | model (settling run), fitted to the extracted ring | met |
-| lock_corners | loop.lock_error_ps | ≤ 150 ps | 1.25 (tt, ss_hot, ff_cold) | loop | model (settling run), fitted to the extracted ring | met |
-| power | loop.power_mw | ≤ 14 mW | 3.959 (tt) | loop | transistor run, extracted ring | met |
-| model_agreement | loop.step_error_pct | ≤ 20 % | 15.76 (ss_hot) | loop | model and transistor run, extracted ring | met |
+| lock_typical | loop.lock_error_ps | ≤ 150 ps | 58.53 (tt) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
+| lock_corners | loop.lock_error_ps | ≤ 150 ps | 79.11 (ss_hot) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
+| power | loop.power_mw | ≤ 14 mW | 3.443 (tt) | loop | transistor run, extracted ring | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 15.36 (tt) | loop | model and transistor run, extracted ring | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | logic | RTL | met |
 | logic_cases | logic.cases | ≥ 8 | 24 | logic | RTL | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 | 0 | logic | RTL | met |
@@ -57,18 +57,18 @@ The rows of the limits file are listed below.
 | flow_routing | flow.violations | ≤ 0 | 0 | flow | routed controller | met |
 | trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.203 (tt sample 1) | duty | schematic blocks, extracted ring | met |
 | trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
-| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 8.447 (sf) | model | model estimate, extracted ring | met |
-| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 8.445 (sf) | model | model estimate, extracted ring | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.264 (tt) | model | model, extracted ring | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.941 (sf) | model | model, extracted ring | met |
-| phase_margin | model.pm_min_deg | ≥ 50 deg | 64.51 (ss_hot) | model | model, extracted ring | met |
-| relock | model.relock_us | ≤ 10 us | 2.556 (ss_hot) | model | model, extracted ring | met |
-| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 8.447 (sf) | model | model estimate, extracted ring | stretch, met |
-| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.32 (sf) | model | model estimate, extracted ring | stretch, missed |
+| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 7.641 (sf) | model | model estimate, extracted ring | met |
+| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 7.638 (sf) | model | model estimate, extracted ring | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.181 (tt) | model | model, extracted ring | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.896 (sf) | model | model, extracted ring | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 64.83 (ss_hot) | model | model, extracted ring | met |
+| relock | model.relock_us | ≤ 10 us | 2.574 (ss_hot) | model | model, extracted ring | met |
+| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 7.641 (sf) | model | model estimate, extracted ring | stretch, met |
+| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.17 (fs) | model | model estimate, extracted ring | stretch, missed |
 | range_low | osc.fmin_mhz | ≤ 500 MHz | 458.1 (ff_cold temp=125) | osc | extracted ring | met |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1149 (ss_hot temp=125) | osc | extracted ring | met |
 | band_overlap | osc.overlap_pct | ≥ 10 % | 65.93 (fs temp=125) | osc | extracted ring | met |
-| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.0317 (fs) | supply | schematic blocks, extracted ring | met |
+| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.0304 (fs) | supply | schematic blocks, extracted ring | met |
 | reference_spur | spur.spur_dbc | ≤ -32 dBc | -69.16 (tt sample 5) | spur | schematic blocks, extracted ring | met |
 
 The preset levels no longer scale with vdd. Level 2 lies about 0.42 V below
@@ -86,7 +86,7 @@ the schematic PFD, pump, bias, filter and regulator, and only the oscillator
 and the divide-by-16 are behavioural (a phase integrator fitted to the
 corner's open-loop probes). It starts 50 mV above lock with fb 1 ns late and
 gives loop.lock_error_ps, so the pump's static offset shows in it (fb settles
-about 72 ps late at tt). The transistor run is the whole umaring on
+58.4 ps late at tt, 78.9 ps at ss_hot and 53.7 ps at ff_cold). The transistor run is the whole umaring on
 transistors, started within 200 ppm of lock with ref placed that offset ahead
 of fb. It gives loop.count_errors, loop.correction_sign, loop.power_mw and the
 transistor side of loop.step_error_pct, whose model side is the behavioural
@@ -109,6 +109,9 @@ below with the same run.
 | loop_count | loop.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | loop_correction | loop.correction_sign | ≥ 1 | 1 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | ratio_coverage | model.unaccepted_ratios | ≤ 0 | 0 (every corner) | model | model, extracted ring | met |
+| isf_sideband | isf.sideband_error_db | ≤ 1 dB | 0.243 (tt) | isf | extracted ring | met |
+| isf_dc_shift | isf.dc_shift_error_pct | ≤ 10 % | 3.78 (tt) | isf | extracted ring | met |
+| isf_gate_offset | isf.gate_offset_error_pct | ≤ 10 % | 5.50 (tt) | isf | extracted ring | met |
 | comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt, ss_hot, ff_cold) | comparator | schematic | met |
 | divider_count | divider.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | divider | schematic blocks, extracted ring | met |
 | regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 63.39 (ss_hot) | regulator | schematic blocks, extracted ring | met |
@@ -121,17 +124,15 @@ below with the same run.
 | preset_level0_margin | pumpref.level0_margin_mv | ≥ 30 mV | 45.18 (ss_hot) | pumpref | schematic | met |
 | preset_level2_margin | pumpref.level2_margin_mv | ≥ 30 mV | 62.36 (sf) | pumpref | schematic | met |
 
-The three faults of signoff/umaring.toml were caught in the same run, each a
-deliberate test-bug patch in tests/faults/ applied to a copy. With the bias
-cell's pump reference device drawn at twice its width (pump_reference_copy),
-pumpref.icpr_error_pct read 59.9 to 93.9 % at tt, ss_hot and ff_cold against
-5 %. The fault is aimed at the shortest bench that catches it. In the CI run
-of the previous revision it was aimed at bandwidth_high instead, and the
-model bench read 5.22 to 5.81 MHz at the five corners against 4 MHz, which
-cost 45.6 core-minutes. With one pump reference mirror unit drawn at half
-width (pump_reference_unit), pumpref.mismatch_pct read 6.41 to 7.37 %
-against 5 %. With the lock window of
-the controller's lock detector widened from ±1 to ±2 counts
+The four faults of signoff/umaring.toml were caught in the same run, each a
+deliberate test-bug patch in tests/faults/ applied to a copy and aimed at the
+shortest bench that catches it. With the bias cell's pump reference device
+drawn at twice its width (pump_reference_copy), pumpref.icpr_error_pct read
+59.9 to 93.9 % at tt, ss_hot and ff_cold against 5 %. With one pump reference
+mirror unit drawn at half width (pump_reference_unit), pumpref.mismatch_pct
+read 6.41 to 7.37 % against 5 %. With the ISF's c0 taken at half its size
+(isf_c0_half), isf.dc_shift_error_pct read 107.6 % against 10 %. With the
+lock window of the controller's lock detector widened from ±1 to ±2 counts
 (logic_lock_window), the logic bench gave one failure. The fault of
 signoff/ring.toml (finger_bridge) was caught by LVS in the same run. Both
 configurations ended SIGNOFF PASS.
@@ -170,41 +171,41 @@ ss_hot and 1.113 % at ff_cold, against 1.5 %.
 
 The ISF's known answers run inside the sign-off, in the isf bench at tt on the
 extracted ring (band 0, code 8, 1002.2 MHz), as three project rows. A 1 µA
-sine into p1 at about 20 and 50 MHz from f0 gives sidebands within 0.26 dB of
+sine into p1 at about 20 and 50 MHz from f0 gives sidebands within 0.24 dB of
 c1·I/(4·qmax·Δω) (row isf_sideband, limit 1 dB). ±10 µA of DC into p1 at
-code 15, where c0 is −0.249, moves the frequency by 1047 kHz against 1068 kHz
-from c0·I/(2·qmax) (isf_dc_shift, 1.9 % against 10 %). ±5 mV in series with
-the gate of the NMOS that drives p1 moves it by 6.99 MHz against 7.38 MHz from
-that device's Γ·gm over the cycle, the known answer of the effective form
-(isf_gate_offset, 5.3 % against 10 %). These figures come from
-`signoff sim signoff/umaring.toml isf --corner tt` on this revision, and the
-fault isf_c0_half, which takes c0 at half its size, makes isf_dc_shift read
-96.2 %. In the ISF runs p1 carries the same dummy loads as p2 and p3, picked
-by the schematic's instances (391.4, 395.1 and 393.7 fF).
+code 15, where the ISF gives c0 = −0.235, moves the frequency by 1046 kHz
+against 1008 kHz from c0·I/(2·qmax) (isf_dc_shift, 3.8 % against 10 %).
+±5 mV in series with the gate of the NMOS that drives p1 moves it by
+6.99 MHz against 7.39 MHz from that device's Γ·gm over the cycle, the known
+answer of the effective form (isf_gate_offset, 5.5 % against 10 %). These
+figures come from the CI run of this revision, where the fault isf_c0_half,
+which takes c0 at half its size, made isf_dc_shift read 107.6 %. In the ISF
+runs p1 carries the same dummy loads as p2 and p3, picked by the schematic's
+instances (391.4, 395.1 and 393.6 fF).
 
 The model bench gives the free-running ring's phase noise at 100 kHz in both
-forms, at the code of c0's null (trim) and at the reset code (fallback), in
-the same CI run, on the extracted ring. These are estimates from simulated
-sensitivities and device noise. The c0 of p1 at the reset and searched codes
-below is that of the drawn ring.
+forms, at the code of c0's null (trim) and at the reset code (fallback), each
+at its own 1 GHz operating point with f0 printed beside it, in the same CI
+run, on the extracted ring. These are estimates from simulated sensitivities
+and device noise.
 
-| Corner | Trim code | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
-|---|---|---|---|---|---|---|
-| tt | 5 | −0.024 / −0.168 | −83.0 / −81.2 | −74.2 / −73.1 | 1.10 | 7.06 / 7.07 |
-| ss_hot | 4 | +0.018 / −0.162 | −81.4 / −80.2 | −74.3 / −73.2 | 1.17 | 7.79 / 7.79 |
-| ff_cold | 4 | −0.014 / −0.226 | −85.4 / −81.3 | −75.2 / −73.5 | 1.65 | 6.29 / 6.32 |
-| sf | 9 | −0.012 / +0.036 | −82.0 / −82.0 | −73.1 / −73.4 | −0.32 | 8.45 / 8.45 |
-| fs | 3 | −0.029 / −0.249 | −82.5 / −79.4 | −75.5 / −73.4 | 2.07 | 7.36 / 7.38 |
+| Corner | Trim code | f0 trim / fallback (MHz) | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 999.6 / 1000.0 | −0.015 / −0.133 | −82.2 / −81.0 | −73.4 / −73.2 | 0.22 | 7.40 / 7.41 |
+| ss_hot | 4 | 1000.7 / 997.8 | −0.016 / −0.167 | −81.8 / −80.3 | −73.1 / −73.0 | 0.10 | 7.46 / 7.48 |
+| ff_cold | 3 | 1002.3 / 999.3 | −0.010 / −0.185 | −84.7 / −81.7 | −73.8 / −73.5 | 0.23 | 6.12 / 6.13 |
+| sf | 9 | 996.8 / 1000.2 | −0.005 / +0.039 | −82.0 / −82.0 | −73.2 / −73.3 | −0.08 | 7.64 / 7.64 |
+| fs | 1 | 1001.1 / 1000.2 | +0.021 / −0.261 | −82.8 / −79.3 | −73.0 / −73.2 | −0.17 | 6.92 / 6.96 |
 
-The model shows that a null of the node's c0 is not a null of flicker
-upconversion. The estimate from each device's effective ISF, Γ(x)·α(x), lies
-about 7 to 10 dB above the estimate from c0 and Γrms, and the trim moves it by
-2.1 dB at most, and the wrong way at sf, where the reset code already sits
-near c0's null. The NMOS devices' flicker noise
-dominates, and their own effective DC term stays near −0.3 whatever the PMOS
-trim does, because an NMOS conducts only while its node falls. The stretch row
-trim_noise_gain is missed, and the loop jitter is the same with the trim on
-and in fallback to within 0.04 ps.
+Node symmetry cannot null a device's own flicker upconversion. The trim
+moves the estimate from c0 and Γrms by up to 3.4 dB, but the estimate from
+each device's effective ISF, Γ(x)·α(x), lies 7 to 11 dB above it and moves by
+0.23 dB at most. Each base NMOS conducts only while its node falls, keeps an
+effective DC term of −0.67 to −0.87 at both codes and every corner, and
+carries 29 to 31 % of the ring's phase noise at 100 kHz (about 87 to 93 % for
+the three). The stretch row trim_noise_gain is missed after three recorded
+attempts (design notes, 17.6), and the loop jitter is the same with the trim
+on and in fallback to within 0.04 ps.
 
 The jitter of each source at the worst corner (sf, trim on) is listed
 below. Sources add as powers, and the ring enters in the worse of its two
@@ -437,41 +438,47 @@ interconnect stripes and gate poly.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 28.1 minutes on this machine (8 cores at
-about 2.4 GHz), with an empty HOME, from the clone to the last line: about a
-minute for the build and tests, 0.4 minutes for signoff/ring.toml, 22.8
-minutes for the spec stage of signoff/umaring.toml and 4.0 for its fault
-stage. Nothing else ran beside it. The benches summed the core-minutes in the
+The CI run of this revision took 42.1 minutes on this machine (8 cores), with
+an empty HOME, from the clone to the last line: about 1.3 minutes for the
+build, the tests and signoff/ring.toml, 32.8 minutes for the spec stage of
+signoff/umaring.toml and 8.0 for its fault stage. Nothing else ran beside it.
+This is over the 40 minutes that the architecture aims at, and it stands in
+signoff/pending (signoff_budget). The benches summed the core-minutes in the
 following table, taken as the wall time of each run folder. The
 architecture's budget is 400 core-minutes on a machine about twice as slow,
 which is about 200 here.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 3 | 10.1 | 3.4 | 25 |
-| divider | 3 | 4.8 | 1.6 | 15 |
-| duty | 10 | 22.1 | 2.4 | 25 |
-| flow | 1 | 13.7 | 13.7 | 95 |
+| comparator | 3 | 13.1 | 4.5 | 30 |
+| divider | 3 | 8.0 | 2.7 | 20 |
+| duty | 10 | 23.4 | 2.6 | 25 |
+| flow | 1 | 15.9 | 15.9 | 100 |
+| isf | 1 | 5.2 | 5.2 | 40 |
 | logic | 1 | 0.2 | 0.2 | 3 |
-| loop | 3 | 18.3 | 6.4 | 50 |
-| model | 5 | 46.2 | 10.1 | 70 |
-| osc | 10 | 21.2 | 2.4 | 25 |
-| pumpref | 5 | 10.4 | 2.6 | 21 |
-| regulator | 3 | 3.0 | 1.1 | 10 |
-| spur | 10 | 8.1 | 0.8 | 8 |
-| supply | 5 | 17.1 | 4.8 | 30 |
-| fault pump_reference_copy (pumpref) | 3 | 5.8 | 2.3 | 21 |
-| fault pump_reference_unit (pumpref) | 3 | 5.6 | 2.2 | 21 |
+| loop | 3 | 39.0 | 15.6 | 95 |
+| model | 5 | 56.9 | 12.1 | 80 |
+| osc | 10 | 26.8 | 3.0 | 25 |
+| pumpref | 5 | 17.9 | 4.3 | 30 |
+| regulator | 3 | 4.1 | 1.5 | 10 |
+| spur | 10 | 9.7 | 1.0 | 8 |
+| supply | 5 | 25.7 | 7.4 | 50 |
+| fault isf_c0_half (isf) | 1 | 5.9 | 5.9 | 40 |
+| fault pump_reference_copy (pumpref) | 3 | 12.2 | 4.2 | 30 |
+| fault pump_reference_unit (pumpref) | 3 | 11.2 | 3.9 | 30 |
 | fault logic_lock_window (logic) | 1 | 0.2 | 0.2 | 3 |
-| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 1.5 | 0.2 | 10 |
-| Total | | 188.3 | | |
+| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | about 1.5 | 0.2 | 10 |
+| Total | | about 277 | | |
 
-The pump reference fault now reruns the pumpref bench at three corners
-instead of the model bench at five, which took the fault stage from 27.4 to
-4.0 minutes. The whole run comes to about 377 core-minutes on the slower
-machine, inside the budget. Each bench's time-out is at least six times its
-longest run here (the supply bench's went from 25 to 30 minutes after this
-run), so a machine twice as slow still stays under three times its run.
+The loop bench grew from 18.3 to 39.0 core-minutes with the settling run on
+the schematic pump, and the model bench from 46.2 to 56.9 with the detector's
+load in the tuning curves. The isf bench and its fault add 11.1. Benches that
+did not change ran 20 to 70 % longer than in the CI run of the previous
+revision (pumpref 17.9 against 10.4, divider 8.0 against 4.8), so part of the
+rise is this machine's speed on the day. The whole run comes to about 550
+core-minutes on the slower machine, over the budget of 400. After this run the time-outs of the comparator, divider, pumpref, isf,
+supply, model and flow benches were raised to those in the table, so that
+each is at least six times its longest run here.
 
 ## 6. Tools
 
