@@ -121,8 +121,10 @@ def pfd_pulse(site, vctrl, icp):
 
 def noise_analysis(output, source, name):
     low, high, points = NOISE_SWEEP
-    # The trailing 1 makes ngspice keep every generator's own vector.
-    return f"""noise v({output}) {source} dec {points} {low:g} {high:g} 1
+    # KLU has no noise analysis, so the sparse solver is set first. The
+    # trailing 1 makes ngspice keep every generator's own vector.
+    return f"""option sparse
+noise v({output}) {source} dec {points} {low:g} {high:g} 1
 setplot noise1
 wrdata {name}.txt all"""
 

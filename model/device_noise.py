@@ -151,6 +151,7 @@ def _listed(site, label, body, row):
     """Names of the noise vectors that ngspice gives this ring, from one short .noise."""
     levels = "\n".join(f"alter Vhold_{node} dc = {level:.6f}" for node, level in zip(isf.NODES, row[1:]))
     deck = f"""{body}
+.options sparse
 .control
 set num_threads=1
 {levels}
@@ -200,8 +201,9 @@ def measure(site, band, vreg, code, bias=None, f0=None, points=isf.BIAS_POINTS, 
             lines.append("setplot previous")
             lines.append(f"wrdata {label}_{row}_{node}.txt " + " ".join(columns))
             lines.append("destroy all")
-    # The default sparse solver is kept, because KLU breaks .noise.
+    # KLU has no noise analysis, so the sparse solver is set here.
     deck = f"""{body}
+.options sparse
 .control
 set num_threads=1
 set sqrnoise
