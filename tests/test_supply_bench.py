@@ -9,7 +9,8 @@ import random
 import numpy as np
 import pytest
 
-from benches import blocks, supply
+from benches import band_choice, blocks, supply
+from benches.band_choice import BandError
 from benches.supply import BenchError
 from model import corner, rules
 from model.measure import MeasureError
@@ -24,7 +25,7 @@ def tt_table():
 
 
 def controller(table, n):
-    return rules.choose_band_from_counts(supply.table_counts(table, n, FREF), n)
+    return rules.choose_band_from_counts(band_choice.table_counts(table, n, FREF), n)
 
 
 def searched(table):
@@ -34,7 +35,7 @@ def searched(table):
         asked.append(list(points))
         return {point: table[point] for point in points}
 
-    choices, known = supply.search(measure_points)
+    choices, known = band_choice.search(measure_points, supply.RATIOS)
     return choices, known, asked
 
 
@@ -98,27 +99,27 @@ def test_a_band_out_of_order_falls_back_to_the_whole_table():
 
 
 def test_a_point_left_unmeasured_fails():
-    with pytest.raises(BenchError):
-        supply.search(lambda points: {point: 5e8 for point in list(points)[1:]})
+    with pytest.raises(BandError):
+        band_choice.search(lambda points: {point: 5e8 for point in list(points)[1:]}, supply.RATIOS)
 
 
 @pytest.mark.parametrize("estimate", [400e6, 1.2e9])
 def test_probe_leaves_eight_edges_at_the_share_of_its_estimate(estimate):
-    stop = supply.probe_stop(estimate)
-    slow = supply.PROBE_SHARE * estimate
-    assert (stop - supply.SETTLE) * slow >= supply.MIN_EDGES + 1 - 1e-9
-    assert (stop - supply.SETTLE) * slow < supply.MIN_EDGES + 1.1
+    stop = band_choice.probe_stop(estimate)
+    slow = band_choice.PROBE_SHARE * estimate
+    assert (stop - band_choice.SETTLE) * slow >= band_choice.MIN_EDGES + 1 - 1e-9
+    assert (stop - band_choice.SETTLE) * slow < band_choice.MIN_EDGES + 1.1
 
 
 def test_probe_never_runs_past_the_full_tuning_run():
-    assert supply.probe_stop(100e6) == supply.STOP
+    assert band_choice.probe_stop(100e6) == band_choice.STOP
 
 
 @pytest.mark.parametrize("start", range(0, 9))
 def test_walk_finds_the_first_passing_index_from_any_start(start):
-    assert supply.walk(lambda index: index >= 5, start, 0, 8) == 5
-    assert supply.walk(lambda index: False, start, 0, 8) == 8
-    assert supply.walk(lambda index: True, start, 0, 8) == 0
+    assert band_choice.walk(lambda index: index >= 5, start, 0, 8) == 5
+    assert band_choice.walk(lambda index: False, start, 0, 8) == 8
+    assert band_choice.walk(lambda index: True, start, 0, 8) == 0
 
 
 # ------------------------------------------------------------------------------
@@ -127,7 +128,7 @@ def test_walk_finds_the_first_passing_index_from_any_start(start):
 
 def test_operating_point_is_the_lock_point():
     curve = [1e9 * math.exp(2.5 * (level - LEVELS[1])) for level in LEVELS]
-    vctrl, planned, held = supply.operating_point(LEVELS, curve, 875e6, 1.8)
+    vctrl, planned, held = band_choice.operating_point(LEVELS, curve, 875e6, 1.8)
     assert vctrl == pytest.approx(1.075 + math.log(0.875) / 2.5, abs=1e-9)
     assert planned == pytest.approx(875e6, rel=1e-9)
     assert not held
@@ -136,7 +137,7 @@ def test_operating_point_is_the_lock_point():
 @pytest.mark.parametrize("target, vctrl", [(1.5e9, 1.8 - 0.37), (0.3e9, 0.90)])
 def test_a_band_out_of_reach_is_held_at_the_window_end(target, vctrl):
     curve = [600e6, 650e6, 700e6]
-    found, planned, held = supply.operating_point(LEVELS, curve, target, 1.8)
+    found, planned, held = band_choice.operating_point(LEVELS, curve, target, 1.8)
     assert held
     assert found == pytest.approx(vctrl)
     assert 500e6 < planned < 800e6
