@@ -74,11 +74,12 @@ foreach common 0.45 0.63
   let width = 480e-12
   alter @vpulse[pulse] = [ 0 $&level 0 20e-12 20e-12 $&width 1e-9 ]
 
-  * two runs find the pulse width at which the filter outputs agree, by a
-  * secant step, because the copy's mean is not linear in the width
-  tran 20p 230n 0 20p
-  meas tran upper avg v(xdut.inp) from=110n to=210n
-  meas tran lower avg v(xdut.inn) from=110n to=210n
+  * Two runs find the pulse width at which the filter outputs agree, by a
+  * secant step, because the copy's mean is not linear in the width. From
+  * the preset at 10 ns both means settle to 0.01 mV by 70 ns.
+  tran 20p 120n 0 20p
+  meas tran upper avg v(xdut.inp) from=70n to=120n
+  meas tran lower avg v(xdut.inn) from=70n to=120n
   let first = upper - lower
   set first = "$&first"
   set level = "$&level"
@@ -86,9 +87,9 @@ foreach common 0.45 0.63
   let guess = 480e-12 + $first / (2 * $level / 1e-9)
   set guess = "$&guess"
   alter @vpulse[pulse] = [ 0 $level 0 20e-12 20e-12 $guess 1e-9 ]
-  tran 20p 230n 0 20p
-  meas tran upper avg v(xdut.inp) from=110n to=210n
-  meas tran lower avg v(xdut.inn) from=110n to=210n
+  tran 20p 120n 0 20p
+  meas tran upper avg v(xdut.inp) from=70n to=120n
+  meas tran lower avg v(xdut.inn) from=70n to=120n
   let second = upper - lower
   let slope = ($first - second) / ($guess - 480e-12)
   set second = "$&second"
@@ -99,6 +100,11 @@ foreach common 0.45 0.63
     let width = $guess - ($offset - $second) / $slope
     alter @vpulse[pulse] = [ 0 $level 0 20e-12 20e-12 $&width 1e-9 ]
     tran 20p 420n 0 20p
+    meas tran upper_run avg v(xdut.inp) from=110n to=210n
+    meas tran lower_run avg v(xdut.inn) from=110n to=210n
+    let apart_mv = 1e3 * (upper_run - lower_run)
+    let width_ps = 1e12 * width
+    echo "common mode $common V, offset $offset V: width $&width_ps ps, filters $&apart_mv mV apart"
     linearize v(out)
     let above = $offset gt 0
     let bad = 0
