@@ -3,7 +3,6 @@
 # divider.py    count, delay and runt figures of the divider bench
 # ==============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -11,9 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import spice                                        # noqa: E402
 from model.measure import MeasureError, crossings, read_wrdata   # noqa: E402
 
+BENCHES  = pathlib.Path(__file__).resolve().parent
 RUNS     = {"divider_top.txt": "top_", "divider_bottom.txt": "bottom_"}
+KIT      = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 NETS     = ("p1", "clk", "half", "fb")
 CONTROLS = ("v(reset)", "v(ndiv0)", "v(ndiv1)", "v(ndiv2)", "v(ndiv3)")
 MODULI   = (4, 8)
@@ -166,18 +168,35 @@ def figures(folder, vdd):
     return total
 
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def deck_body(name):
+    """Netlist and control lines of benches/divider_NAME.sp, with the kit inverters it uses.
+
+    The bottom and top chains are two decks, because each run would otherwise
+    carry the other chain, and the idle ring, at every time step.
+    """
+    lines = (BENCHES / f"divider_{name}.sp").read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise spice.SimulationError(f"divider_{name}.sp has no title line")
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    return "\n".join([spice.kit_cell(cell) for cell in KIT] + lines[1:])
+
+
 def main():
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("divider.py: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder, vdd)
-    except MeasureError as error:
+        corner = spice.environment()
+        spice.run(corner, "divider_bottom", deck_body("bottom"))
+        top = spice.run(corner, "divider_top", deck_body("top"))
+        ring = spice.values(top, ["top_mhz"])
+        values = figures(corner["dir"], corner["vdd"])
+    except (spice.SimulationError, MeasureError) as error:
         print(f"divider.py: {error}", file=sys.stderr)
         return 1
+    print(f"top_mhz = {ring['top_mhz']:.2f}")
     print(f"count_errors = {values['count_errors']}")
     print(f"clk_to_fb_ps = {values['clk_to_fb_ps']:.1f}")
     print(f"runt_count = {values['runt_count']}")
