@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import spice                                        # noqa: E402
+from benches import decks, spice                                 # noqa: E402
 from model.measure import MeasureError, crossings, read_wrdata   # noqa: E402
 
 BENCHES  = pathlib.Path(__file__).resolve().parent
@@ -172,25 +172,13 @@ def figures(folder, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-def deck_body(name):
-    """Netlist and control lines of benches/divider_NAME.sp, with the kit inverters it uses.
-
-    The bottom and top chains are two decks, because each run would otherwise
-    carry the other chain, and the idle ring, at every time step.
-    """
-    lines = (BENCHES / f"divider_{name}.sp").read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise spice.SimulationError(f"divider_{name}.sp has no title line")
-    while lines and lines[-1].strip().lower() in ("", ".end"):
-        lines.pop()
-    return "\n".join([spice.kit_cell(cell) for cell in KIT] + lines[1:])
-
-
+# The bottom and top chains are two decks, because each run would otherwise
+# carry the other chain, and the idle ring, at every time step.
 def main():
     try:
         corner = spice.environment()
-        spice.run(corner, "divider_bottom", deck_body("bottom"))
-        top = spice.run(corner, "divider_top", deck_body("top"))
+        spice.run(corner, "divider_bottom", decks.body(BENCHES / "divider_bottom.sp", KIT))
+        top = spice.run(corner, "divider_top", decks.body(BENCHES / "divider_top.sp", KIT))
         ring = spice.values(top, ["top_mhz"])
         values = figures(corner["dir"], corner["vdd"])
     except (spice.SimulationError, MeasureError) as error:

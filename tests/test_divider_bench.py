@@ -11,11 +11,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import divider                       # noqa: E402
+from benches import decks, divider                # noqa: E402
 from model.measure import MeasureError            # noqa: E402
 
-ROOT   = pathlib.Path(__file__).resolve().parent.parent
-CASES  = ROOT / "tests" / "cases"
+CASES  = pathlib.Path(__file__).resolve().parent / "cases"
 VDD    = 1.8
 PERIOD = 1e-9
 PREFIX = "top_"
@@ -237,24 +236,15 @@ def test_run_without_change_back_fails():
 
 @pytest.mark.parametrize("name", ["bottom", "top"])
 def test_each_deck_writes_the_columns_its_run_is_read_by(monkeypatch, name):
-    monkeypatch.setattr(divider.spice, "kit_cell", lambda cell: f".subckt {cell} A VGND VNB VPB VPWR Y\n.ends")
-    body = divider.deck_body(name)
+    monkeypatch.setattr(decks.spice, "kit_cell", lambda cell: f".subckt {cell} A VGND VNB VPB VPWR Y\n.ends")
+    body = decks.body(divider.BENCHES / f"divider_{name}.sp", divider.KIT)
     written = re.search(rf"(?m)^wrdata divider_{name}\.txt (.*)$", body)
     assert written, f"the {name} deck writes no divider_{name}.txt"
     assert written[1].split() == list(divider.columns(f"{name}_")[1:])
-    assert ".subckt sky130_fd_sc_hd__inv_1 " in body and ".subckt sky130_fd_sc_hd__inv_2 " in body
-    assert not re.search(r"(?im)^\.end\s*$", body)
 
 
 def test_each_chain_runs_alone():
-    bottom = (ROOT / "benches" / "divider_bottom.sp").read_text()
-    top = (ROOT / "benches" / "divider_top.sp").read_text()
+    bottom = (divider.BENCHES / "divider_bottom.sp").read_text()
+    top = (divider.BENCHES / "divider_top.sp").read_text()
     assert not re.search(r"(?m)^X(ring|regulator|bias|top_)", bottom)
     assert not re.search(r"(?m)^(Vslow|Xbottom_)", top)
-
-
-def test_deck_without_title_fails(monkeypatch, tmp_path):
-    (tmp_path / "divider_top.sp").write_text("Vdd vdd 0 1.8\n.end\n")
-    monkeypatch.setattr(divider, "BENCHES", tmp_path)
-    with pytest.raises(divider.spice.SimulationError, match="no title line"):
-        divider.deck_body("top")
