@@ -11,7 +11,7 @@ import subprocess
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "regulator.sp"
+BENCH = ROOT / "benches" / "regulator_ring.sp"
 START = "* Cycle-averaged step response"
 STOP  = "* Figures"
 
