@@ -75,8 +75,9 @@ foreach common 0.45 0.63
   alter @vpulse[pulse] = [ 0 $&level 0 20e-12 20e-12 $&width 1e-9 ]
 
   * Two runs find the pulse width at which the filter outputs agree, by a
-  * secant step, because the copy's mean is not linear in the width. From
-  * the preset at 10 ns both means settle to 0.01 mV by 70 ns.
+  * secant step, because the copy's mean is not linear in the width. Each
+  * averages from 70 ns, 60 ns after the preset, which moves the widths of
+  * the decision runs by under 0.05 ps against averages from 110 ns.
   tran 20p 120n 0 20p
   meas tran upper avg v(xdut.inp) from=70n to=120n
   meas tran lower avg v(xdut.inn) from=70n to=120n
