@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -10,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import divider                       # noqa: E402
+from benches import decks, divider                # noqa: E402
 from model.measure import MeasureError            # noqa: E402
 
 CASES  = pathlib.Path(__file__).resolve().parent / "cases"
@@ -227,3 +228,23 @@ def test_run_without_second_modulus_fails():
 def test_run_without_change_back_fails():
     with pytest.raises(MeasureError, match="no change back"):
         divider.run_figures(chain(changes=((52.3, 4),)), VDD, PREFIX)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["bottom", "top"])
+def test_each_deck_writes_the_columns_its_run_is_read_by(monkeypatch, name):
+    monkeypatch.setattr(decks.spice, "kit_cell", lambda cell: f".subckt {cell} A VGND VNB VPB VPWR Y\n.ends")
+    body = decks.body(divider.BENCHES / f"divider_{name}.sp", divider.KIT)
+    written = re.search(rf"(?m)^wrdata divider_{name}\.txt (.*)$", body)
+    assert written, f"the {name} deck writes no divider_{name}.txt"
+    assert written[1].split() == list(divider.columns(f"{name}_")[1:])
+
+
+def test_each_chain_runs_alone():
+    bottom = (divider.BENCHES / "divider_bottom.sp").read_text()
+    top = (divider.BENCHES / "divider_top.sp").read_text()
+    assert not re.search(r"(?m)^X(ring|regulator|bias|top_)", bottom)
+    assert not re.search(r"(?m)^(Vslow|Xbottom_)", top)
