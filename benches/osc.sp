@@ -103,15 +103,25 @@ echo "preset_level1_v = $preset_1"
 echo "preset_level2_v = $preset_2"
 
 * Frequency is counted on clk_out over 10 periods after 10 ns of settling, and
-* the duty of clk_out is its mean over the same periods.
+* the duty of clk_out is its mean over the same periods. Only levels 0 and 2
+* bear on the range and the overlap, so level 1 is not run.
 * Band 0 runs with a 7 ps step, under 1/50 of its fastest period at ff and
 * -40 C. Each slower band takes the period of the band above it as a lower
-* bound, for a step of 1/55 of it and a run of 10 ns and 20 such periods.
+* bound, for a step of 1/55 of it.
+* Each run stops 12.4 predicted periods after the 10 ns, just past its 11th
+* edge. The prediction takes band 0 at level 0 as slow as 480 MHz, band 0 at
+* level 2 as 1.6 times faster than at level 0, band 1 at level 0 as 1.3 times
+* slower than band 0, and every other band from the band above with the last
+* ratio at level 0. A run short of 11 edges is run again twice as long. The
+* waveform up to the 11th edge does not depend on the stop time, so the
+* figures are those of a longer run.
 let duty_worst = 0
-foreach level 0 1 2
-  let step_{$level} = 7e-12
-  let stop_{$level} = 40e-9
-end
+let step_0 = 7e-12
+let step_2 = 7e-12
+let period_0 = 1/480e6
+let period_2 = 0
+let ratio = 1.3
+let reach = 12.4
 
 foreach b2 0 1
   foreach b1 0 1
@@ -124,13 +134,44 @@ foreach b2 0 1
       alter Vband1_b dc = $&drive
       let drive = (1 - $b2)*$supply
       alter Vband2_b dc = $&drive
-      foreach level 0 1 2
+      foreach level 0 2
         let entry = $level + 1
         set entry = "$&entry"
         alter Vctrl dc = $levels[$entry]
+
+        * predicted period
+        if $level = 0
+          let predicted = period_0*ratio
+          if $band = 0
+            let predicted = period_0
+          end
+        else
+          let predicted = period_2*ratio
+          if $band = 0
+            let predicted = period_0/1.6
+          end
+        end
+        let span = reach*predicted
         let step = step_{$level}
-        let stop = stop_{$level}
-        tran $&step $&stop 0 $&step
+
+        * run until 11 edges, three tries at most
+        set rises = 0
+        repeat 3
+          if $rises < 11
+            let stop = 10e-9 + span
+            tran $&step $&stop 0 $&step
+            let up = v(clk_out) gt 0.9
+            let count = length(up)
+            let late = time[0,count-2] gt 10e-9
+            let rising = up[1,count-1]*(1 - up[0,count-2])*late
+            let rising = mean(rising)*length(rising)
+            set rises = "$&rising"
+            if $rises < 11
+              destroy all
+              let span = 2*span
+            end
+          end
+        end
         meas tran edge_first when v(clk_out)=0.9 rise=1 td=10n
         meas tran edge_last when v(clk_out)=0.9 rise=11 td=10n
         meas tran high avg v(clk_out) from=edge_first to=edge_last
@@ -145,8 +186,15 @@ foreach b2 0 1
         let f_{$band}_{$level} = 1e-6/$period
         let value = f_{$band}_{$level}
         echo "f_b{$band}_l{$level}_mhz = $&value"
+
+        * band ratio, step and period for the next band
+        if $level = 0
+          if $band > 0
+            let ratio = $period/period_0
+          end
+        end
+        let period_{$level} = $period
         let step_{$level} = $period/55
-        let stop_{$level} = 10e-9 + 20*$period
         destroy all
       end
     end
