@@ -17,7 +17,7 @@ BAND              = 0
 CODE              = 8            # reset code, sets vreg for 1 GHz
 SINE              = 1e-6         # A, sideband injection
 OFFSETS           = (20e6, 50e6) # Hz
-SIDEBAND_PERIODS  = 4            # offset periods in the window
+SIDEBAND_PERIODS  = 4            # periods of the lower offset in the window
 GATE_OFFSET       = 5e-3         # V, in series with the stage-1 NMOS gate
 
 # c0 is near its null at the reset code (-0.095 against a Gamma_rms of 1.28 at
@@ -45,11 +45,15 @@ def decibels(ratio):
 # ------------------------------------------------------------------------------
 
 def sideband_answer(site, band, vreg, result, figures):
+    # Both sines go into one run. Each pair of sidebands lies 30 MHz from the
+    # other, six bins of the 20 MHz window, far outside the window's main lobe,
+    # and their cross products fall near -90 dBc.
     node = result.nodes["p1"]
     worst = 0.0
+    found = isf.injection_sidebands(site, band, vreg, result.code, OFFSETS, SINE,
+                                    periods=SIDEBAND_PERIODS, f0=result.f0)
     for offset in OFFSETS:
-        lower, upper, _, actual = isf.injection_sidebands(site, band, vreg, result.code, offset, SINE,
-                                                          periods=SIDEBAND_PERIODS, f0=result.f0)
+        lower, upper, _, actual = found[offset]
         expected = decibels(isf.predicted_sideband(node.c1, SINE, node.qmax, actual))
         tag = f"sideband_{offset / 1e6:.0f}mhz"
         show(figures, f"{tag}_offset_mhz", actual / 1e6, 3)

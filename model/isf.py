@@ -844,22 +844,32 @@ def predicted_sideband(c1, current, qmax, offset):
     return c1 * current / (4 * qmax * 2 * math.pi * offset)
 
 
-def injection_sidebands(site, band, vreg, code, offset, current, node="p1", observe="p1",
+def injection_sidebands(site, band, vreg, code, offsets, current, node="p1", observe="p1",
                         periods=6, steps=STEPS, reltol=RELTOL, name="isf_sideband", f0=None):
-    """Sidebands on observe for a sine of current at f0 + offset into node.
+    """Sidebands on observe for a sine of current at f0 + offset into node, for each offset.
 
-    f0 comes from a pre-run when it is not given.
+    Every offset has its own source in one run, which lasts periods of the
+    lowest offset. Returns (lower, upper, carrier, actual offset) for each
+    offset. f0 comes from a pre-run when it is not given.
     """
-    label = f"{name}_c{code}_{node}_{offset / 1e6:g}mhz".replace(".", "p")
+    offsets = tuple(offsets)
+    if not offsets or len(set(offsets)) != len(offsets) or min(offsets) <= 0:
+        raise IsfError(f"offsets {offsets!r} must be distinct and positive")
+    label = f"{name}_c{code}_{node}_" + "_".join(f"{offset / 1e6:g}" for offset in offsets)
+    label = (label + "mhz").replace(".", "p")
     if f0 is None:
         _, f0, _ = prerun(site, band, vreg, code, f"{label}_pre", WARMUP + 8, reltol, steps)
     start = WARMUP / f0
-    stop = start + (periods + 0.5) / offset
-    body = (ring_body(band, vreg, code, site["vdd"], site["netlist"])
-            + f"\nIinj  0  {node}  SIN(0 {current:.6e} {f0 + offset:.9e} {start / 2:.6e})")
+    stop = start + (periods + 0.5) / min(offsets)
+    body = ring_body(band, vreg, code, site["vdd"], site["netlist"]) + "".join(
+        f"\nIinj{index}  0  {node}  SIN(0 {current:.6e} {f0 + offset:.9e} {start / 2:.6e})"
+        for index, offset in enumerate(offsets))
     waves = _transient(site, label, body, stop, start, 1 / (f0 * steps), reltol)
     wave = waves[f"v({observe})"]
     carrier = frequency(edges(waves["time"], wave, vreg / 2, "rise"))
-    actual = f0 + offset - carrier
-    lower, upper, _ = sidebands(waves["time"], wave, actual, f0=carrier)
-    return lower, upper, carrier, actual
+    found = {}
+    for offset in offsets:
+        actual = f0 + offset - carrier
+        lower, upper, _ = sidebands(waves["time"], wave, actual, f0=carrier)
+        found[offset] = (lower, upper, carrier, actual)
+    return found

@@ -227,13 +227,18 @@ def test_sidebands_need_enough_offset_periods():
 
 
 def _injected_phase(gamma, current, qmax, f0, offset, stop, steps=100):
-    """Phase of an oscillator with dphi/dt = Gamma(phase) * i(t) / qmax, by fourth-order Runge-Kutta."""
+    """Phase of an oscillator with dphi/dt = Gamma(phase) * i(t) / qmax, by fourth-order Runge-Kutta.
+
+    i(t) is one sine of current at f0 + offset for each offset given.
+    """
     dt = 1 / (f0 * steps)
     time = np.arange(0, stop, dt)
-    omega, injected = 2 * math.pi * f0, 2 * math.pi * (f0 + offset)
+    omega = 2 * math.pi * f0
+    injected = [2 * math.pi * (f0 + each) for each in np.atleast_1d(offset)]
 
     def rate(t, phase):
-        return gamma(np.mod(omega * t + phase, 2 * math.pi)) * current * math.cos(injected * t) / qmax
+        drive = sum(math.cos(each * t) for each in injected)
+        return gamma(np.mod(omega * t + phase, 2 * math.pi)) * current * drive / qmax
 
     phase = np.zeros_like(time)
     for k in range(time.size - 1):
@@ -259,6 +264,58 @@ def test_injected_sine_gives_the_predicted_sideband(offset):
     expected = 20 * math.log10(isf.predicted_sideband(1.5, current, qmax, offset))
     assert 20 * math.log10(lower) == pytest.approx(expected, abs=0.1)
     assert 20 * math.log10(upper) == pytest.approx(expected, abs=0.1)
+
+
+def test_two_sines_in_one_run_give_both_predicted_sidebands():
+    f0, current, qmax, offsets = 1e9, 1e-6, 400e-15, (20e6, 50e6)
+
+    def gamma(x):
+        return 0.15 + 1.5 * np.cos(x + 0.6) + 0.3 * np.cos(2 * x)
+
+    time, phase = _injected_phase(gamma, current, qmax, f0, offsets, 4.5 / offsets[0])
+    wave = _carrier(time, f0, phase)
+    for offset in offsets:
+        lower, upper, _ = isf.sidebands(time, wave, offset, f0=f0)
+        expected = 20 * math.log10(isf.predicted_sideband(1.5, current, qmax, offset))
+        assert 20 * math.log10(lower) == pytest.approx(expected, abs=0.1)
+        assert 20 * math.log10(upper) == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("offsets", [(20e6, 50e6), (50e6, 20e6)])
+def test_injection_run_carries_one_source_an_offset(monkeypatch, tmp_path, offsets):
+    f0, vreg = 0.98e9, 1.0
+    beta = {20e6: 0.02, 50e6: 0.006}
+    seen = {}
+
+    def transient(site, name, body, stop, start, tmax, reltol):
+        seen.update(name=name, body=body, stop=stop, start=start)
+        time = np.arange(start, stop, 1 / (f0 * 100))
+        phase = sum(value * np.sin(2 * math.pi * offset * time) for offset, value in beta.items())
+        return {"time": time, "v(p1)": _carrier(time, f0, phase), "v(p2)": 0 * time, "v(p3)": 0 * time}
+
+    monkeypatch.setattr(isf, "_transient", transient)
+    site = _site(tmp_path, isf.SCHEMATIC)
+    found = isf.injection_sidebands(site, 0, vreg, 8, offsets, 1e-6, periods=4, f0=f0)
+
+    # one run, a source at f0 + offset for each offset, four periods of the lower one
+    assert seen["name"] == "isf_sideband_c8_p1_" + "_".join(f"{offset / 1e6:g}" for offset in offsets) + "mhz"
+    for index, offset in enumerate(offsets):
+        assert f"Iinj{index}  0  p1  SIN(0 1.000000e-06 {f0 + offset:.9e}" in seen["body"]
+    assert seen["stop"] - seen["start"] == pytest.approx(4.5 / 20e6)
+
+    assert sorted(found) == sorted(offsets)
+    for offset, (lower, upper, carrier, actual) in found.items():
+        expected = jv(1, beta[offset]) / jv(0, beta[offset])
+        assert carrier == pytest.approx(f0, rel=1e-5)
+        assert actual == pytest.approx(offset, rel=1e-3)
+        assert lower == pytest.approx(expected, rel=0.02)
+        assert upper == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("offsets", [(), (20e6, 20e6), (20e6, -50e6)])
+def test_injection_needs_distinct_positive_offsets(tmp_path, offsets):
+    with pytest.raises(isf.IsfError):
+        isf.injection_sidebands(_site(tmp_path, isf.SCHEMATIC), 0, 1.0, 8, offsets, 1e-6, f0=1e9)
 
 
 # ------------------------------------------------------------------------------
