@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 PYTHON   ?= python3
 BUILD    := build
 
-BENCHES  := osc supply regulator spur pumpref divider duty comparator model isf loop logic flow
+BENCHES  := osc supply regulator spur pumpref divider duty comparator model noise isf loop logic flow
 
 .PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep noise-gain-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
@@ -135,7 +135,7 @@ noise-gain-sweep: deps layout
 
 # Each block's shortest bench, and the model, at the crossings of the ranges
 CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES ?= pumpref regulator divider comparator supply osc model
+CROSSING_BENCHES ?= pumpref regulator divider comparator supply osc model noise
 
 $(BUILD)/crossings/crossings.toml: $(CONFIG) benches/crossings.toml
 	@mkdir -p $(BUILD)/crossings

@@ -22,7 +22,7 @@ MODES   = (("trim", "trim on"), ("fallback", "fallback"))
 
 
 def load(path):
-    """Spectra of one model bench run, as written to phase_noise.npz."""
+    """Spectra of one noise bench run, as written to phase_noise.npz."""
     if os.path.isdir(path):
         path = os.path.join(path, "phase_noise.npz")
     try:
@@ -63,7 +63,7 @@ def plot(run, out):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("L(f) (dBc/Hz)")
     axes[1].legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"model bench at {run['corner']}, estimate from simulated sensitivities "
+    figure.suptitle(f"noise bench at {run['corner']}, estimate from simulated sensitivities "
                     "and device noise", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
@@ -71,7 +71,7 @@ def plot(run, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Output phase noise of the worst model bench run.")
+    parser = argparse.ArgumentParser(description="Output phase noise of the worst noise bench run.")
     parser.add_argument("runs", nargs="+", help="phase_noise.npz files or the folders that hold them")
     parser.add_argument("--out", default="doc/plots/phase_noise.png")
     arguments = parser.parse_args()
