@@ -11,13 +11,23 @@ from model import corner as model_corner
 from model import measure
 
 TRIM_RESET  = 8
-TMAX        = 10e-12                                       # at least 75 points a cycle at the top band
+TMAX        = 10e-12                                       # default of tuning_deck's runs
 LEVEL_CODES = ((0, 0), (1, 0), (0, 1))                     # (level0, level1) for levels 0, 1, 2
 SETTLE      = 10e-9
 STOP        = 45e-9                                        # eight cycles or more down to 230 MHz
 LONG_STOP   = 100e-9                                       # the same down to 90 MHz, for bands short of edges
 MIN_EDGES   = 8
 SETTLED     = 0.01                                         # period within 1 % of the last ones
+
+# tuning table
+STEPS          = 60                                        # time steps a period at the point's estimate
+LEAST_STEPS    = 50                                        # a point measured with fewer is run again
+RECORD_PERIODS = 13                                        # periods after SETTLE ...
+RECORD_SHARE   = 0.8                                       # ... at this share of the estimate
+BAND_STEP      = 1.12                                      # adjacent bands, for estimates only
+BAND0_GUESS    = (0.7e9, 1.2e9, 1.6e9)                     # Hz, band 0 at levels 0, 1 and 2
+GUESS_SPREAD   = 1.45                                      # band 0 lies within this factor of its guess
+ATTEMPTS       = 4                                         # decks of one batch of points
 REGULATOR_SWEEP = (1e5, 1e9, 40)                           # Hz, AC sweep, points a decade
 REGULATOR_PROBE = 2e6                                      # Hz, regulator phase taken here
 WINDOW_LOW      = 0.90                                     # V, regulator input pair at ss cold
@@ -130,7 +140,10 @@ def point_file(band, level):
 
 
 def tuning_deck(corner, levels, runs):
-    """Tuning circuit, trim at reset, with one transient for each (band, level, stop time) run."""
+    """Tuning circuit, trim at reset, with one transient for each (band, level, stop time) run.
+
+    A run may carry a fourth value, its largest time step, else TMAX.
+    """
     vdd = corner["vdd"]
     body = f"""
 Vdd       vdd      0  {vdd}
@@ -154,37 +167,83 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
-    for band, level, stop in runs:
+    for band, level, stop, *step in runs:
         body += "".join(f"alter vband{index} dc={bit * vdd}\n" for index, bit in enumerate(bits(band, 3)))
         body += f"""alter vctrl dc={levels[level]}
-tran 5p {stop:.4g} 0 {TMAX:g}
+tran 5p {stop:.4g} 0 {(step[0] if step else TMAX):.12g}
 wrdata {point_file(band, level)} v(clk_out)
 """
     return body + ".endc\n"
 
 
-def tuning(corner, levels):
-    """clk_out frequency of every band at the three preset levels, trim at reset."""
-    vdd = corner["vdd"]
-    runs = [(band, level, STOP) for band in range(8) for level in range(3)]
-    spice.run(corner, "tuning", tuning_deck(corner, levels, runs))
-    curves = np.zeros((8, 3))
-    short = []
-    for band in range(8):
-        for level in range(3):
-            data = measure.read_wrdata(corner["dir"] / point_file(band, level))
-            try:
-                curves[band, level] = settled_frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
-            except measure.MeasureError:
-                short.append((band, level))
+def point_run(band, level, slowest, fastest):
+    """Run of one tuning point whose ring lies between slowest and fastest (Hz).
 
-    # slow or slowly settling points at the crossings, run again for longer
-    if short:
-        spice.run(corner, "tuning_long", tuning_deck(corner, levels, [(band, level, LONG_STOP) for band, level in short]))
-        for band, level in short:
-            data = measure.read_wrdata(corner["dir"] / point_file(band, level))
-            curves[band, level] = settled_frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
-    return curves
+    The record holds RECORD_PERIODS periods after SETTLE at the slowest
+    frequency, up to STOP, and the time step gives STEPS a period at the
+    fastest. The record is cut into equal steps, so that the last one ends on
+    the stop time.
+    """
+    if not 0 < slowest <= fastest:
+        raise measure.MeasureError(f"band {band} level {level}: no frequency range "
+                                   f"{slowest!r} to {fastest!r} Hz to size its run")
+    stop = min(math.ceil((SETTLE + RECORD_PERIODS / slowest) * 1e10) / 1e10, STOP)
+    return band, level, stop, stop / math.ceil(stop * STEPS * fastest)
+
+
+def measure_runs(corner, name, levels, runs):
+    """Settled frequency of each run, and the runs to make again.
+
+    A record short of settled edges is run again over STOP, then over
+    LONG_STOP, and a point with fewer than LEAST_STEPS steps a period is run
+    again with STEPS at its measured frequency.
+    """
+    for band, level, *_ in runs:
+        (corner["dir"] / point_file(band, level)).unlink(missing_ok=True)
+    spice.run(corner, name, tuning_deck(corner, levels, runs), stop=[run[2] for run in runs])
+    found, again = {}, []
+    for band, level, stop, step in runs:
+        data = measure.read_wrdata(corner["dir"] / point_file(band, level))
+        try:
+            frequency = settled_frequency(data["time"], data["v(clk_out)"], corner["vdd"] / 2, SETTLE)
+        except measure.MeasureError:
+            if stop >= LONG_STOP:
+                raise
+            again.append((band, level, STOP if stop < STOP else LONG_STOP, step))
+            continue
+        if frequency * step * LEAST_STEPS > 1:
+            again.append((band, level, stop, stop / math.ceil(stop * STEPS * frequency)))
+            continue
+        found[(band, level)] = frequency
+    return found, again
+
+
+def measure_points(corner, levels, runs, name):
+    """Settled frequency of every run, each run again as measure_runs asks, in ATTEMPTS decks at most."""
+    found = {}
+    for attempt in range(1, ATTEMPTS + 1):
+        measured, runs = measure_runs(corner, f"{name}_{attempt}", levels, runs)
+        found.update(measured)
+        if not runs:
+            return found
+    raise measure.MeasureError(f"tuning points {[run[:2] for run in runs]} not measured in {ATTEMPTS} decks")
+
+
+def tuning(corner, levels):
+    """clk_out frequency of every band at the three preset levels, trim at reset.
+
+    Band 0 is measured first from a wide guess, and every other band from
+    its estimate off band 0 at the same level.
+    """
+    found = measure_points(corner, levels, [point_run(0, level, guess / GUESS_SPREAD, guess * GUESS_SPREAD)
+                                            for level, guess in enumerate(BAND0_GUESS)], "tuning_band0")
+    runs = []
+    for band in range(1, 8):
+        for level in range(3):
+            estimate = found[(0, level)] / BAND_STEP ** band
+            runs.append(point_run(band, level, RECORD_SHARE * estimate, estimate))
+    found.update(measure_points(corner, levels, runs, "tuning"))
+    return np.array([[found[(band, level)] for level in range(3)] for band in range(8)])
 
 
 def lock_voltage(levels, frequencies, target):

@@ -19,9 +19,11 @@ from benches.blocks import frequency as clock_frequency                    # noq
 from model import corner, cosim, dvfs, loop, measure, relock, rules        # noqa: E402
 from model import run_behavioural as behavioural                           # noqa: E402
 
-PROBE         = 2e6                      # Hz, regulator phase taken here
+# One lock-in period at 4 MHz gives the one-pole equivalent of a 2 MHz probe
+# within 1 % in half the run.
+PROBE         = 4e6                      # Hz, regulator phase taken here
 PROBE_SWING   = 5e-3                     # V, vctrl sine of the ring-loaded run
-PROBE_SETTLE  = 100e-9                   # s, before the lock-in period
+PROBE_SETTLE  = 60e-9                    # s, before the lock-in period
 PROBE_TAIL    = 5e-9                     # s, so that ring periods cover the whole lock-in
 PROBE_TMAX    = 20e-12                   # s, 50 points a cycle at 1 GHz
 RATIO         = 16

@@ -41,24 +41,32 @@ def kit_cell(name):
 
 
 def finished_at(text, stop):
-    """True when the only fault is ngspice's step failure at the final time point itself.
+    """True when the only faults are ngspice's step failures at a final time point itself.
 
     ngspice 45 can accept the point at tstop and then try one more step of about
     1e-23 s, which it reports as a timestep too small at time = tstop. The
     waveform is whole by then, so that message and the batch-mode lines that
-    follow it are not a failure. Any other fault still is.
+    follow it are not a failure. Any other fault still is. stop is the
+    transient's end time, or the end times of a deck's transients, and each
+    failure must fall on the end time of a transient of its own.
     """
     follow_on = ("Timestep too small", "simulation(s) aborted", "Error: incomplete or empty netlist")
     faults = ERRORS.findall(text)
-    ends = re.findall(rf"Timestep too small; time = ({NUMBER}),", text)
-    return (stop is not None and len(ends) == 1 and abs(float(ends[0]) - stop) <= 1e-9 * stop
-            and all(any(part in fault for part in follow_on) for fault in faults))
+    ends = [float(end) for end in re.findall(rf"Timestep too small; time = ({NUMBER}),", text)]
+    stops = [] if stop is None else [stop] if isinstance(stop, (int, float)) else list(stop)
+    for end in ends:
+        match = next((index for index, value in enumerate(stops) if abs(end - value) <= 1e-9 * value), None)
+        if match is None:
+            return False
+        del stops[match]
+    return bool(ends) and all(any(part in fault for part in follow_on) for fault in faults)
 
 
 def run(corner, name, body, stop=None):
     """Write NAME.sp with the corner's models and cells, run it, and return its log text.
 
-    stop is the transient's end time, given where finished_at may excuse a last-step failure.
+    stop is the transient's end time, or the end times of its transients, given
+    where finished_at may excuse a last-step failure.
     """
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
@@ -72,7 +80,7 @@ def run(corner, name, body, stop=None):
     log.write_text(text)
     faults = ERRORS.findall(text)
     if finished_at(text, stop):
-        print(f"note: {deck.name}: ngspice failed a step at the final time {stop:g} s, after the last point",
+        print(f"note: {deck.name}: ngspice failed a step at the final time of a transient, after its last point",
               file=sys.stderr)
     elif done.returncode != 0 or faults:
         raise SimulationError(f"{deck}: " + (faults[0] if faults else f"ngspice exit code {done.returncode}"))

@@ -17,6 +17,7 @@ SAMPLE      = 0.1e-9      # s, vctrl record spacing
 TOLERANCE   = 1e-3        # relative frequency error of a relocked loop
 HOLD        = 1e-6        # s, record kept within tolerance after the relock time
 AGREEMENT   = 2e-4        # fb-derived against vctrl-derived frequency at the end
+STEPS       = 200         # time steps a ref cycle
 
 
 class RelockError(RuntimeError):
@@ -36,7 +37,7 @@ class Step:
     fref:        float = rules.FREF
     lock_time:   float = 3e-6          # s, from the first ref edge to the write
     after_time:  float = 12e-6         # s, after the write
-    steps:       int   = behavioural.STEPS
+    steps:       int   = STEPS
     header:      str   = None
 
     @property
@@ -94,7 +95,7 @@ def write_deck(step, folder):
     m_old, m_new = rules.modulus(step.n_old), rules.modulus(step.n_new)
     if step.lock_time < 64 / step.fref or step.after_time < 2 * HOLD:
         raise RelockError("the run needs 64 ref cycles before the write and 2 us after it")
-    tmax = 1 / (max(step.n_old, step.n_new) * step.fref * step.steps)
+    tmax = 1 / (step.fref * step.steps)
     period = 1 / step.fref
     cycles = int(math.ceil((step.stop_time - REF_START) * step.fref)) + 1
     edges = ["0.0 0s"]

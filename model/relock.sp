@@ -65,13 +65,18 @@ Xfilter   vctrl 0  model_filter
 * Oscillator
 * ------------------------------------------------------------------------------
 
-Nvco      vctrl clk  ring_model
-Aslice    [clk] [d_clk]  slicer
+* A d_osc places every ring edge from the model's rate output, so the solver
+* resolves nothing faster than ref. Slicing the model's clk waveform needed
+* 200 steps a ring cycle and still moved each edge by up to a step.
+Nvco      vctrl 0 0 0 clk rate  ring_model
+Aedges    rate  d_clk  ring_edges
 
-* Keep the space before the parenthesis. Written as vco(f0 = ..., ngspice
-* drops the first parameter of an OSDI model and f0 falls back to 1 GHz.
-.model ring_model vco (f0 = {f0} v0 = {v0} kappa = {kappa} band = 0 f_reg = {f_reg})
-.model slicer     adc_bridge(in_low = 0.9 in_high = 0.9 rise_delay = 10p fall_delay = 10p)
+* Keep the space before the parenthesis. Written as vco_banded(v0 = ...,
+* ngspice drops the first parameter of an OSDI model.
+.model ring_model vco_banded (v0 = {v0} v_low = 0 v_high = 3 f_reg = {f_reg}
++                             f0_0 = {f0} kappa_0 = {kappa} curve_0 = 0)
+.model ring_edges d_osc(cntl_array = [0 10] freq_array = [1e3 1e10] duty_cycle = 0.5
++                       init_phase = 0 rise_delay = 10p fall_delay = 10p)
 
 * ------------------------------------------------------------------------------
 * Feedback divider

@@ -328,6 +328,9 @@ def test_relock_deck_carries_step(tmp_path):
     deck = open(relock.write_deck(step, str(tmp_path))).read()
     assert ".param icp_old = 8.125000e-06" in deck and ".param icp_new = 9.375000e-06" in deck
     assert ".lib" not in deck
+    # 200 steps a ref cycle, the ring's edges placed by d_osc between them
+    assert " 0 8.000000e-11 uic" in deck
+    assert "Aedges    rate  d_clk  ring_edges" in open(os.path.join(relock.MODEL, "relock.sp")).read()
     write = open(tmp_path / "write.txt").read().split()
     assert float(write[2]) == pytest.approx(step.write_time)
     # the write falls midway between ref rising edges
@@ -544,6 +547,131 @@ def test_tuning_deck_loads_p1_with_the_idle_detector():
     assert detector == [["Xdetector", "p1", "vreg", "idle", "idle", "idle", "duty_out", "vbp",
                          "vdd", "0", "duty_detector"]]
     assert ["Vidle", "idle", "0", "0"] in lines
+
+
+# ------------------------------------------------------------------------------
+# Tuning table from sized runs
+# ------------------------------------------------------------------------------
+
+def _fake_tuning(monkeypatch, tmp_path, frequency_of, settle=0.0):
+    """A stand-in for spice.run that writes each tuning point's clk_out at frequency_of(band, level).
+
+    The ring runs at twice its frequency until settle, so that its first edges after SETTLE are not settled.
+    """
+    from benches import blocks, spice
+
+    decks = []
+
+    def run(site, name, body, stop=None):
+        decks.append(name)
+        lines = body.splitlines()
+        for index, line in enumerate(lines):
+            if not line.startswith("wrdata "):
+                continue
+            band, level = (int(part[1:]) for part in line.split()[1][len("tuning_"):-len(".dat")].split("_"))
+            _, _, stop_time, _, step = lines[index - 1].split()
+            time = np.arange(0, float(stop_time) + 1e-15, float(step))
+            frequency = frequency_of(band, level)
+            phase = np.where(time < settle, 2 * frequency * time, frequency * (time + settle))
+            wave = 0.9 + 0.9 * np.sin(2 * math.pi * phase)
+            np.savetxt(tmp_path / blocks.point_file(band, level), np.column_stack([time, wave]),
+                       header="time v(clk_out)", comments="")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return {"vdd": 1.8, "dir": tmp_path}, decks
+
+
+def test_point_run_known_answer():
+    from benches import blocks
+
+    # 10 ns of settling and 13 periods at 800 MHz, on the next 0.1 ns, in steps of at most 1/60 ns
+    band, level, stop, step = blocks.point_run(2, 1, 0.8e9, 1e9)
+    assert (band, level) == (2, 1)
+    assert stop == pytest.approx(26.3e-9)
+    assert step == pytest.approx(26.3e-9 / 1578)
+    assert blocks.point_run(7, 0, 150e6, 200e6)[2] == blocks.STOP
+
+
+@pytest.mark.parametrize("slowest, fastest", [(1e9, 0.8e9), (0.0, 1e9), (float("nan"), 1e9)])
+def test_point_run_without_a_range_fails(slowest, fastest):
+    from benches import blocks
+
+    with pytest.raises(measure.MeasureError):
+        blocks.point_run(0, 0, slowest, fastest)
+
+
+def test_tuning_deck_carries_each_step():
+    from benches import blocks
+
+    run = blocks.point_run(0, 2, 1.1e9, 2.3e9)
+    text = blocks.tuning_deck({"vdd": 1.8}, LEVELS, [run, (3, 1, 29.7e-9)])
+    # 21.9 ns in 3023 equal steps, so the last one ends on the stop time
+    assert run[2] / run[3] == pytest.approx(3023, abs=1e-9)
+    assert "tran 5p 2.19e-08 0 7.24445914654e-12" in text
+    assert "tran 5p 2.97e-08 0 1e-11" in text
+
+
+def test_measure_runs_sends_short_and_coarse_points_again(monkeypatch, tmp_path):
+    from benches import blocks
+
+    table = {(0, 0): 700e6, (1, 0): 300e6, (2, 0): 1.5e9}
+    site, _ = _fake_tuning(monkeypatch, tmp_path, lambda band, level: table[(band, level)])
+    runs = [blocks.point_run(0, 0, 600e6, 700e6),      # as planned
+            blocks.point_run(1, 0, 600e6, 700e6),      # half as fast, too few edges
+            blocks.point_run(2, 0, 600e6, 700e6)]      # twice as fast, too few steps a period
+    found, again = blocks.measure_runs(site, "tuning_1", LEVELS, runs)
+    assert list(found) == [(0, 0)]
+    assert found[(0, 0)] == pytest.approx(700e6, rel=1e-3)
+    assert again == [(1, 0, blocks.STOP, runs[1][3]),
+                     (2, 0, runs[2][2], pytest.approx(1 / (blocks.STEPS * 1.5e9), rel=1e-3))]
+
+
+def test_measure_runs_fails_when_the_long_run_is_short(monkeypatch, tmp_path):
+    from benches import blocks
+
+    site, _ = _fake_tuning(monkeypatch, tmp_path, lambda band, level: 60e6)
+    with pytest.raises(measure.MeasureError):
+        blocks.measure_runs(site, "tuning_1", LEVELS, [(0, 0, blocks.LONG_STOP, 20e-12)])
+
+
+def test_tuning_table_known_answer(monkeypatch, tmp_path):
+    from benches import blocks
+
+    # band steps of 1.15 rather than the estimate's 1.12, and a slow level 0
+    def frequency_of(band, level):
+        return (0.55e9, 1.3e9, 2.1e9)[level] / 1.15 ** band
+
+    site, decks = _fake_tuning(monkeypatch, tmp_path, frequency_of, settle=14e-9)
+    curves = blocks.tuning(site, LEVELS)
+    expected = np.array([[frequency_of(band, level) for level in range(3)] for band in range(8)])
+    assert curves.shape == (8, 3)
+    assert np.allclose(curves, expected, rtol=2e-3)
+    assert decks[0] == "tuning_band0_1" and "tuning_1" in decks
+    assert len(decks) <= 4
+
+
+def test_last_step_failures_of_a_deck_with_several_runs():
+    from benches import spice
+
+    case = open(os.path.join(CASES, "loop_final_step.log")).read()
+    second = case.replace("time = 4.1e-06", "time = 2.72e-08")
+    assert spice.finished_at(case + second, [2.72e-8, 4.1e-6, 3e-8])
+    assert spice.finished_at(case, [2.72e-8, 4.1e-6])
+    # each failure needs a run of its own ending there, and nothing else may fail
+    assert not spice.finished_at(case + case, [4.1e-6, 2.72e-8])
+    assert not spice.finished_at(case + second, [4.1e-6])
+    assert not spice.finished_at(case + "Error: singular matrix\n", [4.1e-6])
+    assert not spice.finished_at(case, [])
+    assert not spice.finished_at("", [4.1e-6])
+
+
+def test_tuning_without_a_record_fails(monkeypatch, tmp_path):
+    from benches import blocks, spice
+
+    monkeypatch.setattr(spice, "run", lambda site, name, body, stop=None: "")
+    with pytest.raises(measure.MeasureError):
+        blocks.tuning({"vdd": 1.8, "dir": tmp_path}, LEVELS)
 
 
 # ------------------------------------------------------------------------------
