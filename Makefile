@@ -77,9 +77,13 @@ layout-plot: $(RING_GDS)
 # Closed loop at typical
 # ------------------------------------------------------------------------------
 
+# The loop bench measures only the tuning points of its own band, so the
+# tuning curves come from the model bench, which measures the whole table.
 sim: deps osdi
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/sim -j 1
-	$(PYTHON) benches/loop_plot.py $(BUILD)/sim/spec/loop/tt doc/plots/lock_tt.png doc/plots/tuning_tt.png
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/sim/loop -j 1
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(BUILD)/sim/model -j 1
+	$(PYTHON) benches/loop_plot.py $(BUILD)/sim/loop/spec/loop/tt doc/plots/lock_tt.png \
+	    $(BUILD)/sim/model/spec/model/tt doc/plots/tuning_tt.png
 
 # ------------------------------------------------------------------------------
 # Benches, one corner each
@@ -98,7 +102,7 @@ $(BENCHES): deps osdi layout
 fullloop: deps osdi
 	$(SIGNOFF) sim $(CONFIG) fullloop --corner $(CORNER) --out $(BUILD)/fullloop/$(CORNER) -j 1
 	$(PYTHON) benches/loop_plot.py $(BUILD)/fullloop/$(CORNER)/spec/fullloop/$(CORNER) \
-	    $(BUILD)/fullloop/lock_$(CORNER).png $(BUILD)/fullloop/tuning_$(CORNER).png
+	    $(BUILD)/fullloop/lock_$(CORNER).png
 
 # Whole transistor lock by the RTL controller through d_cosim
 cosim-loop: deps osdi layout

@@ -15,6 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import settling_mixed as mixed               # noqa: E402
 from benches import spice                                  # noqa: E402
+from benches.band_choice import BandError                  # noqa: E402
 from benches.blocks import standin_pole                     # noqa: E402
 from benches.loop_umaring import (FREF, RATIO, closed_loop, controller_codes,  # noqa: E402
                                   ref_delay)
@@ -27,6 +28,8 @@ PROBE_SETTLE  = 40e-9        # open-loop frequency taken after this
 PROBE_STOP    = 90e-9
 REFINE        = 2e-4         # open-loop frequency error that needs no further probe
 PROBES        = 4
+SECANT_REACH  = 2e-3         # open-loop frequency error from which the secant is trusted
+FIRST_MARGIN  = 2e-9         # short probe stops this long after the latest first fb edge
 SLOPE_STEP    = 5e-3         # V, second probe when the first needs no step
 START_LIMIT   = 3e-4         # the run is not started in lock beyond this
 VCTRL_LIMIT   = 3e-3         # V, vctrl drift allowed before the first ref edge
@@ -42,7 +45,7 @@ TRANSISTOR_RUN = ("transistor run: whole umaring on transistors started in lock,
                   "ref stepped after the first cycles (schematic blocks, extracted ring)")
 
 
-Start = namedtuple("Start", "vctrl first_fb delay error kappa")
+Start = namedtuple("Start", "vctrl first_fb delay error kappa secant", defaults=(False,))
 
 
 def show(name, value, digits=4):
@@ -53,19 +56,23 @@ def show(name, value, digits=4):
 # Transistor run
 # ------------------------------------------------------------------------------
 
-def open_loop(site, codes, vstart, name):
+def open_loop(site, codes, vstart, name, stop=PROBE_STOP):
     """Ring frequency and first fb edge with the pump off and ref held low.
 
     A ref edge in this run, placed early to time the drive chain, coupled
     its up pulse into vctrl through the idle pump and moved the first fb edge
     18 ps against the closed run at tt, so the chain is timed on its own.
+    A probe stopped short of PROBE_STOP gives the first fb edge alone, and
+    None for the frequency.
     """
     vdd = site["vdd"]
-    data = closed_loop(site, codes, vstart, [], PROBE_STOP, name, pump=False,
+    data = closed_loop(site, codes, vstart, [], stop, name, pump=False,
                        probes=("v(fb)", "v(clk_out)"))
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     if fb.size == 0:
-        raise measure.MeasureError(f"{name}: no fb edge within {PROBE_STOP * 1e9:.0f} ns")
+        raise measure.MeasureError(f"{name}: no fb edge within {stop * 1e9:.0f} ns")
+    if stop < PROBE_STOP:
+        return None, float(fb[0])
     clock = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
     clock = clock[clock >= PROBE_SETTLE]
     if clock.size < 16:
@@ -77,16 +84,24 @@ def open_loop(site, codes, vstart, name):
 def start_in_lock(site, codes):
     """Open-loop probes that bring the ring within REFINE of N*fref.
 
-    Returns the probe nearest the target (vctrl, first fb edge, drive delay
-    and frequency error) and the slope of log frequency against vctrl over
-    all probes, which is the oscillator gain of the whole umaring at its lock
+    Returns the start (vctrl, first fb edge, drive delay and frequency
+    error) and the slope of log frequency against vctrl over the whole
+    probes, which is the oscillator gain of the whole umaring at its lock
     point. A probe within REFINE at the first try gets a second one 5 mV
     below it for that slope.
+
+    Once the last whole probe lies within SECANT_REACH, the secant through
+    the last two puts the ring on N*fref to within a few ppm, so the start
+    is taken there and a probe cut short after the first fb edge times it.
+    A whole probe there took as long as each of the first two and landed 2
+    to 7 ppm off at tt and ff_cold. The error of such a start is the
+    secant's own, zero.
     """
     target = RATIO * FREF
     delay = ref_delay(site)
     probes = []
     vstart = codes.vlock
+    start = None
     for attempt in range(PROBES):
         ring, first_fb = open_loop(site, codes, vstart, f"open{attempt}")
         error = ring / target - 1
@@ -104,21 +119,30 @@ def start_in_lock(site, codes):
                 raise measure.MeasureError(f"the ring does not speed up with vctrl ({slope:.3f} per V "
                                            f"from {v_old:.4f} to {v_new:.4f} V)")
             vstart -= math.log(f_new / target) / slope
+            if abs(error) <= SECANT_REACH:
+                stop = max(probe[2] for probe in probes) + FIRST_MARGIN
+                _, first_fb = open_loop(site, codes, vstart, f"open{attempt + 1}", stop)
+                print(f"note: the run starts at vctrl {vstart:.5f} V on the secant of the last two "
+                      "probes, timed by a short probe", file=sys.stderr)
+                start = (vstart, first_fb, delay, 0.0, True)
+                break
         else:
             vstart -= math.log(ring / target) * target / codes.kvco
 
-    best = min(probes, key=lambda probe: abs(probe[4]))
-    if abs(best[4]) > START_LIMIT:
-        raise measure.MeasureError(f"the ring is still {best[4] * 1e6:+.0f} ppm off {target / 1e6:.0f} MHz "
-                                   f"after {PROBES} open-loop probes")
+    if start is None:
+        best = min(probes, key=lambda probe: abs(probe[4]))
+        if abs(best[4]) > START_LIMIT:
+            raise measure.MeasureError(f"the ring is still {best[4] * 1e6:+.0f} ppm off {target / 1e6:.0f} MHz "
+                                       f"after {PROBES} open-loop probes")
+        start = (best[0], best[2], best[3], best[4], False)
     levels = np.array([probe[0] for probe in probes])
     if np.ptp(levels) < 1e-3:
         raise measure.MeasureError("the open-loop probes lie within 1 mV, too close for a slope")
     kappa = np.polyfit(levels, np.log([probe[1] for probe in probes]), 1)[0]
     if kappa <= 0:
         raise measure.MeasureError(f"the ring slows as vctrl rises ({kappa:.3f} per V)")
-    vstart, _, first_fb, delay, error = best
-    return Start(vstart, first_fb, delay, error, float(kappa))
+    vctrl, first_fb, delay, error, secant = start
+    return Start(vctrl, first_fb, delay, error, float(kappa), secant)
 
 
 def transistor_figures(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
@@ -162,7 +186,7 @@ def transistor_run(site, codes, start, after_cycles, offset=0.0):
     (13 ps in the first four cycles at tt), and that drift entered the step
     times.
     """
-    vstart, first_fb, delay, start_error, _ = start
+    vstart, first_fb, delay, start_error = start[:4]
     cycles = STEP_CYCLE + after_cycles
     edges = [first_fb - offset - delay + k * PERIOD + (STEP if k >= STEP_CYCLE else 0)
              for k in range(cycles)]
@@ -195,12 +219,12 @@ def main():
     print(f"vpreset_l2 = {codes.levels[2]:.4f}")
     show("iu_up_ua", codes.unit_up * 1e6)
     show("iu_dn_ua", codes.unit_dn * 1e6)
-    for index, row in enumerate(codes.curves):
-        for level, value in enumerate(row):
-            print(f"f_b{index}_l{level}_mhz = {value / 1e6:.2f}")
+    for (band, level), value in sorted(codes.points.items()):
+        print(f"f_b{band}_l{level}_mhz = {value / 1e6:.2f}")
+    print(f"tuning_points = {len(codes.points)}")
+    print(f"tuning_batches = {codes.batches}")
     print(f"band = {codes.band}")
     print(f"cal_fail = {int(codes.cal_fail)}")
-    print(f"unaccepted_ratios = {codes.unaccepted}")
     print(f"delta_count = {codes.delta}")
     print(f"icp_code = {codes.icp}")
     show("vctrl_lock_v", codes.vlock)
@@ -216,8 +240,7 @@ def main():
     oscillator = mixed.fitted_oscillator(start, f_reg)
     lock = mixed.run(site, codes, oscillator, start.delay)
     np.savez_compressed(site["dir"] / "loop.npz", ref_edges=lock.ref_edges, fb_edges=lock.fb_edges,
-                        vctrl_time=lock.trace["time"], vctrl=lock.trace["vctrl"],
-                        levels=codes.levels, curves=codes.curves, band=codes.band,
+                        vctrl_time=lock.trace["time"], vctrl=lock.trace["vctrl"], band=codes.band,
                         corner=site["corner"], run="settling run, schematic pump and filter (model oscillator)")
     print(mixed.RUN)
     show("vctrl_fit_v", oscillator.vlock)
@@ -253,6 +276,7 @@ def main():
     print(TRANSISTOR_RUN)
     show("vctrl_start_v", found["vstart_v"])
     show("start_error_ppm", found["start_error_ppm"], 1)
+    print(f"start_secant = {int(start.secant)}")
     show("start_offset_ps", lock.mean_error * 1e12, 2)
     show("initial_error_ps", found["initial_error_ps"])
     show("transistor_mean_error_ps", found["mean_error_ps"], 2)
@@ -271,6 +295,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, rules.RuleError, settling.SettlingError,
-            behavioural.RunError, mixed.MixedError, OSError) as error:
+            behavioural.RunError, mixed.MixedError, BandError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

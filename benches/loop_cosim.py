@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                   # noqa: E402
+from benches.band_choice import BandError                   # noqa: E402
 from benches.blocks import TRIM_RESET                       # noqa: E402
 from benches.loop_umaring import (FREF, LOOP_TMAX, RATIO, ROOT, controller_codes,  # noqa: E402
                                   pfd_idle, reference_wave)
@@ -162,6 +163,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, cosim.CosimError, rules.RuleError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, cosim.CosimError, rules.RuleError, BandError,
+            OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

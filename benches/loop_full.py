@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                  # noqa: E402
+from benches.band_choice import BandError                  # noqa: E402
 from benches.loop_umaring import FREF, closed_loop, controller_codes  # noqa: E402
 from model import measure, rules                           # noqa: E402
 
@@ -78,8 +79,7 @@ def main():
     np.savez_compressed(site["dir"] / "loop.npz",
                         ref_edges=measure.crossings(time, data["v(ref)"], vdd / 2),
                         fb_edges=measure.crossings(time, data["v(fb)"], vdd / 2),
-                        vctrl_time=time, vctrl=vctrl, levels=codes.levels, curves=codes.curves,
-                        band=codes.band, corner=site["corner"], run="full transistor run (schematic blocks, extracted ring)")
+                        vctrl_time=time, vctrl=vctrl, band=codes.band, corner=site["corner"], run="full transistor run (schematic blocks, extracted ring)")
 
     print(f"band = {codes.band}")
     print(f"cal_fail = {int(codes.cal_fail)}")
@@ -94,6 +94,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, rules.RuleError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, rules.RuleError, BandError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

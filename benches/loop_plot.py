@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop_plot.py    lock transient and tuning curves of a loop run
+# loop_plot.py    lock transient of a loop run and tuning curves
 # ==============================================================================
 
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -13,11 +14,61 @@ import numpy as np                                         # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches.blocks import SETTLE, point_file, settled_frequency  # noqa: E402
 from benches.loop_umaring import RATIO                    # noqa: E402
 from model import measure                                  # noqa: E402
 
+BANDS  = 8
+LEVELS = 3
 
-def main(run, lock_png, tuning_png):
+
+# ------------------------------------------------------------------------------
+# Tuning table of a run folder
+# ------------------------------------------------------------------------------
+
+def tuning_table(run):
+    """Preset levels and the clk_out frequency of every band at each, from a run's tuning waveforms.
+
+    The run is one that measures the whole table (the model bench). The
+    levels come from its printed vpreset lines, the supply from its tuning
+    deck, and each frequency from the waveform as the bench itself took it.
+    """
+    folder = pathlib.Path(run)
+    try:
+        log = (folder / "command.log").read_text()
+        deck = (folder / "tuning.sp").read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{run}: no tuning run to plot ({error})") from None
+
+    levels = {}
+    for level, value in re.findall(r"^vpreset_l(\d) = (\S+)$", log, re.M):
+        if level in levels:
+            raise measure.MeasureError(f"{run}: vpreset_l{level} printed twice")
+        levels[level] = float(value)
+    if sorted(levels) != [str(level) for level in range(LEVELS)]:
+        raise measure.MeasureError(f"{run}: preset levels {sorted(levels)} printed, 0 to 2 needed")
+    supply = re.findall(r"^Vdd\s+vdd\s+0\s+(\S+)\s*$", deck, re.M)
+    if len(supply) != 1:
+        raise measure.MeasureError(f"{run}: {len(supply)} supply lines in the tuning deck, one expected")
+    vdd = float(supply[0])
+
+    table = np.zeros((BANDS, LEVELS))
+    for band in range(BANDS):
+        for level in range(LEVELS):
+            path = folder / point_file(band, level)
+            try:
+                data = measure.read_wrdata(path)
+            except OSError as error:
+                raise measure.MeasureError(f"{run}: no tuning point ({error})") from None
+            table[band, level] = settled_frequency(data["time"], data["v(clk_out)"], vdd / 2, SETTLE)
+    return np.array([levels[str(level)] for level in range(LEVELS)]), table
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def lock_plot(run, png):
     try:
         data = np.load(pathlib.Path(run) / "loop.npz")
         corner, label = str(data["corner"]), str(data["run"])
@@ -36,23 +87,34 @@ def main(run, lock_png, tuning_png):
     lower.set_ylabel("t_fb − t_ref (ps)")
     lower.set_xlabel("time (µs)")
     figure.tight_layout()
-    figure.savefig(lock_png, dpi=90)
+    figure.savefig(png, dpi=90)
 
+
+def tuning_plot(run, png):
+    levels, table = tuning_table(run)
+    corner = pathlib.Path(run).resolve().name
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    for band, row in enumerate(data["curves"]):
-        axes.plot(data["levels"], row / 1e6, "o-", markersize=3, label=f"band {band}")
+    for band, row in enumerate(table):
+        axes.plot(levels, row / 1e6, "o-", markersize=3, label=f"band {band}")
     axes.axhspan(500, 1000, color="grey", alpha=0.15)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("clk_out (MHz)")
-    axes.set_title(f"Tuning curves at the preset levels, trim 8, {corner} (schematic blocks, extracted ring)", fontsize=9)
+    axes.set_title(f"Tuning curves at the preset levels, trim 8, {corner}, model bench "
+                   "(schematic blocks, extracted ring)", fontsize=8)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(tuning_png, dpi=90)
+    figure.savefig(png, dpi=90)
+
+
+def main(run, lock_png, tuning_run=None, tuning_png=None):
+    lock_plot(run, lock_png)
+    if tuning_run is not None:
+        tuning_plot(tuning_run, tuning_png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: loop_plot.py RUN_FOLDER LOCK_PNG TUNING_PNG")
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: loop_plot.py LOOP_RUN LOCK_PNG [TUNING_RUN TUNING_PNG]")
     try:
         main(*sys.argv[1:])
     except measure.MeasureError as error:

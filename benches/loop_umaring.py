@@ -4,10 +4,9 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from benches import spice
-from benches.blocks import TRIM_RESET, references, sources, tuning
+from benches.band_choice import LEVELS, BandError, Tuner, search
+from benches.blocks import TRIM_RESET, references, sources
 from model import corner as model_corner
 from model import measure, rules
 
@@ -23,14 +22,18 @@ class Codes:
     levels:      list           # V, vpreset at levels 0, 1 and 2
     unit_up:     float          # A
     unit_dn:     float          # A
-    curves:      np.ndarray     # Hz, one row a band, one column a level
+    points:      dict           # Hz, clk_out at each (band, level) measured
     band:        int
     cal_fail:    bool
     delta:       int            # gain count of the band
     icp:         int
-    unaccepted:  int            # ratios with no accepted band
     vlock:       float          # V, lock point of the band at N = 16
     kvco:        float          # Hz/V there
+    batches:     int = 0        # tuning decks run
+
+    @property
+    def curve(self):
+        return [self.points[(self.band, level)] for level in range(LEVELS)]
 
 
 # ------------------------------------------------------------------------------
@@ -38,20 +41,31 @@ class Codes:
 # ------------------------------------------------------------------------------
 
 def controller_codes(site):
-    """Band, icp and lock point that the controller's rules give at this corner."""
+    """Band, icp and lock point that the controller's rules give at this corner.
+
+    Only the tuning points that the band choice at N = 16 rests on are
+    measured. The model bench measures the whole table.
+    """
     levels, unit_up, unit_dn = references(site)
-    curves = tuning(site, levels)
-    counts = [[rules.count(value, RATIO) for value in row] for row in curves]
-    choice = rules.choose_band_from_counts(counts, RATIO)
-    delta = counts[choice.band][2] - counts[choice.band][0]
-    unaccepted = [n for n in rules.RATIOS if rules.choose_band_from_counts(
-        [[rules.count(value, n) for value in row] for row in curves], n).cal_fail]
+    tuner = Tuner(site, levels)
+    choices, points = search(tuner, (RATIO,))
+    return band_codes(levels, unit_up, unit_dn, points, choices[RATIO], tuner.batches)
+
+
+def band_codes(levels, unit_up, unit_dn, points, choice, batches=0):
+    """Gain count, icp and lock point of the chosen band from its three tuning points."""
+    missing = [level for level in range(LEVELS) if (choice.band, level) not in points]
+    if missing:
+        raise BandError(f"band {choice.band} was chosen without its levels {missing}")
+    curve = [points[(choice.band, level)] for level in range(LEVELS)]
+    counts = [rules.count(value, RATIO) for value in curve]
+    delta = counts[2] - counts[0]
     try:
-        vlock, kvco = model_corner.lock_point(levels, curves[choice.band], RATIO * FREF)
+        vlock, kvco = model_corner.lock_point(levels, curve, RATIO * FREF)
     except model_corner.CornerError as error:
         raise spice.SimulationError(str(error)) from None
-    return Codes(levels, unit_up, unit_dn, curves, choice.band, choice.cal_fail, delta,
-                 rules.icp_from_gain(delta), len(unaccepted), float(vlock), float(kvco))
+    return Codes(levels, unit_up, unit_dn, dict(points), choice.band, choice.cal_fail, delta,
+                 rules.icp_from_gain(delta), float(vlock), float(kvco), batches)
 
 
 # ------------------------------------------------------------------------------

@@ -195,14 +195,23 @@ def test_transistor_figures_fail_on_missing_edges():
 
 
 def fake_codes(vlock=1.0, kvco=2.5e9):
-    return loop_umaring.Codes([0.95, 1.075, 1.2], 0.6e-6, 0.6e-6, np.ones((8, 3)), 1, False,
-                              500, 16, 0, vlock, kvco)
+    points = {(1, level): value for level, value in enumerate((0.8e9, 1.0e9, 1.2e9))}
+    return loop_umaring.Codes([0.95, 1.075, 1.2], 0.6e-6, 0.6e-6, points, 1, False, 500, 16,
+                              vlock, kvco)
+
+
+def short_probe(ring, fb):
+    """open_loop stand-in that gives no frequency from a probe stopped early."""
+    def open_loop(site, codes, vstart, name, stop=loop.PROBE_STOP):
+        frequency, first_fb = ring(vstart), fb(vstart)
+        return (frequency if stop >= loop.PROBE_STOP else None), first_fb
+    return open_loop
 
 
 def test_start_in_lock_steps_to_the_target(monkeypatch):
     calls = []
 
-    def open_loop(site, codes, vstart, name):
+    def open_loop(site, codes, vstart, name, stop=loop.PROBE_STOP):
         calls.append(vstart)
         return 1e9 * math.exp(2.2 * (vstart - 1.004)), 20e-9
 
@@ -219,7 +228,7 @@ def test_start_in_lock_steps_to_the_target(monkeypatch):
 def test_start_in_lock_probes_again_for_the_slope(monkeypatch):
     calls = []
 
-    def open_loop(site, codes, vstart, name):
+    def open_loop(site, codes, vstart, name, stop=loop.PROBE_STOP):
         calls.append(vstart)
         return 1e9 * math.exp(1.5 * (vstart - 1.0)) * (1 + 2e-5), 20e-9 + len(calls) * 1e-9
 
@@ -227,13 +236,167 @@ def test_start_in_lock_probes_again_for_the_slope(monkeypatch):
     monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
     start = loop.start_in_lock({}, fake_codes())
     assert calls == [1.0, pytest.approx(1.0 - loop.SLOPE_STEP)]
-    assert start.vctrl == 1.0 and start.first_fb == 21e-9
+    assert start.vctrl == 1.0 and start.first_fb == 21e-9 and not start.secant
     assert start.kappa == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("curve_gain", [1.1, 0.9])
+def test_start_on_the_secant_is_timed_by_a_short_probe(monkeypatch, curve_gain):
+    # the curve's Kvco is 10 % off, so the second probe lands 490 ppm low or 600 ppm high
+    calls = []
+    kappa = 1.8
+    lock = 1.003
+
+    def ring(vstart):
+        return 1e9 * math.exp(kappa * (vstart - lock))
+
+    def fb(vstart):
+        return 15e-9 - 27e-9 * (vstart - 1.0)
+
+    probe = short_probe(ring, fb)
+
+    def open_loop(site, codes, vstart, name, stop=loop.PROBE_STOP):
+        calls.append((vstart, stop))
+        return probe(site, codes, vstart, name, stop)
+
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
+    start = loop.start_in_lock({}, fake_codes(vlock=1.0, kvco=curve_gain * kappa * 1e9))
+
+    second = ring(calls[1][0]) / 1e9 - 1
+    assert loop.REFINE < abs(second) < loop.SECANT_REACH and (second < 0) == (curve_gain > 1)
+    assert len(calls) == 3
+    assert [stop for _, stop in calls[:2]] == [loop.PROBE_STOP] * 2
+    assert calls[2][1] == pytest.approx(max(fb(v) for v, _ in calls[:2]) + loop.FIRST_MARGIN)
+    assert start.vctrl == calls[2][0] == pytest.approx(lock, abs=1e-9)
+    assert start.first_fb == pytest.approx(fb(lock), abs=1e-15)
+    assert start.error == 0.0 and start.secant
+    assert start.kappa == pytest.approx(kappa, rel=1e-6)
+
+
+def test_start_beyond_the_secant_reach_takes_a_whole_probe(monkeypatch):
+    # Kvco of the curve at half the ring's, so the second probe is still far off
+    stops = []
+
+    def open_loop(site, codes, vstart, name, stop=loop.PROBE_STOP):
+        stops.append(stop)
+        return 1e9 * math.exp(2.0 * (vstart - 1.01)), 20e-9
+
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
+    start = loop.start_in_lock({}, fake_codes(kvco=1.0e9))
+    assert stops[:3] == [loop.PROBE_STOP] * 3
+    assert start.vctrl == pytest.approx(1.01, abs=2e-6)
 
 
 @pytest.mark.parametrize("frequency", [lambda v: 1.01e9, lambda v: 1e9 * math.exp(-2 * (v - 1.0))])
 def test_start_in_lock_fails_when_the_ring_does_not_tune(monkeypatch, frequency):
     monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
-    monkeypatch.setattr(loop, "open_loop", lambda site, codes, vstart, name: (frequency(vstart), 20e-9))
+    monkeypatch.setattr(loop, "open_loop",
+                        lambda site, codes, vstart, name, stop=loop.PROBE_STOP: (frequency(vstart), 20e-9))
     with pytest.raises(measure.MeasureError):
         loop.start_in_lock({}, fake_codes())
+
+
+# ------------------------------------------------------------------------------
+# Codes of the chosen band
+# ------------------------------------------------------------------------------
+
+def test_band_codes_from_the_chosen_band_alone():
+    from model import rules
+    levels = [0.95, 1.075, 1.20]
+    curve = [700e6 * math.exp(2.0 * (level - 0.95)) for level in levels]
+    points = {(2, level): value for level, value in enumerate(curve)}
+    points[(0, 0)] = 2e9
+    choice = rules.BandChoice(2, (1, 2, 3), False)
+    codes = loop_umaring.band_codes(levels, 1e-6, 1.1e-6, points, choice, batches=3)
+
+    counts = [rules.count(value, 16) for value in curve]
+    assert codes.delta == counts[2] - counts[0]
+    assert codes.icp == rules.icp_from_gain(codes.delta)
+    assert codes.curve == curve and codes.batches == 3 and (codes.band, codes.cal_fail) == (2, False)
+    # log frequency is linear in vctrl here, so the lock point and Kvco are exact
+    assert codes.vlock == pytest.approx(0.95 + math.log(1e9 / 700e6) / 2.0, abs=1e-9)
+    assert codes.kvco == pytest.approx(2.0 * 1e9, rel=1e-6)
+
+
+def test_band_codes_without_the_chosen_band_fail():
+    from benches.band_choice import BandError
+    from model import rules
+    points = {(2, 0): 0.7e9, (2, 2): 1.3e9, (1, 1): 1.1e9}
+    with pytest.raises(BandError):
+        loop_umaring.band_codes([0.95, 1.075, 1.2], 1e-6, 1e-6, points, rules.BandChoice(2, (2,), False))
+
+
+def test_band_codes_fail_where_the_band_misses_the_target():
+    from benches import spice
+    from model import rules
+    points = {(5, level): value for level, value in enumerate((300e6, 350e6, 400e6))}
+    with pytest.raises(spice.SimulationError):
+        loop_umaring.band_codes([0.95, 1.075, 1.2], 1e-6, 1e-6, points, rules.BandChoice(5, (), True))
+
+
+# ------------------------------------------------------------------------------
+# Tuning table for the plot, from a model run's folder
+# ------------------------------------------------------------------------------
+
+TUNING_LEVELS = (0.9177, 1.1578, 1.3978)
+
+
+def tuning_folder(folder, table, log_lines=None, deck_lines=None):
+    """Run folder with the printed levels, the tuning deck's supply and one waveform a point."""
+    from benches import blocks
+    lines = [f"vpreset_l{level} = {value:.4f}" for level, value in enumerate(TUNING_LEVELS)]
+    (folder / "command.log").write_text("\n".join(log_lines if log_lines is not None else
+                                                  ["iu_up_ua = 1.1588"] + lines) + "\n")
+    (folder / "tuning.sp").write_text("\n".join(deck_lines if deck_lines is not None else
+                                                ["* tuning", f"Vdd       vdd      0  {VDD}",
+                                                 "Vctrl     vctrl    0  1.1578"]) + "\n")
+    time = np.arange(0, 45e-9, 5e-12)
+    for (band, level), hertz in np.ndenumerate(table):
+        wave = VDD * (np.sin(2 * np.pi * hertz * time) > 0)
+        np.savetxt(folder / blocks.point_file(band, level), np.column_stack([time, wave]),
+                   header="time v(clk_out)", comments="")
+
+
+def ladder_table():
+    return np.array([[700e6, 1.2e9, 1.65e9]]) / 1.12 ** np.arange(8)[:, None]
+
+
+def test_tuning_table_reads_levels_and_frequencies(tmp_path):
+    from benches import loop_plot
+    table = ladder_table()
+    tuning_folder(tmp_path, table)
+    levels, found = loop_plot.tuning_table(tmp_path)
+    assert levels == pytest.approx(TUNING_LEVELS, abs=1e-9)
+    assert found.shape == (8, 3)
+    assert found == pytest.approx(table, rel=2e-3)
+    # band 0 fastest at every level, level 2 fastest in every band
+    assert np.all(np.diff(found, axis=0) < 0) and np.all(np.diff(found, axis=1) > 0)
+
+
+@pytest.mark.parametrize("garble", ["no_level", "level_twice", "no_supply", "two_supplies", "no_point",
+                                    "flat_point", "no_log"])
+def test_tuning_table_fails_on_a_garbled_run(tmp_path, garble):
+    from benches import blocks, loop_plot
+    levels = [f"vpreset_l{level} = {value:.4f}" for level, value in enumerate(TUNING_LEVELS)]
+    log_lines, deck_lines = None, None
+    if garble == "no_level":
+        log_lines = levels[:2]
+    elif garble == "level_twice":
+        log_lines = levels + [levels[1]]
+    elif garble == "no_supply":
+        deck_lines = ["* tuning", "Vctrl     vctrl    0  1.1578"]
+    elif garble == "two_supplies":
+        deck_lines = [f"Vdd       vdd      0  {VDD}", "Vdd       vdd      0  1.71"]
+    tuning_folder(tmp_path, ladder_table(), log_lines, deck_lines)
+    if garble == "no_point":
+        (tmp_path / blocks.point_file(5, 2)).unlink()
+    elif garble == "flat_point":
+        time = np.arange(0, 45e-9, 5e-12)
+        np.savetxt(tmp_path / blocks.point_file(3, 0), np.column_stack([time, np.zeros_like(time)]),
+                   header="time v(clk_out)", comments="")
+    elif garble == "no_log":
+        (tmp_path / "command.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        loop_plot.tuning_table(tmp_path)
