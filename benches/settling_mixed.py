@@ -13,14 +13,15 @@ from benches.loop_umaring import FREF, pfd_idle, reference_wave
 from model import measure, settling
 
 PERIOD          = 1 / FREF
-ACQUIRE_CYCLES  = 320          # ref edges of the first part, from the preset
-SETTLE_CYCLES   = 160          # ref edges of the second part
+ACQUIRE_CYCLES  = 384          # ref edges of the first part, from the preset
+SETTLE_CYCLES   = 96           # ref edges of the second part
 LOCK_CYCLES     = ACQUIRE_CYCLES + SETTLE_CYCLES
 WINDOW          = 16           # ref cycles of the lock error and the mean error
 LOCK_LIMIT      = settling.LOCK_LIMIT
 PRESET_STEP     = settling.PRESET_STEP
 FB_LATE         = settling.FB_LATE
-TMAX            = 200e-12
+TMAX            = 200e-12      # probe and second part
+ACQUIRE_TMAX    = 400e-12
 CHGTOL          = 1e-18        # C, probe and second part
 SPLIT           = 0.75         # of a ref period after the last edge of the first part
 PROBE_STOP      = 40e-9        # s, ref held low while the first fb edge is found
@@ -239,7 +240,8 @@ def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgt
 # ------------------------------------------------------------------------------
 
 def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CYCLES, tmax=TMAX,
-        chgtol=CHGTOL, name="settling", preset_step=PRESET_STEP, fb_late=FB_LATE):
+        chgtol=CHGTOL, name="settling", preset_step=PRESET_STEP, fb_late=FB_LATE,
+        acquire_tmax=ACQUIRE_TMAX):
     """Lock from vctrl preset_step above lock with the first fb edge fb_late behind ref.
 
     A short probe with ref held low finds the first fb edge at the PFD, and the
@@ -249,10 +251,13 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
 
     The run is split in two parts because the static offset balances charges
     of well under 1 fC a cycle, which the default charge tolerance of 10 fC
-    cannot resolve, and the tight one costs about three times the run time. The
-    first part acquires lock with the default tolerance. The second starts
-    from its node voltages and settles with chgtol, long enough for the slow
-    tail of C1 to reach the static offset.
+    cannot resolve, and the tight one costs two to four times the run time a
+    cycle. The first part acquires lock with the default tolerance and runs
+    through most of the slow tail of C1 that the preset leaves. The second
+    starts from its node voltages and settles with chgtol to the static
+    offset, which it reaches within about 32 cycles once C1 has settled.
+    The first part's TMAX is doubled because its points are mostly spent
+    in the quiet part of each cycle, and its offset is not a figure.
     """
     vdd = site["vdd"]
     vstart = oscillator.vlock + preset_step
@@ -269,7 +274,7 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     edges = [source_start + k * PERIOD for k in range(acquire + settle)]
     split = edges[acquire - 1] + SPLIT * PERIOD
     state = site["dir"] / f"{name}_state.ic"
-    first_part = simulate(site, codes, oscillator, edges[:acquire], split, tmax, f"{name}_acquire",
+    first_part = simulate(site, codes, oscillator, edges[:acquire], split, acquire_tmax, f"{name}_acquire",
                           initial_state(vstart, vdd), state=state.name)
 
     # Settling from the carried state

@@ -160,3 +160,54 @@ def test_carried_state_takes_full_digits_and_wraps_the_phase():
 def test_carried_state_without_its_nodes_fails(case):
     with pytest.raises(mixed.MixedError):
         mixed.carried_state(CASES / case, last_row())
+
+
+# ------------------------------------------------------------------------------
+# Parts of the run
+# ------------------------------------------------------------------------------
+
+def part_waves(ref_edges, stop, offset):
+    """ref and fb square waves, fb offset late of every ref edge, 5 ps steps."""
+    time = np.arange(0, stop, 5e-12)
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    for edge in ref_edges:
+        ref += np.clip((time - edge) / 40e-12 + 0.5, 0, 1) - np.clip((time - edge - PERIOD / 2) / 40e-12 + 0.5, 0, 1)
+        fb += (np.clip((time - edge - offset) / 40e-12 + 0.5, 0, 1)
+               - np.clip((time - edge - offset - PERIOD / 2) / 40e-12 + 0.5, 0, 1))
+    return {"time": time, "v(ref)": 1.8 * ref, "v(fb)": 1.8 * fb,
+            "v(vctrl)": np.full_like(time, 1.1), "cpu": 1.0}
+
+
+def test_run_takes_the_tight_tolerance_only_where_it_counts(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None):
+        calls.append({"name": name, "tmax": tmax, "chgtol": chgtol, "edges": len(ref_edges), "state": state})
+        if not ref_edges:
+            waves = part_waves([], stop, 0)
+            waves["v(fb)"] = 1.8 * np.clip((waves["time"] - 15e-9) / 40e-12 + 0.5, 0, 1)
+            return waves
+        # the first part ends 30 ps late, the second settles to 50 ps late
+        return part_waves(ref_edges, stop, 30e-12 if state else 50e-12)
+
+    monkeypatch.setattr(mixed, "simulate", simulate)
+    monkeypatch.setattr(mixed, "carried_state", lambda path, data: ".ic v(phase)=0.5")
+    oscillator = mixed.Oscillator(1.1, 1.8, 70e6)
+    result = mixed.run({"vdd": 1.8, "dir": tmp_path}, None, oscillator, 60e-12, acquire=40, settle=40)
+
+    probe, first, second = calls
+    assert (probe["tmax"], probe["chgtol"]) == (mixed.TMAX, mixed.CHGTOL)
+    assert (first["tmax"], first["chgtol"], first["edges"]) == (mixed.ACQUIRE_TMAX, None, 40)
+    assert first["state"] is not None
+    assert (second["tmax"], second["chgtol"], second["edges"]) == (mixed.TMAX, mixed.CHGTOL, 40)
+    # ref starts FB_LATE and the drive delay ahead of the probe's first fb edge
+    assert result.ref_edges[0] == pytest.approx(15e-9 - mixed.FB_LATE - 60e-12, abs=1e-13)
+    assert result.errors[0] == pytest.approx(30e-12, abs=1e-13)
+    assert result.mean_error == pytest.approx(50e-12, abs=1e-13)
+    assert result.ref_edges.size == 80 and result.cpu_seconds == 3.0
+
+
+def test_settling_run_keeps_its_length():
+    assert mixed.LOCK_CYCLES == 480 and mixed.SETTLE_CYCLES >= 3 * mixed.WINDOW
+    assert mixed.CHGTOL == 1e-18 and mixed.TMAX == 200e-12
