@@ -82,8 +82,8 @@ layout-plot: $(RING_GDS)
 sim: deps osdi
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/sim/loop -j 1
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(BUILD)/sim/model -j 1
-	$(PYTHON) benches/loop_plot.py $(BUILD)/sim/loop/spec/loop/tt doc/plots/lock_tt.png \
-	    $(BUILD)/sim/model/spec/model/tt doc/plots/tuning_tt.png
+	$(PYTHON) benches/loop_plot.py --lock $(BUILD)/sim/loop/spec/loop/tt doc/plots/lock_tt.png \
+	    --tuning $(BUILD)/sim/model/spec/model/tt doc/plots/tuning_tt.png
 
 # ------------------------------------------------------------------------------
 # Benches, one corner each
@@ -101,7 +101,7 @@ $(BENCHES): deps osdi layout
 # Whole transistor lock from the preset, the first loop's run
 fullloop: deps osdi
 	$(SIGNOFF) sim $(CONFIG) fullloop --corner $(CORNER) --out $(BUILD)/fullloop/$(CORNER) -j 1
-	$(PYTHON) benches/loop_plot.py $(BUILD)/fullloop/$(CORNER)/spec/fullloop/$(CORNER) \
+	$(PYTHON) benches/loop_plot.py --lock $(BUILD)/fullloop/$(CORNER)/spec/fullloop/$(CORNER) \
 	    $(BUILD)/fullloop/lock_$(CORNER).png
 
 # Whole transistor lock by the RTL controller through d_cosim

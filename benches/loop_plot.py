@@ -3,6 +3,7 @@
 # loop_plot.py    lock transient of a loop run and tuning curves
 # ==============================================================================
 
+import argparse
 import pathlib
 import re
 import sys
@@ -106,16 +107,23 @@ def tuning_plot(run, png):
     figure.savefig(png, dpi=90)
 
 
-def main(run, lock_png, tuning_run=None, tuning_png=None):
-    lock_plot(run, lock_png)
-    if tuning_run is not None:
-        tuning_plot(tuning_run, tuning_png)
+def main(argv):
+    parser = argparse.ArgumentParser(description="lock transient and tuning curves")
+    parser.add_argument("--lock", nargs=2, metavar=("LOOP_RUN", "PNG"),
+                        help="settling run of a loop bench folder")
+    parser.add_argument("--tuning", nargs=2, metavar=("MODEL_RUN", "PNG"),
+                        help="tuning table of a model bench folder")
+    options = parser.parse_args(argv)
+    if not (options.lock or options.tuning):
+        parser.error("nothing to plot: give --lock, --tuning or both")
+    if options.lock:
+        lock_plot(*options.lock)
+    if options.tuning:
+        tuning_plot(*options.tuning)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 5):
-        sys.exit("usage: loop_plot.py LOOP_RUN LOCK_PNG [TUNING_RUN TUNING_PNG]")
     try:
-        main(*sys.argv[1:])
+        main(sys.argv[1:])
     except measure.MeasureError as error:
         sys.exit(f"error: {error}")

@@ -400,3 +400,16 @@ def test_tuning_table_fails_on_a_garbled_run(tmp_path, garble):
         (tmp_path / "command.log").unlink()
     with pytest.raises(measure.MeasureError):
         loop_plot.tuning_table(tmp_path)
+
+
+def test_plot_draws_the_tuning_curves_alone(tmp_path):
+    from benches import loop_plot
+    run = tmp_path / "tt"
+    run.mkdir()
+    tuning_folder(run, ladder_table())
+    loop_plot.main(["--tuning", str(run), str(tmp_path / "tuning.png")])
+    assert (tmp_path / "tuning.png").stat().st_size > 1000
+    with pytest.raises(SystemExit):
+        loop_plot.main([])
+    with pytest.raises(measure.MeasureError):
+        loop_plot.main(["--lock", str(run), str(tmp_path / "lock.png")])
