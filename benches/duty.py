@@ -3,6 +3,7 @@
 # duty.py    trim search on the duty detector with the ring at 1 GHz
 # ==============================================================================
 
+import math
 import pathlib
 import sys
 
@@ -31,7 +32,11 @@ SWAP_WAIT   = 3            # clocks from the swap to its read
 DUTY_WINDOW = 60e-9        # end of each run over which duty is measured
 MIN_CYCLES  = 10
 SPREAD      = 0.25       # largest departure of one period from the median
+STEP_TRIES  = 20           # step commands to bring a held run to one decision
 WAVES       = ("time", "v(p1)", "v(vreg)", "v(duty_out)", "v(xdetector.copy)")
+SETUP       = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+               "save v(p1) v(vreg) v(duty_out) v(xdetector.copy)"]
+WRITE       = "wrdata waves.dat v(p1) v(vreg) v(duty_out) v(xdetector.copy)"
 
 
 class BenchError(RuntimeError):
@@ -113,20 +118,41 @@ def clock_edge(index):
     return CLOCK_DELAY + index / FCLK
 
 
+def source(node):
+    """The DC source that drives a control input."""
+    return "vctrl" if node == "vctrl" else f"v{node}"
+
+
+def levels(corner, band, code, vctrl):
+    """Deck text of the DC sources that set vctrl, the band and the trim code, by node."""
+    vdd = corner["vdd"]
+    values = {"vctrl": f"{vctrl:.5f}"}
+    values.update((f"band{index}", f"{vdd * bit:g}") for index, bit in enumerate(bits(band, 3)))
+    values.update((f"trim{index}", f"{vdd * bit:g}") for index, bit in enumerate(bits(code, 4)))
+    return values
+
+
+def transient(stop):
+    return f"tran 10p {stop:.5g} 0 {TMAX:g}"
+
+
 def deck(corner, band, code, vctrl, stop, detector):
     """Bias, regulator, ring, level_restore and detector, with the controller's inputs."""
+    return held_deck(corner, band, code, vctrl, detector, [transient(stop), WRITE])
+
+
+def held_deck(corner, band, code, vctrl, detector, commands=()):
+    """The same circuit, its control section running only the given commands."""
     vdd = corner["vdd"]
     period = 1 / FCLK
-    codes = [(f"band{index}", bit) for index, bit in enumerate(bits(band, 3))]
-    codes += [(f"trim{index}", bit) for index, bit in enumerate(bits(code, 4))]
+    values = levels(corner, band, code, vctrl)
     lines = [spice.kit_cell("sky130_fd_sc_hd__inv_2"), "",
              f"Vdd        vdd      0  {vdd}",
              f"Venable    enable   0  {vdd}",
              "Vlevel0    level0   0  0",
              "Vlevel1    level1   0  0",
-             "Vreset     reset    0  0",
-             f"Vctrl      vctrl    0  {vctrl:.5f}"]
-    lines += [f"V{name:<9} {name:<8} 0  {vdd * bit:g}" for name, bit in codes]
+             "Vreset     reset    0  0"]
+    lines += [f"{source(node).capitalize():<10} {node:<8} 0  {value}" for node, value in values.items()]
 
     # controller outputs, each through one kit inverter from an inverted source
     if detector:
@@ -160,13 +186,8 @@ def deck(corner, band, code, vctrl, stop, detector):
         # which leaves every averaging node and dummy near vreg/2 as in operation.
         "Ikick      p1 0  pulse(0 100u 0 20p 20p 100p 1)",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=trap",
-        "save v(p1) v(vreg) v(duty_out) v(xdetector.copy)",
-        f"tran 10p {stop:.5g} 0 {TMAX:g}",
-        "wrdata waves.dat v(p1) v(vreg) v(duty_out) v(xdetector.copy)",
+        *SETUP,
+        *commands,
         ".endc",
     ]
     return "\n".join(lines)
@@ -196,46 +217,92 @@ def read_waves(path):
 # Operating point for 1 GHz
 # ------------------------------------------------------------------------------
 
-def ring_frequency(corner, band, vctrl):
-    time, p1, vreg, _, _ = simulate(corner, f"freq_b{band}_{vctrl:.4f}", band, trim_search.RESET_CODE,
-                                    vctrl, FREQ_STOP, detector=False)
-    late = time >= FREQ_START
-    return frequency(time, p1, float(np.mean(vreg[late])) / 2, FREQ_START)
+class FrequencyRuns:
+    """Ring frequency at the reset code with the detector idle, every run in one held ngspice.
+
+    Between runs only the band and vctrl sources change. A run after alter
+    takes the same points as a fresh deck, provided alter gets the very value
+    that the deck's text gives (spice.literal). A point already run is not
+    run again.
+    """
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.session = None
+        self.levels = None
+        self.found = {}
+
+    def __call__(self, band, vctrl):
+        values = levels(self.corner, band, trim_search.RESET_CODE, vctrl)
+        point = tuple(values.values())
+        if point in self.found:
+            return self.found[point]
+
+        if self.session is None:
+            self.session = spice.Session(self.corner, "freq", held_deck(self.corner, band, trim_search.RESET_CODE,
+                                                                        vctrl, detector=False))
+        else:
+            self.session.send(*(f"alter {source(node)} dc={spice.literal(value)}"
+                                for node, value in values.items() if value != self.levels[node]))
+        self.levels = values
+        self.session.send(transient(FREQ_STOP), stop=FREQ_STOP)
+        time, p1, vreg, _, _ = write_waves(self.session)
+
+        late = time >= FREQ_START
+        self.found[point] = frequency(time, p1, float(np.mean(vreg[late])) / 2, FREQ_START)
+        print(f"band {band}, vctrl {values['vctrl']} V: {self.found[point] / 1e6:.2f} MHz", file=sys.stderr)
+        return self.found[point]
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+
+
+def write_waves(session):
+    waves = session.deck.parent / "waves.dat"
+    if waves.exists():
+        waves.unlink()
+    session.send(WRITE)
+    return read_waves(waves)
 
 
 def tune(corner, band=None):
     """Band nearest 1 GHz at the middle level, unless one is given, then vctrl by secant steps."""
-    low, high = control_window(corner["vdd"])
-    middle = (low + high) / 2
+    runs = FrequencyRuns(corner)
+    try:
+        low, high = control_window(corner["vdd"])
+        middle = (low + high) / 2
 
-    # Bands slow down with their number, so walk from band 0 until one is at
-    # or below the target, and keep the nearer of the last two.
-    if band is None:
-        seen = {}
-        for band in range(8):
-            seen[band] = ring_frequency(corner, band, middle)
-            if seen[band] <= TARGET:
-                break
-        band = min(seen, key=lambda key: abs(np.log(seen[key] / TARGET)))
-    else:
-        seen = {band: ring_frequency(corner, band, middle)}
-
-    points = [(middle, seen[band])]
-    vctrl = middle
-    for _ in range(VCTRL_TRIES):
-        if abs(points[-1][1] / TARGET - 1) <= FREQ_TOL:
-            break
-        if len(points) == 1:
-            vctrl = middle + (TARGET - points[0][1]) / (GAIN * points[0][1])
+        # Bands slow down with their number, so walk from band 0 until one is at
+        # or below the target, and keep the nearer of the last two.
+        if band is None:
+            seen = {}
+            for band in range(8):
+                seen[band] = runs(band, middle)
+                if seen[band] <= TARGET:
+                    break
+            band = min(seen, key=lambda key: abs(np.log(seen[key] / TARGET)))
         else:
-            (v0, f0), (v1, f1) = points[-2:]
-            if f1 == f0:
+            seen = {band: runs(band, middle)}
+
+        points = [(middle, seen[band])]
+        vctrl = middle
+        for _ in range(VCTRL_TRIES):
+            if abs(points[-1][1] / TARGET - 1) <= FREQ_TOL:
                 break
-            vctrl = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
-        vctrl = min(max(vctrl, low), high)
-        points.append((vctrl, ring_frequency(corner, band, vctrl)))
-    vctrl, found = min(points, key=lambda point: abs(point[1] / TARGET - 1))
-    return band, vctrl, found
+            if len(points) == 1:
+                vctrl = middle + (TARGET - points[0][1]) / (GAIN * points[0][1])
+            else:
+                (v0, f0), (v1, f1) = points[-2:]
+                if f1 == f0:
+                    break
+                vctrl = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+            vctrl = min(max(vctrl, low), high)
+            points.append((vctrl, runs(band, vctrl)))
+        vctrl, found = min(points, key=lambda point: abs(point[1] / TARGET - 1))
+        return band, vctrl, found
+    finally:
+        runs.close()
 
 
 # ------------------------------------------------------------------------------
@@ -268,6 +335,69 @@ def read_code(corner, band, vctrl, code, waves):
     return int(low), int(high)
 
 
+class CodeRun:
+    """One code's detector run, held where the search has what it needs from it.
+
+    The run pauses after its swap-low decision, and goes on to the swap-high
+    decision or to its end only when the search or the figures ask for them.
+    It is paused by 'stop after' and 'step', which count points and add no
+    breakpoint, unlike 'stop when time', so the resumed run takes the same
+    points as one run straight through.
+    """
+
+    def __init__(self, corner, band, vctrl, code):
+        self.corner = corner
+        self.code = code
+        low_at, _, self.stop = read_times()
+        self.session = spice.Session(corner, f"trim{code:02d}", held_deck(corner, band, code, vctrl, detector=True))
+        # ngspice may report this first pause as 'Too many iterations without
+        # convergence', a message left from the direct operating-point attempt
+        # that gmin stepping replaced. The run goes on whole from the pause.
+        try:
+            reply = self.session.send(f"stop after {math.ceil(low_at / TMAX)}", transient(self.stop), "delete all")
+            if "simulation interrupted" not in reply:
+                raise BenchError(f"code {code}: the run did not pause before {low_at:.4g} s")
+            self.reached = self.last_point()
+        except (spice.SimulationError, BenchError):
+            self.session.close()
+            raise
+
+    def last_point(self):
+        return self.session.value("time[length(time)-1]")
+
+    def advance(self, moment):
+        """Step the held run until its last point is at or past moment."""
+        if moment >= self.stop:
+            raise BenchError(f"code {self.code}: {moment:.4g} s is not before the end of the run")
+        for _ in range(STEP_TRIES):
+            if self.reached >= moment:
+                return
+            self.session.send(f"step {math.ceil((moment - self.reached) / TMAX)}")
+            self.reached = self.last_point()
+        raise BenchError(f"code {self.code}: run not at {moment:.4g} s after {STEP_TRIES} steps")
+
+    def decision(self, swap):
+        moment = read_times()[swap]
+        self.advance(moment)
+        time, _, _, out, _ = write_waves(self.session)
+        decision = int(level_at(time, out, moment) > self.corner["vdd"] / 2)
+        print(f"code {self.code:2d}: swap {('low', 'high')[swap]} decision {decision}", file=sys.stderr)
+        return decision
+
+    def finish(self):
+        """time, p1, vreg and the detector's copy over the whole run."""
+        if self.reached < self.stop:
+            self.session.send("resume", stop=self.stop)
+            self.reached = self.last_point()
+        time, p1, vreg, _, copy = write_waves(self.session)
+        if not math.isclose(time[-1], self.stop, rel_tol=1e-6):
+            raise BenchError(f"code {self.code}: run ends at {time[-1]:.4g} s, not {self.stop:.4g} s")
+        return time, p1, vreg, copy
+
+    def close(self):
+        self.session.close()
+
+
 def code_balance(time, p1, vreg, copy):
     late = time >= time[-1] - DUTY_WINDOW
     return balance(time[late], p1[late], copy[late], float(np.mean(vreg[late])))
@@ -279,18 +409,24 @@ def code_duty(time, p1, vreg):
 
 
 def main():
+    runs = {}
     try:
         corner = spice.environment()
         band, vctrl, found = tune(corner)
         print(f"band {band}, vctrl {vctrl:.4f} V, {found / 1e6:.1f} MHz at the reset code", file=sys.stderr)
 
-        waves = {}
-        result, order = trim_search.search_detector(
-            lambda code: read_code(corner, band, vctrl, code, waves))
+        def decide(code, swap):
+            if code not in runs:
+                runs[code] = CodeRun(corner, band, vctrl, code)
+            return runs[code].decision(swap)
+
+        result, order = trim_search.search_decisions(decide)
         print(f"codes read in order: {order}", file=sys.stderr)
-        if result.code not in waves:
-            read_code(corner, band, vctrl, result.code, waves)
-        time, p1, vreg, copy = waves[result.code]
+        if result.code not in runs:
+            runs[result.code] = CodeRun(corner, band, vctrl, result.code)
+        time, p1, vreg, copy = runs[result.code].finish()
+        print("runs ended at " + ", ".join(f"{run.reached * 1e9:.2f} ns (code {code})" for code, run in runs.items()),
+              file=sys.stderr)
         duty = code_duty(time, p1, vreg)
         share = code_balance(time, p1, vreg, copy)
         late = time >= time[-1] - DUTY_WINDOW
@@ -298,6 +434,9 @@ def main():
     except (spice.SimulationError, measure.MeasureError, trim_search.TrimError, BenchError) as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        for run in runs.values():
+            run.close()
 
     print(f"error_pct = {abs(share - 50):.4f}")
     print(f"balance_pct = {share:.4f}")

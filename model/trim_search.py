@@ -146,17 +146,39 @@ def search_detector(read, rising=DUTY_RISES):
     returns its raw decisions (swap low, swap high). Returns the result and
     the codes in the order read.
     """
-    readings = {}
+    pairs = {}
 
-    def raw(code):
-        code = check_code(code)
-        if code not in readings:
+    def decision(code, swap):
+        if code not in pairs:
             pair = tuple(read(code))
             if len(pair) != len(SWAP_STATES):
                 raise TrimError(f"code {code}: two decisions expected, got {pair!r}")
-            readings[code] = tuple(check_decision(value) for value in pair)
-        return readings[code]
+            pairs[code] = tuple(check_decision(value) for value in pair)
+        return pairs[code][swap]
 
-    first = bisect_crossing(lambda code: undo(raw(code)[0], 0), rising, start=RESET_CODE)
-    second = bisect_crossing(lambda code: undo(raw(code)[1], 1), rising, start=first)
-    return combine((first, second)), list(readings)
+    return search_decisions(decision, rising)
+
+
+def search_decisions(read, rising=DUTY_RISES):
+    """The search of search_detector, asking for each decision only when the rule uses it.
+
+    read(code, swap) gives one raw decision and is called at most once for
+    each code and swap state. The swap-high search starts from the swap-low
+    crossing, so which swap-high decisions it uses is known only once the
+    swap-low search is done. Returns the result and the codes in the order
+    first read.
+    """
+    readings = {}
+    order = []
+
+    def raw(code, swap):
+        code = check_code(code)
+        if (code, swap) not in readings:
+            if code not in order:
+                order.append(code)
+            readings[code, swap] = check_decision(read(code, swap))
+        return readings[code, swap]
+
+    first = bisect_crossing(lambda code: undo(raw(code, 0), 0), rising, start=RESET_CODE)
+    second = bisect_crossing(lambda code: undo(raw(code, 1), 1), rising, start=first)
+    return combine((first, second)), order

@@ -143,3 +143,176 @@ def test_waves_without_the_copy_fail():
 def test_missing_or_garbled_waves_fail(name):
     with pytest.raises(BenchError):
         duty.read_waves(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Held runs on a stand-in simulator
+# ------------------------------------------------------------------------------
+
+GRID = 20e-12
+VREG = 1.2
+
+
+def write_columns(path, time, columns):
+    rows = np.column_stack([time, *columns])
+    path.write_text("time v(p1) v(vreg) v(duty_out) v(xdetector.copy)\n"
+                    + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+
+
+class StandIn:
+    """ngspice in place: points every GRID, released by stop after, step and resume.
+
+    p1 runs at the frequency that rate() gives for the deck's sources, and
+    duty_out is high inside the window high.
+    """
+
+    def __init__(self, corner, name, body, high=(0.0, 120e-9), fraction=0.4, rate=None, stall=False, pause=True):
+        self.deck = corner["dir"] / f"{name}.sp"
+        self.sources = {line.split()[1]: float(line.split()[3]) for line in body.splitlines()
+                        if line.startswith(("Vctrl ", "Vband", "Vtrim"))}
+        self.high, self.fraction, self.rate, self.stall, self.pause = high, fraction, rate, stall, pause
+        self.sent, self.runs, self.points, self.total, self.limit = [], 0, 0, 0, None
+        self.closed = False
+
+    def send(self, *commands, stop=None):
+        reply = ""
+        for command in commands:
+            self.sent.append(command)
+            words = command.split()
+            if words[:2] == ["stop", "after"] and self.pause:
+                self.limit = int(words[2])
+            elif words[0] == "alter":
+                node = words[1] if words[1] == "vctrl" else words[1][1:]
+                self.sources[node] = float(words[2].split("=")[1])
+            elif words[0] == "tran":
+                self.runs += 1
+                self.total = int(round(float(words[2]) / GRID)) + 1
+                self.points = min(self.limit or self.total, self.total)
+                if self.points < self.total:
+                    reply = "tran simulation interrupted"
+            elif words[0] == "step" and not self.stall:
+                self.points = min(self.points + int(words[1]), self.total)
+            elif words[0] == "resume":
+                self.points = self.total
+            elif words[0] == "wrdata":
+                self.write(self.deck.parent / words[1])
+        return reply
+
+    def value(self, expression):
+        assert expression == "time[length(time)-1]"
+        return (self.points - 1) * GRID
+
+    def write(self, path):
+        time = np.arange(self.points) * GRID
+        period = 1 / (self.rate(self.sources) if self.rate else 1e9)
+        p1 = trapezoid(time, self.fraction, period=period, swing=VREG)
+        out = np.where((time > self.high[0]) & (time < self.high[1]), 1.8, 0.0)
+        write_columns(path, time, [p1, np.full(time.size, VREG), out, VREG - p1])
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.fixture
+def stand_in(monkeypatch, tmp_path):
+    made = []
+
+    def start(**options):
+        def session(corner, name, body):
+            made.append(StandIn(corner, name, body, **options))
+            return made[-1]
+        monkeypatch.setattr(duty.spice, "Session", session)
+        return made
+
+    monkeypatch.setattr(duty.spice, "kit_cell", lambda name: f".subckt {name} A VGND VNB VPB VPWR Y\n.ends")
+    return start
+
+
+CORNER = {"vdd": 1.8}
+
+
+def held_run(tmp_path, code=5):
+    return duty.CodeRun(dict(CORNER, dir=tmp_path), 1, 1.13379, code)
+
+
+@pytest.mark.parametrize("high, decisions", [((0.0, 120e-9), (1, 0)), ((120e-9, 1.0), (0, 1))])
+def test_held_run_decisions_in_both_orders(stand_in, tmp_path, high, decisions):
+    made = stand_in(high=high)
+    run = held_run(tmp_path)
+    assert (run.decision(0), run.decision(1)) == decisions
+    assert made[0].sources["trim0"] == 1.8 and made[0].sources["trim1"] == 0.0
+
+
+def test_held_run_stops_after_the_swap_low_decision(stand_in, tmp_path):
+    made = stand_in()
+    run = held_run(tmp_path)
+    low_at, high_at, stop = duty.read_times()
+    assert run.decision(0) == 1
+    assert low_at <= run.reached < low_at + GRID
+    assert made[0].points * GRID < high_at < stop
+    assert "resume" not in made[0].sent
+    run.close()
+    assert made[0].closed
+
+
+def test_held_run_finishes_for_the_figures(stand_in, tmp_path):
+    made = stand_in()
+    run = held_run(tmp_path)
+    run.decision(0)
+    time, p1, vreg, copy = run.finish()
+    assert time[-1] == pytest.approx(duty.read_times()[2])
+    assert "resume" in made[0].sent
+    assert duty.code_duty(time, p1, vreg) == pytest.approx(40.0, abs=0.01)
+    assert duty.code_balance(time, p1, vreg, copy) == pytest.approx(40.0, abs=0.05)
+
+
+def test_held_run_that_does_not_pause_fails(stand_in, tmp_path):
+    made = stand_in(pause=False)
+    with pytest.raises(BenchError):
+        held_run(tmp_path)
+    assert made[0].closed
+
+
+def test_held_run_that_does_not_move_fails(stand_in, tmp_path):
+    stand_in(stall=True)
+    run = held_run(tmp_path)
+    with pytest.raises(BenchError):
+        run.decision(0)
+
+
+def test_held_run_with_garbled_waves_fails(stand_in, tmp_path, monkeypatch):
+    stand_in()
+    run = held_run(tmp_path)
+    monkeypatch.setattr(StandIn, "write", lambda self, path: path.write_text("time v(p1)\n0 0\n"))
+    with pytest.raises(BenchError):
+        run.decision(0)
+
+
+def ring_rate(sources):
+    """1.2 GHz falling 10 % a band, and 2.5 per volt about the middle of the window."""
+    band = sum(int(sources[f"band{index}"] > 0.9) << index for index in range(3))
+    low, high = duty.control_window(CORNER["vdd"])
+    return 1.2e9 * (1 - 0.1 * band) * (1 + duty.GAIN * (sources["vctrl"] - round((low + high) / 2, 5)))
+
+
+def test_tuning_walks_the_bands_in_one_held_run(stand_in, tmp_path):
+    made = stand_in(rate=ring_rate)
+    band, vctrl, found = duty.tune(dict(CORNER, dir=tmp_path))
+    low, high = duty.control_window(CORNER["vdd"])
+    middle = (low + high) / 2
+    assert band == 2
+    assert vctrl == pytest.approx(middle + (1 - 0.96) / (duty.GAIN * 0.96), abs=1e-5)
+    assert found == pytest.approx(1e9, rel=1e-4)
+    assert len(made) == 1 and made[0].runs == 4 and made[0].closed
+    alters = [command for command in made[0].sent if command.startswith("alter")]
+    assert alters[:3] == ["alter vband0 dc=18e-1", "alter vband0 dc=0", "alter vband1 dc=18e-1"]
+    assert alters[3].startswith("alter vctrl dc=") and alters[3].endswith("e-5")
+
+
+def test_a_point_already_run_is_not_run_again(stand_in, tmp_path):
+    made = stand_in(rate=ring_rate)
+    runs = duty.FrequencyRuns(dict(CORNER, dir=tmp_path))
+    first = runs(1, 1.1)
+    assert runs(1, 1.100001) == first
+    assert runs(0, 1.1) == pytest.approx(first / 0.9, rel=1e-6)
+    assert made[0].runs == 2

@@ -3,11 +3,12 @@
 # ==============================================================================
 
 import itertools
+import random
 
 import pytest
 
 from model import trim_search
-from model.trim_search import TrimError, search_detector, search_lists
+from model.trim_search import TrimError, search_decisions, search_detector, search_lists
 
 
 def raw_lists(first_above, second_above):
@@ -19,6 +20,22 @@ def raw_lists(first_above, second_above):
 
 def reader(decisions):
     return lambda code: (decisions[0][code], decisions[1][code])
+
+
+class Asker:
+    """One decision at a time from raw decisions, recording what the search asks for."""
+
+    def __init__(self, decisions):
+        self.decisions = decisions
+        self.asked = []
+
+    def __call__(self, code, swap):
+        assert (code, swap) not in self.asked
+        self.asked.append((code, swap))
+        return self.decisions[swap][code]
+
+    def codes(self, swap):
+        return [code for code, state in self.asked if state == swap]
 
 
 # ------------------------------------------------------------------------------
@@ -94,6 +111,38 @@ def test_search_near_the_reset_code_reads_few_codes(crossings, reads):
 
 
 # ------------------------------------------------------------------------------
+# Decisions asked for one at a time
+# ------------------------------------------------------------------------------
+
+def test_one_at_a_time_matches_the_paired_search():
+    tables = [raw_lists(first, second) for first, second in itertools.product(range(17), repeat=2)]
+    generator = random.Random(5)
+    tables += [tuple([generator.randint(0, 1) for _ in range(16)] for _ in range(2)) for _ in range(300)]
+    for decisions in tables:
+        asker = Asker(decisions)
+        assert search_decisions(asker) == search_detector(reader(decisions)), decisions
+
+
+def test_swap_high_is_asked_only_near_the_crossings():
+    asker = Asker(raw_lists(5, 3))
+    result, order = search_decisions(asker)
+    assert (result.code, result.crossings) == (4, (5, 3))
+    assert asker.codes(0) == [8, 7, 5, 1, 3, 4]
+    assert asker.codes(1) == [5, 4, 2, 3]
+    assert order == [8, 7, 5, 1, 3, 4, 2]
+
+
+@pytest.mark.parametrize("crossings, low, high", [((4, 6), [8, 7, 5, 1, 3, 4], [4, 5, 7, 6]),
+                                                  ((6, 4), [8, 7, 5, 6], [6, 5, 3, 4])])
+def test_asked_decisions_in_both_orders(crossings, low, high):
+    asker = Asker(raw_lists(*crossings))
+    result, _ = search_decisions(asker)
+    assert result.crossings == crossings
+    assert result.code == 5
+    assert (asker.codes(0), asker.codes(1)) == (low, high)
+
+
+# ------------------------------------------------------------------------------
 # Garbled input
 # ------------------------------------------------------------------------------
 
@@ -114,6 +163,12 @@ def test_garbled_reading_raises():
         search_detector(lambda code: (1,))
     with pytest.raises(TrimError):
         search_detector(lambda code: (0.5, 1))
+
+
+@pytest.mark.parametrize("value", [2, 0.5, "1", None])
+def test_garbled_single_decision_raises(value):
+    with pytest.raises(TrimError):
+        search_decisions(lambda code, swap: value)
 
 
 def test_crossing_out_of_range_raises():
