@@ -101,7 +101,9 @@ vctrl, because the top cell loads p1 with the detector, and a Kvco
 extrapolated past level 2 read 11 % low at ss_hot. A start 243 ppm off moved
 the transistor step times by 8 %. The lock point and Kvco now come from up to
 four open-loop probes of the whole umaring with the pump off, to within
-200 ppm (300 ppm at most). The final probes landed 1 to 29 ppm off.
+200 ppm (300 ppm at most). The final probes landed 1 to 29 ppm off. After
+the second probe, the start is now taken on the secant of the last two (note
+18.6).
 
 1.10 A reference edge inside the probe
 --------------------------------------
@@ -1450,7 +1452,8 @@ tolerance of 10 fC, with which the settled offset moved by up to 7 ps with
 TMAX. The run is therefore split in two. The first part (320 cycles, default
 tolerance) acquires lock, and its node voltages are carried into the second
 (160 cycles, CHGTOL = 1e-18), which settles to the offset. Halving TMAX from
-200 to 100 ps moved the mean error at tt by under 0.5 ps.
+200 to 100 ps moved the mean error at tt by under 0.5 ps. The split now lies at
+cycle 384 of 480 (note 18.6).
 
 Started with fb on ref, the whole transistor run drifted toward the loop's
 offset during the step response (13 ps in the four cycles before the step at
@@ -1497,3 +1500,124 @@ code alike, and cost 1.6 % (1.5 × L) and 6.6 % (2 × L) of the ring's speed
 at ss_hot, where ring_top_band keeps 5 % to spare. The row therefore stays
 missed. At ss_hot codes 0 to 5 cannot reach 1 GHz below vdd − 0.45 V, which
 is the case of note 17.4.
+
+18. Sign-off within the core budget
+===================================
+
+18.1 Run folders over the core budget
+-------------------------------------
+
+A sign-off of the landed revision on 8 cores summed 305.6 core-minutes of
+run folders (spec stage 281, fault stage 24.7), against the 200 of the
+umaring architecture, section 3.5, and would have taken about two and a half
+hours on 2 cores. The largest shares were the block benches with the pump
+faults (83.5), the model bench (about 57 over five corners, 280 s of its
+728 s at tt in the tuning of eight bands at three levels), the loop bench's
+settling run (about 47 over three corners) and the osc bench (27.8). No row,
+corner, temperature or sample was dropped. Each bench was made cheaper by
+shorter or fewer runs that give the same figure, as the notes below give.
+
+18.2 Sparse solver
+------------------
+
+Every transient and operating-point run now uses KLU (method=trap klu in the
+sign-off's options). It solves about a fifth faster than ngspice's sparse
+solver and gave the same tuning waveforms to 1e-14. KLU has no noise
+analysis, so every .noise deck sets the sparse solver itself.
+
+18.3 Block benches carried idle copies
+--------------------------------------
+
+The pumpref deck held the preset window's copies beside the pump, the
+divider deck both chains and an idle ring, and the regulator deck the
+ring-loaded regulator beside its stand-in and start-up copies. Each run now
+carries only the circuit that its figures read: pumpref (pump reference,
+matching, PFD pulse) and preset are two benches, and the divider and the
+regulator are command benches of two decks each. The block benches and the
+pump faults fell from 83.5 to 29.7 core-minutes. The regulator's vbn is no
+longer loaded by a second tail, which moved its bandwidth and margin
+slightly (tt 77.28 to 76.42 MHz and 65.22 to 65.17°, ss_hot 63.39 to
+63.36 MHz and 68.43 to 68.32°, ff_cold 118.84 to 117.53 MHz and 63.07 to
+62.92°). The comparator's calibration runs take 120 ns, measured from 70 ns.
+
+18.4 Oscillator and ISF runs longer than their figures
+------------------------------------------------------
+
+The osc bench ran every band at three levels, although the range and overlap
+rows read levels 0 and 2 only, and ran each point to a fixed stop. It now runs
+levels 0 and 2, and each run stops 12.4 predicted periods after 10 ns of
+settling, so just past the 11th edge that the figures read. The waveform up
+to that edge does not depend on the stop, every figure is unchanged, and the
+bench fell from 27.8 to about 11.5 core-minutes. The isf bench injects its
+20 MHz and 50 MHz tones into p1 in one run. Their cross products fall near
+−90 dBc, and isf_sideband moved from 0.236 to 0.249 dB against 1 dB.
+
+18.5 Model tuning runs sized from band 0
+----------------------------------------
+
+The model bench ran every tuning point for a fixed time. Band 0 is now
+measured first from a wide guess, and each later point records 13 periods
+after a settling time of 0.8 of its estimate, at 60 steps a period. A point
+short of settled edges or of 50 steps a period runs again. The relock run
+places the ring's edges through a d_osc at 200 steps a reference cycle
+instead of slicing the oscillator's waveform, and the ring-loaded regulator
+is probed at 4 MHz after 60 ns, which moved its pole by −0.6 to −0.8 %. A
+deck of several transients can end each of them in ngspice's step failure at
+its stop time (note 1.5), so the runner accepts a list of stop times. The
+loop half of the model bench takes about 3.2 minutes a corner (193 s at tt),
+and the bandwidth, margin and relock figures at tt are unchanged (2.1813 and
+2.776 MHz, 65.95°, 2.06 µs).
+
+18.6 Settling run split later, probes cut short
+-----------------------------------------------
+
+The loop bench measured every tuning point to choose the band at N = 16. It
+now takes the band, icp and lock point from the band search of the fewest
+tuning points (5 to 15 of 24, in shortened runs). Once the second whole
+open-loop probe is within 2000 ppm, the start is taken on the secant of the
+last two and timed by a probe cut short after the first fb edge. The second
+part of the settling run at CHGTOL = 1e-18 reaches the static offset within
+about 32 cycles once C1 has settled, so it runs 96 cycles after a first part
+of 384 at TMAX 400 ps. Looser charge tolerances in the second part (1e-16 and
+1e-17) read the offset 2.4 and 1.0 ps low at tt and were not taken. The lock
+error reads 58.46, 79.60 and 54.42 ps at tt, ss_hot and ff_cold (loop bench),
+and the bench takes 11.3, 9.7 and 15.6 minutes there.
+
+18.7 Circuit fault on a loop row
+--------------------------------
+
+The sign-off's two circuit faults were both caught by the pumpref bench, so
+no slip in a circuit reached a row of the model. The pump's eight PMOS
+reference units drawn at 8 µm in place of 4 µm lowered every pump current,
+but moved bandwidth_low past its limit at four corners only. Drawn at 2 µm,
+the NMOS units' width, they raise every pump current by 47 to 54 % with up
+and down matched and the controller's codes unchanged, and bandwidth_high
+reads 4.61, 4.44, 4.38, 4.90 and 4.29 MHz at tt, ss_hot, ff_cold, sf and fs
+against 4 MHz (clean 2.77, 2.69, 2.70, 2.89 and 2.66 MHz, model bench on a
+patched copy). The fault pump_reference_width reruns the model bench alone.
+
+18.8 Duty reads past the last used decision
+-------------------------------------------
+
+The trim search reads each code's swap-high decision only when its rule uses
+it, which is known only after the swap-low search. Each code now runs in its
+own ngspice, paused after the swap-low decision (97 ns), and goes on to the
+swap-high decision (145 ns) or the end of the run only when the search or the
+figures need it. The tuning runs share one ngspice, with band and vctrl set
+by alter in the integer form that the netlist parser reads alike. Every
+figure of the ten tt samples is unchanged, and the bench fell from 1634 to
+1353 s.
+
+18.9 Trim search at the loop's own vctrl
+----------------------------------------
+
+The model bench took "trim on" at c0's null of p1, with each code at its own
+1 GHz, while the detector's search returned other codes (5, 7, 5 and 8 at tt,
+sf, fs and ss_hot). The noise bench now runs the controller's trim search on
+the transistor detector at its corner and takes "trim on" at the code it
+returns. As in TRIM, the loop holds the ring at 1 GHz while the search
+steps, so each code is read at the vctrl that gives 1 GHz at that code. That
+vctrl comes from the ring alone's vreg at the code, moved by the offset
+between vctrl and vreg at the nearest code read, and is checked by the
+detector run's own frequency. The searched codes need vctrl of 1.1647,
+1.1238, 1.2505, 1.2022 and 1.2614 V at tt, sf, fs, ss_hot and ff_cold.

@@ -67,8 +67,8 @@ cover is not built is listed in signoff/pending.
      - Bands accepted at one point could leave the loop outside its window.
      - Acceptance needs N·fref and (N+2)·fref inside the band's level-0 to
        level-2 range with 2 % to spare.
-     - tests/test_rules.py. Bench osc reports every band at the three
-       levels. The model bench counts the ratios with no accepted band (row
+     - tests/test_rules.py. Bench osc reports every band at levels 0 and
+       2, which bound the range. The model bench counts the ratios with no accepted band (row
        ratio_coverage).
    * - R7
      - high
@@ -244,7 +244,7 @@ now.
        level 0 at 0.9025 V at 1.71 V.
      - Levels from device references that follow each end of the window
        (V1), in place of the ladder from vdd.
-     - Bench pumpref, rows preset_drop, preset_level0_margin and
+     - Bench preset, rows preset_drop, preset_level0_margin and
        preset_level2_margin at every corner and three supplies (V1).
    * - T7
      - medium
@@ -308,7 +308,7 @@ of the noise model. The table below lists the cases and what covers each.
        lies a fixed drop below vdd, and level 1 is the midpoint of the span
        resistor. iref is the span across filter-resistor units. The pump and
        regulator cover 0.90 V to vdd − 0.37 V.
-     - Bench pumpref, rows preset_drop, preset_level0_margin and
+     - Bench preset, rows preset_drop, preset_level0_margin and
        preset_level2_margin at every corner with the supply at 1.71 V, the
        corner's own and 1.89 V. Bench osc, rows range_low, range_high and
        band_overlap at the levels the bias cell gives. Rows pump_matching
@@ -377,13 +377,12 @@ of the noise model. The table below lists the cases and what covers each.
    * - V9
      - medium
      - A fault reruns the whole model bench at five corners.
-     - The faults are aimed at the shortest bench that catches each, so no
-       fault reruns the model bench. The model bench is split into its loop
-       half and its noise half, two files behind one runner. The sign-off
-       keeps one bench, because both halves print model figures and a
-       figure names the bench that prints it.
-     - The README's core-minutes table and the CI time of the clean-clone
-       run.
+     - The model bench is split into two benches, model (the loop half) and
+       noise (ISF, device noise, jitter, c0's null and the detector's
+       search), so a fault on a loop row reruns only the loop half. The
+       other faults are aimed at the shortest bench that catches each.
+     - Fault pump_reference_width on bandwidth_high (W4). The README's
+       core-minutes table and the CI time of the clean-clone run.
    * - V10
      - high
      - The supply bench measured only band 0, while at the bands of the low
@@ -405,3 +404,73 @@ of the noise model. The table below lists the cases and what covers each.
        +71.8, +78.9 and +61.5 ps). The fault pump_reference_unit, applied to
        a copy outside CI, moves the lock error at tt from 72.09 to 140.35 ps,
        and stays aimed at the pumpref bench, which catches it.
+
+5. Review of the landed loop at five corners
+============================================
+
+The loop with the redrawn ring and the benches that see the pump was read
+again with every binding row met, with a clean-clone sign-off run, the duty
+search at ss_hot without mismatch, the ring bench with wire resistance, c0
+by DC injection on the drawn ring at five corners and two whole transistor
+loops at ratios that the sign-off does not run. The table below lists the
+cases and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - high
+     - The drawn ring passes ring_top_band on capacitance-only extraction.
+       With wire resistance it gives 890.4 MHz at ss, 125 °C against
+       1021 MHz.
+     - None yet. Node nets, vreg and finger-switch sources in metal, long
+       gates contacted at both ends.
+     - Open in signoff/pending (review_ring_wires).
+   * - W2
+     - high
+     - Every trim figure was taken at c0's null, a code that the controller
+       never picks. The detector's search returned the reset code at
+       ss_hot, where c0 of p1 stays at −0.167.
+     - The noise bench runs the controller's trim search on the transistor
+       detector at its corner, with each code read at the vctrl that holds
+       the ring at 1 GHz, and takes "trim on" at the code it returns
+       (design notes, 18.9). A search that ends in trim_fail prints no trim
+       figure. The detector's tracking at both temperature ends is the
+       subject of the attempts in design notes, 18.10.
+     - Bench noise at all five corners, rows jitter_trim, jitter_fallback,
+       trim_noise_gain and trim_tracking, with c0 of p1 printed at the
+       searched code, at c0's null and at the reset code, each with its
+       f0. trim_tracking stands in signoff/pending.
+   * - W3
+     - high
+     - A refused second CHECK after TRIM ends the calibration in CAL_FAIL
+       although the reset code would pass.
+     - None yet. The band search runs again at the trimmed code, and the
+       trim falls back to the reset code only when no band accepts it.
+     - Open in signoff/pending (review_second_check, trim_band_headroom).
+   * - W4
+     - high
+     - No circuit fault moved a row of the model.
+     - Fault pump_reference_width, a deliberate test-bug patch that draws
+       the pump's PMOS reference units at 2 µm instead of 4 µm, aimed at
+       bandwidth_high of the model bench (design notes, 18.7).
+     - Fault stage of the sign-off. bandwidth_high reads 4.29 to 4.90 MHz
+       against 4 MHz at all five corners on the patched copy.
+   * - W5
+     - medium
+     - The bias cell, the regulator, the drawn ring and the duty detector
+       are over their area budgets, and only the controller was listed.
+     - None yet.
+     - Open in signoff/pending (review_block_area).
+   * - W6
+     - high
+     - The pump's net charge a cycle does not scale with icp, so the static
+       offset grows at the low ratios that the lock rows do not judge.
+     - None yet.
+     - Open in signoff/pending (review_static_offset).
