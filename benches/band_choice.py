@@ -6,9 +6,8 @@ import math
 
 import numpy as np
 
-from benches import spice
-from benches.blocks import LONG_STOP, MIN_EDGES, SETTLE, STOP, point_file, settled_frequency, tuning_deck
-from model import corner, measure, rules
+from benches import blocks
+from model import corner, rules
 
 BANDS       = corner.BANDS
 LEVELS      = 3
@@ -17,8 +16,7 @@ LEVELS      = 3
 WINDOW_LOW      = 0.90     # V
 WINDOW_HEADROOM = 0.37     # V below vdd
 
-# tuning probes
-PROBE_SHARE = 0.8          # probe runs sized for a ring this share of its estimate
+# ladder estimates
 BAND_STEP   = 1.12         # adjacent bands, for estimates only
 LEVEL_STEP  = 1.28         # adjacent levels, for estimates only
 PRIOR       = 1e9          # Hz, band 0 at level 1 before anything is measured
@@ -136,8 +134,9 @@ def search(measure_points, ratios, fref=rules.FREF):
     """Band choice at each ratio, and the points measured, in batches.
 
     measure_points takes a dict from (band, level) to an estimate of its
-    frequency and returns the measured frequencies. Should a measured level not fall with the band number, the
-    whole table is measured and the rules choose from it.
+    frequency and returns the measured frequencies, which may hold points
+    beyond those asked for. Should a measured level not fall with the band
+    number, the whole table is measured and the rules choose from it.
     """
     points = Points()
 
@@ -146,7 +145,7 @@ def search(measure_points, ratios, fref=rules.FREF):
         lost = [point for point in wanted if point not in found]
         if lost:
             raise BandError(f"tuning points {lost} were asked for and not measured")
-        points.known.update({point: found[point] for point in wanted})
+        points.known.update(found)
         points.asked.clear()
 
     while True:
@@ -188,43 +187,46 @@ def operating_point(levels, curve, target, vdd):
 # Tuning points
 # ------------------------------------------------------------------------------
 
-def probe_stop(estimate):
-    """Stop time that leaves MIN_EDGES edges after SETTLE at PROBE_SHARE of the estimate."""
-    stop = SETTLE + (MIN_EDGES + 1) / (PROBE_SHARE * estimate)
-    return min(math.ceil(stop * 1e10) / 1e10, STOP)
+def band0_run(level):
+    """Run of band 0 at one level, from the tuning table's wide guess."""
+    guess = blocks.BAND0_GUESS[level]
+    return blocks.point_run(0, level, guess / blocks.GUESS_SPREAD, guess * blocks.GUESS_SPREAD)
+
+
+def band_run(band, level, band0):
+    """Run of one band sized from band 0 at the same level, as the tuning table sizes it."""
+    estimate = band0 / blocks.BAND_STEP ** band
+    return blocks.point_run(band, level, blocks.RECORD_SHARE * estimate, estimate)
 
 
 class Tuner:
-    """Measures tuning points at the corner, one deck a batch."""
+    """Measures tuning points at the corner in the runs of the model bench's tuning table.
+
+    Band 0 is measured at a level before any other band there, and every
+    other band is sized from it. Each point is then the very run that the
+    table makes, so the band and icp agree with the model bench's even
+    where two bands tie on their counts. The estimates that search passes
+    are not used.
+    """
 
     def __init__(self, site, levels):
         self.site = site
         self.levels = levels
         self.batches = 0
+        self.band0 = {}
 
-    def run(self, runs):
+    def measure(self, runs):
         self.batches += 1
-        for band, level, _ in runs:
-            (self.site["dir"] / point_file(band, level)).unlink(missing_ok=True)
-        spice.run(self.site, f"tuning_{self.batches}", tuning_deck(self.site, self.levels, runs))
-        found, short = {}, []
-        for band, level, stop in runs:
-            data = measure.read_wrdata(self.site["dir"] / point_file(band, level))
-            try:
-                found[(band, level)] = settled_frequency(data["time"], data["v(clk_out)"],
-                                                         self.site["vdd"] / 2, SETTLE)
-            except measure.MeasureError:
-                if stop >= LONG_STOP:
-                    raise
-                short.append((band, level, STOP if stop < STOP else LONG_STOP))
-        return found, short
+        return blocks.measure_points(self.site, self.levels, runs, f"tuning_{self.batches}")
 
     def __call__(self, estimates):
-        # A point slower than its estimate allows for is run again over the
-        # model bench's full tuning run, and then over its long run.
-        found, short = self.run([(band, level, probe_stop(value))
-                                 for (band, level), value in estimates.items()])
-        while short:
-            again, short = self.run(short)
-            found.update(again)
+        wanted = set(estimates)
+        levels = sorted({level for _, level in wanted} - set(self.band0))
+        if levels:
+            found = self.measure([band0_run(level) for level in levels])
+            self.band0.update({level: found[(0, level)] for level in levels})
+        found = {(0, level): value for level, value in self.band0.items()}
+        runs = [band_run(band, level, self.band0[level]) for band, level in sorted(wanted - set(found))]
+        if runs:
+            found.update(self.measure(runs))
         return found

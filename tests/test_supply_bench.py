@@ -103,23 +103,124 @@ def test_a_point_left_unmeasured_fails():
         band_choice.search(lambda points: {point: 5e8 for point in list(points)[1:]}, supply.RATIOS)
 
 
-@pytest.mark.parametrize("estimate", [400e6, 1.2e9])
-def test_probe_leaves_eight_edges_at_the_share_of_its_estimate(estimate):
-    stop = band_choice.probe_stop(estimate)
-    slow = band_choice.PROBE_SHARE * estimate
-    assert (stop - band_choice.SETTLE) * slow >= band_choice.MIN_EDGES + 1 - 1e-9
-    assert (stop - band_choice.SETTLE) * slow < band_choice.MIN_EDGES + 1.1
-
-
-def test_probe_never_runs_past_the_full_tuning_run():
-    assert band_choice.probe_stop(100e6) == band_choice.STOP
-
-
 @pytest.mark.parametrize("start", range(0, 9))
 def test_walk_finds_the_first_passing_index_from_any_start(start):
     assert band_choice.walk(lambda index: index >= 5, start, 0, 8) == 5
     assert band_choice.walk(lambda index: False, start, 0, 8) == 8
     assert band_choice.walk(lambda index: True, start, 0, 8) == 0
+
+
+# ------------------------------------------------------------------------------
+# Tuning points in the tuning table's runs
+# ------------------------------------------------------------------------------
+
+def fake_tuning(monkeypatch, tmp_path, frequency_of, omit=()):
+    """A stand-in for spice.run that writes each point's clk_out at frequency_of(band, level).
+
+    Returns the site and, for each deck, its (band, level, stop, step) runs.
+    Points in omit get no record.
+    """
+    decks = []
+
+    def run(site, name, body, stop=None):
+        lines = body.splitlines()
+        runs = []
+        for index, line in enumerate(lines):
+            if not line.startswith("wrdata "):
+                continue
+            band, level = (int(part[1:]) for part in line.split()[1][len("tuning_"):-len(".dat")].split("_"))
+            _, _, stop_time, _, step = lines[index - 1].split()
+            runs.append((band, level, float(stop_time), float(step)))
+            if (band, level) in omit:
+                continue
+            time = np.arange(0, float(stop_time) + 1e-15, float(step))
+            wave = 0.9 + 0.9 * np.sin(2 * math.pi * frequency_of(band, level) * time)
+            np.savetxt(tmp_path / blocks.point_file(band, level), np.column_stack([time, wave]),
+                       header="time v(clk_out)", comments="")
+        decks.append(runs)
+        return ""
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    return {"vdd": 1.8, "dir": tmp_path}, decks
+
+
+def table_frequency(band, level):
+    return (0.62e9, 1.1e9, 1.5e9)[level] / 1.13 ** band
+
+
+def rounded(runs):
+    return [(band, level, round(stop, 15), float(f"{step:.12g}")) for band, level, stop, step in runs]
+
+
+def test_tuner_measures_band0_first_and_sizes_the_rest_from_it(monkeypatch, tmp_path):
+    site, decks = fake_tuning(monkeypatch, tmp_path, table_frequency)
+    tuner = band_choice.Tuner(site, LEVELS)
+    found = tuner({(2, 1): 1e9, (3, 2): 2e9})
+
+    # band 0 at levels 1 and 2 from the wide guess, 1.2 and 1.6 GHz
+    assert decks[0] == rounded([blocks.point_run(0, 1, 1.2e9 / 1.45, 1.2e9 * 1.45),
+                                blocks.point_run(0, 2, 1.6e9 / 1.45, 1.6e9 * 1.45)])
+
+    # band 2 at level 1 planned at 1.1 GHz / 1.12^2, so 13 periods at 0.8 of 877 MHz
+    band0 = found[(0, 1)]
+    assert band0 == pytest.approx(1.1e9, rel=1e-3)
+    assert decks[1][0] == rounded([blocks.point_run(2, 1, 0.8 * band0 / 1.12 ** 2, band0 / 1.12 ** 2)])[0]
+    assert decks[1][0][2] == pytest.approx(10e-9 + 13 / (0.8 * band0 / 1.12 ** 2), abs=0.1e-9)
+    assert len(decks) == 2 and len(decks[1]) == 2
+    assert set(found) == {(0, 1), (0, 2), (2, 1), (3, 2)}
+    for point, value in found.items():
+        assert value == pytest.approx(table_frequency(*point), rel=1e-3)
+
+
+def test_tuner_makes_the_tuning_tables_own_runs(monkeypatch, tmp_path):
+    site, decks = fake_tuning(monkeypatch, tmp_path, table_frequency)
+    blocks.tuning(site, LEVELS)
+    table = {run[:2]: run for deck in decks for run in deck}
+
+    decks.clear()
+    points = {(1, 0): 1, (4, 2): 1, (6, 1): 1}
+    band_choice.Tuner(site, LEVELS)(points)
+    runs = [run for deck in decks for run in deck]
+    assert {run[:2] for run in runs} == set(points) | {(0, 0), (0, 1), (0, 2)}
+    assert all(run == table[run[:2]] for run in runs)
+
+
+def test_tuner_measures_band0_at_a_new_level_in_either_order(monkeypatch, tmp_path):
+    for first, second in (((3, 1), (5, 0)), ((5, 0), (3, 1))):
+        site, decks = fake_tuning(monkeypatch, tmp_path, table_frequency)
+        tuner = band_choice.Tuner(site, LEVELS)
+        tuner({first: 1})
+        found = tuner({second: 1})
+        assert [[run[:2] for run in deck] for deck in decks] == [
+            [(0, first[1])], [first], [(0, second[1])], [second]]
+        assert set(found) == {(0, 0), (0, 1), second}
+        assert tuner.batches == 4
+
+
+def test_tuner_runs_a_short_point_again(monkeypatch, tmp_path):
+    # band 2 at level 1 runs at 0.4 of its estimate, too slow for its record
+    def frequency_of(band, level):
+        return table_frequency(band, level) * (0.4 if (band, level) == (2, 1) else 1)
+
+    site, decks = fake_tuning(monkeypatch, tmp_path, frequency_of)
+    found = band_choice.Tuner(site, LEVELS)({(2, 1): 1})
+    assert [run[:3] for run in decks[-1]] == [(2, 1, blocks.STOP)]
+    assert found[(2, 1)] == pytest.approx(frequency_of(2, 1), rel=1e-3)
+
+
+def test_tuner_without_a_record_fails(monkeypatch, tmp_path):
+    site, _ = fake_tuning(monkeypatch, tmp_path, table_frequency, omit={(2, 1)})
+    with pytest.raises(MeasureError):
+        band_choice.Tuner(site, LEVELS)({(2, 1): 1})
+
+
+def test_search_on_the_tuner_matches_the_rules(monkeypatch, tmp_path):
+    site, decks = fake_tuning(monkeypatch, tmp_path, table_frequency)
+    choices, known = band_choice.search(band_choice.Tuner(site, LEVELS), supply.RATIOS)
+    table = np.array([[table_frequency(band, level) for level in range(3)] for band in range(8)])
+    for n in supply.RATIOS:
+        assert (choices[n].band, choices[n].cal_fail) == (controller(table, n).band, False)
+    assert len(known) < 24
 
 
 # ------------------------------------------------------------------------------
