@@ -27,10 +27,12 @@ from model import run_behavioural as behavioural                           # noq
 NOISE_SWEEP       = (1e3, 1e8, 10)       # Hz, .noise sweep, points a decade
 SPOT              = 100e3                # Hz, free-running phase noise
 TRIM_CODES        = (0, 15)
+NULL_SLOPE        = -3.5                 # c0 per unit of -1/(code + PULL_UP_BASE), -2.3 to -5.5 at the corners
 TRIM_PERIODS      = 15                   # periods under DC injection, enough for the sign of c0
 PULL_UP_BASE      = 22 / 5               # base PMOS width in trim finger units
-ISF_STEPS         = 200                  # points a ring period
-ISF_KICKS         = 32                   # kicks a node, 50 moved pn at 100 kHz by under 0.05 dB
+ISF_STEPS         = 200                  # points a ring period, 100 moved pn at 100 kHz by 0.15 dB
+ISF_KICKS         = 24                   # kicks a node, 32 moved pn at 100 kHz by under 0.03 dB
+ISF_WARMUP        = 5                    # periods before the first kick
 ISF_WORKERS       = 1
 TARGET            = RATIO * rules.FREF   # Hz, every code's own operating point
 TARGET_TOLERANCE  = 5e-3                 # of TARGET, for every ring behind a noise figure
@@ -571,15 +573,13 @@ def on_target(frequency, what):
 # c0's null of p1
 # ------------------------------------------------------------------------------
 
-def dc_shift_c0(site, band, vreg, code, waves, f0, node="p1", current=isf.DC_CURRENT, periods=TRIM_PERIODS):
+def dc_shift_c0(site, band, vreg, code, cnode, f0, node="p1", current=isf.DC_CURRENT, periods=TRIM_PERIODS):
     """c0 of one node from the frequency under +current and -current of DC.
 
-    The method of isf.dc_shift_c0, with the bias points taken from the vreg
-    search's last run in place of a pre-run of its own.
+    The method of isf.dc_shift_c0, with the node's capacitance cnode (F)
+    taken at the bias points of the vreg search's last run.
     """
     label = f"own_dc_c{code}_{node}"
-    bias = isf.bias_points(waves, f0, vreg / 2)
-    cnode = isf.node_capacitance(site, band, vreg, code, bias, f0, f"{label}_cnode")[node]
     period = 1 / f0
     stop = (isf.WARMUP + periods) * period
     start = (isf.WARMUP - 1) * period
@@ -607,19 +607,96 @@ wrdata {name}.txt v(p1) v(p2) v(p3)
 
 
 class OwnC0:
-    """c0 of p1 by DC injection at each code's own 1 GHz point, measured once a code."""
+    """c0 of p1 by DC injection at each code's own 1 GHz point, measured once a code.
+
+    Each node's capacitance is taken at the bias points of the vreg search's
+    last run and kept, since the ISF at that code starts from the same run.
+    """
 
     def __init__(self, site, band, points):
         self.site = site
         self.band = band
         self.points = points
         self.values = {}
+        self.capacitance = {}
 
     def __call__(self, code):
         if code not in self.values:
             vreg, f0 = self.points(code)
-            self.values[code] = dc_shift_c0(self.site, self.band, vreg, code, self.points.waves[code], f0)
+            bias = isf.bias_points(self.points.waves[code], f0, vreg / 2)
+            self.capacitance[code] = isf.node_capacitance(self.site, self.band, vreg, code, bias, f0,
+                                                          f"own_dc_c{code}_p1_cnode")
+            self.values[code] = dc_shift_c0(self.site, self.band, vreg, code, self.capacitance[code]["p1"], f0)
         return self.values[code]
+
+
+def null_bracket(c0_at, start, slope=NULL_SLOPE, base_units=PULL_UP_BASE, low=TRIM_CODES[0],
+                 high=TRIM_CODES[1]):
+    """Two codes between which c0 changes sign, found from the codes in start, and every value seen.
+
+    c0 is taken as a straight line in 1/(code + base_units). From one code
+    the line has the given slope, and from more it runs through the two of
+    least |c0|. Each probe is the code nearest that line's zero beyond the
+    codes measured on the zero's side, so every probe widens the span
+    searched. A zero inside the span, or a flat line, sends the probe one
+    code past the end of least |c0|. The pair is None when c0 keeps one
+    sign up to the end of the range on that side.
+    """
+    seen = {}
+
+    def value(code):
+        if code not in seen:
+            result = c0_at(code)
+            if isinstance(result, bool) or not isinstance(result, (int, float)) or not math.isfinite(result):
+                raise corner.CornerError(f"c0 at code {code} is not a finite number: {result!r}")
+            seen[code] = float(result)
+        return seen[code]
+
+    def scale(code):
+        return -1 / (code + base_units)
+
+    start = list(start)
+    if not start or any(isinstance(code, bool) or not isinstance(code, int) or not low <= code <= high
+                        for code in start):
+        raise corner.CornerError(f"start codes {start!r} must be codes from {low} to {high}")
+    for code in start:
+        value(code)
+    for _ in range(high - low + 1):
+        codes = sorted(seen)
+        for first, second in zip(codes, codes[1:]):
+            if seen[first] * seen[second] <= 0:
+                return (first, second), seen
+        least = sorted(codes, key=lambda code: (abs(seen[code]), code))[:2]
+        rise = slope if len(least) == 1 else (
+            (seen[least[1]] - seen[least[0]]) / (scale(least[1]) - scale(least[0])))
+        target = None
+        if rise:
+            zero = scale(least[0]) - seen[least[0]] / rise
+            target = high + 1 if zero >= 0 else min(max(-1 / zero - base_units, low - 1), high + 1)
+        if target is not None and not codes[0] < target < codes[-1]:
+            below = target <= codes[0]
+        else:
+            below = abs(seen[codes[0]]) <= abs(seen[codes[-1]])
+            target = codes[0] - 1 if below else codes[-1] + 1
+        beyond = range(low, codes[0]) if below else range(codes[-1] + 1, high + 1)
+        if not beyond:
+            return None, seen
+        value(min(beyond, key=lambda code: (abs(code - target), code)))
+    raise corner.CornerError(f"no sign change of c0 found from codes {start}")
+
+
+def null_search(c0_at, start, slope=NULL_SLOPE, base_units=PULL_UP_BASE, low=TRIM_CODES[0],
+                high=TRIM_CODES[1]):
+    """Code of least |c0| next to its sign change, and whether one was found, from the codes in start.
+
+    The bracket of null_bracket is closed by corner.null_code. Without a
+    sign change the code of least |c0| measured is taken.
+    """
+    pair, seen = null_bracket(c0_at, start, slope, base_units, low, high)
+    if pair is None:
+        return min(seen, key=lambda code: (abs(seen[code]), code)), False
+    code, crossed, _ = corner.null_code(c0_at, *pair, base_units=base_units)
+    return code, crossed
 
 
 def fractional_null(values, base_units=PULL_UP_BASE):
@@ -684,12 +761,17 @@ def offset_figure(result, null):
 # Ring
 # ------------------------------------------------------------------------------
 
-def ring_at_code(site, band, vreg, code, grid):
-    """ISF, device noise and free-running spectra at one trim code."""
+def ring_at_code(site, band, vreg, code, grid, pre=None, capacitance=None):
+    """ISF, device noise and free-running spectra at one trim code.
+
+    pre, the vreg search's last run at that code, and capacitance, each
+    node's capacitance at its bias points, stand in for the ISF's own pre-run
+    and AC run.
+    """
     # RELTOL is the one that the ISF convergence run settled on. The four
     # transients run one after another, so the bench holds one core.
-    result = isf.extract(site, band, vreg, code, instants=ISF_KICKS, steps=ISF_STEPS,
-                         reltol=isf.RELTOL, workers=ISF_WORKERS)
+    result = isf.extract(site, band, vreg, code, instants=ISF_KICKS, steps=ISF_STEPS, reltol=isf.RELTOL,
+                         warmup=ISF_WARMUP, workers=ISF_WORKERS, pre=pre, capacitance=capacitance)
     devices = device_noise.measure(site, band, vreg, code, bias=result.bias, f0=result.f0)
     return result, devices, ring_noise.free_running(result, devices, grid)
 
@@ -746,13 +828,14 @@ def noise_figures(site):
     show("pfd_pulse_ps", pulse * 1e12, 1)
     others = loop_sources(site, point.equations, grid, point.vctrl, point.icp, pulse)
 
-    # c0's null with each code at its own 1 GHz, whose vreg then guides the
-    # controller's search
+    # the controller's search, its vctrl guided by each code's own 1 GHz vreg,
+    # then c0's null from the reset and searched codes
     points = OwnPoints(site, point.band, point.vreg)
-    c0s = OwnC0(site, point.band, points)
-    least, crossed, _ = corner.null_code(c0s, *TRIM_CODES, base_units=PULL_UP_BASE, first=TRIM_RESET)
-    null = fractional_null(c0s.values) if crossed else None
     result = detector_search(site, point, points.at_target)
+    c0s = OwnC0(site, point.band, points)
+    start = [TRIM_RESET] if result.trim_fail or result.code == TRIM_RESET else [TRIM_RESET, result.code]
+    least, crossed = null_search(c0s, start)
+    null = fractional_null(c0s.values) if crossed else None
 
     # c0 at the searched code, the code nearest the null and reset
     named = [("reset", TRIM_RESET)]
@@ -788,7 +871,8 @@ def noise_figures(site):
     for name, trim in modes.items():
         vreg, _ = points(trim)
         if trim not in rings:
-            rings[trim] = ring_at_code(site, point.band, vreg, trim, grid)
+            rings[trim] = ring_at_code(site, point.band, vreg, trim, grid, points.waves[trim],
+                                       c0s.capacitance[trim])
         isf_result, devices, spectra = rings[trim]
         on_target(isf_result.f0, f"the ring at trim code {trim}")
         show(f"vreg_{name}_v", vreg, 4)

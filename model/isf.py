@@ -579,27 +579,46 @@ def prerun(site, band, vreg, code, name, periods, reltol=RELTOL, steps=STEPS):
     tmax = 1 / (F_GUESS * steps)
     stop = periods / F_GUESS
     waves = _transient(site, name, ring_body(band, vreg, code, site["vdd"], site["netlist"]), stop, 0.0, tmax, reltol)
+    return (waves,) + later_half(waves, vreg, name)
+
+
+def later_half(waves, vreg, name):
+    """f0 and the rising p1 edges over the later half of a run from start-up."""
     rises = edges(waves["time"], waves["v(p1)"], vreg / 2, "rise")
-    late = rises[rises > stop / 2]
+    late = rises[rises > waves["time"][-1] / 2]
     if late.size < 3:
         raise IsfError(f"{name}: {late.size} rising p1 edges in the second half, the ring is too slow "
                        f"or does not start")
-    return waves, frequency(late), late
+    return frequency(late), late
 
 
 def extract(site, band, vreg, code, nodes=NODES, instants=INSTANTS, steps=STEPS, reltol=RELTOL,
-            spacing=SPACING, warmup=WARMUP, kick_fraction=KICK_FRACTION, workers=1, name="isf"):
+            spacing=SPACING, warmup=WARMUP, kick_fraction=KICK_FRACTION, workers=1, name="isf",
+            pre=None, capacitance=None):
     """ISF of each ring node at one band, vreg and trim code.
 
     The runs are a pre-run for f0 and the bias points, an AC run for each
     node's capacitance, one unkicked reference, and one kicked run a node.
+    pre, the waveforms of a free-running run from start-up at the same band,
+    vreg and code, stands in for the pre-run, and capacitance, each node's
+    capacitance at that run's bias points, for the AC run.
     """
     started = clock.time()
     label = f"{name}_c{code}"
-    waves, f0, rises = prerun(site, band, vreg, code, f"{label}_pre", warmup + 8, reltol, steps)
+    if pre is None:
+        waves, f0, rises = prerun(site, band, vreg, code, f"{label}_pre", warmup + 8, reltol, steps)
+    else:
+        waves = pre
+        f0, rises = later_half(waves, vreg, f"{label}_pre")
     period = 1 / f0
     bias = bias_points(waves, f0, vreg / 2)
-    cnode = node_capacitance(site, band, vreg, code, bias, f0, f"{label}_cnode")
+    if capacitance is None:
+        cnode = node_capacitance(site, band, vreg, code, bias, f0, f"{label}_cnode")
+    else:
+        missing = [node for node in NODES if not capacitance.get(node, 0) > 0]
+        if missing:
+            raise IsfError(f"{label}: no positive capacitance given for {', '.join(missing)}")
+        cnode = dict(capacitance)
 
     # kick schedule, the pre-run's last rising p1 edge carried back to the warm-up's end
     origin = rises[-1] + round(warmup - rises[-1] / period) * period

@@ -403,6 +403,59 @@ def test_dc_shift_c0_takes_positive_current_into_the_node(monkeypatch, tmp_path,
     assert isf.dc_shift_c0(site, 0, vreg, 8) == pytest.approx(c0, rel=1e-4)
 
 
+def _ring_wave(f, stop, start, vreg=1.0):
+    time = np.arange(start, stop + 1e-15, 1 / (f * 200))
+    values = {f"v({node})": vreg * (0.5 + 0.5 * np.sin(2 * math.pi * f * time - 2 * math.pi * k / 3))
+              for k, node in enumerate(isf.NODES)}
+    return {"time": time, **values}
+
+
+def test_later_half_takes_the_rising_p1_edges_after_half_the_run():
+    f0, late = isf.later_half(_ring_wave(1.25e9, 10e-9, 0.0), 1.0, "run")
+    assert f0 == pytest.approx(1.25e9, rel=1e-6)
+    assert late[0] == pytest.approx(5.6e-9, abs=1e-13) and late.size == 6
+    with pytest.raises(isf.IsfError):
+        isf.later_half(_ring_wave(0.25e9, 10e-9, 0.0), 1.0, "slow")
+
+
+def test_extract_from_a_given_run_skips_the_pre_run_and_the_ac_run(monkeypatch, tmp_path):
+    runs = []
+
+    def transient(site, name, body, stop, start, tmax, reltol):
+        runs.append((name, body))
+        return _ring_wave(1e9, stop, start)
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("the run given must stand in for this one")
+
+    monkeypatch.setattr(isf, "_transient", transient)
+    monkeypatch.setattr(isf, "prerun", refuse)
+    monkeypatch.setattr(isf, "node_capacitance", refuse)
+    monkeypatch.setattr(isf, "mirrored_loads", lambda *args, **kwargs: [])
+    capacitance = {"p1": 12e-15, "p2": 11e-15, "p3": 10e-15}
+    result = isf.extract(_site(tmp_path, isf.SCHEMATIC), 0, 1.0, 8, instants=8, warmup=5,
+                         pre=_ring_wave(1e9, 10e-9, 0.0), capacitance=capacitance)
+
+    assert [name for name, _ in runs] == ["isf_c8_ref", "isf_c8_p1", "isf_c8_p2", "isf_c8_p3"]
+    assert result.capacitance == capacitance and result.f0 == pytest.approx(1e9, rel=1e-6)
+    # first kick at the fifth rising p1 edge, 2e-3 * 12 fF * 1 V over a 2 ps base
+    points = runs[1][1].split("PWL(")[1].split()
+    assert float(points[4]) == pytest.approx(5e-9, abs=1e-13)
+    assert float(points[5]) == pytest.approx(2e-3 * 12e-15 / 2e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("capacitance", [{"p1": 12e-15, "p2": 11e-15},
+                                         {"p1": 12e-15, "p2": 11e-15, "p3": 0.0},
+                                         {"p1": 12e-15, "p2": 11e-15, "p3": float("nan")}])
+def test_extract_with_a_capacitance_missing_fails(monkeypatch, tmp_path, capacitance):
+    monkeypatch.setattr(isf, "_transient", lambda site, name, body, stop, start, tmax, reltol:
+                        _ring_wave(1e9, stop, start))
+    monkeypatch.setattr(isf, "mirrored_loads", lambda *args, **kwargs: [])
+    with pytest.raises(isf.IsfError):
+        isf.extract(_site(tmp_path, isf.SCHEMATIC), 0, 1.0, 8, instants=8, pre=_ring_wave(1e9, 10e-9, 0.0),
+                    capacitance=capacitance)
+
+
 def test_gate_offset_runs_put_the_source_in_the_gate(monkeypatch, tmp_path):
     seen = {}
 

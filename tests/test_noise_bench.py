@@ -474,6 +474,75 @@ def test_offset_figure_not_printed_on_trim_fail_or_without_null(capsys):
     assert "trim_offset_codes =" not in out and "no null" in out
 
 
+def _counted(c0):
+    calls = []
+
+    def at(code):
+        calls.append(code)
+        return c0(code)
+    return at, calls
+
+
+@pytest.mark.parametrize("null", [3.4, 4.55, 9.8, 13.2])
+def test_null_search_from_the_reset_code_alone(null):
+    # a falling c0 on the prior slope needs the reset code and two more
+    c0 = lambda code: 3.5 * (1 / (code + BASE) - 1 / (null + BASE))
+    at, calls = _counted(c0)
+    assert bench.null_search(at, [8]) == (min((math.floor(null), math.floor(null) + 1),
+                                              key=lambda code: abs(c0(code))), True)
+    assert calls[0] == 8 and len(set(calls)) <= 3
+    assert bench.fractional_null({code: c0(code) for code in set(calls)}) == pytest.approx(null, abs=1e-9)
+
+
+@pytest.mark.parametrize("start", [[8, 6], [6, 8]])
+def test_null_search_from_two_codes_either_order(start):
+    # c0 at tt: 4.57 by the line through codes 6 and 8, then 4.67 through 5 and 6
+    values = {0: 0.417, 4: 0.0266, 5: -0.0185, 6: -0.067, 8: -0.1346}
+    at, calls = _counted(values.__getitem__)
+    assert bench.null_bracket(at, start)[0] == (4, 5)
+    assert calls == start + [5, 4]
+    assert bench.null_search(values.__getitem__, start) == (5, True)
+
+
+def test_null_search_follows_a_rising_c0_against_the_prior_slope():
+    # the prior slope leads to code 7, and the line through 7 and 8 to 11.3
+    c0 = lambda code: 2.0 * (1 / (11.3 + BASE) - 1 / (code + BASE))
+    at, calls = _counted(c0)
+    assert bench.null_bracket(at, [8])[0] == (11, 12)
+    assert calls == [8, 7, 11, 12]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_null_search_without_a_sign_change(sign):
+    c0 = lambda code: sign * (0.02 + 0.01 * (code - 8) ** 2 / 64)
+    at, calls = _counted(c0)
+    pair, seen = bench.null_bracket(at, [8])
+    assert pair is None and set(seen) == set(calls)
+    assert bench.null_search(c0, [8]) == (8, False)
+
+    # a falling c0 that stays above zero ends at code 15
+    at, calls = _counted(lambda code: 0.3 - 0.01 * code)
+    assert bench.null_bracket(at, [8, 6])[0] is None and 15 in calls
+
+
+def test_null_search_stops_at_a_zero():
+    values = {8: -0.1, 6: -0.05, 5: 0.0, 4: 0.02}
+    assert bench.null_bracket(values.__getitem__, [8, 6])[0] == (5, 6)
+    assert bench.null_search(values.__getitem__, [8, 6]) == (5, True)
+
+
+@pytest.mark.parametrize("value", [float("nan"), "0.1", None, True])
+def test_null_search_garbled_value_fails(value):
+    with pytest.raises(corner.CornerError):
+        bench.null_search(lambda code: value if code == 5 else 0.1 * (4.4 - code), [8, 6])
+
+
+@pytest.mark.parametrize("start", [[], [16], [-1], [8.0], [True]])
+def test_null_search_bad_start_fails(start):
+    with pytest.raises(corner.CornerError):
+        bench.null_bracket(lambda code: 0.1, start)
+
+
 def test_own_c0_measures_each_code_once(monkeypatch):
     calls = []
 
@@ -483,14 +552,21 @@ def test_own_c0_measures_each_code_once(monkeypatch):
         def __call__(self, code):
             return 1.1 + 0.01 * code, 1e9
 
-    def dc_shift(site, band, vreg, code, waves, f0):
-        calls.append((code, vreg, waves))
+    def node_capacitance(site, band, vreg, code, bias, f0, name):
+        assert bias == ("bias", {3: "waves3", 8: "waves8"}[code], 1e9, pytest.approx(vreg / 2))
+        return {"p1": 10e-15 + code * 1e-15, "p2": 9e-15, "p3": 9e-15}
+
+    def dc_shift(site, band, vreg, code, cnode, f0):
+        calls.append((code, vreg, cnode))
         return 0.1 * (code - 5)
 
+    monkeypatch.setattr(isf, "bias_points", lambda waves, f0, level: ("bias", waves, f0, level))
+    monkeypatch.setattr(isf, "node_capacitance", node_capacitance)
     monkeypatch.setattr(bench, "dc_shift_c0", dc_shift)
     c0s = bench.OwnC0(SITE, 1, Points())
     assert c0s(8) == pytest.approx(0.3) and c0s(3) == pytest.approx(-0.2) and c0s(8) == pytest.approx(0.3)
-    assert calls == [(8, pytest.approx(1.18), "waves8"), (3, pytest.approx(1.13), "waves3")]
+    assert calls == [(8, pytest.approx(1.18), pytest.approx(18e-15)), (3, pytest.approx(1.13), pytest.approx(13e-15))]
+    assert c0s.capacitance[3]["p1"] == pytest.approx(13e-15) and set(c0s.capacitance) == {3, 8}
 
 
 # ------------------------------------------------------------------------------
@@ -582,15 +658,19 @@ def _stand_in(monkeypatch, result, null=4.6):
 
     def own_point(self, code):
         self.found[code] = (1.14 + 0.01 * (8 - code), 1e9)
-        self.waves[code] = None
+        self.waves[code] = ("waves", code)
         return self.found[code]
 
     monkeypatch.setattr(bench.OwnPoints, "__call__", own_point)
-    monkeypatch.setattr(bench, "dc_shift_c0", lambda site, band, vreg, code, waves, f0: _c0(null)(code))
+    monkeypatch.setattr(isf, "bias_points", lambda waves, f0, level: None)
+    monkeypatch.setattr(isf, "node_capacitance",
+                        lambda site, band, vreg, code, bias, f0, name: {"p1": code * 1e-15 + 1e-15})
+    monkeypatch.setattr(bench, "dc_shift_c0", lambda site, band, vreg, code, cnode, f0: _c0(null)(code))
 
     rings = []
 
-    def ring_at_code(site, band, vreg, code, grid):
+    def ring_at_code(site, band, vreg, code, grid, pre, capacitance):
+        assert pre == ("waves", code) and capacitance == {"p1": code * 1e-15 + 1e-15}
         rings.append(code)
         nodes = {node: SimpleNamespace(c0=-0.01 * code, c1=1.9, gamma_rms=1.4) for node in ("p1", "p2", "p3")}
         level = -80.0 - 0.1 * (8 - code)
@@ -607,6 +687,8 @@ def test_noise_figures_at_the_searched_code(monkeypatch, capsys, tmp_path):
     bench.noise_figures({"dir": tmp_path, "corner": "tt", "vdd": 1.8, "temp": 27.0})
     figures = _figures(capsys.readouterr().out)
     assert rings == [6, 8]
+    # c0 from the reset and searched codes, then 5 and 4 on the line through them
+    assert sorted(int(name[len("c0_dc_code"):]) for name in figures if name.startswith("c0_dc_code")) == [4, 5, 6, 8]
     assert figures["null_code"] == pytest.approx(4.6, abs=1e-3)
     assert figures["trim_offset_codes"] == pytest.approx(1.4, abs=1e-3)
     assert (figures["searched_code"], figures["nearest_code"], figures["reset_code"]) == (6, 5, 8)
