@@ -135,8 +135,10 @@ def search(measure_points, ratios, fref=rules.FREF):
 
     measure_points takes a dict from (band, level) to an estimate of its
     frequency and returns the measured frequencies, which may hold points
-    beyond those asked for. Should a measured level not fall with the band
-    number, the whole table is measured and the rules choose from it.
+    beyond those asked for. Band 0 is measured at every level first, since
+    every ladder estimate then rests on a point of its own level. Should a
+    measured level not fall with the band number, the whole table is
+    measured and the rules choose from it.
     """
     points = Points()
 
@@ -148,6 +150,7 @@ def search(measure_points, ratios, fref=rules.FREF):
         points.known.update(found)
         points.asked.clear()
 
+    fetch({(0, level) for level in range(LEVELS)})
     while True:
         choices = {n: decide(points, n, fref) for n in ratios}
         if all(choice is not None for choice in choices.values()):

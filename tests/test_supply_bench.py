@@ -61,6 +61,44 @@ def test_search_on_the_tt_table_matches_the_rules():
     assert sum(len(batch) for batch in asked) == len(known)
 
 
+def ff_cold_table():
+    return np.loadtxt(CASES / "supply_tuning_ff_cold.txt") * 1e6
+
+
+def test_search_measures_band0_at_every_level_first():
+    _, known, asked = searched(tt_table())
+    assert asked[0] == [(0, 0), (0, 1), (0, 2)]
+    assert sum(len(batch) for batch in asked) == len(known)
+
+
+@pytest.mark.parametrize("ratios, bands, count", [((16,), [4], 11), (supply.RATIOS, [7, 7, 4], 15)])
+def test_search_on_the_ff_cold_table(ratios, bands, count):
+    # the ladder from band 0 at every level leaves bands 6 and 7 unmeasured at N = 16
+    table = ff_cold_table()
+    asked = []
+
+    def measure_points(points):
+        asked.append(list(points))
+        return {point: table[point] for point in points}
+
+    choices, known = band_choice.search(measure_points, ratios)
+    assert [choices[n].band for n in ratios] == bands
+    assert len(known) == count
+    assert all(controller(table, n).band == choices[n].band for n in ratios)
+
+
+@pytest.mark.parametrize("count, band", [(980, 4), (981, 5)])
+def test_search_keeps_the_rules_tie_between_bands_4_and_5(count, band):
+    # band 4 counts 1068 at level 1, 44 above 1024, and band 5 counts 980 (a tie,
+    # the lower band taken) or 981
+    table = ff_cold_table()
+    table[5, 1] = rules.frequency_from_count(count, 16) + 20e3
+    assert band_choice.table_counts(table, 16, FREF)[4][1] == 1068
+    assert band_choice.table_counts(table, 16, FREF)[5][1] == count
+    choices, _, _ = searched(table)
+    assert choices[16].band == controller(table, 16).band == band
+
+
 def test_search_measures_the_chosen_band_whole():
     table = tt_table()
     choices, known, _ = searched(table)
