@@ -126,6 +126,44 @@ def test_pulse_widths_known_answer():
         bench.pulse_widths(time, wave[:-1], 0.9, 0.0)
 
 
+def _pfd_run(tmp_path, monkeypatch, widths, stops):
+    """A stand-in for spice.run that writes up and dn pulses of the given widths at each ref edge."""
+    from benches import spice
+
+    def run(site, name, body, stop=None):
+        stops.append(stop)
+        time = np.arange(0, stop + 1e-15, 1e-12)
+        up, dn = np.zeros_like(time), np.zeros_like(time)
+        for index, (width_up, width_dn) in enumerate(widths):
+            edge = bench.PFD_DELAY + index * bench.PFD_PERIOD
+            up[(time >= edge) & (time < edge + width_up)] = 1.8
+            dn[(time >= edge) & (time < edge + width_dn)] = 1.8
+        np.savetxt(tmp_path / "pfd_pulse.dat", np.column_stack([time, up, dn]),
+                   header="time v(up) v(dn)", comments="")
+        return ""
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd ref fb up up_b dn dn_b vdd vss\n.ends\n")
+    monkeypatch.setattr(spice, "run", run)
+    return {"dir": tmp_path, "netlist": str(netlist), "vdd": 1.8}
+
+
+def test_pfd_pulse_drops_the_first_pair(tmp_path, monkeypatch, capsys):
+    # the first pulses run long while the bias settles
+    stops = []
+    site = _pfd_run(tmp_path, monkeypatch, [(527e-12, 637e-12), (524e-12, 634e-12)], stops)
+    assert bench.pfd_pulse(site, 1.13, 9) == pytest.approx(579e-12, abs=2e-12)
+    assert stops == [pytest.approx(18e-9)]
+    out = capsys.readouterr().out
+    assert "pfd_up_ps = 524" in out and "pfd_dn_ps = 634" in out
+
+
+def test_pfd_pulse_without_a_second_pair_fails(tmp_path, monkeypatch):
+    site = _pfd_run(tmp_path, monkeypatch, [(527e-12, 637e-12)], [])
+    with pytest.raises(measure.MeasureError):
+        bench.pfd_pulse(site, 1.13, 9)
+
+
 
 # ------------------------------------------------------------------------------
 # vctrl of each code with the loop locked
@@ -472,6 +510,42 @@ def test_offset_figure_not_printed_on_trim_fail_or_without_null(capsys):
     assert bench.offset_figure(trim_search.TrimResult(5, False, (5, 5)), None) is None
     out = capsys.readouterr().out
     assert "trim_offset_codes =" not in out and "no null" in out
+
+
+@pytest.mark.parametrize("c0", [0.21, -0.07])
+def test_dc_shift_c0_known_answer(monkeypatch, tmp_path, c0):
+    from benches import spice
+
+    cnode, vreg, f0 = 12e-15, 1.2, 1e9
+    decks = []
+
+    def run(site, name, body, stop=None):
+        current = float(body.split("Idc       0  p1  ")[1].split()[0])
+        tran = next(line for line in body.splitlines() if line.startswith("tran ")).split()
+        decks.append((float(tran[2]), float(tran[3])))
+        # delta omega = c0 I / (2 qmax) for current into p1
+        frequency = f0 + c0 * current / (2 * cnode * vreg) / (2 * math.pi)
+        time = np.arange(float(tran[3]), float(tran[2]) + 1e-15, 1e-12)
+        waves = [vreg / 2 * (1 + np.sin(2 * math.pi * frequency * time - k)) for k in range(3)]
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([time] + waves),
+                   header="time v(p1) v(p2) v(p3)", comments="")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(isf, "mirrored_loads", lambda netlist: [])
+    site = {"dir": tmp_path, "vdd": 1.8, "netlist": "cells.spice"}
+    assert bench.dc_shift_c0(site, 1, vreg, 6, cnode, f0) == pytest.approx(c0, rel=1e-4)
+    # 5 periods of warm-up, then 10 recorded from the fourth
+    assert decks == [(pytest.approx(15e-9), pytest.approx(4e-9))] * 2
+
+
+def test_dc_shift_c0_without_a_record_fails(monkeypatch, tmp_path):
+    from benches import spice
+
+    monkeypatch.setattr(spice, "run", lambda site, name, body, stop=None: "")
+    monkeypatch.setattr(isf, "mirrored_loads", lambda netlist: [])
+    with pytest.raises(isf.IsfError):
+        bench.dc_shift_c0({"dir": tmp_path, "vdd": 1.8, "netlist": "cells.spice"}, 1, 1.2, 6, 12e-15, 1e9)
 
 
 def _counted(c0):
