@@ -28,8 +28,7 @@ NOISE_SWEEP       = (1e3, 1e8, 10)       # Hz, .noise sweep, points a decade
 SPOT              = 100e3                # Hz, free-running phase noise
 TRIM_CODES        = (0, 15)
 NULL_SLOPE        = -3.5                 # c0 per unit of -1/(code + PULL_UP_BASE), -2.3 to -5.5 at the corners
-TRIM_PERIODS      = 10                   # periods under DC injection, 15 moved c0 by under 0.002
-DC_WARMUP         = 5                    # periods before those
+TRIM_PERIODS      = 15                   # periods under DC injection, c0 repeats to about 0.002
 PULL_UP_BASE      = 22 / 5               # base PMOS width in trim finger units
 ISF_STEPS         = 200                  # points a ring period, 100 moved pn at 100 kHz by 0.15 dB
 ISF_KICKS         = 24                   # kicks a node, 32 moved pn at 100 kHz by under 0.03 dB
@@ -574,8 +573,7 @@ def on_target(frequency, what):
 # c0's null of p1
 # ------------------------------------------------------------------------------
 
-def dc_shift_c0(site, band, vreg, code, cnode, f0, node="p1", current=isf.DC_CURRENT, periods=TRIM_PERIODS,
-                warmup=DC_WARMUP):
+def dc_shift_c0(site, band, vreg, code, cnode, f0, node="p1", current=isf.DC_CURRENT, periods=TRIM_PERIODS):
     """c0 of one node from the frequency under +current and -current of DC.
 
     The method of isf.dc_shift_c0, with the node's capacitance cnode (F)
@@ -583,8 +581,8 @@ def dc_shift_c0(site, band, vreg, code, cnode, f0, node="p1", current=isf.DC_CUR
     """
     label = f"own_dc_c{code}_{node}"
     period = 1 / f0
-    stop = (warmup + periods) * period
-    start = (warmup - 1) * period
+    stop = (isf.WARMUP + periods) * period
+    start = (isf.WARMUP - 1) * period
     tmax = period / ISF_STEPS
     found = {}
     for sign, tag in ((1, "plus"), (-1, "minus")):

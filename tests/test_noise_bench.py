@@ -535,8 +535,8 @@ def test_dc_shift_c0_known_answer(monkeypatch, tmp_path, c0):
     monkeypatch.setattr(isf, "mirrored_loads", lambda netlist: [])
     site = {"dir": tmp_path, "vdd": 1.8, "netlist": "cells.spice"}
     assert bench.dc_shift_c0(site, 1, vreg, 6, cnode, f0) == pytest.approx(c0, rel=1e-4)
-    # 5 periods of warm-up, then 10 recorded from the fourth
-    assert decks == [(pytest.approx(15e-9), pytest.approx(4e-9))] * 2
+    # 10 periods of warm-up, then 15 recorded from the ninth
+    assert decks == [(pytest.approx(25e-9), pytest.approx(9e-9))] * 2
 
 
 def test_dc_shift_c0_without_a_record_fails(monkeypatch, tmp_path):
