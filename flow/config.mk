@@ -51,3 +51,12 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(UMARING_FLOW)/post_cts.tcl
 
 export NUM_CORES              = 1
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+# Global routing finds the pin access points, keeps them up to date through
+# its own repairs and saves them with the design, so detailed routing reads
+# them rather than searching again.
+export DETAILED_ROUTE_ARGS    = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
