@@ -20,6 +20,11 @@ mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 cd "$work"
 
+# The router and the pin access search spend much of their time in glibc's
+# allocator, and a deep per-thread cache cuts their run time by about a third.
+# The cache changes no result.
+export GLIBC_TUNABLES="${GLIBC_TUNABLES:+$GLIBC_TUNABLES:}glibc.malloc.tcache_count=65535:glibc.malloc.tcache_max=1032"
+
 # The flow runs from the work folder, so the files that its tools leave in
 # the current folder stay there. make lvs is left out because it fails on
 # the flow as installed.
