@@ -41,6 +41,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION       = 40
 export PLACE_DENSITY          = 0.60
+
 export TNS_END_PERCENT        = 100
 export SETUP_SLACK_MARGIN     = 0.1
 export HOLD_SLACK_MARGIN      = 0.1
@@ -60,3 +61,8 @@ export NUM_CORES              = 1
 # its own repairs and saves them with the design, so detailed routing reads
 # them rather than searching again.
 export DETAILED_ROUTE_ARGS    = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+
+# The stock antenna repair would reroute without pin access for its diodes,
+# so the hook repairs and reroutes instead
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL  = $(UMARING_FLOW)/post_route.tcl
