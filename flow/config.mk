@@ -42,6 +42,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION       = 40
 export PLACE_DENSITY          = 0.60
 
+# A site of padding on either side keeps the pins of neighbouring cells
+# apart, so pin access and detailed routing converge in fewer passes
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 export TNS_END_PERCENT        = 100
 export SETUP_SLACK_MARGIN     = 0.1
 export HOLD_SLACK_MARGIN      = 0.1
@@ -56,6 +61,8 @@ export NUM_CORES              = 1
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
+
+export FASTROUTE_TCL          = $(UMARING_FLOW)/fastroute.tcl
 
 # Global routing finds the pin access points, keeps them up to date through
 # its own repairs and saves them with the design, so detailed routing reads
