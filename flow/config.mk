@@ -41,6 +41,12 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION       = 40
 export PLACE_DENSITY          = 0.60
+
+# A site of padding on either side keeps the pins of neighbouring cells
+# apart, so pin access and detailed routing converge in fewer passes
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 export TNS_END_PERCENT        = 100
 export SETUP_SLACK_MARGIN     = 0.1
 export HOLD_SLACK_MARGIN      = 0.1
@@ -51,3 +57,19 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(UMARING_FLOW)/post_cts.tcl
 
 export NUM_CORES              = 1
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+export FASTROUTE_TCL          = $(UMARING_FLOW)/fastroute.tcl
+
+# Global routing finds the pin access points, keeps them up to date through
+# its own repairs and saves them with the design, so detailed routing reads
+# them rather than searching again.
+export DETAILED_ROUTE_ARGS    = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+
+# The stock antenna repair would reroute without pin access for its diodes,
+# so the hook repairs and reroutes instead
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL  = $(UMARING_FLOW)/post_route.tcl
