@@ -72,15 +72,25 @@ def band_codes(levels, unit_up, unit_dn, points, choice, batches=0):
 # Whole umaring deck
 # ------------------------------------------------------------------------------
 
-def reference_wave(edges, stop, vdd, period=1 / FREF):
-    """PWL points of a square ref whose rising ramps are centred on the given times."""
+def reference_wave(edges, stop, vdd, period=1 / FREF, marks=()):
+    """PWL points of a square ref whose rising ramps are centred on the given times.
+
+    marks are times after the start of each rising ramp at which the high
+    level gets a point of its own. They leave the wave unchanged, but ngspice
+    takes every PWL point as a breakpoint and restarts its step there.
+    """
+    marks = [float(mark) for mark in marks]
+    if any(not REF_RAMP < mark < period / 2 for mark in marks) or marks != sorted(set(marks)):
+        raise ValueError(f"ref marks {marks} must rise strictly within the high level "
+                         f"({REF_RAMP * 1e12:.0f} to {period / 2 * 1e12:.0f} ps)")
     points = ["0 0"]
     for edge in edges:
         if edge - REF_RAMP / 2 >= stop:
             break
         start = edge - REF_RAMP / 2
-        points += [f"{start:.6e} 0", f"{start + REF_RAMP:.6e} {vdd}",
-                   f"{start + period / 2:.6e} {vdd}", f"{start + period / 2 + REF_RAMP:.6e} 0"]
+        points += [f"{start:.6e} 0", f"{start + REF_RAMP:.6e} {vdd}"]
+        points += [f"{start + mark:.6e} {vdd}" for mark in marks]
+        points += [f"{start + period / 2:.6e} {vdd}", f"{start + period / 2 + REF_RAMP:.6e} 0"]
     return " ".join(points)
 
 

@@ -26,6 +26,8 @@ CHGTOL          = 1e-18        # C, probe and second part
 SPLIT           = 0.75         # of a ref period after the last edge of the first part
 PROBE_STOP      = 40e-9        # s, ref held low while the first fb edge is found
 SHARPNESS       = 20           # slicer gain on sin(2 pi phase)
+COLD            = 0.0          # degC, below which the first part marks each ref edge
+MARKS           = tuple(k * 100e-12 for k in range(2, 11))   # s, after each rising ref ramp starts
 CARRIED         = ("vctrl", "xfilter.zero", "tune", "phase")
 
 RUN = ("settling run: schematic PFD, charge_pump, bias, loop_filter and regulator (ring stood in "
@@ -141,7 +143,7 @@ def carried_state(path, data):
     return "\n".join(kept + [f".ic v({node}) = {value:.12g}" for node, value in values.items()])
 
 
-def deck(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None):
+def deck(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None, marks=()):
     """Body of one part of the run, from the .ic lines in initial."""
     vdd = site["vdd"]
     pole = 1e-3 / (2 * math.pi * oscillator.f_reg)
@@ -161,7 +163,7 @@ Vpreset    preset   0  0
 * Reference drive
 * ------------------------------------------------------------------------------
 
-Vsource    source   0  pwl({reference_wave(ref_edges, stop, vdd)})
+Vsource    source   0  pwl({reference_wave(ref_edges, stop, vdd, marks=marks)})
 Rsource    source   ref_in  50
 Xdrive1    ref_in 0 0 vdd vdd ref_b  sky130_fd_sc_hd__inv_2
 Xdrive2    ref_b  0 0 vdd vdd ref    sky130_fd_sc_hd__inv_2
@@ -223,8 +225,8 @@ wrdata {name}.dat {probes}
 """
 
 
-def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None):
-    body = deck(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol, state)
+def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None, marks=()):
+    body = deck(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol, state, marks)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(site, name, body, stop)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -258,6 +260,11 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     offset, which it reaches within about 32 cycles once C1 has settled.
     The first part's TMAX is doubled because its points are mostly spent
     in the quiet part of each cycle, and its offset is not a figure.
+
+    Below COLD the first part's ref wave has a breakpoint every 100 ps for
+    1 ns after each rising ramp (MARKS). The wave is unchanged, but ngspice
+    restarts its step at each breakpoint, which keeps the step short through
+    the PFD's set and reset, where Newton's iteration cycles at -40 C.
     """
     vdd = site["vdd"]
     vstart = oscillator.vlock + preset_step
@@ -274,8 +281,9 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     edges = [source_start + k * PERIOD for k in range(acquire + settle)]
     split = edges[acquire - 1] + SPLIT * PERIOD
     state = site["dir"] / f"{name}_state.ic"
+    marks = MARKS if site["temp"] < COLD else ()
     first_part = simulate(site, codes, oscillator, edges[:acquire], split, acquire_tmax, f"{name}_acquire",
-                          initial_state(vstart, vdd), state=state.name)
+                          initial_state(vstart, vdd), state=state.name, marks=marks)
 
     # Settling from the carried state
     later = [edge - split for edge in edges[acquire:]]

@@ -140,6 +140,29 @@ def test_reference_wave_centres_each_ramp():
     assert np.all(rising[:, 1] == 0) and np.all(pairs[2::4, 1] == VDD)
 
 
+def test_reference_wave_marks_leave_the_wave_unchanged():
+    marks = (0.2e-9, 0.5e-9, 1.0e-9)
+    plain = np.array(loop_umaring.reference_wave([10e-9, 26e-9], 50e-9, VDD).split(), dtype=float).reshape(-1, 2)
+    marked = np.array(loop_umaring.reference_wave([10e-9, 26e-9], 50e-9, VDD, marks=marks).split(),
+                      dtype=float).reshape(-1, 2)
+    assert len(marked) == len(plain) + 2 * len(marks)
+    # each mark sits on the high level, counted from the start of its rising ramp
+    for edge in (10e-9, 26e-9):
+        start = edge - loop_umaring.REF_RAMP / 2
+        for mark in marks:
+            row = marked[np.isclose(marked[:, 0], start + mark, rtol=0, atol=1e-13)]
+            assert row.shape == (1, 2) and row[0, 1] == VDD
+    time = np.linspace(0, 50e-9, 20001)
+    assert np.interp(time, *marked.T) == pytest.approx(np.interp(time, *plain.T), abs=1e-9)
+    assert np.all(np.diff(marked[:, 0]) > 0)
+
+
+@pytest.mark.parametrize("marks", [(0.05e-9,), (9e-9,), (0.5e-9, 0.3e-9), (0.4e-9, 0.4e-9), (-1e-9,)])
+def test_reference_wave_refuses_marks_off_the_high_level(marks):
+    with pytest.raises(ValueError):
+        loop_umaring.reference_wave([10e-9], 50e-9, VDD, marks=marks)
+
+
 def locked_waves(cycles=18, step_cycle=4, tau=60e-9, sign=-1, skip=None, current=-3e-3, offset=0.0):
     """ref stepping 0.5 ns late at step_cycle, fb following it offset late, 16 clock edges an fb period."""
     time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)

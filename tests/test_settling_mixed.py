@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import loop_umaring                          # noqa: E402
 from benches import settling_mixed as mixed              # noqa: E402
 from benches.loop import Start                           # noqa: E402
 from model import measure                                  # noqa: E402
@@ -182,8 +183,10 @@ def part_waves(ref_edges, stop, offset):
 def test_run_takes_the_tight_tolerance_only_where_it_counts(monkeypatch, tmp_path):
     calls = []
 
-    def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None):
-        calls.append({"name": name, "tmax": tmax, "chgtol": chgtol, "edges": len(ref_edges), "state": state})
+    def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None,
+                 marks=()):
+        calls.append({"name": name, "tmax": tmax, "chgtol": chgtol, "edges": len(ref_edges), "state": state,
+                      "marks": marks})
         if not ref_edges:
             waves = part_waves([], stop, 0)
             waves["v(fb)"] = 1.8 * np.clip((waves["time"] - 15e-9) / 40e-12 + 0.5, 0, 1)
@@ -194,7 +197,7 @@ def test_run_takes_the_tight_tolerance_only_where_it_counts(monkeypatch, tmp_pat
     monkeypatch.setattr(mixed, "simulate", simulate)
     monkeypatch.setattr(mixed, "carried_state", lambda path, data: ".ic v(phase)=0.5")
     oscillator = mixed.Oscillator(1.1, 1.8, 70e6)
-    result = mixed.run({"vdd": 1.8, "dir": tmp_path}, None, oscillator, 60e-12, acquire=40, settle=40)
+    result = mixed.run({"vdd": 1.8, "dir": tmp_path, "temp": 27.0}, None, oscillator, 60e-12, acquire=40, settle=40)
 
     probe, first, second = calls
     assert (probe["tmax"], probe["chgtol"]) == (mixed.TMAX, mixed.CHGTOL)
@@ -206,6 +209,36 @@ def test_run_takes_the_tight_tolerance_only_where_it_counts(monkeypatch, tmp_pat
     assert result.errors[0] == pytest.approx(30e-12, abs=1e-13)
     assert result.mean_error == pytest.approx(50e-12, abs=1e-13)
     assert result.ref_edges.size == 80 and result.cpu_seconds == 3.0
+    assert probe["marks"] == first["marks"] == second["marks"] == ()
+
+
+@pytest.mark.parametrize("temp, marked", [(-40.0, True), (-1.0, True), (0.0, False), (27.0, False), (125.0, False)])
+def test_only_a_cold_first_part_marks_its_ref_edges(monkeypatch, tmp_path, temp, marked):
+    calls = []
+
+    def simulate(site, codes, oscillator, ref_edges, stop, tmax, name, initial, chgtol=None, state=None,
+                 marks=()):
+        calls.append(marks)
+        if not ref_edges:
+            waves = part_waves([], stop, 0)
+            waves["v(fb)"] = 1.8 * np.clip((waves["time"] - 15e-9) / 40e-12 + 0.5, 0, 1)
+            return waves
+        return part_waves(ref_edges, stop, 40e-12)
+
+    monkeypatch.setattr(mixed, "simulate", simulate)
+    monkeypatch.setattr(mixed, "carried_state", lambda path, data: ".ic v(phase)=0.5")
+    mixed.run({"vdd": 1.8, "dir": tmp_path, "temp": temp}, None, mixed.Oscillator(1.1, 1.8, 70e6), 60e-12,
+              acquire=40, settle=40)
+    probe, first, second = calls
+    assert probe == second == ()
+    assert first == (mixed.MARKS if marked else ())
+
+
+def test_marks_cover_the_pfd_reset_every_100_ps():
+    assert np.diff(mixed.MARKS) == pytest.approx(100e-12, abs=1e-15)
+    assert mixed.MARKS[0] == pytest.approx(200e-12) and mixed.MARKS[-1] == pytest.approx(1e-9)
+    # the wave accepts them
+    loop_umaring.reference_wave([10e-9], 30e-9, 1.8, marks=mixed.MARKS)
 
 
 def test_settling_run_keeps_its_length():
