@@ -1621,3 +1621,58 @@ vctrl comes from the ring alone's vreg at the code, moved by the offset
 between vctrl and vreg at the nearest code read, and is checked by the
 detector run's own frequency. The searched codes need vctrl of 1.1647,
 1.1238, 1.2505, 1.2022 and 1.2614 V at tt, sf, fs, ss_hot and ff_cold.
+
+18.11 Noise bench runs shared between its steps
+-----------------------------------------------
+
+The noise bench took c0's null from a bisection over all sixteen codes,
+and the ISF at each code started from a pre-run and an AC run of its own,
+although the vreg search had just run the ring at that code. The trim search
+now runs first, and c0's null is searched from the reset and searched codes
+along a straight line in 1/(code + 4.4), so two to four codes are measured
+by DC injection. The ISF takes the vreg search's last run as its pre-run and
+each node's capacitance from the c0 run at that code, and kicks each node 24
+times (32 moved the phase noise at 100 kHz by under 0.03 dB). The PFD pulse
+is read from one pair of edges after the first. Ten periods under DC
+injection after five of warm-up were tried, and 15 kept, because c0 repeats
+to about 0.002 only with them. jitter_trim reads 7.396, 7.638, 6.937, 7.48
+and 6.116 ps at tt, sf, fs, ss_hot and ff_cold (7.399, 7.637, 6.944, 7.481
+and 6.117 before) and trim_tracking 1.43, 1.099, 3.621, 4.534 and 0.904
+codes (1.438, 1.064, 3.636, 4.525 and 0.935 before). The bench took 423,
+338, 526, 315 and 443 s there with seven runs sharing 8 cores, about 34
+core-minutes against about 44 before.
+
+18.12 Band choice inside the tuning runs
+----------------------------------------
+
+The band choice of the supply, loop and noise benches ran probes of its own
+beside the tuning table. It now probes inside the tuning table's runs and
+measures band 0 at every level before its first decision. The supply bench
+chooses the same bands at every corner and ratio, supply_shift moved by at
+most 0.003 % (0.0307 to 0.0304 % at fs, 0.0188 to 0.0215 % at ss_hot, against
+0.5 %), and the bench fell from 1307 to 1141 s over five corners.
+
+18.13 Detailed routing searched pin access twice
+------------------------------------------------
+
+The flow bench took 18.1 minutes, most of it in detailed routing, which
+searched pin access again after global routing had found it. Detailed
+routing now reads the pin access saved by global routing, placement pads
+each cell by a site, and global routing keeps half of met1 for the cells'
+pins. A diode inserted by the antenna repair has no saved access, so each
+reroute after a repair searches again. The router and the pin access search
+run with a deep glibc allocator cache, which changes no result. The bench
+took 694 s with setup slack 0.335 ns, hold slack 0.11 ns, no routing
+violation and all 24 gate-level cases passed. The routed area grew from
+33,871 to 34,120 µm² through the padding.
+
+18.14 Cold settling run stalled at the PFD's edges
+--------------------------------------------------
+
+At ff_cold the first part of the settling run spent much of its time in
+Newton iterations that cycled through the PFD's set and reset after each
+ref edge. Below 0 °C the ref wave now has a point every 100 ps for 1 ns
+after each rising ramp. The wave is unchanged, but ngspice restarts its step
+at every point, which keeps the step short through the reset. The loop
+bench at ff_cold fell from 15.6 to 13.4 minutes, with lock_corners 54.33 ps
+(54.42 before) and model_agreement 8.08 % (8.09 before).
