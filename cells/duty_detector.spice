@@ -8,57 +8,62 @@
 * Inverted copy
 * ------------------------------------------------------------------------------
 
-* The mean of p1 is compared with the mean of its copy inverted by a scaled
-* ring stage on vreg. The mean of p1 against a fixed fraction of vreg follows
-* the trip points, which the skewed corners move by 3 to 4 % of vreg at c0's
-* null. The copy's edges follow the same pull-up to pull-down ratio, so the
-* difference of the two means turns sign near c0's null at tt, sf and fs.
-* The null moves about one code for each 0.7 um of XMvp and also with the
-* load on copy, so both are set by simulation and must not be changed alone.
-XMvn    copy      in        vss       vss  sky130_fd_pr__nfet_01v8_lvt W=1.20  L=0.20  ad=0.348  as=0.348  pd=2.98  ps=2.98   $ ring NMOS at 1/10
-XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.20  L=0.35  ad=2.378  as=2.378  pd=16.98 ps=16.98  $ 7.5 um moved the searched code at sf two codes below c0's null
-
-* ------------------------------------------------------------------------------
-* Input swap
-* ------------------------------------------------------------------------------
-
-* The swap sits ahead of the filters, so resistor and capacitor mismatch
-* cancels with the comparator's offset. Larger switches were tried and load
-* copy enough to move the null by several codes.
-
-* swap low
-XMs1n   in        swap_b    front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs1p   in        swap_true front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs2n   copy      swap_b    front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs2p   copy      swap_true front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-
-* swap high
-XMs3n   copy      swap_true front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs3p   copy      swap_b    front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs4n   in        swap_true front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
-XMs4p   in        swap_b    front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+* The mean of p1 is compared with the mean of its copy inverted by a stage on
+* vreg. The mean of p1 against a fixed fraction of vreg follows the trip
+* points, which the skewed corners move by 3 to 4 % of vreg at c0's null. The
+* copy's edges follow the same pull-up to pull-down ratio, so the difference
+* of the two means turns sign near c0's null. Both devices are set by
+* simulation against c0's null at all five corners and must not be changed
+* alone. XMvn at L = 0.2 um put the null 1 to 2 codes too high at fs and
+* ss_hot for any XMvp that kept sf within reach.
+XMvn    copy      in        vss       vss  sky130_fd_pr__nfet_01v8_lvt W=2.80  L=0.50  ad=0.812  as=0.812  pd=6.18  ps=6.18   $ 0.5 um tracks fs and ss_hot with sf
+XMvp    copy      in        vreg      vreg sky130_fd_pr__pfet_01v8_lvt W=8.00  L=0.35  ad=2.320  as=2.320  pd=16.58 ps=16.58  $ sets the null, about 0.4 codes a um at tt
 
 * ------------------------------------------------------------------------------
 * Averaging filters
 * ------------------------------------------------------------------------------
 
-* The first pole is 5 ns. The comparator's input pair, about 0.3 pF, is the
-* second pole's capacitor, so the filter adds no capacitor there and settles a
-* swap within three reference cycles. The 1 GHz ripple stays near 1 mV.
-XRp1    front_p   middle_p  vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ about 25 kohm
-XCp1    middle_p  vss                      sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0    $ about 0.2 pF, tau 5 ns
-XRp2    middle_p  inp       vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ second pole with the input pair
-XRn1    front_n   middle_n  vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ matches XRp1
-XCn1    middle_n  vss                      sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0    $ matches XCp1
-XRn2    middle_n  inn       vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ matches XRp2
+* The first section sits on in and copy themselves, ahead of the swap. Its
+* resistors and capacitors carry no DC current, so their mismatch moves no DC
+* level. Swap switches on in and copy rectified the whole swing by 55 to 85 mV,
+* by 2 to 20 mV more on copy than on in depending on the corner, which the swap
+* cannot cancel and which moved the decision off the balance of the means.
+XRp1    in        mean_in   vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ about 25 kohm
+XCp1    mean_in   vss                      sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0    $ about 0.2 pF, tau 5 ns
+XRn1    copy      mean_copy vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ matches XRp1
+XCn1    mean_copy vss                      sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0    $ matches XCp1
+
+* The comparator's input pair, about 0.3 pF, is the second section's
+* capacitor, so a swap settles within three reference cycles.
+XRp2    front_p   inp       vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ second pole with the input pair
+XRn2    front_n   inn       vss            sky130_fd_pr__res_high_po   W=0.35  L=25.0    $ matches XRp2
 
 * RC preset
 * While disabled, both sides are tied together, so they restart from the
 * same voltage and the first decisions carry the right sign.
-XMpn1   middle_p  enable_b  middle_n  vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
-XMpp1   middle_p  enable    middle_n  vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+XMpn1   mean_in   enable_b  mean_copy vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+XMpp1   mean_in   enable    mean_copy vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
 XMpn2   inp       enable_b  inn       vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
 XMpp2   inp       enable    inn       vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ minimum charge injection
+
+* ------------------------------------------------------------------------------
+* Input swap
+* ------------------------------------------------------------------------------
+
+* The swap exchanges the two means, which carry about 60 mV of ripple, so the
+* comparator's offset and the second section cancel between the swap states.
+
+* swap low
+XMs1n   mean_in   swap_b    front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs1p   mean_in   swap_true front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs2n   mean_copy swap_b    front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs2p   mean_copy swap_true front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+
+* swap high
+XMs3n   mean_copy swap_true front_p   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs3p   mean_copy swap_b    front_p   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs4n   mean_in   swap_true front_n   vss  sky130_fd_pr__nfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
+XMs4p   mean_in   swap_b    front_n   vdd  sky130_fd_pr__pfet_01v8     W=1.00  L=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ small beside the filter resistor
 
 * ------------------------------------------------------------------------------
 * Preamplifier
@@ -153,8 +158,8 @@ XMw6    swap_true swap_lag  vss       vss  sky130_fd_pr__nfet_01v8     W=2.10  L
 Cw_copy      copy      vss  1f
 Cw_front_p   front_p   vss  1f
 Cw_front_n   front_n   vss  1f
-Cw_middle_p  middle_p  vss  1f
-Cw_middle_n  middle_n  vss  1f
+Cw_mean_in   mean_in   vss  1f
+Cw_mean_copy mean_copy vss  1f
 Cw_inp       inp       vss  2f    $ filter to comparator
 Cw_inn       inn       vss  2f    $ filter to comparator
 Cw_source    source    vss  0.5f

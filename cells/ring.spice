@@ -149,8 +149,8 @@ XMr2     vss        restore2   vss        vss   sky130_fd_pr__nfet_01v8     W=0.
 XRr2     restore2   vreg       vss              sky130_fd_pr__res_high_po   W=0.35  L=50.0  $ as the bias resistor
 
 * p2, duty detector input
-XMdn2    copy2      p2         vss        vss   sky130_fd_pr__nfet_01v8_lvt W=1.2   L=0.2  nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98   $ as the detector's XMvn
-XMdp2    copy2      p2         vreg       vreg  sky130_fd_pr__pfet_01v8_lvt W=7.5   L=0.35 nf=1  ad=2.175  as=2.175  pd=15.58  ps=15.58  $ the detector's XMvp within 0.7 um
+XMdn2    copy2      p2         vss        vss   sky130_fd_pr__nfet_01v8_lvt W=2.8   L=0.5  nf=1  ad=0.812  as=0.812  pd=6.18   ps=6.18   $ as the detector's XMvn
+XMdp2    copy2      p2         vreg       vreg  sky130_fd_pr__pfet_01v8_lvt W=8.0   L=0.35 nf=1  ad=2.320  as=2.320  pd=16.58  ps=16.58  $ as the detector's XMvp
 XRc2     copy2      filter_c2  vss              sky130_fd_pr__res_high_po   W=0.35  L=25.0  $ as its filter resistor
 XCc2     filter_c2  vss                         sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0  $ as its filter capacitor
 XRd2     p2         filter_d2  vss              sky130_fd_pr__res_high_po   W=0.35  L=25.0  $ as its filter resistor
@@ -162,8 +162,8 @@ XMr3     vss        restore3   vss        vss   sky130_fd_pr__nfet_01v8     W=0.
 XRr3     restore3   vreg       vss              sky130_fd_pr__res_high_po   W=0.35  L=50.0  $ as the bias resistor
 
 * p3, duty detector input
-XMdn3    copy3      p3         vss        vss   sky130_fd_pr__nfet_01v8_lvt W=1.2   L=0.2  nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98   $ as the detector's XMvn
-XMdp3    copy3      p3         vreg       vreg  sky130_fd_pr__pfet_01v8_lvt W=7.5   L=0.35 nf=1  ad=2.175  as=2.175  pd=15.58  ps=15.58  $ the detector's XMvp within 0.7 um
+XMdn3    copy3      p3         vss        vss   sky130_fd_pr__nfet_01v8_lvt W=2.8   L=0.5  nf=1  ad=0.812  as=0.812  pd=6.18   ps=6.18   $ as the detector's XMvn
+XMdp3    copy3      p3         vreg       vreg  sky130_fd_pr__pfet_01v8_lvt W=8.0   L=0.35 nf=1  ad=2.320  as=2.320  pd=16.58  ps=16.58  $ as the detector's XMvp
 XRc3     copy3      filter_c3  vss              sky130_fd_pr__res_high_po   W=0.35  L=25.0  $ as its filter resistor
 XCc3     filter_c3  vss                         sky130_fd_pr__cap_mim_m3_1  W=10.0  L=10.0  $ as its filter capacitor
 XRd3     p3         filter_d3  vss              sky130_fd_pr__res_high_po   W=0.35  L=25.0  $ as its filter resistor

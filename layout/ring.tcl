@@ -328,9 +328,9 @@ set sizes [dict create \
     switch      {5.0  0.35 {8 16 32 64}} \
     finger      {{2.5 5.0 5.0 5.0} 0.35 {2 2 4 8}} \
     inverter_p  {5.5  0.35 4} \
-    copy_p      {3.75 0.35 2} \
+    copy_p      {4.0  0.35 2} \
     inverter_n  {3.0  0.2  4} \
-    copy_n      {1.2  0.2  1} \
+    copy_n      {2.8  0.5  1} \
     band_n      {{2.0 4.0 4.0} 0.15 {1 1 2}} \
     band_c      {5.0  5.0  {1 2 4}}]
 
