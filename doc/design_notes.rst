@@ -1622,6 +1622,63 @@ between vctrl and vreg at the nearest code read, and is checked by the
 detector run's own frequency. The searched codes need vctrl of 1.1647,
 1.1238, 1.2505, 1.2022 and 1.2614 V at tt, sf, fs, ss_hot and ff_cold.
 
+18.10 Searched code away from c0's null at 125 °C
+-------------------------------------------------
+
+With "trim on" at the searched code, the detector left c0's null of p1 by
+1.43, 1.10, 3.62, 4.53 and 0.90 codes at tt, sf, fs, ss_hot and ff_cold
+(noise bench), against one code. The swap switches sat on p1 and its copy
+ahead of the filters and rectified the full swing by 55 to 85 mV, by 2 to
+20 mV more on the copy than on p1 depending on the corner. The swap cannot
+cancel that difference, so the decision left the balance of the means, most
+at ss_hot. The copy NMOS at L = 0.2 µm also kept the null one to two codes
+too high at fs and ss_hot for every copy PMOS that held sf within reach.
+
+The first RC section now sits on p1 and the copy ahead of the swap, so the
+switches carry only the filtered means. The copy is 2.8/0.5 µm NMOS and
+8.0 µm PMOS, and the ring's copy stages on p2 and p3 match it. The table
+below gives the attempts with the noise bench at each corner, as searched
+code against c0's null, and the distance between them in codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Detector
+     - tt
+     - sf
+     - fs
+     - ss_hot
+     - ff_cold
+   * - swap ahead of the filters, copy 1.2/0.2 and 8.2 µm
+     - 6 / 4.57, 1.43
+     - 8 / 9.10, 1.10
+     - 5 / 1.38, 3.62
+     - 8 / 3.47, 4.53
+     - 4 / 3.10, 0.90
+   * - first section ahead of the swap, copy 2.8/0.5 and 8.0 µm
+     - 4 / 4.15, 0.15
+     - 8 / 8.47, 0.47
+     - 2 / 1.12, 0.88
+     - 4 / 3.02, 0.99
+     - 4 / 2.82, 1.18
+   * - as above, copy PMOS 7.6 µm
+     - 4 / 4.15, 0.15
+     - 7 / 8.46, 1.46
+     - 2 / 1.07, 0.93
+     - 4 / 2.99, 1.01
+     - 4 / 2.82, 1.18
+
+The search returns the lowest code whose swap-low decision is high, so it
+rounds the detector's crossing up. At ff_cold the crossing lies between
+codes 3 and 4 while c0's null lies at 2.82, and a smaller copy PMOS moved
+sf below its null by more than it moved ff_cold. The second detector is
+kept, with trim_tracking met at four corners and missed by 0.18 codes at
+ff_cold. The attempts on tt, sf and fs alone are in notes 14.3, 16.4 and
+16.6. The larger copies load p2 and p3 more, and ring_top_band at ss_hot
+fell from 1075.7 to 1058.1 MHz against 1021 MHz (ring bench at ss_hot,
+125 °C).
+
 18.11 Noise bench runs shared between its steps
 -----------------------------------------------
 
