@@ -441,12 +441,14 @@ cases and what covers each.
        detector at its corner, with each code read at the vctrl that holds
        the ring at 1 GHz, and takes "trim on" at the code it returns
        (design notes, 18.9). A search that ends in trim_fail prints no trim
-       figure. The detector's tracking at both temperature ends is the
-       subject of the attempts in design notes, 18.10.
+       figure. The detector's first filter section now sits ahead of its
+       swap, with a longer copy NMOS, so the searched code lies within one
+       code of c0's null at four corners and 1.18 codes from it at ff_cold
+       (design notes, 18.10).
      - Bench noise at all five corners, rows jitter_trim, jitter_fallback,
        trim_noise_gain and trim_tracking, with c0 of p1 printed at the
        searched code, at c0's null and at the reset code, each with its
-       f0. trim_tracking stands in signoff/pending.
+       f0. trim_tracking stands in signoff/pending at ff_cold.
    * - W3
      - high
      - A refused second CHECK after TRIM ends the calibration in CAL_FAIL
