@@ -466,6 +466,10 @@ def test_gate_offset_runs_put_the_source_in_the_gate(monkeypatch, tmp_path):
         return {"time": time, **{f"v({node})": 0.5 + 0.5 * np.sin(2 * math.pi * (1e9 + shift) * time - k)
                                   for k, node in enumerate(isf.NODES)}}
 
+    # the extracted case pairs with its own schematic case, not with cells/ring.spice
+    mirrored = isf.mirrored_loads
+    monkeypatch.setattr(isf, "mirrored_loads",
+                        lambda netlist, **kwargs: mirrored(netlist, schematic=SCHEMATIC_CASE, **kwargs))
     monkeypatch.setattr(isf, "_transient", transient)
     site = _site(tmp_path, os.path.join(CASES, "isf_ring_extracted.spice"))
     f_plus, f_minus = isf.gate_offset_shift(site, 0, 1.0, 8, 1e9, "x6", 5e-3, periods=20)
