@@ -45,6 +45,23 @@ class OperatingPoint:
 
 
 # ------------------------------------------------------------------------------
+# Tuning points
+# ------------------------------------------------------------------------------
+
+def tuning_site(site):
+    """The site with its own header for the tuning decks.
+
+    The operating point of every tuning point fails its first Newton attempt
+    and is then found by gmin stepping from scratch. noopiter skips the
+    attempt and gives the same waveforms. Only clk_out is saved, because a
+    point reads nothing else.
+    """
+    header = pathlib.Path(site["dir"]) / "tuning_header.spice"
+    header.write_text(f'.include "{site["header"]}"\n.option noopiter\n.save v(clk_out)\n')
+    return dict(site, header=str(header))
+
+
+# ------------------------------------------------------------------------------
 # Ring-loaded regulator
 # ------------------------------------------------------------------------------
 
@@ -77,6 +94,8 @@ Rpump      iref vdd 150k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option noopiter
+save v(vctrl) v(vreg) v(clk_out)
 tran 5p {stop:.6g} 0 {PROBE_TMAX:g}
 wrdata ring_regulator.dat v(vctrl) v(vreg) v(clk_out)
 .endc
@@ -141,7 +160,7 @@ def blocks(site):
     show("iu_up_ua", unit_up * 1e6)
     show("iu_dn_ua", unit_dn * 1e6)
 
-    curves = tuning(site, levels)
+    curves = tuning(tuning_site(site), levels)
     filter_rc = behavioural.filter_values(behavioural.Settings(header=site["header"]),
                                           os.path.join(site["dir"], "filter"))
     show("filter_r_kohm", filter_rc[0] * 1e-3)

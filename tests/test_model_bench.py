@@ -651,6 +651,16 @@ def test_tuning_table_known_answer(monkeypatch, tmp_path):
     assert len(decks) <= 4
 
 
+def test_tuning_header_keeps_clk_out_and_the_corner(tmp_path):
+    from benches import model_loop as bench
+
+    site = {"vdd": 1.8, "dir": tmp_path, "header": "/kit/header.spice", "corner": "tt"}
+    changed = bench.tuning_site(site)
+    lines = open(changed["header"]).read().splitlines()
+    assert lines == ['.include "/kit/header.spice"', ".option noopiter", ".save v(clk_out)"]
+    assert {**changed, "header": site["header"]} == site
+
+
 def test_last_step_failures_of_a_deck_with_several_runs():
     from benches import spice
 
