@@ -22,6 +22,8 @@ VCTRL_TRIES = 3            # secant steps on vctrl
 FREQ_TOL    = 0.005        # relative
 FREQ_START  = 10e-9        # ring settles before counting
 FREQ_STOP   = 30e-9
+START_BAND  = 1            # nearest 1 GHz at tt
+TRIAL_SLACK = 0.0025       # relative, the running detector moves the ring about 0.04 %
 
 # detector timing, clock edges at CLOCK_DELAY + k / FCLK
 FCLK        = 62.5e6
@@ -266,22 +268,47 @@ def write_waves(session):
     return read_waves(waves)
 
 
-def tune(corner, band=None):
-    """Band nearest 1 GHz at the middle level, unless one is given, then vctrl by secant steps."""
+def choose_band(measure):
+    """Band whose frequency at the middle level, measure(band), is nearest the target.
+
+    Bands slow down with their number, so only the first band at or below
+    the target and the one before it can be nearest. The walk starts at
+    START_BAND and goes up or down from there, which leaves out the runs of
+    the fast bands that a walk from band 0 would make. Returns the band and
+    every frequency measured.
+    """
+    band = START_BAND
+    seen = {band: measure(band)}
+    if seen[band] > TARGET:
+        while band < 7 and seen[band] > TARGET:
+            band += 1
+            seen[band] = measure(band)
+    else:
+        while band > 0 and seen[band] <= TARGET:
+            band -= 1
+            seen[band] = measure(band)
+
+    slow = [key for key in seen if seen[key] <= TARGET]
+    first = min(slow) if slow else max(seen)
+    nearest = [key for key in (first - 1, first) if key in seen]
+    return min(nearest, key=lambda key: abs(np.log(seen[key] / TARGET))), seen
+
+
+def tune(corner, band=None, trial=None):
+    """Band nearest 1 GHz at the middle level, unless one is given, then vctrl by secant steps.
+
+    trial(band, vctrl), where given, estimates the frequency at a secant step
+    from a run of the caller's own. A step whose estimate is inside the
+    tolerance by TRIAL_SLACK ends the search without a tuning run of its own,
+    and the estimate is returned as the frequency found. The first step
+    leans on the nominal gain and seldom lands inside, so it gets no trial.
+    """
     runs = FrequencyRuns(corner)
     try:
         low, high = control_window(corner["vdd"])
         middle = (low + high) / 2
-
-        # Bands slow down with their number, so walk from band 0 until one is at
-        # or below the target, and keep the nearer of the last two.
         if band is None:
-            seen = {}
-            for band in range(8):
-                seen[band] = runs(band, middle)
-                if seen[band] <= TARGET:
-                    break
-            band = min(seen, key=lambda key: abs(np.log(seen[key] / TARGET)))
+            band, seen = choose_band(lambda band: runs(band, middle))
         else:
             seen = {band: runs(band, middle)}
 
@@ -298,6 +325,12 @@ def tune(corner, band=None):
                     break
                 vctrl = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
             vctrl = min(max(vctrl, low), high)
+
+            # Every earlier point missed the tolerance, so a step inside it is the nearest.
+            if trial is not None and len(points) > 1:
+                estimate = trial(band, vctrl)
+                if abs(estimate / TARGET - 1) <= FREQ_TOL - TRIAL_SLACK:
+                    return band, vctrl, estimate
             points.append((vctrl, runs(band, vctrl)))
         vctrl, found = min(points, key=lambda point: abs(point[1] / TARGET - 1))
         return band, vctrl, found
@@ -342,21 +375,24 @@ class CodeRun:
     decision or to its end only when the search or the figures ask for them.
     It is paused by 'stop after' and 'step', which count points and add no
     breakpoint, unlike 'stop when time', so the resumed run takes the same
-    points as one run straight through.
+    points as one run straight through. Given a pause time, the run first
+    stops there, which lets the reset code's run measure the ring over the
+    span of a tuning run.
     """
 
-    def __init__(self, corner, band, vctrl, code):
+    def __init__(self, corner, band, vctrl, code, pause=None):
         self.corner = corner
         self.code = code
         low_at, _, self.stop = read_times()
+        pause = low_at if pause is None else pause
         self.session = spice.Session(corner, f"trim{code:02d}", held_deck(corner, band, code, vctrl, detector=True))
         # ngspice may report this first pause as 'Too many iterations without
         # convergence', a message left from the direct operating-point attempt
         # that gmin stepping replaced. The run goes on whole from the pause.
         try:
-            reply = self.session.send(f"stop after {math.ceil(low_at / TMAX)}", transient(self.stop), "delete all")
+            reply = self.session.send(f"stop after {math.ceil(pause / TMAX)}", transient(self.stop), "delete all")
             if "simulation interrupted" not in reply:
-                raise BenchError(f"code {code}: the run did not pause before {low_at:.4g} s")
+                raise BenchError(f"code {code}: the run did not pause before {pause:.4g} s")
             self.reached = self.last_point()
         except (spice.SimulationError, BenchError):
             self.session.close()
@@ -384,6 +420,14 @@ class CodeRun:
         print(f"code {self.code:2d}: swap {('low', 'high')[swap]} decision {decision}", file=sys.stderr)
         return decision
 
+    def frequency(self):
+        """Ring frequency over the span of a tuning run, with the detector running."""
+        self.advance(FREQ_STOP)
+        time, p1, vreg, _, _ = write_waves(self.session)
+        inside = time <= FREQ_STOP
+        late = inside & (time >= FREQ_START)
+        return frequency(time[inside], p1[inside], float(np.mean(vreg[late])) / 2, FREQ_START)
+
     def finish(self):
         """time, p1, vreg and the detector's copy over the whole run."""
         if self.reached < self.stop:
@@ -410,10 +454,29 @@ def code_duty(time, p1, vreg):
 
 def main():
     runs = {}
+    trials = []
     try:
         corner = spice.environment()
-        band, vctrl, found = tune(corner)
+
+        # The reset code's run, which the search reads first, stands in for the
+        # last tuning run when its own frequency is clearly inside the tolerance.
+        def trial(band, vctrl):
+            for _, run in trials:
+                run.close()
+            trials[:] = [(vctrl, CodeRun(corner, band, vctrl, trim_search.RESET_CODE, pause=FREQ_STOP))]
+            estimate = trials[0][1].frequency()
+            print(f"band {band}, vctrl {vctrl:.5f} V: {estimate / 1e6:.2f} MHz with the detector running",
+                  file=sys.stderr)
+            return estimate
+
+        band, vctrl, found = tune(corner, trial=trial)
         print(f"band {band}, vctrl {vctrl:.4f} V, {found / 1e6:.1f} MHz at the reset code", file=sys.stderr)
+        for tried, run in trials:
+            if tried == vctrl:
+                runs[trim_search.RESET_CODE] = run
+            else:
+                run.close()
+        trials.clear()
 
         def decide(code, swap):
             if code not in runs:
@@ -435,7 +498,7 @@ def main():
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1
     finally:
-        for run in runs.values():
+        for run in [*runs.values(), *(run for _, run in trials)]:
             run.close()
 
     print(f"error_pct = {abs(share - 50):.4f}")

@@ -303,10 +303,76 @@ def test_tuning_walks_the_bands_in_one_held_run(stand_in, tmp_path):
     assert band == 2
     assert vctrl == pytest.approx(middle + (1 - 0.96) / (duty.GAIN * 0.96), abs=1e-5)
     assert found == pytest.approx(1e9, rel=1e-4)
-    assert len(made) == 1 and made[0].runs == 4 and made[0].closed
+    assert len(made) == 1 and made[0].runs == 3 and made[0].closed
     alters = [command for command in made[0].sent if command.startswith("alter")]
-    assert alters[:3] == ["alter vband0 dc=18e-1", "alter vband0 dc=0", "alter vband1 dc=18e-1"]
-    assert alters[3].startswith("alter vctrl dc=") and alters[3].endswith("e-5")
+    assert alters[:2] == ["alter vband0 dc=0", "alter vband1 dc=18e-1"]
+    assert alters[2].startswith("alter vctrl dc=") and alters[2].endswith("e-5")
+
+
+def walk_from_band_0(table):
+    seen = {}
+    for band in range(8):
+        seen[band] = table[band]
+        if seen[band] <= duty.TARGET:
+            break
+    return min(seen, key=lambda key: abs(np.log(seen[key] / duty.TARGET)))
+
+
+@pytest.mark.parametrize("top", [0.9e9, 1.02e9, 1.15e9, 1.3e9, 1.6e9, 2.4e9, 3.0e9])
+@pytest.mark.parametrize("fall", [0.85, 0.9, 0.97])
+def test_band_walk_from_the_start_band_agrees_with_a_walk_from_band_0(top, fall):
+    table = [top * fall ** band for band in range(8)]
+    measured = []
+
+    def measure(band):
+        measured.append(band)
+        return table[band]
+
+    band, seen = duty.choose_band(measure)
+    assert band == walk_from_band_0(table)
+    assert len(measured) == len(set(measured)) <= max(2, abs(band - duty.START_BAND) + 2)
+    assert all(seen[key] == table[key] for key in measured)
+
+
+def steep_rate(sources):
+    """ring_rate at twice the gain, so the first secant step overshoots."""
+    low, high = duty.control_window(CORNER["vdd"])
+    return ring_rate(sources) * (1 + duty.GAIN * (sources["vctrl"] - round((low + high) / 2, 5)))
+
+
+def test_a_close_trial_ends_the_tuning(stand_in, tmp_path):
+    made = stand_in(rate=steep_rate)
+    tried = []
+
+    def trial(band, vctrl):
+        tried.append((band, vctrl))
+        return 1.002e9
+
+    band, vctrl, found = duty.tune(dict(CORNER, dir=tmp_path), trial=trial)
+    assert tried == [(band, vctrl)] and found == 1.002e9
+    assert made[0].runs == 3 and made[0].closed
+
+
+def test_a_distant_trial_leaves_the_tuning_run(stand_in, tmp_path):
+    made = stand_in(rate=steep_rate)
+    tried = []
+
+    def trial(band, vctrl):
+        tried.append(vctrl)
+        return 1.004e9
+
+    band, vctrl, found = duty.tune(dict(CORNER, dir=tmp_path), trial=trial)
+    assert tried[0] == vctrl and made[0].runs == 4
+    assert found == pytest.approx(1e9, rel=duty.FREQ_TOL)
+
+
+def test_held_run_reads_the_frequency_before_its_decisions(stand_in, tmp_path):
+    made = stand_in()
+    run = duty.CodeRun(dict(CORNER, dir=tmp_path), 1, 1.13379, 8, pause=duty.FREQ_STOP)
+    assert run.frequency() == pytest.approx(1e9, rel=1e-6)
+    assert duty.FREQ_STOP <= run.reached < duty.FREQ_STOP + GRID
+    assert run.decision(0) == 1
+    assert made[0].runs == 1 and made[0].sent.count("stop after 1500") == 1
 
 
 def test_a_point_already_run_is_not_run_again(stand_in, tmp_path):
