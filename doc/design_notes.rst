@@ -1668,12 +1668,28 @@ code against c0's null, and the distance between them in codes.
      - 2 / 1.07, 0.93
      - 4 / 2.99, 1.01
      - 4 / 2.82, 1.18
+   * - copy NMOS 3.36/0.6 µm, PMOS 8.0 µm
+     - 4 / 4.00, 0.00
+     - 7 / 8.15, 1.15
+     - 2 / 0.89, 1.12
+     - 4 / 2.86, 1.14
+     - 3 / 2.74, 0.27
+   * - copy NMOS 3.36/0.6 µm, PMOS 8.4 µm
+     - 4 / 3.95, 0.05
+     - 8 / 8.16, 0.16
+     - 2 / 0.88, 1.12
+     - 4 / 2.90, 1.10
+     - 4 / 2.71, 1.29
 
 The search returns the lowest code whose swap-low decision is high, so it
 rounds the detector's crossing up. At ff_cold the crossing lies between
 codes 3 and 4 while c0's null lies at 2.82, and a smaller copy PMOS moved
-sf below its null by more than it moved ff_cold. The second detector is
-kept, with trim_tracking met at four corners and missed by 0.18 codes at
+sf below its null by more than it moved ff_cold. A longer copy NMOS brought
+ff_cold within reach, but its larger gate loads p2 and p3 and moved c0's
+null down by 0.1 to 0.3 codes at every corner, so fs and ss_hot fell one
+code short, and a wider copy PMOS that mended sf put ff_cold out again. At
+fs the ring at code 1 no longer reached 1 GHz inside the control window
+with these copies. The second detector is kept, with trim_tracking met at four corners and missed by 0.18 codes at
 ff_cold. The attempts on tt, sf and fs alone are in notes 14.3, 16.4 and
 16.6. The larger copies load p2 and p3 more, and ring_top_band at ss_hot
 fell from 1075.7 to 1058.1 MHz against 1021 MHz (ring bench at ss_hot,
