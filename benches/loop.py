@@ -17,8 +17,8 @@ from benches import settling_mixed as mixed               # noqa: E402
 from benches import spice                                  # noqa: E402
 from benches.band_choice import BandError                  # noqa: E402
 from benches.blocks import standin_pole                     # noqa: E402
-from benches.loop_umaring import (FREF, RATIO, closed_loop, controller_codes,  # noqa: E402
-                                  ref_delay)
+from benches.loop_umaring import (FREF, LOOP_TMAX, RATIO, closed_loop, closed_loop_deck,  # noqa: E402
+                                  controller_codes, ref_delay, transient)
 from model import measure, rules, settling                 # noqa: E402
 from model import run_behavioural as behavioural           # noqa: E402
 
@@ -36,7 +36,9 @@ VCTRL_LIMIT   = 3e-3         # V, vctrl drift allowed before the first ref edge
 STEP_CYCLE    = 4            # ref edges of the transistor run before the step
 AFTER_MIN     = 10
 AFTER_MAX     = 20
-AFTER_MARGIN  = 1.4          # on the model's 10 % time
+SETTLED_SHARE = 0.1          # remaining error of the last step time read
+STEP_TRIES    = 20           # step commands to bring the held run to one ref cycle
+LOCKED_PROBES = ("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)")
 
 MODEL_RUN      = ("model run: behavioural oscillator and dividers fitted to this corner's "
                   "block benches and open-loop probes, PFD and pump behavioural, "
@@ -174,7 +176,71 @@ def transistor_figures(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
     }
 
 
-def transistor_run(site, codes, start, after_cycles, offset=0.0):
+def step_seen(data, vdd, cycles, step_cycle=STEP_CYCLE, step=STEP):
+    """True once the remaining error of the first cycles ref edges has fallen to SETTLED_SHARE."""
+    time = data["time"]
+    ref_edges = measure.crossings(time, data["v(ref)"], vdd / 2)[:cycles]
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
+    if ref_edges.size < cycles or fb_edges.size == 0:
+        return False
+    times, errors = measure.phase_error(ref_edges, fb_edges)
+    t_step = 0.5 * (ref_edges[step_cycle - 1] + ref_edges[step_cycle])
+    _, remaining = measure.remaining_error(times, errors, t_step, step)
+    return bool(np.any(remaining <= SETTLED_SHARE))
+
+
+class HeldRun:
+    """The transistor run held in ngspice, ended where its step times have been read.
+
+    It is paused by 'stop after' and 'step', which count points and add no
+    breakpoint. Up to the first pause the points are those of one run
+    straight through, and after it the fb edges moved by under 3 fs at tt.
+    """
+
+    def __init__(self, site, body, stop):
+        self.stop = stop
+        self.waves = site["dir"] / "locked.dat"
+        self.session = spice.Session(site, "locked", body)
+        self.reached = 0.0
+
+    def last_point(self):
+        return self.session.value("time[length(time)-1]")
+
+    def advance(self, moment):
+        """Run on until the last point is at or past moment, or to the end."""
+        if moment >= self.stop:
+            self.session.send(transient(self.stop) if self.reached == 0.0 else "resume", stop=self.stop)
+            self.reached = self.last_point()
+            return
+        if self.reached == 0.0:
+            reply = self.session.send(f"stop after {math.ceil(moment / LOOP_TMAX)}", transient(self.stop),
+                                      "delete all")
+            if "simulation interrupted" not in reply:
+                raise measure.MeasureError(f"the transistor run did not pause before {moment:.4g} s")
+            self.reached = self.last_point()
+        for _ in range(STEP_TRIES):
+            if self.reached >= moment:
+                return
+            self.session.send(f"step {math.ceil((moment - self.reached) / LOOP_TMAX)}")
+            self.reached = self.last_point()
+        raise measure.MeasureError(f"the transistor run is not at {moment:.4g} s after {STEP_TRIES} steps")
+
+    def data(self, until):
+        """The probes up to until."""
+        if self.waves.exists():
+            self.waves.unlink()
+        self.session.send(f"wrdata {self.waves.name} {' '.join(LOCKED_PROBES)}")
+        data = measure.read_wrdata(self.waves)
+        if data["time"][-1] < until * (1 - 1e-9):
+            raise spice.SimulationError(f"{self.waves.name} ends at {data['time'][-1]:g} s, before {until:g} s")
+        kept = data["time"] <= until
+        return {name: values[kept] for name, values in data.items()}
+
+    def close(self):
+        self.session.close()
+
+
+def transistor_run(site, codes, start, offset=0.0):
     """Whole umaring with ref placed offset ahead of the first fb edge of the open-loop probe.
 
     The pump is on from the start. Enabled just after the first ref edge
@@ -185,21 +251,37 @@ def transistor_run(site, codes, start, after_cycles, offset=0.0):
     instead, the loop drifted toward its offset through the step response
     (13 ps in the first four cycles at tt), and that drift entered the step
     times.
+
+    The run is read at the end of each ref cycle from AFTER_MIN cycles after
+    the step on, and ends at the first cycle whose remaining error has
+    fallen to SETTLED_SHARE, or after AFTER_MAX cycles. Every figure is that
+    of a run of that many cycles, and the power averages fewer cycles of the
+    step response (0.02 % less at tt over 17 cycles than over 20).
     """
+    vdd = site["vdd"]
     vstart, first_fb, delay, start_error = start[:4]
-    cycles = STEP_CYCLE + after_cycles
+    most = STEP_CYCLE + AFTER_MAX
     edges = [first_fb - offset - delay + k * PERIOD + (STEP if k >= STEP_CYCLE else 0)
-             for k in range(cycles)]
-    stop = first_fb + (cycles - 0.5) * PERIOD
-    data = closed_loop(site, codes, vstart, edges, stop, "locked",
-                       probes=("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)"))
+             for k in range(most)]
+    stop = first_fb + (most - 0.5) * PERIOD
+    run = HeldRun(site, closed_loop_deck(site, codes, vstart, edges, stop, probes=LOCKED_PROBES), stop)
+    try:
+        for cycles in range(STEP_CYCLE + AFTER_MIN, most + 1):
+            until = first_fb + (cycles - 0.5) * PERIOD
+            run.advance(until)
+            data = run.data(until)
+            if step_seen(data, vdd, cycles):
+                break
+    finally:
+        run.close()
+
     np.savez_compressed(site["dir"] / "transistor.npz",
                         **{name.replace("(", "_").rstrip(")"): value for name, value in data.items()})
     drift = np.interp(first_fb, data["time"], data["v(vctrl)"]) - vstart
     if abs(drift) > VCTRL_LIMIT:
         raise measure.MeasureError(f"vctrl moved {drift * 1e3:+.1f} mV before the first ref edge, "
                                    "so the run did not start in lock")
-    found = transistor_figures(data, site["vdd"], cycles)
+    found = transistor_figures(data, vdd, cycles)
     found.update(vstart_v=vstart, start_error_ppm=start_error * 1e6)
     return found
 
@@ -258,12 +340,13 @@ def main():
     print(f"settling_cycles = {mixed.LOCK_CYCLES}")
     show("settling_cpu_s", lock.cpu_seconds, 1)
 
-    # Model run
+    # Model run, as long after the step as the transistor run can be
     settings = settling.fitted_settings(start.vctrl, kvco, i_unit, codes.icp, f_reg, site["header"],
-                                        lock_cycles=settling.LOCKED_CYCLES, preset_step=0.0)
+                                        lock_cycles=settling.LOCKED_CYCLES, after_cycles=AFTER_MAX,
+                                        preset_step=0.0)
     model = settling.run(settings, os.path.join(site["dir"], "model"), fb_late=0.0)
     print(MODEL_RUN)
-    print(f"model_cycles = {settling.LOCKED_CYCLES + settling.AFTER_CYCLES}")
+    print(f"model_cycles = {settling.LOCKED_CYCLES + AFTER_MAX}")
     show("model_cpu_s", model.cpu_seconds, 1)
     if model.step_times is None:
         raise measure.MeasureError("the model run gives no step times")
@@ -271,8 +354,7 @@ def main():
     show("model_step_t10_ns", model.step_times[1] * 1e9)
 
     # Transistor run
-    after = min(max(math.ceil(AFTER_MARGIN * model.step_times[1] / PERIOD) + 2, AFTER_MIN), AFTER_MAX)
-    found = transistor_run(site, codes, start, after, lock.mean_error)
+    found = transistor_run(site, codes, start, lock.mean_error)
     print(TRANSISTOR_RUN)
     show("vctrl_start_v", found["vstart_v"])
     show("start_error_ppm", found["start_error_ppm"], 1)

@@ -136,15 +136,21 @@ def pfd_idle(vdd, instance="xdut.xpfd"):
     return "\n".join(f".ic v({instance}.{name})={value}" for name, value in nodes.items())
 
 
-def closed_loop(site, codes, vstart, ref_edges, stop, name, pump=True,
-                probes=("v(ref)", "v(fb)", "v(vctrl)", "i(vdd)")):
+def transient(stop):
+    return f"tran 20p {stop:.9e} 0 {LOOP_TMAX:g}"
+
+
+def closed_loop_deck(site, codes, vstart, ref_edges, stop, pump=True,
+                     probes=("v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"), commands=()):
     """The whole umaring from the codes and vctrl, ref rising at ref_edges (source side).
 
     With pump False the pump is disabled and vctrl stays on the filter, which
-    gives the open-loop frequency.
+    gives the open-loop frequency. The control section saves the probes and
+    then runs only the given commands.
     """
     vdd = site["vdd"]
-    body = f"""
+    control = "\n".join(commands)
+    return f"""
 .include "{ROOT / 'cells/umaring.spice'}"
 {spice.kit_cell('sky130_fd_sc_hd__inv_2')}
 Vdd       vdd      0  {vdd}
@@ -178,10 +184,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(probes)}
-tran 20p {stop:.9e} 0 {LOOP_TMAX:g}
-wrdata {name}.dat {' '.join(probes)}
+{control}
 .endc
 """
+
+
+def closed_loop(site, codes, vstart, ref_edges, stop, name, pump=True,
+                probes=("v(ref)", "v(fb)", "v(vctrl)", "i(vdd)")):
+    """closed_loop_deck run straight through to stop, and its probes."""
+    body = closed_loop_deck(site, codes, vstart, ref_edges, stop, pump, probes,
+                            (transient(stop), f"wrdata {name}.dat {' '.join(probes)}"))
     spice.run(site, name, body, stop)
     data = measure.read_wrdata(site["dir"] / f"{name}.dat")
     if data["time"][-1] < stop * (1 - 1e-9):

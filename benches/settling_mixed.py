@@ -13,15 +13,15 @@ from benches.loop_umaring import FREF, pfd_idle, reference_wave
 from model import measure, settling
 
 PERIOD          = 1 / FREF
-ACQUIRE_CYCLES  = 384          # ref edges of the first part, from the preset
-SETTLE_CYCLES   = 96           # ref edges of the second part
+ACQUIRE_CYCLES  = 400          # ref edges of the first part, from the preset
+SETTLE_CYCLES   = 80           # ref edges of the second part
 LOCK_CYCLES     = ACQUIRE_CYCLES + SETTLE_CYCLES
 WINDOW          = 16           # ref cycles of the lock error and the mean error
 LOCK_LIMIT      = settling.LOCK_LIMIT
 PRESET_STEP     = settling.PRESET_STEP
 FB_LATE         = settling.FB_LATE
 TMAX            = 200e-12      # probe and second part
-ACQUIRE_TMAX    = 400e-12
+ACQUIRE_TMAX    = 800e-12
 CHGTOL          = 1e-18        # C, probe and second part
 SPLIT           = 0.75         # of a ref period after the last edge of the first part
 PROBE_STOP      = 40e-9        # s, ref held low while the first fb edge is found
@@ -258,8 +258,11 @@ def run(site, codes, oscillator, delay, acquire=ACQUIRE_CYCLES, settle=SETTLE_CY
     through most of the slow tail of C1 that the preset leaves. The second
     starts from its node voltages and settles with chgtol to the static
     offset, which it reaches within about 32 cycles once C1 has settled.
-    The first part's TMAX is doubled because its points are mostly spent
-    in the quiet part of each cycle, and its offset is not a figure.
+    The first part's TMAX is four times the second's because its points are
+    mostly spent in the quiet part of each cycle, and its offset is not a
+    figure. The printed lock time rests on the cycle slips after the preset,
+    which follow the step control (lock at cycle 159 with 400 ps and 183
+    with 800 ps at tt), and no row reads it.
 
     Below COLD the first part's ref wave has a breakpoint every 100 ps for
     1 ns after each rising ramp (MARKS). The wave is unchanged, but ngspice

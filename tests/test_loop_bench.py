@@ -217,6 +217,85 @@ def test_transistor_figures_fail_on_missing_edges():
         loop.transistor_figures(waves, VDD, 18)
 
 
+def cut(waves, until):
+    kept = waves["time"] <= until
+    return {name: values[kept] for name, values in waves.items()}
+
+
+def first_settled(waves, least=loop.STEP_CYCLE + 2):
+    """Fewest ref edges whose run holds the fall to 10 %, and the cut time of that run."""
+    for cycles in range(least, 30):
+        until = PERIOD * (cycles - 0.25)
+        if loop.step_seen(cut(waves, until), VDD, cycles):
+            return cycles, until
+    raise AssertionError("the step never settles")
+
+
+def test_step_seen_from_the_first_cycle_below_ten_percent():
+    waves = locked_waves(cycles=24)
+    cycles, until = first_settled(waves)
+    # remaining share exp(-t/tau), so the first sample below 10 % is 60 ns * ln 10 after the step
+    assert cycles == loop.STEP_CYCLE + math.ceil(60e-9 * math.log(10) / PERIOD) + 1
+    assert not loop.step_seen(cut(waves, until - PERIOD), VDD, cycles - 1)
+    assert loop.step_seen(waves, VDD, 24)
+
+
+def test_step_times_of_the_shortest_run_are_those_of_the_whole():
+    waves = locked_waves(cycles=24)
+    cycles, until = first_settled(waves)
+    whole = loop.transistor_figures(waves, VDD, 24)
+    short = loop.transistor_figures(cut(waves, until), VDD, cycles)
+    assert short["step_times"] == whole["step_times"]
+    assert short["fb_periods"] == cycles - 1 and short["count_errors"] == 0
+    assert short["power_mw"] == pytest.approx(whole["power_mw"], rel=1e-4)
+
+
+class FakeHeldRun:
+    """HeldRun stand-in that serves locked_waves cut where the bench reads them."""
+
+    waves = None
+    reads = []
+
+    def __init__(self, site, body, stop):
+        self.stop = stop
+
+    def advance(self, moment):
+        assert moment <= self.stop * (1 + 1e-12)
+
+    def data(self, until):
+        FakeHeldRun.reads.append(until)
+        return cut(self.waves, until)
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("tau", [60e-9, 100e-9])
+def test_transistor_run_ends_at_the_first_settled_cycle(monkeypatch, tmp_path, tau):
+    FakeHeldRun.waves = locked_waves(cycles=loop.STEP_CYCLE + loop.AFTER_MAX, tau=tau)
+    FakeHeldRun.reads = []
+    monkeypatch.setattr(loop, "HeldRun", FakeHeldRun)
+    monkeypatch.setattr(loop, "closed_loop_deck", lambda *args, **kwargs: "")
+    start = loop.Start(1.0, 0.25 * PERIOD, 60e-12, 0.0, 2.0)
+    found = loop.transistor_run({"vdd": VDD, "dir": tmp_path}, None, start)
+
+    cycles, _ = first_settled(FakeHeldRun.waves, loop.STEP_CYCLE + loop.AFTER_MIN)
+    assert found["fb_periods"] == cycles - 1
+    assert len(FakeHeldRun.reads) == cycles - loop.STEP_CYCLE - loop.AFTER_MIN + 1
+    assert found["step_times"][1] == pytest.approx(tau * math.log(10), rel=0.03)
+    assert (tmp_path / "transistor.npz").exists()
+
+
+def test_transistor_run_that_never_settles_fails(monkeypatch, tmp_path):
+    FakeHeldRun.waves = locked_waves(cycles=loop.STEP_CYCLE + loop.AFTER_MAX, tau=2e-6)
+    FakeHeldRun.reads = []
+    monkeypatch.setattr(loop, "HeldRun", FakeHeldRun)
+    monkeypatch.setattr(loop, "closed_loop_deck", lambda *args, **kwargs: "")
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_run({"vdd": VDD, "dir": tmp_path}, None, loop.Start(1.0, 0.25 * PERIOD, 60e-12, 0.0, 2.0))
+    assert len(FakeHeldRun.reads) == loop.AFTER_MAX - loop.AFTER_MIN + 1
+
+
 def fake_codes(vlock=1.0, kvco=2.5e9):
     points = {(1, level): value for level, value in enumerate((0.8e9, 1.0e9, 1.2e9))}
     return loop_umaring.Codes([0.95, 1.075, 1.2], 0.6e-6, 0.6e-6, points, 1, False, 500, 16,
