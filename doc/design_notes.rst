@@ -1749,3 +1749,41 @@ after each rising ramp. The wave is unchanged, but ngspice restarts its step
 at every point, which keeps the step short through the reset. The loop
 bench at ff_cold fell from 15.6 to 13.4 minutes, with lock_corners 54.33 ps
 (54.42 before) and model_agreement 8.08 % (8.09 before).
+
+18.15 Runs that stop at their figure
+------------------------------------
+
+The transistor run of the loop bench is held in one ngspice and checked at
+every ref cycle from ten cycles after the step, and it stops at the first
+cycle at which the remaining error has fallen to 10 %, 16 or 17 cycles
+after the step instead of 20 or 21. Pausing moves the later fb edges by
+under 3 fs. The model run stops 20 cycles after the step instead of 64, with
+bit-identical step times. The settling run's first part now runs 400 cycles
+at TMAX 800 ps and the second part 80 cycles at CHGTOL 1e-18. A split at
+416 of 480 cycles read the lock error 0.69 ps high at tt and was not taken.
+The lock error reads 58.77, 79.48 and 54.37 ps at tt, ss_hot and ff_cold
+(58.69, 79.41 and 54.11 before), model_agreement 15.47, 9.79 and 8.01 %
+(15.52, 9.72 and 7.93), and the power 0.02 to 0.03 % lower, because it
+averages fewer cycles. The bench took 392, 352 and 505 s there (431, 416
+and 537 before, loop bench, one extraction).
+
+Each `make layout` writes the extracted ring's capacitors in another order,
+which moves node voltages by about 1e-10 V. The settling run carries that to
+±0.3 ps of lock error, so lock errors are compared within one extraction.
+
+The model bench's tuning decks and ring-loaded probe save only the vectors
+that they read and start their operating point at gmin stepping, because
+the first Newton attempt failed at every point. Every waveform and figure is
+unchanged, and the bench is 1 to 4 % faster. The duty bench walks the bands
+from band 1, and the code-8 run of the search stands in for the last tuning
+run when it lies within 0.25 % of 1 GHz, so tuning drops from five runs to
+three at tt. Every decision and figure of four samples is unchanged, and the
+samples ran about 4 % faster.
+
+The supply bench could not be shortened with the same figure. Its first
+window opens while vreg is still settling, so windows of 60 and 40 periods
+read supply_shift at fs, N = 8 as 0.0372 and 0.0450 % against 0.0304 %, and
+40 steps a period instead of 50 saved no time. Shorter tuning records of the
+model bench moved bw_min from 2.1822 to 2.1837 to 2.1854 MHz, and shorter
+tuning runs of the duty bench moved vctrl in its fifth decimal and
+balance_pct in its fourth, so neither was taken.
