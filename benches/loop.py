@@ -92,9 +92,11 @@ def start_in_lock(site, codes):
     point. A probe within REFINE at the first try gets a second one 5 mV
     below it for that slope.
 
-    Once the last whole probe lies within SECANT_REACH, the secant through
-    the last two puts the ring on N*fref to within a few ppm, so the start
-    is taken there and a probe cut short after the first fb edge times it.
+    Once either of the last two whole probes lies within SECANT_REACH, the
+    secant through them puts the ring on N*fref to within a few ppm, so the
+    start is taken there and a probe cut short after the first fb edge times
+    it. A start left 159 ppm off at tt, inside REFINE, lengthened the
+    transistor run's 10 % time by 14 ns.
     A whole probe there took as long as each of the first two and landed 2
     to 7 ppm off at tt and ff_cold. The error of such a start is the
     secant's own, zero.
@@ -110,9 +112,7 @@ def start_in_lock(site, codes):
         probes.append((vstart, ring, first_fb, delay, error))
         print(f"note: open-loop probe {attempt} at vctrl {vstart:.5f} V runs "
               f"{error * 1e6:+.0f} ppm off", file=sys.stderr)
-        if len(probes) >= 2 and min(abs(probe[4]) for probe in probes) <= REFINE:
-            break
-        if abs(error) <= REFINE:
+        if len(probes) == 1 and abs(error) <= REFINE:
             vstart -= SLOPE_STEP
         elif len(probes) >= 2:
             (v_old, f_old, *_), (v_new, f_new, *_) = probes[-2:]
@@ -121,7 +121,7 @@ def start_in_lock(site, codes):
                 raise measure.MeasureError(f"the ring does not speed up with vctrl ({slope:.3f} per V "
                                            f"from {v_old:.4f} to {v_new:.4f} V)")
             vstart -= math.log(f_new / target) / slope
-            if abs(error) <= SECANT_REACH:
+            if min(abs(probe[4]) for probe in probes[-2:]) <= SECANT_REACH:
                 stop = max(probe[2] for probe in probes) + FIRST_MARGIN
                 _, first_fb = open_loop(site, codes, vstart, f"open{attempt + 1}", stop)
                 print(f"note: the run starts at vctrl {vstart:.5f} V on the secant of the last two "

@@ -1787,3 +1787,18 @@ read supply_shift at fs, N = 8 as 0.0372 and 0.0450 % against 0.0304 %, and
 model bench moved bw_min from 2.1822 to 2.1837 to 2.1854 MHz, and shorter
 tuning runs of the duty bench moved vctrl in its fifth decimal and
 balance_pct in its fourth, so neither was taken.
+
+18.16 Transistor run started off lock inside the refine limit
+-------------------------------------------------------------
+
+A first open-loop probe within 200 ppm of 1 GHz got a second probe 5 mV
+below it for the slope, and the run then started at the first probe,
+still off lock. With the detector of note 18.10 the first probe landed
+159 ppm off at tt and −106 ppm off at ss_hot, and model_agreement read
+21.08 % at tt against 20 % in the clean-clone sign-off. The frequency error
+adds a ramp to the phase step, and the transistor run's 10 % time grew from
+185.6 to 199.5 ns at tt and fell from 186.6 to 179.0 ns at ss_hot. The start
+is now taken on the secant of those two probes and timed by a short probe,
+as after any pair of probes of which one lies within 2000 ppm. The loop
+bench then reads model_agreement 15.19 % at tt and 13.46 % at ss_hot, with
+both starts 0 ppm off.

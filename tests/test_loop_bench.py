@@ -327,7 +327,7 @@ def test_start_in_lock_steps_to_the_target(monkeypatch):
     assert (start.first_fb, start.delay) == (20e-9, 60e-12)
 
 
-def test_start_in_lock_probes_again_for_the_slope(monkeypatch):
+def test_start_within_refine_probes_for_the_slope_and_takes_the_secant(monkeypatch):
     calls = []
 
     def open_loop(site, codes, vstart, name, stop=loop.PROBE_STOP):
@@ -337,8 +337,10 @@ def test_start_in_lock_probes_again_for_the_slope(monkeypatch):
     monkeypatch.setattr(loop, "open_loop", open_loop)
     monkeypatch.setattr(loop, "ref_delay", lambda site: 60e-12)
     start = loop.start_in_lock({}, fake_codes())
-    assert calls == [1.0, pytest.approx(1.0 - loop.SLOPE_STEP)]
-    assert start.vctrl == 1.0 and start.first_fb == 21e-9 and not start.secant
+    lock = 1.0 - math.log(1 + 2e-5) / 1.5
+    assert calls[:2] == [1.0, pytest.approx(1.0 - loop.SLOPE_STEP)] and len(calls) == 3
+    assert start.vctrl == calls[2] == pytest.approx(lock, abs=1e-9)
+    assert start.first_fb == 23e-9 and start.secant and start.error == 0.0
     assert start.kappa == pytest.approx(1.5, rel=1e-6)
 
 
