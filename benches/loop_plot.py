@@ -37,9 +37,11 @@ def tuning_table(run):
     folder = pathlib.Path(run)
     try:
         log = (folder / "command.log").read_text()
-        deck = (folder / "tuning.sp").read_text()
+        decks = [path.read_text() for path in sorted(folder.glob("tuning*.sp"))]
     except OSError as error:
         raise measure.MeasureError(f"{run}: no tuning run to plot ({error})") from None
+    if not decks:
+        raise measure.MeasureError(f"{run}: no tuning run to plot (no tuning deck)")
 
     levels = {}
     for level, value in re.findall(r"^vpreset_l(\d) = (\S+)$", log, re.M):
@@ -48,10 +50,11 @@ def tuning_table(run):
         levels[level] = float(value)
     if sorted(levels) != [str(level) for level in range(LEVELS)]:
         raise measure.MeasureError(f"{run}: preset levels {sorted(levels)} printed, 0 to 2 needed")
-    supply = re.findall(r"^Vdd\s+vdd\s+0\s+(\S+)\s*$", deck, re.M)
-    if len(supply) != 1:
-        raise measure.MeasureError(f"{run}: {len(supply)} supply lines in the tuning deck, one expected")
-    vdd = float(supply[0])
+    # the tuning runs are split over several decks, one supply line each
+    supply = [re.findall(r"^Vdd\s+vdd\s+0\s+(\S+)\s*$", deck, re.M) for deck in decks]
+    if any(len(lines) != 1 for lines in supply) or len({lines[0] for lines in supply}) != 1:
+        raise measure.MeasureError(f"{run}: supply lines {supply} in the tuning decks, one value expected")
+    vdd = float(supply[0][0])
 
     table = np.zeros((BANDS, LEVELS))
     for band in range(BANDS):

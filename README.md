@@ -45,40 +45,42 @@ The rows of the limits file are listed below.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_error_ps | ≤ 150 ps | 58.53 (tt) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
-| lock_corners | loop.lock_error_ps | ≤ 150 ps | 79.11 (ss_hot) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
-| power | loop.power_mw | ≤ 14 mW | 3.443 (tt) | loop | transistor run, extracted ring | met |
-| model_agreement | loop.step_error_pct | ≤ 20 % | 15.36 (tt) | loop | model and transistor run, extracted ring | met |
-| logic_bench | logic.failures | ≤ 0 | 0 | logic | RTL | met |
-| logic_cases | logic.cases | ≥ 8 | 24 | logic | RTL | met |
-| logic_reset | logic.reset_unknowns | ≤ 0 | 0 | logic | RTL | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.285 (slow view) | flow | routed controller | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.099 (fast view) | flow | routed controller | met |
-| flow_routing | flow.violations | ≤ 0 | 0 | flow | routed controller | met |
-| trim_accuracy | duty.error_pct | ≤ 1.5 % | 1.203 (tt sample 1) | duty | schematic blocks, extracted ring | met |
+| lock_typical | loop.lock_error_ps | ≤ 150 ps | 60.37 (tt) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
+| lock_corners | loop.lock_error_ps | ≤ 150 ps | 81.62 (ss_hot) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
+| power | loop.power_mw | ≤ 14 mW | 3.516 (tt) | loop | transistor run, extracted ring | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 15.38 (tt) | loop | model and transistor run, extracted ring | met |
+| logic_bench | logic.failures | ≤ 0 | 0 (tt) | logic | RTL | met |
+| logic_cases | logic.cases | ≥ 8 | 24 (tt) | logic | RTL | met |
+| logic_reset | logic.reset_unknowns | ≤ 0 | 0 (tt) | logic | RTL | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.335 (tt) | flow | routed controller | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.11 (tt) | flow | routed controller | met |
+| flow_routing | flow.violations | ≤ 0 | 0 (tt) | flow | routed controller | met |
+| trim_accuracy | duty.error_pct | ≤ 1.5 % | 0.5498 (tt sample 2) | duty | schematic blocks, extracted ring | met |
 | trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
-| jitter_trim | model.jitter_trim_ps | ≤ 12 ps rms | 7.641 (sf) | model | model estimate, extracted ring | met |
-| jitter_fallback | model.jitter_fallback_ps | ≤ 16 ps rms | 7.638 (sf) | model | model estimate, extracted ring | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.181 (tt) | model | model, extracted ring | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.896 (sf) | model | model, extracted ring | met |
-| phase_margin | model.pm_min_deg | ≥ 50 deg | 64.83 (ss_hot) | model | model, extracted ring | met |
-| relock | model.relock_us | ≤ 10 us | 2.574 (ss_hot) | model | model, extracted ring | met |
-| jitter_trim_stretch | model.jitter_trim_ps | ≤ 10 ps rms | 7.641 (sf) | model | model estimate, extracted ring | stretch, met |
-| trim_noise_gain | model.pn_gain_db | ≥ 5 dB | -0.17 (fs) | model | model estimate, extracted ring | stretch, missed |
-| range_low | osc.fmin_mhz | ≤ 500 MHz | 458.1 (ff_cold temp=125) | osc | extracted ring | met |
-| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1149 (ss_hot temp=125) | osc | extracted ring | met |
-| band_overlap | osc.overlap_pct | ≥ 10 % | 65.93 (fs temp=125) | osc | extracted ring | met |
-| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.0304 (fs) | supply | schematic blocks, extracted ring | met |
-| reference_spur | spur.spur_dbc | ≤ -32 dBc | -69.16 (tt sample 5) | spur | schematic blocks, extracted ring | met |
+| jitter_trim | noise.jitter_trim_ps | ≤ 12 ps rms | 7.573 (sf) | noise | model estimate, extracted ring | met |
+| jitter_fallback | noise.jitter_fallback_ps | ≤ 16 ps rms | 7.573 (sf) | noise | model estimate, extracted ring | met |
+| trim_tracking | noise.trim_offset_codes | ≤ 1 codes | 1.177 (ff_cold) | noise | model estimate, extracted ring | open |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.126 (ss_hot) | model | model, extracted ring | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.923 (sf) | model | model, extracted ring | met |
+| phase_margin | model.pm_min_deg | ≥ 50 deg | 65.06 (ss_hot) | model | model, extracted ring | met |
+| relock | model.relock_us | ≤ 10 us | 2.588 (ss_hot) | model | model, extracted ring | met |
+| jitter_trim_stretch | noise.jitter_trim_ps | ≤ 10 ps rms | 7.573 (sf) | noise | model estimate, extracted ring | stretch, met |
+| trim_noise_gain | noise.pn_gain_db | ≥ 5 dB | -0.06 (fs) | noise | model estimate, extracted ring | stretch, out of reach |
+| range_low | osc.fmin_mhz | ≤ 500 MHz | 453.7 (ff_cold temp=125) | osc | extracted ring | met |
+| range_high | osc.fmax_mhz | ≥ 1000 MHz | 1130 (ss_hot temp=125) | osc | extracted ring | met |
+| band_overlap | osc.overlap_pct | ≥ 10 % | 66.37 (fs temp=125) | osc | extracted ring | met |
+| supply_shift | supply.shift_pct | ≤ 0.5 % | 0.0478 (fs) | supply | schematic blocks, extracted ring | met |
+| reference_spur | spur.spur_dbc | ≤ -32 dBc | -68.62 (tt sample 5) | spur | schematic blocks, extracted ring | met |
 
 The preset levels no longer scale with vdd. Level 2 lies about 0.42 V below
 vdd (1.306 V at ss_hot), and level 0 comes from a replica of the regulator's
-input pair (0.878 to 0.958 V over the corners). With the redrawn ring, band 0
-reaches 1149 MHz at ss_hot and 125 °C, every ratio has an accepted band at
-every corner, and the loop locks inside the control window. The thinnest
-margins are the regulator's phase margin (63.07° at ff_cold against 60°) and
-the level-0 preset's height above the window's bottom (45.2 mV at ss_hot
-against 30 mV).
+input pair (0.878 to 0.958 V over the corners). Band 0 reaches 1130 MHz at
+ss_hot and 125 °C, every ratio has an accepted band at every corner, and the
+loop locks inside the control window. The thinnest margins are the
+regulator's phase margin (62.95° at ff_cold against 60°) and the level-0
+preset's height above the window's bottom (45.2 mV at ss_hot against 30 mV).
+The one open row is trim_tracking, missed at ff_cold by 0.18 codes
+(section 2.3).
 
 The closed loop is judged by the two runs that the specification allows where
 a whole transistor lock passes 30 minutes a corner. The settling run keeps
@@ -86,9 +88,10 @@ the schematic PFD, pump, bias, filter and regulator, and only the oscillator
 and the divide-by-16 are behavioural (a phase integrator fitted to the
 corner's open-loop probes). It starts 50 mV above lock with fb 1 ns late and
 gives loop.lock_error_ps, so the pump's static offset shows in it (fb settles
-58.4 ps late at tt, 78.9 ps at ss_hot and 53.7 ps at ff_cold). The transistor run is the whole umaring on
-transistors, started within 200 ppm of lock with ref placed that offset ahead
-of fb. It gives loop.count_errors, loop.correction_sign, loop.power_mw and the
+60.2 ps late at tt, 81.4 ps at ss_hot and 54.6 ps at ff_cold). The transistor
+run is the whole umaring on transistors, started on lock by the secant of two
+open-loop probes, with ref placed that offset ahead of fb, and it ends once
+its step response has fallen to 10 %. It gives loop.count_errors, loop.correction_sign, loop.power_mw and the
 transistor side of loop.step_error_pct, whose model side is the behavioural
 loop (OpenVAF oscillator, XSPICE dividers, PFD and pump, kit filter) started
 in lock. Note that the model side still takes the regulator pole from the
@@ -104,133 +107,137 @@ below with the same run.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| flow_gate_bench | flow.gate_failures | ≤ 0 | 0 | flow | routed controller, kit cell models | met |
-| flow_gate_cases | flow.gate_cases | ≥ 24 | 24 | flow | routed controller, kit cell models | met |
+| flow_gate_bench | flow.gate_failures | ≤ 0 | 0 (tt) | flow | routed controller | met |
+| flow_gate_cases | flow.gate_cases | ≥ 24 | 24 (tt) | flow | routed controller | met |
 | loop_count | loop.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | loop_correction | loop.correction_sign | ≥ 1 | 1 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | ratio_coverage | model.unaccepted_ratios | ≤ 0 | 0 (every corner) | model | model, extracted ring | met |
-| isf_sideband | isf.sideband_error_db | ≤ 1 dB | 0.243 (tt) | isf | extracted ring | met |
-| isf_dc_shift | isf.dc_shift_error_pct | ≤ 10 % | 3.78 (tt) | isf | extracted ring | met |
-| isf_gate_offset | isf.gate_offset_error_pct | ≤ 10 % | 5.50 (tt) | isf | extracted ring | met |
+| isf_sideband | isf.sideband_error_db | ≤ 1 dB | 0.251 (tt) | isf | extracted ring | met |
+| isf_dc_shift | isf.dc_shift_error_pct | ≤ 10 % | 1.16 (tt) | isf | extracted ring | met |
+| isf_gate_offset | isf.gate_offset_error_pct | ≤ 10 % | 5.63 (tt) | isf | extracted ring | met |
 | comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt, ss_hot, ff_cold) | comparator | schematic | met |
 | divider_count | divider.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | divider | schematic blocks, extracted ring | met |
-| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 63.39 (ss_hot) | regulator | schematic blocks, extracted ring | met |
-| regulator_margin | regulator.pm_deg | ≥ 60 deg | 63.07 (ff_cold) | regulator | schematic blocks, extracted ring | met |
+| regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 60.08 (ss_hot) | regulator | schematic blocks, extracted ring | met |
+| regulator_margin | regulator.pm_deg | ≥ 60 deg | 62.95 (ff_cold) | regulator | schematic blocks, extracted ring | met |
 | regulator_rejection | regulator.psrr_db | ≥ 40 dB | 47.78 (ff_cold) | regulator | schematic blocks, extracted ring | met |
 | pump_reference | pumpref.icpr_error_pct | ≤ 5 % | 2.24 (ff_cold) | pumpref | schematic | met |
 | pump_matching | pumpref.mismatch_pct | ≤ 5 % | 2.58 (ss_hot) | pumpref | schematic | met |
+| preset_drop | preset.preset_drop_v | ≤ 0.45 V | 0.4219 (fs) | preset | schematic | met |
+| preset_level0_margin | preset.level0_margin_mv | ≥ 30 mV | 45.18 (ss_hot) | preset | schematic | met |
+| preset_level2_margin | preset.level2_margin_mv | ≥ 30 mV | 62.36 (sf) | preset | schematic | met |
 | pfd_pulse | pumpref.pulse_ps | ≥ 250 ps | 413.7 (ff_cold) | pumpref | schematic | met |
-| preset_drop | pumpref.preset_drop_v | ≤ 0.45 V | 0.4219 (fs) | pumpref | schematic | met |
-| preset_level0_margin | pumpref.level0_margin_mv | ≥ 30 mV | 45.18 (ss_hot) | pumpref | schematic | met |
-| preset_level2_margin | pumpref.level2_margin_mv | ≥ 30 mV | 62.36 (sf) | pumpref | schematic | met |
 
-The four faults of signoff/umaring.toml were caught in the same run, each a
-deliberate test-bug patch in tests/faults/ applied to a copy and aimed at the
-shortest bench that catches it. With the bias cell's pump reference device
+The five faults of signoff/umaring.toml were caught in the same run, each a
+deliberate test-bug patch in tests/faults/ applied to a copy. The circuit
+fault on a model row draws the pump's PMOS reference units at 2 µm instead of
+4 µm (pump_reference_width), which raises every pump current by about half
+with up and down still matched, and model.bw_max_mhz read 4.35 to 4.94 MHz at
+the five corners against 4 MHz. The others are aimed at the shortest bench
+that catches them. With the bias cell's pump reference device
 drawn at twice its width (pump_reference_copy), pumpref.icpr_error_pct read
 59.9 to 93.9 % at tt, ss_hot and ff_cold against 5 %. With one pump reference
 mirror unit drawn at half width (pump_reference_unit), pumpref.mismatch_pct
 read 6.41 to 7.37 % against 5 %. With the ISF's c0 taken at half its size
-(isf_c0_half), isf.dc_shift_error_pct read 107.6 % against 10 %. With the
+(isf_c0_half), isf.dc_shift_error_pct read 102.3 % against 10 %. With the
 lock window of the controller's lock detector widened from ±1 to ±2 counts
 (logic_lock_window), the logic bench gave one failure. The fault of
-signoff/ring.toml (finger_bridge) was caught by LVS in the same run. Both
-configurations ended SIGNOFF PASS.
+signoff/ring.toml (finger_bridge) was caught by LVS in the same run.
+signoff/ring.toml ended SIGNOFF PASS and signoff/umaring.toml SIGNOFF OPEN,
+with trim_tracking its only open row.
 
 ### 2.3 Trim and c0
 
-The recorded trim sweep (`make trim-sweep`) places c0's null by DC injection
-into p1 (±4 µA, Δω = c0·I/(2·qmax), with qmax from an assumed 100 fF node, so
-c0 places the null rather than giving its size), beside the null of the
-detector's waveform quantity. It ran on the extracted redrawn ring of this
-revision at tt, sf and fs. The searched code beside it comes from the duty
-bench without mismatch at the same corner (`signoff sim signoff/umaring.toml
-duty --corner C --samples 0`), on the same ring.
+The noise bench runs the controller's trim search (model/trim_search.py) on
+the transistor duty detector at each corner, with each code read at the vctrl
+that holds the ring at 1 GHz at that code, as the loop does during TRIM. It
+takes "trim on" at the code that the search returns. Beside it, it places
+c0's null of p1 by DC injection (±4 µA into p1, Δω = c0·I/(2·qmax)) at the
+reset and searched codes and at two to four codes between them, each code at
+its own 1 GHz point, and prints the distance in codes as trim_tracking. The
+table below gives these figures from the CI run of this revision, on the
+extracted ring, with c0 of p1 by DC injection and f0 in MHz in brackets.
 
-| Corner | Band, vctrl | c0 at codes 0 / 8 / 15 | c0 null | Detector quantity null | Searched code |
-|---|---|---|---|---|---|
-| tt | 1, 1.131 V | +0.118 / −0.025 / −0.064 | 5.59 | 6.50 | 5 |
-| sf | 2, 1.199 V | +0.152 / +0.001 / −0.038 | 8.20 | 9.28 | 7 |
-| fs | 1, 1.181 V | +0.060 / −0.047 / −0.077 | 3.08 | 4.69 | 5 |
+| Corner | Band, icp | Searched code | c0 null (code) | Distance (codes) | c0 at the searched code | c0 at the code nearest the null | c0 at the reset code |
+|---|---|---|---|---|---|---|---|
+| tt | 1, 9 | 4 | 4.17 | 0.17 | +0.009 (1001.2) | +0.009 (1001.2) | −0.150 (999.6) |
+| ss_hot | 0, 14 | 4 | 3.03 | 0.97 | −0.040 (1002.1) | +0.001 (997.1) | −0.182 (1000.5) |
+| ff_cold | 4, 8 | 4 | 2.82 | 1.18 | −0.063 (1002.8) | −0.012 (999.7) | −0.201 (999.1) |
+| sf | 1, 8 | 8 | 8.54 | 0.54 | +0.017 (998.7) | −0.014 (1000.3) | +0.017 (998.7) |
+| fs | 1, 11 | 2 | 1.09 | 0.91 | −0.064 (999.6) | +0.007 (999.9) | −0.268 (999.8) |
 
-The sweep ran before the detector's swap drivers were made equal and before
-the regulator's pass device went to L = 0.5 µm. Neither changes the ring or
-the copy stage's load on p1, so c0's null was not measured again. The
-searched codes come from the duty bench of this revision. The searched code
-lies 0.59 codes from c0's null at tt, but 1.20 codes at sf and 1.92 codes at
-fs, which stands in signoff/pending (trim_tracking) with its three recorded
-attempts (design notes 14.3, 16.4 and 16.6). The sweep was not run at ss_hot
-and ff_cold on this ring.
+The search lies within one code of c0's null at tt, sf and fs, and
+at ss_hot (0.97 codes), but it lies 1.18 codes from it at ff_cold. The search rounds the detector's crossing up to the next
+code, and at ss_hot and ff_cold the crossing lies between codes 3 and 4 while
+the null lies near code 3. Five detector designs were run at all five corners
+(design notes, 18.10), and trim_tracking stands in signoff/pending with them.
+The detector now filters p1 and its copy ahead of its input swap, which
+brought the searched code from 1.43, 1.10, 3.62, 4.53 and 0.90 codes off
+the null at tt, sf, fs, ss_hot and ff_cold to the figures above.
 
 The sign-off runs the duty bench's rows with their 10 mismatch samples at tt
-only, as it does every row with samples. The bench was also run once without
-mismatch at every corner with `signoff sim signoff/umaring.toml duty
---corner C --samples 0` on this revision. No search ended in trim_fail, and
-duty.error_pct was 0.834 % at tt, 1.023 % at sf, 0.116 % at fs, 0.021 % at
-ss_hot and 1.113 % at ff_cold, against 1.5 %.
+only, as it does every row with samples. No search ended in trim_fail, and
+duty.error_pct was at most 0.550 % against 1.5 % (same run).
 
 The ISF's known answers run inside the sign-off, in the isf bench at tt on the
-extracted ring (band 0, code 8, 1002.2 MHz), as three project rows. A 1 µA
-sine into p1 at about 20 and 50 MHz from f0 gives sidebands within 0.24 dB of
-c1·I/(4·qmax·Δω) (row isf_sideband, limit 1 dB). ±10 µA of DC into p1 at
-code 15, where the ISF gives c0 = −0.235, moves the frequency by 1046 kHz
-against 1008 kHz from c0·I/(2·qmax) (isf_dc_shift, 3.8 % against 10 %).
-±5 mV in series with the gate of the NMOS that drives p1 moves it by
-6.99 MHz against 7.39 MHz from that device's Γ·gm over the cycle, the known
-answer of the effective form (isf_gate_offset, 5.5 % against 10 %). These
-figures come from the CI run of this revision, where the fault isf_c0_half,
-which takes c0 at half its size, made isf_dc_shift read 107.6 %. In the ISF
-runs p1 carries the same dummy loads as p2 and p3, picked by the schematic's
-instances (391.4, 395.1 and 393.6 fF).
+extracted ring (band 0, code 8, 1002.0 MHz), as three project rows. A 1 µA
+sine into p1 at about 20 and 50 MHz from f0 gives sidebands within
+0.25 dB of c1·I/(4·qmax·Δω) (row isf_sideband, limit 1 dB). ±10 µA of DC
+into p1 at code 15 moves the frequency by 1059 kHz against 1047 kHz
+from c0·I/(2·qmax) with the ISF's c0 of −0.252 (isf_dc_shift, 1.16 %
+against 10 %). ±5 mV in series with the gate of the NMOS that drives p1 moves
+it by 6.88 MHz against 7.29 MHz from that device's Γ·gm over the cycle
+(isf_gate_offset, 5.63 % against 10 %). In the ISF runs p1 carries the
+same dummy loads as p2 and p3, picked by the schematic's instances.
 
-The model bench gives the free-running ring's phase noise at 100 kHz in both
-forms, at the code of c0's null (trim) and at the reset code (fallback), each
-at its own 1 GHz operating point with f0 printed beside it, in the same CI
-run, on the extracted ring. These are estimates from simulated sensitivities
-and device noise.
+The noise bench gives the free-running ring's phase noise at 100 kHz in two
+forms, at the searched code (trim) and at the reset code (fallback), each at
+its own 1 GHz operating point with f0 beside it, in the same CI run, on the
+extracted ring. c0 of p1 here comes from the ISF by charge kicks. These are
+estimates from simulated sensitivities and device noise.
 
 | Corner | Trim code | f0 trim / fallback (MHz) | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 999.6 / 1000.0 | −0.015 / −0.133 | −82.2 / −81.0 | −73.4 / −73.2 | 0.22 | 7.40 / 7.41 |
-| ss_hot | 4 | 1000.7 / 997.8 | −0.016 / −0.167 | −81.8 / −80.3 | −73.1 / −73.0 | 0.10 | 7.46 / 7.48 |
-| ff_cold | 3 | 1002.3 / 999.3 | −0.010 / −0.185 | −84.7 / −81.7 | −73.8 / −73.5 | 0.23 | 6.12 / 6.13 |
-| sf | 9 | 996.8 / 1000.2 | −0.005 / +0.039 | −82.0 / −82.0 | −73.2 / −73.3 | −0.08 | 7.64 / 7.64 |
-| fs | 1 | 1001.1 / 1000.2 | +0.021 / −0.261 | −82.8 / −79.3 | −73.0 / −73.2 | −0.17 | 6.92 / 6.96 |
+| tt | 4 | 1000.9 / 999.4 | +0.023 / −0.144 | −82.5 / −81.0 | −73.4 / −73.2 | 0.27 | 7.33 / 7.35 |
+| ss_hot | 4 | 1001.2 / 999.7 | −0.033 / −0.161 | −81.9 / −80.4 | −73.0 / −73.0 | 0.07 | 7.16 / 7.18 |
+| ff_cold | 4 | 1002.8 / 999.1 | −0.059 / −0.202 | −84.4 / −81.5 | −73.6 / −73.5 | 0.16 | 6.08 / 6.09 |
+| sf | 8 | 998.5 / 998.5 | +0.017 / +0.017 | −82.3 / −82.3 | −73.2 / −73.2 | 0.00 | 7.57 / 7.57 |
+| fs | 2 | 999.6 / 999.6 | −0.060 / −0.261 | −82.8 / −79.2 | −73.1 / −73.1 | −0.06 | 6.86 / 6.89 |
 
 Node symmetry cannot null a device's own flicker upconversion. The trim
-moves the estimate from c0 and Γrms by up to 3.4 dB, but the estimate from
-each device's effective ISF, Γ(x)·α(x), lies 7 to 11 dB above it and moves by
-0.23 dB at most. Each base NMOS conducts only while its node falls, keeps an
-effective DC term of −0.67 to −0.87 at both codes and every corner, and
-carries 29 to 31 % of the ring's phase noise at 100 kHz (about 87 to 93 % for
-the three). The stretch row trim_noise_gain is missed after three recorded
-attempts (design notes, 17.6), and the loop jitter is the same with the trim
-on and in fallback to within 0.04 ps.
+moves the estimate from c0 and Γrms by up to 3.6 dB, but the estimate
+from each device's effective ISF, Γ(x)·α(x), lies 6 to 11 dB above it and
+moves by 0.27 dB at most. Each base NMOS conducts only while its node
+falls and keeps an effective DC term of −0.55 to −0.87 at every code. The
+stretch row trim_noise_gain is out of reach after three recorded attempts
+(design notes, 17.6), and the loop jitter is the same with the trim on and in
+fallback to within 0.04 ps.
 
-The jitter of each source at the worst corner (sf, trim on) is listed
-below. Sources add as powers, and the ring enters in the worse of its two
-forms.
+The jitter of each source at the worst corner (sf, trim on, where the
+searched code is the reset code) is listed below. Sources add as powers, and
+the ring enters in the worse of its two forms.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring | 2.01 |
-| regulator | 6.16 |
-| resistor | 4.24 |
-| pump | 3.15 |
-| bias | 1.21 |
-| divider | 0.21 |
-| reference | 0.21 |
-| total | 8.45 |
+| ring | 1.88 |
+| regulator | 5.57 |
+| resistor | 3.91 |
+| pump | 2.50 |
+| bias | 1.09 |
+| divider | 0.22 |
+| reference | 0.22 |
+| total | 7.57 |
 
 ### 2.4 Runs outside the sign-off
 
-`make crossings` runs each block's shortest bench and the model bench at
+`make crossings` runs each block's shortest bench and the model and noise benches at
 ss −40 °C and 1.71 V, ff 125 °C and 1.71 V, and ss and ff with the passives at
 the opposite extreme. Its commands (`signoff sim` on build/crossings with
-`--samples 0`) were run on this revision, four at a time. Every row was met at
+`--samples 0`) were run four at a time on the revision before the detector's
+first filter section moved ahead of its swap and its copy stages grew, and
+were not run again on this one. Every row was met at
 all four crossings but one: the level-2 preset lies 22.04 mV below the
 window's top at ff, 125 °C and 1.71 V with low passives, against 30 mV
-(pumpref bench). The stretch rows jitter_trim_stretch (10.20 ps at ss
+(pumpref bench, which then held the preset rows). The stretch rows jitter_trim_stretch (10.20 ps at ss
 −40 °C) and trim_noise_gain are missed there as at the corners. The first
 run of the crossings on this ring found the regulator's rejection at 29.8 dB
 at ff and 125 °C, a level-2 drop of 0.455 V at ss, 125 °C and low resistors,
@@ -244,7 +251,8 @@ end, and not on the drawn ring.
 The first loop's run at tt locked to 13.4 ps on the first-cut blocks.
 
 The release run of the drawn ring (`signoff run signoff/ring.toml
---release`, on the same ring and bench as the CI run) ended SIGNOFF PASS. The
+--release`) ended SIGNOFF PASS on the ring before its copy stages grew, and
+was not run again on this one. The
 release run of signoff/umaring.toml was not made, because it reruns the whole
 sign-off, and signoff/pending still holds the project's own open items
 (trim_tracking, controller_area, controller_power and the
@@ -257,8 +265,8 @@ The plots in doc/plots are listed below.
 | Plot | Run | Source |
 |---|---|---|
 | lock_tt.png | loop bench at tt in the CI run: vctrl and t_fb − t_ref of the settling run | model, fitted to the extracted ring |
-| tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | loop bench at tt, ss_hot and ff_cold in the CI run: every band at the measured preset levels | extracted ring |
-| phase_noise.png | model bench at the worst jitter corner (sf) in the CI run: phase noise by source, trim on and fallback | model estimate, extracted ring |
+| tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | model bench at tt, ss_hot and ff_cold in the CI run: every band at the measured preset levels, trim 8 | schematic blocks, extracted ring |
+| phase_noise.png | noise bench at the worst jitter corner (sf) in the CI run: phase noise by source, trim on (the searched code, 8) and fallback | model estimate, extracted ring |
 | ring_layout.png | `make layout-plot`, from the GDS that `make layout` builds | drawn ring |
 | behavioural_lock.png | `make behavioural`, N = 16: vctrl and t_fb − t_ref | model |
 | behavioural_step.png | `make behavioural`, N = 16 and 8: phase-step response against the loop equations | model |
@@ -413,7 +421,7 @@ stretched pitch, so that every gate contact lies on one side. The supply rails
 are wide on metal 1 and doubled on metal 2. p1, p2 and p3 carry 55.0, 61.5 and
 61.9 fF of wiring (`signoff extract signoff/ring.toml`), of which 22.8 to
 26.9 fF couples a node to its own capacitor plates and costs nothing in band
-0. The ring is 13,123 µm² (209.9 × 62.5 µm). The plot
+0. The ring is 13,142 µm² (210.2 × 62.5 µm). The plot
 doc/plots/ring_layout.png is drawn from the built GDS by layout/plot_layout.py.
 
 layout/extract.tcl extracts the flat ring with capacitance only, and
@@ -424,61 +432,67 @@ both configurations (key extracted).
 signoff/ring.toml judges the drawn ring alone. In the CI run DRC is clean in
 the kit's KLayout deck and in Magic's full rules, LVS matches 98 devices and
 12 ports, and row ring_top_band (band 0, code 8, vreg at vdd − 0.45 V) is met
-at all ten corner and temperature points, at worst 1075.7 MHz at ss_hot and
-125 °C against 1021 MHz (5.4 % to spare). The extracted ring runs at 0.87 to
+at all ten corner and temperature points, at worst 1058.1 MHz at ss_hot and
+125 °C against 1021 MHz (3.6 % to spare). The detector's copy stages on p2
+and p3 grew with the detector's copy (design notes, 18.10), which took 1.6 %
+of band 0 there (1075.7 MHz before). The extracted ring runs at 0.87 to
 0.92 of its schematic. The fault finger_bridge, a patch to ring.tcl that puts
 every trim switch on a net of its own, so that every finger's source is open,
 is caught by LVS. signoff/ring.toml ends SIGNOFF PASS.
 
 Wire resistance was extracted once, outside the sign-off, with Magic's
-extresist in a scratch copy. The ring alone then runs at 790.5 MHz at ss_hot
+extresist in a scratch copy of the ring before its copy stages grew. The ring
+alone then ran at 790.5 MHz at ss_hot
 and 125 °C against 1075.7 MHz with capacitance only. Widening the supply rails
 raised it from 740.6 MHz, and the rest of the loss lies in the nodes' local
 interconnect stripes and gate poly.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 42.1 minutes on this machine (8 cores), with
-an empty HOME, from the clone to the last line: about 1.3 minutes for the
-build, the tests and signoff/ring.toml, 32.8 minutes for the spec stage of
-signoff/umaring.toml and 8.0 for its fault stage. Nothing else ran beside it.
-This is over the 40 minutes that the architecture aims at, and it stands in
-signoff/pending (signoff_budget). The benches summed the core-minutes in the
-following table, taken as the wall time of each run folder. The
-architecture's budget is 400 core-minutes on a machine about twice as slow,
-which is about 200 here.
+The CI run of this revision took 38.5 minutes on this machine (8 cores), with
+an empty HOME, from the clone to the last line: about 1.4 minutes for the
+build, the tests and signoff/ring.toml, 21.6 minutes for the spec stage of
+signoff/umaring.toml and 14.7 for its fault stage. Nothing else ran beside
+it. Its processes took 185.4 core-minutes of CPU (user and system time of the
+whole run). The run folders summed 183.6 core-minutes, taken as the wall time
+of each spec folder from its first file to its last, of each fault's whole
+folder, and 2.3 for signoff/ring.toml. Both lie within the architecture's
+budget of 200 core-minutes on this kind of machine (section 3.5), about 100
+minutes on 2 cores. The run is over the 30 minutes that the architecture aims
+at on 8 cores, because the fault pump_reference_width reruns the model bench
+at five corners two at a time at the end of the fault stage, and this stands
+in signoff/pending (signoff_budget). The benches' shares are listed below.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 3 | 13.1 | 4.5 | 30 |
-| divider | 3 | 8.0 | 2.7 | 20 |
-| duty | 10 | 23.4 | 2.6 | 25 |
-| flow | 1 | 15.9 | 15.9 | 100 |
-| isf | 1 | 5.2 | 5.2 | 40 |
-| logic | 1 | 0.2 | 0.2 | 3 |
-| loop | 3 | 39.0 | 15.6 | 95 |
-| model | 5 | 56.9 | 12.1 | 80 |
-| osc | 10 | 26.8 | 3.0 | 25 |
-| pumpref | 5 | 17.9 | 4.3 | 30 |
-| regulator | 3 | 4.1 | 1.5 | 10 |
-| spur | 10 | 9.7 | 1.0 | 8 |
-| supply | 5 | 25.7 | 7.4 | 50 |
-| fault isf_c0_half (isf) | 1 | 5.9 | 5.9 | 40 |
-| fault pump_reference_copy (pumpref) | 3 | 12.2 | 4.2 | 30 |
-| fault pump_reference_unit (pumpref) | 3 | 11.2 | 3.9 | 30 |
+| comparator | 3 | 8.0 | 2.8 | 30 |
+| divider | 3 | 2.1 | 0.7 | 20 |
+| duty | 10 | 20.3 | 2.4 | 25 |
+| flow | 1 | 10.1 | 10.1 | 100 |
+| isf | 1 | 4.4 | 4.4 | 40 |
+| logic | 1 | 0.4 | 0.4 | 3 |
+| loop | 3 | 28.2 | 10.7 | 55 |
+| model | 5 | 14.2 | 3.3 | 80 |
+| noise | 5 | 31.1 | 7.0 | 50 |
+| osc | 10 | 11.8 | 1.4 | 25 |
+| preset | 5 | 1.4 | 0.3 | 10 |
+| pumpref | 3 | 1.6 | 0.8 | 30 |
+| regulator | 3 | 2.1 | 0.7 | 10 |
+| spur | 10 | 8.5 | 1.0 | 8 |
+| supply | 5 | 15.6 | 3.4 | 50 |
+| fault isf_c0_half (isf) | 1 | 4.1 | 4.1 | 40 |
 | fault logic_lock_window (logic) | 1 | 0.2 | 0.2 | 3 |
-| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | about 1.5 | 0.2 | 10 |
-| Total | | about 277 | | |
+| fault pump_reference_copy (pumpref) | 3 | 1.3 | 0.9 | 30 |
+| fault pump_reference_unit (pumpref) | 3 | 1.4 | 0.9 | 30 |
+| fault pump_reference_width (model) | 5 | 14.7 | 6.5 | 80 |
+| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 2.3 | 0.1 | 10 |
+| Total | | 183.6 | | |
 
-The loop bench grew from 18.3 to 39.0 core-minutes with the settling run on
-the schematic pump, and the model bench from 46.2 to 56.9 with the detector's
-load in the tuning curves. The isf bench and its fault add 11.1. Benches that
-did not change ran 20 to 70 % longer than in the CI run of the previous
-revision (pumpref 17.9 against 10.4, divider 8.0 against 4.8), so part of the
-rise is this machine's speed on the day. The whole run comes to about 550
-core-minutes on the slower machine, over the budget of 400. After this run the time-outs of the comparator, divider, pumpref, isf,
-supply, model and flow benches were raised to those in the table, so that
-each is at least six times its longest run here.
+The longest run of a fault's corner counts from the folder's creation, so it
+holds the time that the corner waited for a core inside the fault. The
+benches were made cheaper by shorter runs that give the same figures (design
+notes, section 18), from about 278 core-minutes in the CI run of the landed
+loop. The time-outs are at least five times the longest run here.
 
 ## 6. Tools
 
@@ -494,12 +508,13 @@ Two commands do all the set-up on a fresh machine, as listed below.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the loop bench at typical and redraws doc/plots/lock_tt.png and doc/plots/tuning_tt.png |
+| `make sim` | Runs the loop and model benches at typical and redraws doc/plots/lock_tt.png and doc/plots/tuning_tt.png |
 | `make test` | Runs the tests (pytest) and `signoff run` on every configuration in signoff/ |
 
 `make BENCH` runs one bench at one corner (CORNER=tt by default), for example
 `make osc CORNER=ss_hot`. The benches are osc, supply, regulator, spur,
-pumpref, divider, duty, comparator, model, loop, logic and flow. `make layout`
+pumpref, preset, divider, duty, comparator, model, noise, isf, loop, logic
+and flow. `make layout`
 builds the ring's GDS and its merged netlist, `make layout-plot` redraws
 doc/plots/ring_layout.png, and `make logic` runs the controller's lint,
 synthesis, logic bench and reset test. The runs outside the
