@@ -480,7 +480,7 @@ def test_tuning_table_reads_levels_and_frequencies(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["no_level", "level_twice", "no_supply", "two_supplies", "no_point",
-                                    "flat_point", "no_log"])
+                                    "flat_point", "no_log", "no_deck", "split_supplies_differ"])
 def test_tuning_table_fails_on_a_garbled_run(tmp_path, garble):
     from benches import blocks, loop_plot
     levels = [f"vpreset_l{level} = {value:.4f}" for level, value in enumerate(TUNING_LEVELS)]
@@ -502,8 +502,21 @@ def test_tuning_table_fails_on_a_garbled_run(tmp_path, garble):
                    header="time v(clk_out)", comments="")
     elif garble == "no_log":
         (tmp_path / "command.log").unlink()
+    elif garble == "no_deck":
+        (tmp_path / "tuning.sp").unlink()
+    elif garble == "split_supplies_differ":
+        (tmp_path / "tuning_band0_1.sp").write_text("Vdd       vdd      0  1.71\n")
     with pytest.raises(measure.MeasureError):
         loop_plot.tuning_table(tmp_path)
+
+
+def test_tuning_table_reads_split_decks_of_one_supply(tmp_path):
+    from benches import loop_plot
+    tuning_folder(tmp_path, ladder_table())
+    (tmp_path / "tuning.sp").rename(tmp_path / "tuning_1.sp")
+    (tmp_path / "tuning_band0_1.sp").write_text(f"Vdd       vdd      0  {VDD}\n")
+    levels, found = loop_plot.tuning_table(tmp_path)
+    assert found.shape == ladder_table().shape
 
 
 def test_plot_draws_the_tuning_curves_alone(tmp_path):

@@ -435,8 +435,8 @@ the kit's KLayout deck and in Magic's full rules, LVS matches 98 devices and
 at all ten corner and temperature points, at worst 1058.1 MHz at ss_hot and
 125 °C against 1021 MHz (3.6 % to spare). The detector's copy stages on p2
 and p3 grew with the detector's copy (design notes, 18.10), which took 1.6 %
-of band 0 there (1075.7 MHz before). The extracted ring runs at 0.87 to
-0.92 of its schematic. The fault finger_bridge, a patch to ring.tcl that puts
+of band 0 there (1075.7 MHz before). Before its copy stages grew, the extracted
+ring ran at 0.87 to 0.92 of its schematic, which was not run again since. The fault finger_bridge, a patch to ring.tcl that puts
 every trim switch on a net of its own, so that every finger's source is open,
 is caught by LVS. signoff/ring.toml ends SIGNOFF PASS.
 
