@@ -11,7 +11,7 @@ BUILD    := build
 
 BENCHES  := osc supply regulator spur pumpref preset divider duty comparator model noise isf loop logic flow
 
-.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop trim-sweep c0-sweep noise-gain-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
+.PHONY: all deps osdi layout layout-plot behavioural sim fullloop cosim-loop band-codes trim-sweep c0-sweep noise-gain-sweep isf-known crossings test pytest signoff pending $(BENCHES) clean
 
 all: test
 
@@ -107,6 +107,10 @@ fullloop: deps osdi
 # Whole transistor lock by the RTL controller through d_cosim
 cosim-loop: deps osdi layout
 	$(SIGNOFF) sim $(CONFIG) cosim --corner $(CORNER) --out $(BUILD)/cosim/$(CORNER) -j 1
+
+# Band 0's level counts at N = 16 against trim code, on the drawn ring
+band-codes: deps layout
+	$(SIGNOFF) sim $(CONFIG) bandcodes --corner $(CORNER) --out $(BUILD)/bandcodes/$(CORNER) -j 1
 
 # c0 by DC injection and the detector's null against trim code, on the drawn ring
 SWEEP_CORNERS ?= tt sf fs

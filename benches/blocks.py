@@ -139,8 +139,8 @@ def point_file(band, level):
     return f"tuning_b{band}_l{level}.dat"
 
 
-def tuning_deck(corner, levels, runs):
-    """Tuning circuit, trim at reset, with one transient for each (band, level, stop time) run.
+def tuning_deck(corner, levels, runs, trim=TRIM_RESET):
+    """Tuning circuit with one transient for each (band, level, stop time) run.
 
     A run may carry a fourth value, its largest time step, else TMAX.
     """
@@ -153,7 +153,7 @@ Vlevel0   level0   0  0
 Vlevel1   level1   0  0
 Vreset    reset    0  0
 {sources('band', 0, 3, vdd)}
-{sources('trim', TRIM_RESET, 4, vdd)}
+{sources('trim', trim, 4, vdd)}
 Xbias      enable level0 level1 iref vbn vbp vpreset vdd 0  bias
 Xregulator vctrl vreg enable vbn vdd 0  regulator
 Xring      vreg band0 band1 band2 trim0 trim1 trim2 trim3 p1 p2 p3 0  ring
@@ -191,7 +191,7 @@ def point_run(band, level, slowest, fastest):
     return band, level, stop, stop / math.ceil(stop * STEPS * fastest)
 
 
-def measure_runs(corner, name, levels, runs):
+def measure_runs(corner, name, levels, runs, trim=TRIM_RESET):
     """Settled frequency of each run, and the runs to make again.
 
     A record short of settled edges is run again over STOP, then over
@@ -200,7 +200,7 @@ def measure_runs(corner, name, levels, runs):
     """
     for band, level, *_ in runs:
         (corner["dir"] / point_file(band, level)).unlink(missing_ok=True)
-    spice.run(corner, name, tuning_deck(corner, levels, runs), stop=[run[2] for run in runs])
+    spice.run(corner, name, tuning_deck(corner, levels, runs, trim), stop=[run[2] for run in runs])
     found, again = {}, []
     for band, level, stop, step in runs:
         data = measure.read_wrdata(corner["dir"] / point_file(band, level))
@@ -218,11 +218,11 @@ def measure_runs(corner, name, levels, runs):
     return found, again
 
 
-def measure_points(corner, levels, runs, name):
+def measure_points(corner, levels, runs, name, trim=TRIM_RESET):
     """Settled frequency of every run, each run again as measure_runs asks, in ATTEMPTS decks at most."""
     found = {}
     for attempt in range(1, ATTEMPTS + 1):
-        measured, runs = measure_runs(corner, f"{name}_{attempt}", levels, runs)
+        measured, runs = measure_runs(corner, f"{name}_{attempt}", levels, runs, trim)
         found.update(measured)
         if not runs:
             return found

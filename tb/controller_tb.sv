@@ -102,6 +102,7 @@ module controller_tb;
     int          cycle;
     int          last_band_entry;
     int          last_check_trim;
+    int          check_trims[$];
     int          first_acquire_band;
     int          edge_faults;
     int          ndiv_changes;
@@ -119,6 +120,9 @@ module controller_tb;
     always @(posedge ref_clk) begin
         cycle = cycle + 1;
         if (state == CHECK) begin
+            if (trim != last_check_trim) begin
+                check_trims.push_back(trim);
+            end
             last_check_trim = trim;
         end
         if (detector_enable) begin
@@ -168,6 +172,7 @@ module controller_tb;
         band_entries       = 0;
         detector_cycles    = 0;
         last_check_trim    = -1;
+        check_trims.delete();
         first_acquire_band = -1;
         ndiv_changes       = 0;
     endtask
@@ -182,6 +187,7 @@ module controller_tb;
         model.null_code = 7.3;
         model.offset    = 0.0;
         model.fixed_fb  = 0.0;
+        model.linear_trim();
         #1 reset_n = 1'b0;
         repeat (4) @(posedge ref_clk);
         @(negedge ref_clk);
@@ -328,6 +334,65 @@ module controller_tb;
         check(last_check_trim == trim, "the last CHECK counted at another trim code than the one kept");
         check_gain(n);
         check(locked && ndiv == n / 2 && fb_on_target(), "not locked on N * fref");
+        end_case();
+    endtask
+
+    // band 0 at ss_hot on the drawn ring at level 2 against trim code
+    // (make band-codes CORNER=ss_hot, extracted ring, real bias and regulator)
+    localparam real SS_HOT_LEVEL0 = 558.3e6;    // Hz, level 0 at code 8
+
+    function automatic real ss_hot_level2(input int code);
+        case (code)
+            0:       return  824.2e6;
+            1:       return  880.0e6;
+            2:       return  933.7e6;
+            3:       return  970.7e6;
+            4:       return 1015.3e6;
+            5:       return 1045.3e6;
+            6:       return 1075.1e6;
+            7:       return 1097.1e6;
+            8:       return 1129.5e6;
+            9:       return 1150.5e6;
+            10:      return 1175.8e6;
+            11:      return 1191.1e6;
+            12:      return 1212.3e6;
+            13:      return 1230.3e6;
+            14:      return 1244.1e6;
+            default: return 1256.9e6;
+        endcase
+    endfunction
+
+    // The trimmed code leaves band 0, the fastest band, short of N = 16 at
+    // level 2, while the reset code is accepted. Band 0's curve at code 8 runs
+    // through the measured level 0 and level 2, and every code scales it as it
+    // scales level 2.
+    task automatic case_second_check(input string name);
+        bit    reached;
+        real   span;
+        string codes;
+        start_case(name);
+        span = model.level_voltage(2'd2) - model.level_voltage(2'd0);
+        model.f0    = $sqrt(SS_HOT_LEVEL0 * ss_hot_level2(8));
+        model.kappa = $ln(ss_hot_level2(8) / SS_HOT_LEVEL0) / span;
+        for (int code = 0; code < 16; code++) begin
+            model.trim_scale[code] = ss_hot_level2(code) / ss_hot_level2(8);
+        end
+        model.null_code = 3.5;
+        check(trim_expected() == 4 && !trim_fail_expected(), "the detector's search does not return code 4");
+        check(!no_band(16, RESET_CODE) && no_band(16, 4), "the rules do not accept the reset code and refuse code 4");
+        calibrate(16, 1'b0, reached);
+        codes = "";
+        foreach (check_trims[i]) begin
+            codes = {codes, $sformatf(" %0d", check_trims[i])};
+        end
+        check(check_trims.size() == 3 && check_trims[0] == RESET_CODE && check_trims[1] == 4
+              && check_trims[2] == RESET_CODE,
+              $sformatf("CHECK counted at codes%s, not at 8, 4 and 8 in turn", codes));
+        check(trim == RESET_CODE && trim_fail && !cal_fail,
+              $sformatf("trim %0d, trim_fail %0d, cal_fail %0d against the reset code with trim_fail", trim, trim_fail, cal_fail));
+        check(band == choose_band(16, RESET_CODE), $sformatf("band %0d against %0d from the rules", band, choose_band(16, RESET_CODE)));
+        check_gain(16);
+        check(locked && ndiv == 8 && fb_on_target(), "not locked on N * fref");
         end_case();
     endtask
 
@@ -686,6 +751,7 @@ module controller_tb;
 
         case_calibration("calibration_n16", 16, 7.3);
         case_calibration("calibration_n8", 8, 4.6);
+        case_second_check("second_check_refused");
         case_slow_ring("slow_ring_n16", 0.754);
         case_cal_fail("cal_fail_slow", 16, 0.45);
         case_cal_fail("cal_fail_fast", 8, 2.5);

@@ -39,6 +39,10 @@ module loop_model (
     real speed     = 1.0;       // corner scale of every band
     real trim_step = 0.0125;    // relative frequency per code from the reset code
 
+    // frequency at each trim code against the reset code, linear in trim_step
+    // unless a case sets a measured table
+    real trim_scale [0:15];
+
     // detector: null code of the quantity, and offset in codes
     real null_code = 7.3;
     real offset    = 0.0;
@@ -65,8 +69,7 @@ module loop_model (
     endfunction
 
     function automatic real frequency(input real v, input int band_code, input int trim_code);
-        return f0 * $exp(kappa * (v - v0)) / $pow(band_step, band_code) * speed
-               * (1.0 + trim_step * (trim_code - 8));
+        return f0 * $exp(kappa * (v - v0)) / $pow(band_step, band_code) * speed * trim_scale[trim_code];
     endfunction
 
     // undone decision: true where the quantity lies above balance
@@ -78,7 +81,14 @@ module loop_model (
         return (v < V_MIN) ? V_MIN : ((v > V_MAX) ? V_MAX : v);
     endfunction
 
+    task automatic linear_trim();
+        for (int code = 0; code < 16; code++) begin
+            trim_scale[code] = 1.0 + trim_step * (code - 8);
+        end
+    endtask
+
     initial begin
+        linear_trim();
         vcap      = 1.075;
         vctrl     = 1.075;
         phase     = 0.0;

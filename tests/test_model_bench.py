@@ -549,6 +549,16 @@ def test_tuning_deck_loads_p1_with_the_idle_detector():
     assert ["Vidle", "idle", "0", "0"] in lines
 
 
+@pytest.mark.parametrize("trim, high", [(8, {"trim3"}), (4, {"trim2"}), (11, {"trim0", "trim1", "trim3"})])
+def test_tuning_deck_drives_the_trim_code(trim, high):
+    from benches import blocks
+
+    text = blocks.tuning_deck({"vdd": 1.8}, LEVELS, [(0, 2, 30e-9)], trim=trim)
+    lines = [line.split() for line in text.splitlines()]
+    driven = {line[1]: float(line[3]) for line in lines if line and line[0].startswith("Vtrim")}
+    assert driven == {f"trim{bit}": 1.8 if f"trim{bit}" in high else 0.0 for bit in range(4)}
+
+
 # ------------------------------------------------------------------------------
 # Tuning table from sized runs
 # ------------------------------------------------------------------------------
