@@ -262,7 +262,7 @@ states and their fixed lengths are listed below.
 |      |          | over 1024 after 96 settling                                                                      |
 +------+----------+--------------------------------------------------------------------------------------------------+
 | 3    | CHECK    | Counts at levels 0 and 2, each 1024 after 96 settling, acceptance or a walk to the next band,    |
-|      |          | icp from a 16-cycle division                                                                     |
+|      |          | icp from a 16-cycle division, once more at code 8 after a refusal at a trimmed code              |
 +------+----------+--------------------------------------------------------------------------------------------------+
 | 4    | ACQUIRE  | Preset released, pump on, lock after four 256-cycle windows within ±1 count, BAND again after    |
 |      |          | 2048 without lock                                                                                |
@@ -271,7 +271,7 @@ states and their fixed lengths are listed below.
 +------+----------+--------------------------------------------------------------------------------------------------+
 | 6    | LOCKED   | Lock detector running, BAND again at a window beyond ±2 counts                                   |
 +------+----------+--------------------------------------------------------------------------------------------------+
-| 7    | CAL_FAIL | No band accepted, the nearest band kept with the loop closed                                     |
+| 7    | CAL_FAIL | No band accepted at code 8, the nearest band kept with the loop closed                           |
 +------+----------+--------------------------------------------------------------------------------------------------+
 
 A calibration runs BIAS, BAND, CHECK, ACQUIRE, TRIM, CHECK, ACQUIRE and
@@ -279,8 +279,21 @@ LOCKED. The second CHECK counts at the trim code that stays, because the trim
 moves the frequency by −31 to +15 % at tt (the design notes, section 7.6). In
 fallback mode the calibration runs BIAS, BAND, CHECK, ACQUIRE and LOCKED.
 
+The trim slows the drawn ring by about 3 % a code, so a searched code below 8
+can leave the band accepted at code 8 short at level 2. When CHECK refuses a
+trimmed code, its walk has already tried every band that could accept it,
+because the bands are ordered in frequency. The controller then returns to
+code 8, sets trim_fail, and runs CHECK once more from the band kept, which
+then goes to ACQUIRE and LOCKED at code 8. CAL_FAIL follows only a refusal at
+code 8. At ss_hot and N = 16 band 0 counts 1039 at level 2 at code 4 against
+the 1045 that acceptance needs, and 1156 at code 8 (make band-codes
+CORNER=ss_hot, extracted ring), so a search that returns code 4 or lower
+ends at code 8 with trim_fail set. The same path is taken after a ratio step
+whose band search finds no band for the trimmed code.
+
 In the logic bench a calibration at N = 16 takes 9,620 ref cycles (154 µs),
-and 6,045 cycles (96.7 µs) in fallback. In the behavioural loop with the
+6,045 cycles (96.7 µs) in fallback, and 11,886 cycles (190 µs) when CHECK
+refuses the searched code 4 at ss_hot (case second_check_refused). In the behavioural loop with the
 controller, in fallback at N = 12, enable to lock takes 100.8 µs at tt, and
 82.9 to 100.8 µs over the five corners (model bench).
 On the whole umaring on transistors at tt, with the controller in manual mode
@@ -498,9 +511,9 @@ controller.
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | duty_detector                         | 339               | 2,440      | estimate                  | 1,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| Controller, synthesis at tt           |                   | 25,371     | Yosys cell area           | 8,000        |
+| Controller, synthesis at tt           |                   | 25,456     | Yosys cell area           | 8,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
-| Controller, flow                      |                   | 33,871     | OpenROAD, cells with taps | 8,000        |
+| Controller, flow                      |                   | 34,868     | OpenROAD, cells with taps | 8,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | Total with the synthesis figure       | 52,074            | 131,000    | estimate                  | 62,000       |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
@@ -719,11 +732,12 @@ code (trim_tracking in signoff/pending).
 **controller.** Synthesisable SystemVerilog on ref with a Gray-coded fb
 counter, one shared window counter and serial divider, and the band search,
 gain check, trim search, ratio step and lock detector. The logic bench passes
-24 cases with no failure, and the reset test leaves no unknown output. Yosys
-gives 2,909 cells and 25,371 µm² (422 flip-flops), about three times the
+25 cases with no failure, and the reset test leaves no unknown output. Yosys
+gives 2,965 cells and 25,456 µm² (422 flip-flops), about three times the
 budget, with gain_check the largest part at about 7,200 µm². Through the
-OpenROAD flow it takes 33,871 µm² of cells with well taps (4,422 cells at
-46.5 % of a 72,835 µm² core), with 0.285 ns of setup slack at the slow view,
-0.099 ns of hold slack at the fast view and no routing or antenna violation,
-and the logic bench passes all 24 cases on the routed netlist (flow bench).
+OpenROAD flow it takes 34,868 µm² of cells with well taps (4,524 cells at
+47.8 % of a 72,835 µm² core), with 0.309 ns of setup slack at the slow view,
+0.117 ns of hold slack at the fast view and no routing or antenna violation,
+and the logic bench passes all 25 cases on the routed netlist (flow bench,
+`signoff sim signoff/umaring.toml flow --corner tt`).
 Its area is four times the budget and stays open (controller_area).

@@ -711,6 +711,25 @@ register and the count limits are tables, which gives 25,371 µm². That is
 still about three times the area budget, and the gap stands in
 signoff/pending.
 
+10.6 Refused CHECK at the searched code
+---------------------------------------
+
+After TRIM the sequencer ran CHECK again on the band accepted at code 8 and
+took a refusal as final, so the calibration ended in CAL_FAIL with locked
+low although code 8 was still accepted. The trim slows the drawn ring by
+about 3 % a code, while the logic bench's ring model moved 1.25 % a code, so
+no case reached the path. At ss_hot and N = 16, band 0 counts 1039 at level
+2 at code 4 and 1156 at code 8 (make band-codes CORNER=ss_hot, extracted
+ring), against the 1045 that acceptance needs, and the noise bench's search
+returns code 4 there. The loop model now takes a scale for each trim code,
+and the case second_check_refused puts band 0 on those figures with the
+search returning code 4. It ended in CAL_FAIL with CHECK counting at codes 8
+and 4. A refused CHECK at a trimmed code now returns to code 8 with
+trim_fail set and counts again from the band kept, and the case locks on
+band 0 at code 8 after 11,886 ref cycles. A band search at the trimmed code
+was not added, because the refused walk has already tried every band that
+could accept that code. The synthesis grew from 2,909 to 2,965 cells.
+
 11. Drawn ring
 ==============
 

@@ -453,9 +453,10 @@ cases and what covers each.
      - high
      - A refused second CHECK after TRIM ends the calibration in CAL_FAIL
        although the reset code would pass.
-     - None yet. The band search runs again at the trimmed code, and the
-       trim falls back to the reset code only when no band accepts it.
-     - Open in signoff/pending (review_second_check, trim_band_headroom).
+     - A refusal at a trimmed code returns to code 8 with trim_fail set
+       and counts again from the band kept (design notes, 10.6).
+     - Logic bench case second_check_refused, on the RTL and on the
+       routed netlist, with band 0's counts against trim code at ss_hot.
    * - W4
      - high
      - No circuit fault moved a row of the model.

@@ -250,7 +250,8 @@ def hold_limits(n_old, n_new, cycles=CYCLES, margin=MARGIN):
 
 # The trim moves the ring by up to about 20 % between codes 0 and 15, far more
 # than the 2 % spare of band acceptance, so CHECK runs again once TRIM has
-# settled. Band acceptance and icp then come from counts at the code that stays.
+# settled. Band acceptance and icp then come from counts at the code that stays,
+# and a refusal there sets trim_fail and counts once more at the reset code.
 STATE_ORDER          = ("OFF", "BIAS", "BAND", "CHECK", "ACQUIRE", "TRIM", "CHECK", "ACQUIRE", "LOCKED")
 FALLBACK_STATE_ORDER = ("OFF", "BIAS", "BAND", "CHECK", "ACQUIRE", "LOCKED")
 

@@ -225,7 +225,10 @@ module sequencer #(
                             check_start <= 1'b1;
                         end
 
-                    // acceptance and icp come from counts at the trim code in force
+                    // Acceptance and icp come from counts at the trim code in
+                    // force. The walk has tried every band that could accept a
+                    // trimmed code, so a refusal there returns to the reset code
+                    // and counts again from the band kept.
                     CHECK:
                         if (check_done) begin
                             calibrated_band <= check_band;
@@ -238,6 +241,11 @@ module sequencer #(
                                 cal_fail     <= 1'b0;
                                 current      <= ACQUIRE;
                                 restart_pulse <= 1'b1;
+                            end else if (calibrated_trim != RESET_TRIM) begin
+                                calibrated_trim <= RESET_TRIM;
+                                trim_fail       <= 1'b1;
+                                check_from      <= check_band;
+                                check_start     <= 1'b1;
                             end else begin
                                 cal_fail <= 1'b1;
                                 current  <= CAL_FAIL;

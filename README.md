@@ -166,7 +166,9 @@ extracted ring, with c0 of p1 by DC injection and f0 in MHz in brackets.
 | fs | 1, 11 | 2 | 1.09 | 0.91 | −0.064 (999.6) | +0.007 (999.9) | −0.268 (999.8) |
 
 The search lies within one code of c0's null at tt, sf and fs, and
-at ss_hot (0.97 codes), but it lies 1.18 codes from it at ff_cold. The search rounds the detector's crossing up to the next
+at ss_hot (0.97 codes), but it lies 1.18 codes from it at ff_cold. At ss_hot
+the held band 0 does not accept code 4 at N = 16, so the controller keeps
+code 8 with trim_fail set (signoff/pending, trim_code_ss_hot). The search rounds the detector's crossing up to the next
 code, and at ss_hot and ff_cold the crossing lies between codes 3 and 4 while
 the null lies near code 3. Five detector designs were run at all five corners
 (design notes, 18.10), and trim_tracking stands in signoff/pending with them.
@@ -289,14 +291,17 @@ The states are listed below.
 | 0 | OFF | Everything off, codes at reset (band 0, trim 8, icp 12, N = 16) |
 | 1 | BIAS | Bias and regulator on, filter preset to level 1, 256 cycles |
 | 2 | BAND | Binary search at level 1, 16 cycles of settling and 64 of counting a step, the last two bands over 1024 |
-| 3 | CHECK | Counts at levels 0 and 2 over 1024 cycles after 96 of settling, acceptance, walk to a neighbour, icp |
+| 3 | CHECK | Counts at levels 0 and 2 over 1024 cycles after 96 of settling, acceptance, walk to a neighbour, icp, once more at code 8 after a refusal at a trimmed code |
 | 4 | ACQUIRE | Preset released, pump on, lock within 2048 cycles or the band search again |
 | 5 | TRIM | Crossing code in each swap state after 32 cycles a code, rounded mean, trim_fail keeps code 8 |
 | 6 | LOCKED | Lock detector running, a ratio write starts the DVFS step |
-| 7 | CAL_FAIL | No band accepted, the nearest band kept with the loop closed |
+| 7 | CAL_FAIL | No band accepted at code 8, the nearest band kept with the loop closed |
 
 A calibration runs BIAS, BAND, CHECK, ACQUIRE, TRIM, CHECK, ACQUIRE and
-LOCKED, and in fallback mode BIAS, BAND, CHECK, ACQUIRE and LOCKED. The lock
+LOCKED, and in fallback mode BIAS, BAND, CHECK, ACQUIRE and LOCKED. When CHECK
+refuses a trimmed code, the controller returns to code 8 with trim_fail set
+and runs CHECK again from the band kept, because the refused walk has already
+tried every band that could accept the trimmed code. The lock
 detector counts fb over 256 ref cycles, declares lock after four windows
 within ±1 count and loses it at any window beyond ±2. A ratio write while
 LOCKED clears lock, restarts the windows and applies the new modulus and the
@@ -304,7 +309,8 @@ scaled icp with the band held when the band-hold rule allows, and the band
 search runs only after 2048 cycles without lock or at a loss-of-lock window.
 A write in any other state is kept and applied on entry to BAND or LOCKED, and
 one in CAL_FAIL restarts BAND. In the logic bench a calibration at N = 16
-takes 9,620 ref cycles (154 µs), and 6,045 in fallback.
+takes 9,620 ref cycles (154 µs), 6,045 in fallback, and 11,886 when CHECK
+refuses the searched code.
 
 The registers are listed below. A refused write sets the refused bit of the
 status register and changes nothing.
@@ -322,14 +328,16 @@ status register and changes nothing.
 The logic bench (benches/logic.py) runs Verilator's lint, a Yosys synthesis
 to sky130_fd_sc_hd at tt, the self-checking bench tb/controller_tb.sv around
 the behavioural loop of tb/loop_model.sv, and the Icarus reset test
-tb/reset_test.sv. The bench has 24 cases: calibration at N = 8 and 16, a band
+tb/reset_test.sv. The bench has 25 cases: calibration at N = 8 and 16, a
+searched code that the band accepted at code 8 no longer reaches (band 0's
+level-2 counts against trim code at ss_hot from make band-codes), a band
 that just reaches, calibrations that cannot succeed at both ends, a trim with
 no crossing and with a crossing in one swap state, detector offsets of each
 sign, gain counts in both orders, ratio steps 12 to 14 and 14 to 12, the walk
 8, 10, 12, 14, a held band that cannot reach, ratio writes during CHECK,
 ACQUIRE and CAL_FAIL, loss of lock, fallback, manual mode, refused writes,
-reset in mid-calibration and the lock window. The synthesis gives 2,909
-cells and 25,371 µm² (422 flip-flops), about three times the controller's
+reset in mid-calibration and the lock window. The synthesis gives 2,965
+cells and 25,456 µm² (422 flip-flops), about three times the controller's
 area budget, which stands in signoff/pending.
 
 ### 3.1 Hardened controller
@@ -344,18 +352,18 @@ supply range, with a 5 % derate. The flow's `make lvs` fails as installed,
 so it is left out. The flow bench (benches/flow.py) then times the routed
 design with one view loaded at a time and runs the logic bench on the routed
 netlist with the kit's cell models. Its figures in a single run of this
-revision (`python3 benches/flow.py --out DIR`, 15.5 minutes on one core) are
-listed below.
+revision (`signoff sim signoff/umaring.toml flow --corner tt`, 16.2 minutes
+on one core) are listed below.
 
 | Figure | Value |
 |---|---|
-| flow.setup_slack_ns, slow view | 0.285 |
-| flow.hold_slack_ns, fast view | 0.099 |
+| flow.setup_slack_ns, slow view | 0.309 |
+| flow.hold_slack_ns, fast view | 0.117 |
 | flow.violations, routing DRC and antenna | 0 |
-| flow.gate_failures, logic bench on the routed netlist | 0 of 24 cases |
-| Standard-cell area with well taps | 33,871 µm² (4,422 cells) |
-| Core area, utilisation | 72,835 µm², 46.5 % |
-| Power at tt, inputs at 0.1 transitions a ref cycle, fb at 166.7 MHz | 4.04 mW |
+| flow.gate_failures, logic bench on the routed netlist | 0 of 25 cases |
+| Standard-cell area with well taps | 34,868 µm² (4,524 cells) |
+| Core area, utilisation | 72,835 µm², 47.8 % |
+| Power at tt, inputs at 0.1 transitions a ref cycle, fb at 166.7 MHz | 4.18 mW |
 
 Setup is limited by the fb counter's 14-bit incrementer, and hold by the
 reset removal check into the gain check's counters. The power is pessimistic,
@@ -524,6 +532,7 @@ sign-off are listed below.
 |---|---|
 | `make fullloop` | The whole transistor lock from the preset at CORNER, about 25 to 70 minutes |
 | `make cosim-loop` | The whole transistor loop locked by the RTL controller through d_cosim at CORNER, about 100 minutes or more |
+| `make band-codes` | Band 0's level-0 and level-2 counts at N = 16 against trim code at CORNER, on the drawn ring |
 | `make trim-sweep` | c0 by DC injection and the detector's null against trim code at tt, sf and fs, on the drawn ring |
 | `make c0-sweep` | c0 from the ISF against trim code at tt, sf and fs |
 | `make isf-known` | The isf bench alone at tt (injected sidebands, DC shift, gate offset) |
