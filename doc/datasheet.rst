@@ -103,7 +103,8 @@ for reset, which must come from the tile's reset.
 | level0, level1 | in        | ref          | vdd    | level[1:0]           | Both low for level 0, level0 for 1,    |
 |                |           |              |        |                      | level1 for 2                           |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
-| icp0 to icp4   | in        | ref falling  | vdd    | icp[4:0]             | Icp = icp × 0.625 µA, reset 12         |
+| icp0 to icp4   | in        | ref falling  | vdd    | icp[4:0]             | Icp = icp × iref/8 (1.12 µA at tt),    |
+|                |           |              |        |                      | reset 12                               |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
 | band0 to band2 | in        | ref          | vdd    | band[2:0]            | Band 0 fastest, reset 0                |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+

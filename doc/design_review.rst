@@ -443,12 +443,12 @@ cases and what covers each.
        (design notes, 18.9). A search that ends in trim_fail prints no trim
        figure. The detector's first filter section now sits ahead of its
        swap, with a longer copy NMOS, so the searched code lies within one
-       code of c0's null at four corners and 1.18 codes from it at ff_cold
-       (design notes, 18.10).
+       code of c0's null at three corners and 1.01 and 1.17 codes from it
+       at ss_hot and ff_cold (design notes, 18.10).
      - Bench noise at all five corners, rows jitter_trim, jitter_fallback,
        trim_noise_gain and trim_tracking, with c0 of p1 printed at the
        searched code, at c0's null and at the reset code, each with its
-       f0. trim_tracking stands in signoff/pending at ff_cold.
+       f0. trim_tracking stands in signoff/pending at ss_hot and ff_cold.
    * - W3
      - high
      - A refused second CHECK after TRIM ends the calibration in CAL_FAIL

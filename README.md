@@ -45,27 +45,27 @@ The rows of the limits file are listed below.
 
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_error_ps | ≤ 150 ps | 60.37 (tt) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
+| lock_typical | loop.lock_error_ps | ≤ 150 ps | 60.45 (tt) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
 | lock_corners | loop.lock_error_ps | ≤ 150 ps | 81.62 (ss_hot) | loop | settling run: schematic PFD, pump, bias, filter and regulator, behavioural oscillator and divider | met |
 | power | loop.power_mw | ≤ 14 mW | 3.516 (tt) | loop | transistor run, extracted ring | met |
-| model_agreement | loop.step_error_pct | ≤ 20 % | 15.38 (tt) | loop | model and transistor run, extracted ring | met |
+| model_agreement | loop.step_error_pct | ≤ 20 % | 15.40 (tt) | loop | model and transistor run, extracted ring | met |
 | logic_bench | logic.failures | ≤ 0 | 0 (tt) | logic | RTL | met |
-| logic_cases | logic.cases | ≥ 8 | 24 (tt) | logic | RTL | met |
+| logic_cases | logic.cases | ≥ 8 | 25 (tt) | logic | RTL | met |
 | logic_reset | logic.reset_unknowns | ≤ 0 | 0 (tt) | logic | RTL | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.335 (tt) | flow | routed controller | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.11 (tt) | flow | routed controller | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.309 (tt) | flow | routed controller | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.117 (tt) | flow | routed controller | met |
 | flow_routing | flow.violations | ≤ 0 | 0 (tt) | flow | routed controller | met |
 | trim_accuracy | duty.error_pct | ≤ 1.5 % | 0.5498 (tt sample 2) | duty | schematic blocks, extracted ring | met |
 | trim_reach | duty.trim_fails | ≤ 0 | 0 (every sample) | duty | schematic blocks, extracted ring | met |
 | jitter_trim | noise.jitter_trim_ps | ≤ 12 ps rms | 7.573 (sf) | noise | model estimate, extracted ring | met |
 | jitter_fallback | noise.jitter_fallback_ps | ≤ 16 ps rms | 7.573 (sf) | noise | model estimate, extracted ring | met |
-| trim_tracking | noise.trim_offset_codes | ≤ 1 codes | 1.177 (ff_cold) | noise | model estimate, extracted ring | open |
+| trim_tracking | noise.trim_offset_codes | ≤ 1 codes | 1.174 (ff_cold) | noise | model estimate, extracted ring | open |
 | bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.126 (ss_hot) | model | model, extracted ring | met |
 | bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 2.923 (sf) | model | model, extracted ring | met |
 | phase_margin | model.pm_min_deg | ≥ 50 deg | 65.06 (ss_hot) | model | model, extracted ring | met |
 | relock | model.relock_us | ≤ 10 us | 2.588 (ss_hot) | model | model, extracted ring | met |
 | jitter_trim_stretch | noise.jitter_trim_ps | ≤ 10 ps rms | 7.573 (sf) | noise | model estimate, extracted ring | stretch, met |
-| trim_noise_gain | noise.pn_gain_db | ≥ 5 dB | -0.06 (fs) | noise | model estimate, extracted ring | stretch, out of reach |
+| trim_noise_gain | noise.pn_gain_db | ≥ 5 dB | -0.11 (fs) | noise | model estimate, extracted ring | stretch, out of reach |
 | range_low | osc.fmin_mhz | ≤ 500 MHz | 453.7 (ff_cold temp=125) | osc | extracted ring | met |
 | range_high | osc.fmax_mhz | ≥ 1000 MHz | 1130 (ss_hot temp=125) | osc | extracted ring | met |
 | band_overlap | osc.overlap_pct | ≥ 10 % | 66.37 (fs temp=125) | osc | extracted ring | met |
@@ -79,8 +79,8 @@ ss_hot and 125 °C, every ratio has an accepted band at every corner, and the
 loop locks inside the control window. The thinnest margins are the
 regulator's phase margin (62.95° at ff_cold against 60°) and the level-0
 preset's height above the window's bottom (45.2 mV at ss_hot against 30 mV).
-The one open row is trim_tracking, missed at ff_cold by 0.18 codes
-(section 2.3).
+The one open row is trim_tracking, missed at ff_cold (1.174 codes) and at
+ss_hot (1.011 codes) against one code (section 2.3).
 
 The closed loop is judged by the two runs that the specification allows where
 a whole transistor lock passes 30 minutes a corner. The settling run keeps
@@ -108,13 +108,13 @@ below with the same run.
 | Row | Figure | Limit | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | flow_gate_bench | flow.gate_failures | ≤ 0 | 0 (tt) | flow | routed controller | met |
-| flow_gate_cases | flow.gate_cases | ≥ 24 | 24 (tt) | flow | routed controller | met |
+| flow_gate_cases | flow.gate_cases | ≥ 24 | 25 (tt) | flow | routed controller | met |
 | loop_count | loop.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | loop_correction | loop.correction_sign | ≥ 1 | 1 (tt, ss_hot, ff_cold) | loop | transistor run, extracted ring | met |
 | ratio_coverage | model.unaccepted_ratios | ≤ 0 | 0 (every corner) | model | model, extracted ring | met |
-| isf_sideband | isf.sideband_error_db | ≤ 1 dB | 0.251 (tt) | isf | extracted ring | met |
-| isf_dc_shift | isf.dc_shift_error_pct | ≤ 10 % | 1.16 (tt) | isf | extracted ring | met |
-| isf_gate_offset | isf.gate_offset_error_pct | ≤ 10 % | 5.63 (tt) | isf | extracted ring | met |
+| isf_sideband | isf.sideband_error_db | ≤ 1 dB | 0.246 (tt) | isf | extracted ring | met |
+| isf_dc_shift | isf.dc_shift_error_pct | ≤ 10 % | 1.96 (tt) | isf | extracted ring | met |
+| isf_gate_offset | isf.gate_offset_error_pct | ≤ 10 % | 5.26 (tt) | isf | extracted ring | met |
 | comparator_decisions | comparator.wrong_decisions | ≤ 0 | 0 (tt, ss_hot, ff_cold) | comparator | schematic | met |
 | divider_count | divider.count_errors | ≤ 0 | 0 (tt, ss_hot, ff_cold) | divider | schematic blocks, extracted ring | met |
 | regulator_bandwidth | regulator.bw_mhz | ≥ 50 MHz | 60.08 (ss_hot) | regulator | schematic blocks, extracted ring | met |
@@ -138,7 +138,7 @@ drawn at twice its width (pump_reference_copy), pumpref.icpr_error_pct read
 59.9 to 93.9 % at tt, ss_hot and ff_cold against 5 %. With one pump reference
 mirror unit drawn at half width (pump_reference_unit), pumpref.mismatch_pct
 read 6.41 to 7.37 % against 5 %. With the ISF's c0 taken at half its size
-(isf_c0_half), isf.dc_shift_error_pct read 102.3 % against 10 %. With the
+(isf_c0_half), isf.dc_shift_error_pct read 96.08 % against 10 %. With the
 lock window of the controller's lock detector widened from ±1 to ±2 counts
 (logic_lock_window), the logic bench gave one failure. The fault of
 signoff/ring.toml (finger_bridge) was caught by LVS in the same run.
@@ -159,14 +159,16 @@ extracted ring, with c0 of p1 by DC injection and f0 in MHz in brackets.
 
 | Corner | Band, icp | Searched code | c0 null (code) | Distance (codes) | c0 at the searched code | c0 at the code nearest the null | c0 at the reset code |
 |---|---|---|---|---|---|---|---|
-| tt | 1, 9 | 4 | 4.17 | 0.17 | +0.009 (1001.2) | +0.009 (1001.2) | −0.150 (999.6) |
-| ss_hot | 0, 14 | 4 | 3.03 | 0.97 | −0.040 (1002.1) | +0.001 (997.1) | −0.182 (1000.5) |
-| ff_cold | 4, 8 | 4 | 2.82 | 1.18 | −0.063 (1002.8) | −0.012 (999.7) | −0.201 (999.1) |
-| sf | 1, 8 | 8 | 8.54 | 0.54 | +0.017 (998.7) | −0.014 (1000.3) | +0.017 (998.7) |
-| fs | 1, 11 | 2 | 1.09 | 0.91 | −0.064 (999.6) | +0.007 (999.9) | −0.268 (999.8) |
+| tt | 1, 9 | 4 | 4.20 | 0.20 | +0.010 (1001.2) | +0.010 (1001.2) | −0.150 (999.6) |
+| ss_hot | 0, 14 | 4 | 2.99 | 1.01 | −0.041 (1002.1) | −0.001 (997.1) | −0.182 (1000.5) |
+| ff_cold | 4, 8 | 4 | 2.83 | 1.17 | −0.062 (1002.8) | −0.012 (999.7) | −0.202 (999.1) |
+| sf | 1, 8 | 8 | 8.50 | 0.50 | +0.016 (998.7) | −0.015 (1000.3) | +0.016 (998.7) |
+| fs | 1, 11 | 2 | 1.07 | 0.93 | −0.059 (999.6) | +0.006 (999.9) | −0.268 (999.8) |
 
-The search lies within one code of c0's null at tt, sf and fs, and
-at ss_hot (0.97 codes), but it lies 1.18 codes from it at ff_cold. At ss_hot
+The search lies within one code of c0's null at tt, sf and fs, but 1.01
+codes from it at ss_hot and 1.17 codes at ff_cold. c0's null moves by a few
+hundredths of a code between extractions, and the previous CI run read
+0.97 codes at ss_hot. At ss_hot
 the held band 0 does not accept code 4 at N = 16, so the controller keeps
 code 8 with trim_fail set (signoff/pending, trim_code_ss_hot). The search rounds the detector's crossing up to the next
 code, and at ss_hot and ff_cold the crossing lies between codes 3 and 4 while
@@ -184,11 +186,11 @@ The ISF's known answers run inside the sign-off, in the isf bench at tt on the
 extracted ring (band 0, code 8, 1002.0 MHz), as three project rows. A 1 µA
 sine into p1 at about 20 and 50 MHz from f0 gives sidebands within
 0.25 dB of c1·I/(4·qmax·Δω) (row isf_sideband, limit 1 dB). ±10 µA of DC
-into p1 at code 15 moves the frequency by 1059 kHz against 1047 kHz
-from c0·I/(2·qmax) with the ISF's c0 of −0.252 (isf_dc_shift, 1.16 %
+into p1 at code 15 moves the frequency by 1061 kHz against 1082 kHz
+from c0·I/(2·qmax) with the ISF's c0 of −0.261 (isf_dc_shift, 1.96 %
 against 10 %). ±5 mV in series with the gate of the NMOS that drives p1 moves
-it by 6.88 MHz against 7.29 MHz from that device's Γ·gm over the cycle
-(isf_gate_offset, 5.63 % against 10 %). In the ISF runs p1 carries the
+it by 6.88 MHz against 7.27 MHz from that device's Γ·gm over the cycle
+(isf_gate_offset, 5.26 % against 10 %). In the ISF runs p1 carries the
 same dummy loads as p2 and p3, picked by the schematic's instances.
 
 The noise bench gives the free-running ring's phase noise at 100 kHz in two
@@ -199,17 +201,18 @@ estimates from simulated sensitivities and device noise.
 
 | Corner | Trim code | f0 trim / fallback (MHz) | c0 of p1, trim / fallback | L(100 kHz) from c0 and Γrms, trim / fallback (dBc/Hz) | L(100 kHz) effective, trim / fallback (dBc/Hz) | pn_gain_db | Jitter trim / fallback (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 1000.9 / 999.4 | +0.023 / −0.144 | −82.5 / −81.0 | −73.4 / −73.2 | 0.27 | 7.33 / 7.35 |
-| ss_hot | 4 | 1001.2 / 999.7 | −0.033 / −0.161 | −81.9 / −80.4 | −73.0 / −73.0 | 0.07 | 7.16 / 7.18 |
-| ff_cold | 4 | 1002.8 / 999.1 | −0.059 / −0.202 | −84.4 / −81.5 | −73.6 / −73.5 | 0.16 | 6.08 / 6.09 |
-| sf | 8 | 998.5 / 998.5 | +0.017 / +0.017 | −82.3 / −82.3 | −73.2 / −73.2 | 0.00 | 7.57 / 7.57 |
-| fs | 2 | 999.6 / 999.6 | −0.060 / −0.261 | −82.8 / −79.2 | −73.1 / −73.1 | −0.06 | 6.86 / 6.89 |
+| tt | 4 | 1000.9 / 999.4 | +0.031 / −0.146 | −82.5 / −81.0 | −73.4 / −73.1 | 0.27 | 7.33 / 7.35 |
+| ss_hot | 4 | 1001.2 / 999.7 | −0.020 / −0.174 | −81.9 / −80.3 | −73.1 / −73.0 | 0.11 | 7.16 / 7.18 |
+| ff_cold | 4 | 1002.8 / 999.1 | −0.063 / −0.190 | −84.4 / −81.6 | −73.6 / −73.5 | 0.17 | 6.08 / 6.09 |
+| sf | 8 | 998.5 / 998.5 | +0.026 / +0.026 | −82.3 / −82.3 | −73.3 / −73.3 | 0.00 | 7.57 / 7.57 |
+| fs | 2 | 999.6 / 999.6 | −0.060 / −0.266 | −82.7 / −79.3 | −73.1 / −73.2 | −0.11 | 6.86 / 6.89 |
 
 Node symmetry cannot null a device's own flicker upconversion. The trim
-moves the estimate from c0 and Γrms by up to 3.6 dB, but the estimate
+moves the estimate from c0 and Γrms by up to 3.4 dB, but the estimate
 from each device's effective ISF, Γ(x)·α(x), lies 6 to 11 dB above it and
 moves by 0.27 dB at most. Each base NMOS conducts only while its node
-falls and keeps an effective DC term of −0.55 to −0.87 at every code. The
+falls, keeps an effective DC term of −0.68 to −0.86 at the searched and
+reset codes, and carries 29 to 32 % of the ring's phase noise at 100 kHz. The
 stretch row trim_noise_gain is out of reach after three recorded attempts
 (design notes, 17.6), and the loop jitter is the same with the trim on and in
 fallback to within 0.04 ps.
@@ -390,11 +393,11 @@ is measured. The figures of the CI run of this revision are listed below.
 
 | Corner | Enable to lock (µs) | Up, lock (µs) | Up, 0.1 % (µs) | Down, lock (µs) | Down, 0.1 % (µs) | Band and icp |
 |---|---|---|---|---|---|---|
-| tt | 100.8 | 16.76 | 2.43 | 16.76 | 2.55 | band 4 held, icp 9 to 11 and back |
-| ss_hot | 100.8 | 16.76 | 2.93 | 16.76 | 3.08 | band 1 held, icp 11 to 13 and back |
-| ff_cold | 82.9 | 16.76 | 2.00 | 16.76 | 2.06 | band 7 held, icp 8 to 9 and back |
-| sf | 100.8 | 16.76 | 2.43 | 16.76 | 2.51 | band 4 held, icp 8 to 9 and back |
-| fs | 100.8 | 16.76 | 2.46 | 16.76 | 2.57 | band 4 held, icp 11 to 13 and back |
+| tt | 100.8 | 16.76 | 2.41 | 16.76 | 2.55 | band 4 held, icp 9 to 11 and back |
+| ss_hot | 100.8 | 16.76 | 2.92 | 16.76 | 3.07 | band 1 held, icp 11 to 13 and back |
+| ff_cold | 82.9 | 16.76 | 2.00 | 16.76 | 2.05 | band 7 held, icp 8 to 9 and back |
+| sf | 100.8 | 16.76 | 2.44 | 16.76 | 2.52 | band 4 held, icp 8 to 9 and back |
+| fs | 100.8 | 16.76 | 2.42 | 16.76 | 2.54 | band 3 held, icp 10 to 12 and back |
 
 Each run takes 20 to 35 s of the model bench at its corner.
 
@@ -457,50 +460,51 @@ interconnect stripes and gate poly.
 
 ## 5. Sign-off cost
 
-The CI run of this revision took 38.5 minutes on this machine (8 cores), with
-an empty HOME, from the clone to the last line: about 1.4 minutes for the
-build, the tests and signoff/ring.toml, 21.6 minutes for the spec stage of
-signoff/umaring.toml and 14.7 for its fault stage. Nothing else ran beside
-it. Its processes took 185.4 core-minutes of CPU (user and system time of the
-whole run). The run folders summed 183.6 core-minutes, taken as the wall time
-of each spec folder from its first file to its last, of each fault's whole
-folder, and 2.3 for signoff/ring.toml. Both lie within the architecture's
-budget of 200 core-minutes on this kind of machine (section 3.5), about 100
-minutes on 2 cores. The run is over the 30 minutes that the architecture aims
-at on 8 cores, because the fault pump_reference_width reruns the model bench
-at five corners two at a time at the end of the fault stage, and this stands
-in signoff/pending (signoff_budget). The benches' shares are listed below.
+The CI run of this revision took 37.1 minutes on this machine (8 cores), with
+an empty HOME, from the clone to the last line: about 1.8 minutes for the
+build, the tests and signoff/ring.toml, 21.2 minutes for the spec stage of
+signoff/umaring.toml and 14.1 for its fault stage. Nothing else ran beside
+it. Its processes took 182.6 core-minutes of CPU (user and system time of the
+whole run), within the architecture's budget of 200 core-minutes on this
+kind of machine (section 3.5), about 100 minutes on 2 cores. The run is over
+the 30 minutes that the architecture aims at on 8 cores, because the fault
+pump_reference_width reruns the model bench at five corners two at a time at
+the end of the fault stage, and this stands in signoff/pending
+(signoff_budget). The benches' shares are listed below, each run taken as the
+wall time of its folder from its first file to its last.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| comparator | 3 | 8.0 | 2.8 | 30 |
-| divider | 3 | 2.1 | 0.7 | 20 |
-| duty | 10 | 20.3 | 2.4 | 25 |
-| flow | 1 | 10.1 | 10.1 | 100 |
-| isf | 1 | 4.4 | 4.4 | 40 |
-| logic | 1 | 0.4 | 0.4 | 3 |
-| loop | 3 | 28.2 | 10.7 | 55 |
-| model | 5 | 14.2 | 3.3 | 80 |
-| noise | 5 | 31.1 | 7.0 | 50 |
+| comparator | 3 | 7.3 | 2.5 | 30 |
+| divider | 3 | 2.0 | 0.7 | 20 |
+| duty | 10 | 18.2 | 2.2 | 25 |
+| flow | 1 | 14.3 | 14.3 | 100 |
+| isf | 1 | 3.9 | 3.9 | 40 |
+| logic | 1 | 0.2 | 0.2 | 3 |
+| loop | 3 | 24.4 | 9.9 | 55 |
+| model | 5 | 14.3 | 3.3 | 80 |
+| noise | 5 | 32.4 | 7.2 | 50 |
 | osc | 10 | 11.8 | 1.4 | 25 |
-| preset | 5 | 1.4 | 0.3 | 10 |
-| pumpref | 3 | 1.6 | 0.8 | 30 |
-| regulator | 3 | 2.1 | 0.7 | 10 |
-| spur | 10 | 8.5 | 1.0 | 8 |
-| supply | 5 | 15.6 | 3.4 | 50 |
-| fault isf_c0_half (isf) | 1 | 4.1 | 4.1 | 40 |
+| preset | 5 | 1.0 | 0.3 | 10 |
+| pumpref | 3 | 1.2 | 0.5 | 30 |
+| regulator | 3 | 1.8 | 0.6 | 10 |
+| spur | 10 | 9.4 | 1.1 | 8 |
+| supply | 5 | 16.4 | 3.9 | 50 |
+| fault isf_c0_half (isf) | 1 | 3.9 | 4.0 | 40 |
 | fault logic_lock_window (logic) | 1 | 0.2 | 0.2 | 3 |
-| fault pump_reference_copy (pumpref) | 3 | 1.3 | 0.9 | 30 |
-| fault pump_reference_unit (pumpref) | 3 | 1.4 | 0.9 | 30 |
-| fault pump_reference_width (model) | 5 | 14.7 | 6.5 | 80 |
-| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 2.3 | 0.1 | 10 |
-| Total | | 183.6 | | |
+| fault pump_reference_copy (pumpref) | 3 | 1.8 | 1.1 | 30 |
+| fault pump_reference_unit (pumpref) | 3 | 1.9 | 1.2 | 30 |
+| fault pump_reference_width (model) | 5 | 25.4 | 14.1 | 80 |
+| ring (signoff/ring.toml), with DRC, LVS, extraction and its fault | 10 | 2.2 | 0.2 | 10 |
+| Total | | 194.0 | | |
 
-The longest run of a fault's corner counts from the folder's creation, so it
-holds the time that the corner waited for a core inside the fault. The
-benches were made cheaper by shorter runs that give the same figures (design
-notes, section 18), from about 278 core-minutes in the CI run of the landed
-loop. The time-outs are at least five times the longest run here.
+The folders of the fault pump_reference_width are made before their runs
+wait for a core, so its 25.4 core-minutes hold that wait, and the folder sum
+of 194.0 lies above the CPU time. The longest run of a fault's corner counts
+from the fault folder's creation for the same reason. The flow bench took
+14.3 minutes here against 10.1 in the previous CI run, on a controller of
+4,524 cells against 4,474. The time-outs are at least five times the longest
+run here.
 
 ## 6. Tools
 
