@@ -25,28 +25,28 @@ synthesisable SystemVerilog clocked by ref.
 
 The key figures are listed below. Unless a row says otherwise, each is the
 worst over the corners of the clean-clone CI run of this revision
-(signoff/umaring.toml).
+(signoff/umaring.toml), the run that the README's results give.
 
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Figure                                    | Value                         | Run and source                         |
 +===========================================+===============================+========================================+
-| Range reached at every corner             | 458.1 to 1149 MHz             | osc bench, extracted ring              |
+| Range reached at every corner             | 453.7 to 1130 MHz             | osc bench, extracted ring              |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Jitter at 1 GHz, trim on and fallback     | 7.641 and 7.638 ps rms (sf)   | model bench, estimate, extracted ring  |
+| Jitter at 1 GHz, trim on and fallback     | 7.573 and 7.573 ps rms (sf)   | noise bench, estimate, extracted ring  |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Closed-loop bandwidth, least phase margin | 2.264 to 2.941 MHz, 64.51°    | model bench, model, extracted ring     |
+| Closed-loop bandwidth, least phase margin | 2.126 to 2.923 MHz, 65.06°    | model bench, model, extracted ring     |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Reference spur                            | −69.16 dBc (tt sample 5)      | spur bench, schematic blocks,          |
+| Reference spur                            | −68.62 dBc (tt sample 5)      | spur bench, schematic blocks,          |
 |                                           |                               | extracted ring                         |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Power at 1 GHz, locked                    | 3.443 mW (tt)                 | loop bench, transistor run, extracted  |
+| Power at 1 GHz, locked                    | 3.516 mW (tt)                 | loop bench, transistor run, extracted  |
 |                                           |                               | ring                                   |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Relock to 0.1 %, N = 12 to 14             | 2.556 µs (ss_hot)             | model bench, behavioural loop          |
+| Relock to 0.1 %, N = 12 to 14             | 2.588 µs (ss_hot)             | model bench, behavioural loop          |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 | Calibration from enable, N = 16           | 9,620 ref cycles (154 µs)     | logic bench, RTL                       |
 +-------------------------------------------+-------------------------------+----------------------------------------+
-| Drawn ring area                           | 13,123 µm² (209.9 × 62.5 µm)  | drawn ring (make layout)               |
+| Drawn ring area                           | 13,142 µm² (210.2 × 62.5 µm)  | drawn ring (make layout)               |
 +-------------------------------------------+-------------------------------+----------------------------------------+
 
 2. Block diagram
@@ -103,7 +103,7 @@ for reset, which must come from the tile's reset.
 | level0, level1 | in        | ref          | vdd    | level[1:0]           | Both low for level 0, level0 for 1,    |
 |                |           |              |        |                      | level1 for 2                           |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
-| icp0 to icp4   | in        | ref falling  | vdd    | icp[4:0]             | Icp = icp × iref/8 (1.12 µA at tt),    |
+| icp0 to icp4   | in        | ref falling  | vdd    | icp[4:0]             | Icp = icp × iref/8 (1.16 µA at tt),    |
 |                |           |              |        |                      | reset 12                               |
 +----------------+-----------+--------------+--------+----------------------+----------------------------------------+
 | band0 to band2 | in        | ref          | vdd    | band[2:0]            | Band 0 fastest, reset 0                |
@@ -204,29 +204,31 @@ The operating conditions are listed below.
 +------------------------+------------------------------+----------------------------------------------+
 | Control window vctrl   | 0.90 V to vdd − 0.37 V       | 1.34 V at 1.71 V, 1.52 V at 1.89 V           |
 +------------------------+------------------------------+----------------------------------------------+
-| Preset levels at tt    | 0.918, 1.150, 1.383 V        | Level 2 a fixed drop below vdd, level 0 not  |
+| Preset levels at tt    | 0.918, 1.158, 1.398 V        | Level 2 a fixed drop below vdd, level 0 not  |
 |                        |                              | scaled with vdd                              |
 +------------------------+------------------------------+----------------------------------------------+
 
 The levels that the bias cell gives at each corner's own supply are listed
-below (pumpref bench in the CI run of this revision, schematic). The margins
-are the distances of levels 0 and 2 inside the window that the pump and the
-regulator give at that corner, the least over 1.71 V, the corner's own supply
-and 1.89 V (rows preset_level0_margin and preset_level2_margin, at least
-30 mV), and the drop is vdd less level 2 (row preset_drop, at most 0.45 V).
+below (model bench in the CI run of this revision, schematic bias), and the
+drop is the corner's vdd less level 2. The margins are the distances of
+levels 0 and 2 inside the window that the pump and the regulator give at that
+corner, the least over 1.71 V, the corner's own supply and 1.89 V (preset
+bench in the same run, rows preset_level0_margin and preset_level2_margin,
+at least 30 mV). Row preset_drop takes the largest drop over the three
+supplies, at most 0.45 V, and reads 0.422 V at worst (fs).
 
 +---------+---------+---------+---------+----------+---------------------+---------------------+
 | Corner  | Level 0 | Level 1 | Level 2 | Drop (V) | Level-0 margin (mV) | Level-2 margin (mV) |
 +=========+=========+=========+=========+==========+=====================+=====================+
-| tt      | 0.918   | 1.150   | 1.383   | 0.419    | 61.6                | 85.7                |
+| tt      | 0.918   | 1.158   | 1.398   | 0.402    | 57.7                | 113.5               |
 +---------+---------+---------+---------+----------+---------------------+---------------------+
-| ss_hot  | 0.923   | 1.107   | 1.291   | 0.423    | 54.4                | 78.8                |
+| ss_hot  | 0.923   | 1.114   | 1.306   | 0.404    | 45.2                | 106.5               |
 +---------+---------+---------+---------+----------+---------------------+---------------------+
-| ff_cold | 0.920   | 1.196   | 1.471   | 0.419    | 72.7                | 96.3                |
+| ff_cold | 0.920   | 1.203   | 1.486   | 0.404    | 65.9                | 113.4               |
 +---------+---------+---------+---------+----------+---------------------+---------------------+
-| sf      | 0.878   | 1.140   | 1.403   | 0.399    | 57.5                | 66.0                |
+| sf      | 0.878   | 1.147   | 1.417   | 0.383    | 53.4                | 62.4                |
 +---------+---------+---------+---------+----------+---------------------+---------------------+
-| fs      | 0.958   | 1.161   | 1.364   | 0.438    | 78.0                | 72.3                |
+| fs      | 0.958   | 1.169   | 1.380   | 0.420    | 68.0                | 120.9               |
 +---------+---------+---------+---------+----------+---------------------+---------------------+
 
 The sign-off judges five corners, tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V,
@@ -236,12 +238,13 @@ rows run at tt, ss_hot and ff_cold only, and the rows with 10 mismatch samples
 (duty and spur) at tt only. The oscillator rows and ring_top_band run at −40
 and 125 °C at every corner, and the logic rows have no corner.
 
-The blocks' shortest benches and the model bench were also run outside the
-sign-off (`make crossings`, without mismatch) at ss −40 °C 1.71 V, ff 125 °C
-1.71 V, and ss and ff with the passives at the opposite extreme, on this
-revision. Every row was met there except the level-2 preset's depth below
-the window's top at ff, 125 °C and low passives (22.04 mV against 30 mV) and
-the two stretch rows (section 11).
+The blocks' shortest benches and the model and noise benches were also run
+outside the sign-off (`make crossings`, without mismatch) at ss −40 °C
+1.71 V, ff 125 °C 1.71 V, and ss and ff with the passives at the opposite
+extreme, on the revision before the detector's first filter section moved
+ahead of its swap, and not again since. Every row was met there except the
+level-2 preset's depth below the window's top at ff, 125 °C and low passives
+(22.04 mV against 30 mV) and the two stretch rows (section 9).
 
 6. Sequences
 ============
@@ -336,21 +339,21 @@ frequency within 0.1 % of its target.
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
 | Corner  | Up, lock (µs) | Up, 0.1 % (µs) | Down, lock (µs) | Down, 0.1 % (µs) | Band held, up / down             |
 +=========+===============+================+=================+==================+==================================+
-| tt      | 16.76         | 2.43           | 16.76           | 2.55             | yes / yes (band 4, icp 9 to 11)  |
+| tt      | 16.76         | 2.41           | 16.76           | 2.55             | yes / yes (band 4, icp 9 to 11)  |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| ss_hot  | 16.76         | 2.93           | 16.76           | 3.08             | yes / yes (band 1, icp 11 to 13) |
+| ss_hot  | 16.76         | 2.92           | 16.76           | 3.07             | yes / yes (band 1, icp 11 to 13) |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| ff_cold | 16.76         | 2.00           | 16.76           | 2.06             | yes / yes (band 7, icp 8 to 9)   |
+| ff_cold | 16.76         | 2.00           | 16.76           | 2.05             | yes / yes (band 7, icp 8 to 9)   |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| sf      | 16.76         | 2.43           | 16.76           | 2.51             | yes / yes (band 4, icp 8 to 9)   |
+| sf      | 16.76         | 2.44           | 16.76           | 2.52             | yes / yes (band 4, icp 8 to 9)   |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
-| fs      | 16.76         | 2.46           | 16.76           | 2.57             | yes / yes (band 4, icp 11 to 13) |
+| fs      | 16.76         | 2.42           | 16.76           | 2.54             | yes / yes (band 3, icp 10 to 12) |
 +---------+---------------+----------------+-----------------+------------------+----------------------------------+
 
 The specification's relock row is judged by the model bench without the
 controller, band held from 12 to 14 and icp scaled by 14/12 at the write. It
-settles within 2.17 µs at tt, the worst of four corners in the CI run. At
-ss_hot no band is accepted at N = 12, so no band is held and no time is given.
+settles within 2.588 µs at ss_hot, the worst of the five corners in the CI
+run (model).
 
 7. Electrical characteristics
 =============================
@@ -360,99 +363,121 @@ signoff/umaring.toml except ring_top_band, which comes from signoff/ring.toml.
 The source is one of model (the model fitted to the extracted ring), estimate
 (the model's estimate from simulated sensitivities and device noise, on the
 extracted ring), transistors (schematic blocks with the extracted ring),
-schematic (schematic blocks alone), drawn ring (extracted, alone) and RTL.
-Every open row stands in the pending list.
+schematic (schematic blocks alone), drawn ring (extracted, alone), RTL and
+routed controller (the flow's netlist). Every open row stands in the pending
+list.
 
 The rows of the specification's limits files are listed below.
 
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | Row                 | Limit       | Worst (corner)              | Bench, run        | Source             | Status          |
 +=====================+=============+=============================+===================+====================+=================+
-| lock_typical        | ≤ 150 ps    | 58.53 ps                    | loop, settling    | schematic pump     | met             |
+| lock_typical        | ≤ 150 ps    | 60.45 ps (tt)               | loop, settling    | schematic pump     | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| lock_corners        | ≤ 150 ps    | 79.11 ps (ss_hot)           | loop, settling    | schematic pump     | met             |
+| lock_corners        | ≤ 150 ps    | 81.62 ps (ss_hot)           | loop, settling    | schematic pump     | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| power               | ≤ 14 mW     | 3.443 mW                    | loop, transistor  | transistors        | met             |
+| power               | ≤ 14 mW     | 3.516 mW (tt)               | loop, transistor  | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| model_agreement     | ≤ 20 %      | 15.36 % (tt)                | loop, both        | model, transistors | met             |
+| model_agreement     | ≤ 20 %      | 15.40 % (tt)                | loop, both        | model, transistors | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | logic_bench         | ≤ 0         | 0                           | logic             | RTL                | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| logic_cases         | ≥ 8         | 24                          | logic             | RTL                | met             |
+| logic_cases         | ≥ 8         | 25                          | logic             | RTL                | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | logic_reset         | ≤ 0         | 0                           | logic, reset test | RTL                | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| flow_setup          | ≥ 0 ns      | 0.285 ns                    | flow              | routed controller  | met             |
+| flow_setup          | ≥ 0 ns      | 0.309 ns                    | flow              | routed controller  | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| flow_hold           | ≥ 0 ns      | 0.099 ns                    | flow              | routed controller  | met             |
+| flow_hold           | ≥ 0 ns      | 0.117 ns                    | flow              | routed controller  | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 | flow_routing        | ≤ 0         | 0                           | flow              | routed controller  | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| trim_accuracy       | ≤ 1.5 %     | 1.203 % (tt sample 1)       | duty              | transistors        | met             |
+| trim_accuracy       | ≤ 1.5 %     | 0.550 % (tt sample 2)       | duty              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| trim_reach          | ≤ 0         | 0 (tt sample 9)             | duty              | transistors        | met             |
+| trim_reach          | ≤ 0         | 0 (every sample)            | duty              | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_trim         | ≤ 12 ps rms | 7.641 ps (sf)               | model             | estimate           | met             |
+| jitter_trim         | ≤ 12 ps rms | 7.573 ps (sf)               | noise             | estimate           | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_fallback     | ≤ 16 ps rms | 7.638 ps (sf)               | model             | estimate           | met             |
+| jitter_fallback     | ≤ 16 ps rms | 7.573 ps (sf)               | noise             | estimate           | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| bandwidth_low       | ≥ 1.5 MHz   | 2.181 MHz (tt)              | model             | model              | met             |
+| trim_tracking       | ≤ 1 code    | 1.174 codes (ff_cold)       | noise             | estimate           | open            |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| bandwidth_high      | ≤ 4 MHz     | 2.896 MHz (sf)              | model             | model              | met             |
+| bandwidth_low       | ≥ 1.5 MHz   | 2.126 MHz (ss_hot)          | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| phase_margin        | ≥ 50°       | 64.83° (ss_hot)             | model             | model              | met             |
+| bandwidth_high      | ≤ 4 MHz     | 2.923 MHz (sf)              | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| relock              | ≤ 10 µs     | 2.574 µs (ss_hot)           | model             | model              | met             |
+| phase_margin        | ≥ 50°       | 65.06° (ss_hot)             | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| jitter_trim_stretch | ≤ 10 ps rms | 7.641 ps (sf)               | model             | estimate           | stretch, met    |
+| relock              | ≤ 10 µs     | 2.588 µs (ss_hot)           | model             | model              | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| trim_noise_gain     | ≥ 5 dB      | −0.17 dB (fs)               | model             | estimate           | stretch, missed |
+| jitter_trim_stretch | ≤ 10 ps rms | 7.573 ps (sf)               | noise             | estimate           | stretch, met    |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| range_low           | ≤ 500 MHz   | 458.1 MHz (ff_cold, 125 °C) | osc               | transistors        | met             |
+| trim_noise_gain     | ≥ 5 dB      | −0.11 dB (fs)               | noise             | estimate           | stretch, missed |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| range_high          | ≥ 1000 MHz  | 1149 MHz (ss_hot, 125 °C)   | osc               | transistors        | met             |
+| range_low           | ≤ 500 MHz   | 453.7 MHz (ff_cold, 125 °C) | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| band_overlap        | ≥ 10 %      | 65.93 % (fs, 125 °C)        | osc               | transistors        | met             |
+| range_high          | ≥ 1000 MHz  | 1130 MHz (ss_hot, 125 °C)   | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| supply_shift        | ≤ 0.5 %     | 0.0304 % (fs)               | supply            | transistors        | met             |
+| band_overlap        | ≥ 10 %      | 66.37 % (fs, 125 °C)        | osc               | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| reference_spur      | ≤ −32 dBc   | −69.16 dBc (tt sample 5)    | spur              | transistors        | met             |
+| supply_shift        | ≤ 0.5 %     | 0.0478 % (fs)               | supply            | transistors        | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
-| ring_top_band       | ≥ 1021 MHz  | 1076 MHz (ss_hot, 125 °C)   | ring (ring.toml)  | drawn ring         | met             |
+| reference_spur      | ≤ −32 dBc   | −68.62 dBc (tt sample 5)    | spur              | transistors        | met             |
++---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
+| ring_top_band       | ≥ 1021 MHz  | 1058 MHz (ss_hot, 125 °C)   | ring (ring.toml)  | drawn ring         | met             |
 +---------------------+-------------+-----------------------------+-------------------+--------------------+-----------------+
 
 The rows that the project adds for the design review's findings are listed
 below, from the same run.
 
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| Row                  | Limit    | Worst (corner)     | Bench, run       | Source      | Status |
-+======================+==========+====================+==================+=============+========+
-| loop_count           | ≤ 0      | 0 (tt)             | loop, transistor | transistors | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| loop_correction      | ≥ 1      | 1 (ff_cold)        | loop, transistor | transistors | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| ratio_coverage       | ≤ 0      | 0 (tt)             | model            | model       | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| comparator_decisions | ≤ 0      | 0 (tt)             | comparator       | schematic   | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| divider_count        | ≤ 0      | 0 (tt)             | divider          | transistors | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| regulator_bandwidth  | ≥ 50 MHz | 63.39 MHz (ss_hot) | regulator        | transistors | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| regulator_margin     | ≥ 60°    | 63.07° (ff_cold)   | regulator        | transistors | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| regulator_rejection  | ≥ 40 dB  | 47.78 dB (ff_cold) | regulator        | transistors | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| pump_reference       | ≤ 5 %    | 2.24 % (ff_cold)   | pumpref          | schematic   | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| pump_matching        | ≤ 5 %    | 2.58 % (ss_hot)    | pumpref          | schematic   | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
-| pfd_pulse            | ≥ 250 ps | 413.7 ps (ff_cold) | pumpref          | schematic   | met    |
-+----------------------+----------+--------------------+------------------+-------------+--------+
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| Row                  | Limit    | Worst (corner)          | Bench, run       | Source            | Status |
++======================+==========+=========================+==================+===================+========+
+| flow_gate_bench      | ≤ 0      | 0                       | flow             | routed controller | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| flow_gate_cases      | ≥ 24     | 25                      | flow             | routed controller | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| loop_count           | ≤ 0      | 0 (tt, ss_hot, ff_cold) | loop, transistor | transistors       | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| loop_correction      | ≥ 1      | 1 (tt, ss_hot, ff_cold) | loop, transistor | transistors       | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| ratio_coverage       | ≤ 0      | 0 (every corner)        | model            | model             | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| isf_sideband         | ≤ 1 dB   | 0.246 dB (tt)           | isf              | drawn ring        | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| isf_dc_shift         | ≤ 10 %   | 1.96 % (tt)             | isf              | drawn ring        | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| isf_gate_offset      | ≤ 10 %   | 5.26 % (tt)             | isf              | drawn ring        | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| comparator_decisions | ≤ 0      | 0 (tt, ss_hot, ff_cold) | comparator       | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| divider_count        | ≤ 0      | 0 (tt, ss_hot, ff_cold) | divider          | transistors       | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| regulator_bandwidth  | ≥ 50 MHz | 60.08 MHz (ss_hot)      | regulator        | transistors       | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| regulator_margin     | ≥ 60°    | 62.95° (ff_cold)        | regulator        | transistors       | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| regulator_rejection  | ≥ 40 dB  | 47.78 dB (ff_cold)      | regulator        | transistors       | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| pump_reference       | ≤ 5 %    | 2.24 % (ff_cold)        | pumpref          | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| pump_matching        | ≤ 5 %    | 2.58 % (ss_hot)         | pumpref          | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| preset_drop          | ≤ 0.45 V | 0.422 V (fs)            | preset           | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| preset_level0_margin | ≥ 30 mV  | 45.18 mV (ss_hot)       | preset           | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| preset_level2_margin | ≥ 30 mV  | 62.36 mV (sf)           | preset           | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
+| pfd_pulse            | ≥ 250 ps | 413.7 ps (ff_cold)      | pumpref          | schematic         | met    |
++----------------------+----------+-------------------------+------------------+-------------------+--------+
 
-Every row of both configurations is met in this run, and both end SIGNOFF
-PASS. The stretch row trim_noise_gain is missed (section 9). The regulator's
-margin (63.07° at ff_cold) lies closest to its limit.
+signoff/ring.toml ends SIGNOFF PASS in this run, and signoff/umaring.toml
+ends SIGNOFF OPEN. Its one open row is trim_tracking, 1.174 codes at ff_cold
+and 1.011 codes at ss_hot against one code, which stands in the pending list
+with its attempts (section 9.1). The stretch row trim_noise_gain is missed
+(section 9). The regulator's margin (62.95° at ff_cold) lies closest to its
+limit among the rows that are met.
 
 8. Power and area
 =================
@@ -460,27 +485,28 @@ margin (63.07° at ff_cold) lies closest to its limit.
 8.1 Power
 ---------
 
-Only the total power of the locked loop is measured, 3.443 mW at tt and 1 GHz
+Only the total power of the locked loop is measured, 3.516 mW at tt and 1 GHz
 (loop bench, transistor run, schematic blocks and extracted ring). It is the
 mean current from vdd between the first and last ref edges of the run, times
 vdd, so it also holds the two kit inverters that drive ref in the bench. It
 covers every analog block with the duty detector off and leaves out the
-controller, which is not in the run. The controller's power, 4.04 mW, is the
+controller, which is not in the run. The controller's power, 4.18 mW, is the
 OpenROAD flow's estimate at tt with its inputs at 0.1 transitions a ref cycle
 and fb at its 166.7 MHz constraint rate (flow bench), so it overstates the
 controller in lock, where fb runs at 62.5 MHz. No analog block's power is
 measured alone, and the architecture's budget by block is listed below beside
 the measured figures.
 
-+---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
-|               | Ring     | Regulator | Bias     | Restore,         | PFD, pump, | Duty     | Controller    | Total |
-|               |          |           |          | divider, counter | filter     | detector |               |       |
-+===============+==========+===========+==========+==================+============+==========+===============+=======+
-| Budget (mW)   | 1.5      | 0.6       | 0.2      | 1.8              | 0.2        | 0.05     | 0.3           | 4.7   |
-+---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
-| Measured (mW) | in total | in total  | in total | in total         | in total   | off      | 4.04, flow    | 3.959 |
-|               |          |           |          |                  |            |          | estimate      |       |
-+---------------+----------+-----------+----------+------------------+------------+----------+---------------+-------+
++---------------+----------+-----------+----------+------------------+------------+----------+---------------+--------------------+
+|               | Ring     | Regulator | Bias     | Restore,         | PFD, pump, | Duty     | Controller    | Total              |
+|               |          |           |          | divider, counter | filter     | detector |               |                    |
++===============+==========+===========+==========+==================+============+==========+===============+====================+
+| Budget (mW)   | 1.5      | 0.6       | 0.2      | 1.8              | 0.2        | 0.05     | 0.3           | 4.7                |
++---------------+----------+-----------+----------+------------------+------------+----------+---------------+--------------------+
+| Measured (mW) | in total | in total  | in total | in total         | in total   | off      | 4.18, flow    | 3.516 without the  |
+|               |          |           |          |                  |            |          | estimate      | controller, 7.70   |
+|               |          |           |          |                  |            |          |               | with its estimate  |
++---------------+----------+-----------+----------+------------------+------------+----------+---------------+--------------------+
 
 8.2 Area
 --------
@@ -488,7 +514,7 @@ the measured figures.
 The ring's area is that of its layout (`make layout`). The other analog
 blocks are not drawn, so their area is estimated as the sum of W × L of their
 MOS devices, resistors and MIM capacitors, times 7.2, the drawn ring's own
-ratio of layout to device area (13,123 µm² over 1,822 µm²). The loop
+ratio of layout to device area (13,142 µm² over 1,822 µm²). The loop
 filter's C1 and C2 are counted at their plate area, because the architecture
 places C1 over other blocks where it can. The factor comes from a ring whose
 switches and band capacitors are drawn in banks beside each stage, so it
@@ -500,7 +526,7 @@ controller.
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | Block (cells)                         | Device area (µm²) | Area (µm²) | Basis                     | Budget (µm²) |
 +=======================================+===================+============+===========================+==============+
-| Ring (ring)                           | 1,822             | 13,123     | drawn                     | 2,500        |
+| Ring (ring)                           | 1,822             | 13,142     | drawn                     | 2,500        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
 | Regulator and decoupling (regulator)  | 2,337             | 16,800     | estimate                  | 3,000        |
 +---------------------------------------+-------------------+------------+---------------------------+--------------+
@@ -531,64 +557,91 @@ controller's stands in the pending list (controller_area).
 9.1 c0 before and after trim
 ----------------------------
 
-The model bench gives c0 of p1 on the drawn ring, extracted, at the code of
-c0's null (trim) and at the reset code (fallback), each at its own 1 GHz
-operating point, with the free-running ring's phase noise at 100 kHz in two
-forms, from c0 and Γrms and from each device's effective ISF Γ(x)·α(x).
-These figures from the CI run are listed below as trim / fallback. The noise
+The noise bench runs the controller's trim search on the transistor duty
+detector at each corner, each code read at the vctrl that holds the ring at
+1 GHz at that code, and takes trim on at the code that the search returns.
+It gives c0 of p1 from the ISF by charge kicks at that code (trim) and at
+the reset code (fallback), each at its own 1 GHz operating point, with the
+free-running ring's phase noise at 100 kHz in two forms, from c0 and Γrms
+and from each device's effective ISF Γ(x)·α(x). These figures from the CI
+run, on the extracted ring, are listed below as trim / fallback. The noise
 and jitter are estimates from simulated sensitivities and device noise.
 
-+---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| Corner  | Code | f0 (MHz)        | c0 of p1        | L(100 kHz), c0 and    | L(100 kHz), effective  | pn_gain (dB) | Jitter (ps rms) |
-|         |      |                 |                 | Γrms (dBc/Hz)         | (dBc/Hz)               |              |                 |
-+=========+======+=================+=================+=======================+========================+==============+=================+
-| tt      | 5    | 999.6 / 1000.0  | −0.015 / −0.133 | −82.2 / −81.0         | −73.4 / −73.2          | 0.22         | 7.40 / 7.41     |
-+---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ss_hot  | 4    | 1000.7 / 997.8  | −0.016 / −0.167 | −81.8 / −80.3         | −73.1 / −73.0          | 0.10         | 7.46 / 7.48     |
-+---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| ff_cold | 3    | 1002.3 / 999.3  | −0.010 / −0.185 | −84.7 / −81.7         | −73.8 / −73.5          | 0.23         | 6.12 / 6.13     |
-+---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| sf      | 9    | 996.8 / 1000.2  | −0.005 / +0.039 | −82.0 / −82.0         | −73.2 / −73.3          | −0.08        | 7.64 / 7.64     |
-+---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
-| fs      | 1    | 1001.1 / 1000.2 | +0.021 / −0.261 | −82.8 / −79.3         | −73.0 / −73.2          | −0.17        | 6.92 / 6.96     |
-+---------+------+-----------------+-----------------+-----------------------+------------------------+--------------+-----------------+
++---------+------+----------------+-----------------+--------------------+-----------------------+--------------+-----------------+
+| Corner  | Code | f0 (MHz)       | c0 of p1        | L(100 kHz), c0 and | L(100 kHz), effective | pn_gain (dB) | Jitter (ps rms) |
+|         |      |                |                 | Γrms (dBc/Hz)      | (dBc/Hz)              |              |                 |
++=========+======+================+=================+====================+=======================+==============+=================+
+| tt      | 4    | 1000.9 / 999.4 | +0.031 / −0.146 | −82.5 / −81.0      | −73.4 / −73.1         | 0.27         | 7.33 / 7.35     |
++---------+------+----------------+-----------------+--------------------+-----------------------+--------------+-----------------+
+| ss_hot  | 4    | 1001.2 / 999.7 | −0.020 / −0.174 | −81.9 / −80.3      | −73.1 / −73.0         | 0.11         | 7.16 / 7.18     |
++---------+------+----------------+-----------------+--------------------+-----------------------+--------------+-----------------+
+| ff_cold | 4    | 1002.8 / 999.1 | −0.063 / −0.190 | −84.4 / −81.6      | −73.6 / −73.5         | 0.17         | 6.08 / 6.09     |
++---------+------+----------------+-----------------+--------------------+-----------------------+--------------+-----------------+
+| sf      | 8    | 998.5 / 998.5  | +0.026 / +0.026 | −82.3 / −82.3      | −73.3 / −73.3         | 0.00         | 7.57 / 7.57     |
++---------+------+----------------+-----------------+--------------------+-----------------------+--------------+-----------------+
+| fs      | 2    | 999.6 / 999.6  | −0.060 / −0.266 | −82.7 / −79.3      | −73.1 / −73.2         | −0.11        | 6.86 / 6.89     |
++---------+------+----------------+-----------------+--------------------+-----------------------+--------------+-----------------+
 
 Node symmetry cannot null a device's own flicker upconversion. The trim
-brings c0 of p1 within 0.021 of zero at every corner, from as much as 0.261
-at the reset code, and the estimate from c0 and Γrms follows it by up to
-3.4 dB. Each base NMOS, though, conducts only while its node falls, keeps an
-effective DC term of −0.67 to −0.87 whatever the PMOS trim does, and carries
-29 to 31 % of the ring's phase noise at 100 kHz. The effective estimate lies
-7 to 11 dB above the other and the trim moves it by 0.23 dB at most, so the
-stretch row trim_noise_gain is missed after three recorded attempts, and the
-loop jitter is the same both ways within 0.04 ps.
+brings c0 of p1 from as much as 0.266 at the reset code to 0.063 or less,
+and the estimate from c0 and Γrms follows it by up to 3.4 dB. Each base NMOS,
+though, conducts only while its node falls, keeps an effective DC term of
+−0.68 to −0.86 whatever the PMOS trim does, and carries 29 to 32 % of the
+ring's phase noise at 100 kHz. The effective estimate lies 6 to 11 dB above
+the other and the trim moves it by 0.27 dB at most, so the stretch row
+trim_noise_gain is missed after three recorded attempts, and the loop jitter
+is the same both ways within 0.04 ps.
 
-The trim sweep (`make trim-sweep`) places c0's null by DC injection beside the
-duty bench's searched code, on the extracted redrawn ring. It put c0's null
-at codes 5.59 (tt), 8.20 (sf) and 3.08 (fs), and the searched code of this
-revision (duty bench without mismatch) lies 0.59, 1.20 and 1.92 codes from it
-there, against one code (trim_tracking). It was not run at ss_hot and ff_cold
-on this ring.
+The same bench places c0's null of p1 by DC injection (±4 µA into p1,
+Δω = c0·I/(2·qmax)) at the reset and searched codes and at codes between
+them, each at its own 1 GHz point, and gives the searched code's distance
+from it (row trim_tracking). These figures from the CI run are listed below,
+with f0 in MHz in brackets.
+
++---------+-----------+----------+-----------+----------+-----------------+------------------+-----------------+
+| Corner  | Band, icp | Searched | c0's null | Distance | c0 at the       | c0 at the code   | c0 at the       |
+|         |           | code     | (code)    | (codes)  | searched code   | nearest the null | reset code      |
++=========+===========+==========+===========+==========+=================+==================+=================+
+| tt      | 1, 9      | 4        | 4.20      | 0.20     | +0.010 (1001.2) | +0.010 (1001.2)  | −0.150 (999.6)  |
++---------+-----------+----------+-----------+----------+-----------------+------------------+-----------------+
+| ss_hot  | 0, 14     | 4        | 2.99      | 1.01     | −0.041 (1002.1) | −0.001 (997.1)   | −0.182 (1000.5) |
++---------+-----------+----------+-----------+----------+-----------------+------------------+-----------------+
+| ff_cold | 4, 8      | 4        | 2.83      | 1.17     | −0.062 (1002.8) | −0.012 (999.7)   | −0.202 (999.1)  |
++---------+-----------+----------+-----------+----------+-----------------+------------------+-----------------+
+| sf      | 1, 8      | 8        | 8.50      | 0.50     | +0.016 (998.7)  | −0.015 (1000.3)  | +0.016 (998.7)  |
++---------+-----------+----------+-----------+----------+-----------------+------------------+-----------------+
+| fs      | 1, 11     | 2        | 1.07      | 0.93     | −0.059 (999.6)  | +0.006 (999.9)   | −0.268 (999.8)  |
++---------+-----------+----------+-----------+----------+-----------------+------------------+-----------------+
+
+The search rounds the detector's crossing up to the next code. At ss_hot and
+ff_cold the crossing lies between codes 3 and 4 while the null lies near
+code 3, so the searched code lies 1.01 and 1.17 codes from it there, against
+one code, and trim_tracking stays in the pending list with five recorded
+detector designs. At ss_hot and N = 16 the searched code 4 leaves band 0
+short of acceptance at level 2, so the controller keeps code 8 with
+trim_fail set (section 6.1), and the product there runs at the fallback
+figures.
 
 9.2 Jitter and phase noise by source
 ------------------------------------
 
 The jitter from 10 kHz to 31.25 MHz at 1 GHz by source, at the worst corner
-(sf) with the trim on, is listed below against the architecture's budget
-(model bench, CI run, extracted ring). It is an estimate from simulated
+(sf) with the trim on, where the searched code is the reset code, is listed
+below against the architecture's budget (noise bench, CI run, extracted
+ring). It is an estimate from simulated
 sensitivities and device noise. Sources add as powers, and the ring enters in
 the worse of its two forms.
 
 +--------------------------+-----------------+------------------------------------+
 | Source                   | Jitter (ps rms) | Budget, trim on (ps rms)           |
 +==========================+=================+====================================+
-| ring                     | 1.92            | 5.5                                |
+| ring                     | 1.88            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| regulator                | 5.61            | 5.5                                |
+| regulator                | 5.57            | 5.5                                |
 +--------------------------+-----------------+------------------------------------+
-| resistor                 | 3.95            | 4.5                                |
+| resistor                 | 3.91            | 4.5                                |
 +--------------------------+-----------------+------------------------------------+
-| pump                     | 2.52            | 3, with PFD, divider and reference |
+| pump                     | 2.50            | 3, with PFD, divider and reference |
 +--------------------------+-----------------+------------------------------------+
 | bias                     | 1.09            | 2                                  |
 +--------------------------+-----------------+------------------------------------+
@@ -596,10 +649,10 @@ the worse of its two forms.
 +--------------------------+-----------------+------------------------------------+
 | reference, assumed floor | 0.22            | in the pump's line                 |
 +--------------------------+-----------------+------------------------------------+
-| total                    | 7.64            | 9.7                                |
+| total                    | 7.57            | 9.7                                |
 +--------------------------+-----------------+------------------------------------+
 
-In fallback the total at sf is 7.638 ps. Its breakdown by source is given
+In fallback the total at sf is 7.573 ps. Its breakdown by source is given
 only as the right half of the phase-noise plot (section 10). The regulator is
 above its budget, and the ring is well inside its own.
 
@@ -610,12 +663,12 @@ The plots are placed below with their runs.
 
 .. figure:: plots/tuning_tt.png
 
-   Every band at the measured preset levels, trim 8, tt (loop bench, CI run,
+   Every band at the measured preset levels, trim 8, tt (model bench, CI run,
    schematic blocks and extracted ring).
 
 .. figure:: plots/tuning_ss_hot.png
 
-   The same at ss_hot, where level 2 is 1.291 V.
+   The same at ss_hot, where level 2 is 1.306 V.
 
 .. figure:: plots/tuning_ff_cold.png
 
@@ -623,12 +676,13 @@ The plots are placed below with their runs.
 
 .. figure:: plots/lock_tt.png
 
-   vctrl and t_fb − t_ref of the settling run at N = 16, tt, with the 0.5 ns
-   reference step (loop bench, CI run, model fitted to the extracted ring).
+   vctrl and t_fb − t_ref of the settling run at N = 16, tt, started 50 mV
+   above lock with fb 1 ns late (loop bench, CI run, schematic pump and
+   filter, oscillator model fitted to the extracted ring).
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at sf, trim on and fallback (model bench, CI run,
+   Phase noise by source at sf, trim on and fallback (noise bench, CI run,
    estimate from simulated sensitivities and device noise, extracted ring).
 
 .. figure:: plots/ring_layout.png
@@ -644,20 +698,21 @@ parentheses are the entries of the pending list that hold them.
 
 **pfd.** A NAND-based tri-state detector whose reset path adds three weak
 inverters with 2 fF loads to the flip-flops' own clear delay. Its least pulse
-is 418.2 ps at ff_cold against 250 ps (pumpref bench, schematic). With the
+is 413.7 ps at ff_cold against 250 ps (pumpref bench in the CI run,
+schematic). With the
 whole delay chain removed the pulse was still 316 ps at tt, so the chain has
 little authority. With fb high under the counter's reset the fb flip-flop has
 a second DC state with dn set, which the transistor run clears with initial
 conditions (the design notes, sections 1.8 and 5.4).
 
 **charge_pump.** Current steering into vctrl or a dump node held at vctrl by
-a unity-gain buffer, with a 5-bit code of units of iref/8, 1.12 µA at tt
-(0.75 to 1.58 µA from ss_hot to ff_cold), because iref is the level span over
-24 units of the filter's resistor. Icp·R lies 2.17 % from a third of the span
-at worst and up and down match within 2.59 % over the wider window (pumpref
-bench, schematic, ss_hot), and it leaves −0.30 to −0.48 fC a cycle on vctrl
+a unity-gain buffer, with a 5-bit code of units of iref/8, 1.16 µA at tt
+(0.78 to 1.63 µA from ss_hot to ff_cold, model bench in the CI run), because
+iref is the level span over 24 units of the filter's resistor. Icp·R lies
+2.24 % from a third of the span at worst (ff_cold), and up and down match
+within 2.58 % over the wider window (ss_hot, pumpref bench, schematic), and it leaves −0.30 to −0.48 fC a cycle on vctrl
 at the old unit current (the design notes, section 4.4). It is the third
-jitter source (3.23 ps at sf), a figure that rests on an assumed conducting
+jitter source (2.50 ps at sf), a figure that rests on an assumed conducting
 time of 1 ns a cycle.
 
 **loop_filter.** Four res_high_po units in series with C1 (four plates of
@@ -676,7 +731,8 @@ resistor units, level 2 lies vref0 × 12/27 below vdd (a drop of 0.38 to
 filter's resistor unit held between them. iref is a copy of the span current,
 so Icp·R follows the span that the gain count sees. Level 0 moves with
 process (0.878 V at sf, 0.918 V at tt) and rises by about 30 mV from −40 to
-125 °C at ff, which leaves band 7 at ff and 125 °C only 1.1 % under 500 MHz.
+125 °C at ff, where band 7 at level 0 runs at 453.7 MHz (range_low in the
+CI run).
 The cell holds about 100 resistor units and three 0.8 pF capacitors, the
 largest block of the estimate after the filter.
 
@@ -686,7 +742,7 @@ on the pass gate (a 3.5 pF MIM capacitor) and about 2 pF on vreg. The mirror
 load shares the pass device's length, so the pass device keeps its gate
 drive, and the OTA its gain, at ff and 125 °C, where at 0.35 µm the rejection
 fell to 29.8 dB. It covers vctrl from 0.90 V to vdd − 0.37 V and meets its
-rows (section 7). Its margin (63.1° at ff_cold) sits close to the limit, it
+rows (section 7). Its margin (62.95° at ff_cold) sits close to the limit, it
 is the largest jitter source, and the loop bench's settling run still takes
 its pole from a diode stand-in (loop_regulator_pole).
 
@@ -695,12 +751,14 @@ fingers of 5 µm units behind switches eight times their width, and band units
 of 1, 2 and 4 MIM capacitors of 5 × 5 µm from each node to a net that an lvt
 NMOS ties to ground, gated from a second inverter on vreg. The band switches
 therefore no longer carry vdd into the ring's load. The drawn ring is DRC
-clean, matches 98 devices and 12 ports in LVS, measures 209.9 × 62.5 µm, and
-its band 0 reaches 1075.7 to 1077 MHz at ss_hot and 125 °C at vdd − 0.45 V,
-about 0.90 of its schematic. The idle fingers still load every node, because
+clean, matches 98 devices and 12 ports in LVS, measures 210.2 × 62.5 µm, and
+its band 0 reaches 1058.1 MHz at ss_hot and 125 °C at code 8 with vreg at
+vdd − 0.45 V (ring_top_band in the CI run). Before the copy stages on p2 and
+p3 grew with the detector's copy, the drawn ring ran at 0.87 to 0.92 of its
+schematic, a ratio not measured again since. The idle fingers still load every node, because
 gate-switched fingers were slower at the reset code (review_idle_fingers).
-With wire resistance extracted as well, the ring alone falls to 790.5 MHz
-there, a check outside the sign-off.
+With wire resistance extracted as well, the ring alone fell to 790.5 MHz
+there before its copy stages grew, a check outside the sign-off.
 
 **level_restore.** An AC-coupled, self-biased inverter (72 fF MIM capacitor,
 50 kΩ res_high_po bias) and two inverters restore the ring's swing to 1.8 V,
@@ -721,14 +779,17 @@ reset. Only ndiv2 to ndiv0 are decoded, since M = 8 is the one legal code with
 ndiv3 set, so an illegal code would alias. The ratio register refuses every
 such code, and the counter's reset is not driven by the controller.
 
-**duty_detector.** An inverted copy of p1 from a scaled ring stage, an input
-swap ahead of 25 kΩ averaging filters, a PMOS lvt preamplifier and a
-StrongARM latch, settling in 4 reference cycles. Both gate nets of the swap
-switches come from equal inverters inside the block, so the switches'
-rectification is the same in both swap states and the swap cancels it. On the
-redrawn ring the searched code lies 0.59, 1.20 and 1.92 codes from c0's null
-at tt, sf and fs (duty bench without mismatch, extracted ring), against one
-code (trim_tracking in signoff/pending).
+**duty_detector.** An inverted copy of p1 from a scaled ring stage (lvt
+NMOS 2.8/0.5 µm and lvt PMOS 8.0/0.35 µm on vreg), a first 25 kΩ RC section
+on p1 and on the copy, the input swap, a second section that the
+comparator's input pair completes, a PMOS lvt preamplifier and a StrongARM
+latch, settling in 4 reference cycles. The first section sits ahead of the
+swap, because swap switches on p1 and the copy rectified the whole swing by
+unequal amounts that the swap cannot cancel. The ring's copy stages on p2 and
+p3 match the copy on p1. The searched code lies 0.20, 0.50, 0.93, 1.01 and
+1.17 codes from c0's null at tt, sf, fs, ss_hot and ff_cold (noise bench in
+the CI run, extracted ring), against one code (trim_tracking in the pending
+list).
 
 **controller.** Synthesisable SystemVerilog on ref with a Gray-coded fb
 counter, one shared window counter and serial divider, and the band search,
