@@ -3,7 +3,6 @@
 # band_codes.py    one band's level counts against trim code
 # ==============================================================================
 
-import argparse
 import pathlib
 import sys
 
@@ -15,6 +14,8 @@ from benches.blocks import measure_points, point_run, references           # noq
 from benches.model_loop import tuning_site                                 # noqa: E402
 from model import measure, rules, trim_search                              # noqa: E402
 
+BAND   = 0
+RATIO  = 16
 LEVELS = (0, 2)
 
 
@@ -28,11 +29,6 @@ def band_runs(band):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="One band's level counts against trim code")
-    parser.add_argument("--band", type=int, default=0, choices=range(8))
-    parser.add_argument("--ratio", type=int, default=16, choices=rules.RATIOS)
-    arguments = parser.parse_args()
-
     try:
         site = spice.environment()
         levels, _, _ = references(site)
@@ -41,20 +37,17 @@ def main():
         site = tuning_site(site)
         rows = []
         for code in trim_search.CODES:
-            found = measure_points(site, levels, band_runs(arguments.band), f"code{code:02d}", trim=code)
-            rows.append((code, found[(arguments.band, 0)], found[(arguments.band, 2)]))
+            found = measure_points(site, levels, band_runs(BAND), f"code{code:02d}", trim=code)
+            rows.append((code, found[(BAND, 0)], found[(BAND, 2)]))
     except (spice.SimulationError, measure.MeasureError, OSError) as error:
         print(f"band codes failed: {error}", file=sys.stderr)
         return 1
 
-    n = arguments.ratio
-    print(f"band {arguments.band}, N = {n}, counts over {rules.CYCLES} ref cycles")
-    print(f"{'code':>4} {'level 0 MHz':>12} {'count':>6} {'level 2 MHz':>12} {'count':>6}")
     for code, low, high in rows:
-        print(f"{code:>4} {low / 1e6:>12.1f} {rules.count(low, n):>6} {high / 1e6:>12.1f} {rules.count(high, n):>6}")
-    for code, low, high in rows:
-        print(f"level0_count_c{code:02d} = {rules.count(low, n)}")
-        print(f"level2_count_c{code:02d} = {rules.count(high, n)}")
+        print(f"level0_mhz_c{code:02d} = {low / 1e6:.1f}")
+        print(f"level0_count_c{code:02d} = {rules.count(low, RATIO)}")
+        print(f"level2_mhz_c{code:02d} = {high / 1e6:.1f}")
+        print(f"level2_count_c{code:02d} = {rules.count(high, RATIO)}")
     return 0
 
 
